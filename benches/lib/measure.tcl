@@ -1,0 +1,172 @@
+# Measurements on ngspice wrdata tables
+
+namespace eval measure {
+    namespace export *
+}
+
+proc measure::fail {message} {
+    return -code error -errorcode MEASURE "measure: $message"
+}
+
+# wrdata with wr_singlescale and wr_vecnames: one header line, then one row of numbers per point
+proc measure::read_table {path} {
+    if {![file exists $path]} { fail "missing table $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} { fail "$path has no data rows" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2} { fail "$path has no vector names in its header" }
+    foreach name $names { set columns($name) {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} { fail "$path line $row: [llength $values] values, $width names" }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} { fail "$path line $row: '$value' is not a number" }
+            lappend columns($name) $value
+        }
+    }
+    set table {}
+    foreach name $names { dict set table $name $columns($name) }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} { fail "no column '$name' (have: [dict keys $table])" }
+    return [dict get $table $name]
+}
+
+# time average by the trapezoid rule
+proc measure::mean {time values} {
+    if {[llength $time] != [llength $values] || [llength $time] < 2} { fail "mean needs two equal lists" }
+    set area 0.0
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set dt [expr {[lindex $time $i] - [lindex $time $i-1]}]
+        if {$dt <= 0} { fail "time does not increase at point $i" }
+        set area [expr {$area + 0.5 * $dt * ([lindex $values $i] + [lindex $values $i-1])}]
+    }
+    return [expr {$area / ([lindex $time end] - [lindex $time 0])}]
+}
+
+# amplitude and phase (degrees, of a cosine) of the tone at frequency over whole periods
+proc measure::tone {time values frequency} {
+    if {$frequency <= 0} { fail "tone frequency must be positive" }
+    set span [expr {[lindex $time end] - [lindex $time 0]}]
+    set periods [expr {$span * $frequency}]
+    if {$periods < 0.999 || abs($periods - round($periods)) > 1e-3} {
+        fail "window of [format %.4g $span] s is not a whole number of periods at $frequency Hz"
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set cosine {}
+    set sine {}
+    foreach t $time v $values {
+        lappend cosine [expr {$v * cos($omega * $t)}]
+        lappend sine [expr {$v * sin($omega * $t)}]
+    }
+    set a [expr {2 * [mean $time $cosine]}]
+    set b [expr {2 * [mean $time $sine]}]
+    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180 / acos(-1)}]]
+}
+
+proc measure::amplitude {time values frequency} {
+    return [lindex [tone $time $values $frequency] 0]
+}
+
+proc measure::db {ratio} {
+    if {$ratio <= 0} { fail "no decibels of $ratio" }
+    return [expr {20 * log10($ratio)}]
+}
+
+# image rejection: the lower of the I and Q ratios
+proc measure::image_rejection_db {plus_i plus_q minus_i minus_q} {
+    foreach value [list $plus_i $plus_q $minus_i $minus_q] {
+        if {$value <= 0} { fail "image rejection needs positive amplitudes" }
+    }
+    return [expr {min([db [expr {$plus_i / $minus_i}]], [db [expr {$plus_q / $minus_q}]])}]
+}
+
+proc measure::worst_abs {args} {
+    if {![llength $args]} { fail "worst of nothing" }
+    set worst 0.0
+    foreach value $args {
+        if {![string is double -strict $value]} { fail "'$value' is not a number" }
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# linear interpolation of a sampled curve
+proc measure::at {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} { fail "$x outside [lindex $xs 0] to [lindex $xs end]" }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x1 >= $x} {
+            set x0 [lindex $xs $i-1]
+            set y0 [lindex $ys $i-1]
+            set y1 [lindex $ys $i]
+            if {$x1 == $x0} { return $y1 }
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# rms of a noise density (V/sqrt(Hz)) from f_low to f_high
+proc measure::band_rms {frequency density f_low f_high} {
+    if {[llength $frequency] != [llength $density] || [llength $frequency] < 2} {
+        fail "band_rms needs two equal lists"
+    }
+    if {$f_high <= $f_low} { fail "empty band" }
+    set points [list $f_low [expr {[at $frequency $density $f_low] ** 2}]]
+    foreach f $frequency s $density {
+        if {$s < 0} { fail "negative noise density at $f Hz" }
+        if {$f > $f_low && $f < $f_high} { lappend points $f [expr {$s * $s}] }
+    }
+    lappend points $f_high [expr {[at $frequency $density $f_high] ** 2}]
+    set total 0.0
+    foreach {f0 p0} [lrange $points 0 end-2] {f1 p1} [lrange $points 2 end] {
+        set total [expr {$total + 0.5 * ($f1 - $f0) * ($p0 + $p1)}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# noise put on I and Q independently that gives the measured output noise of I
+proc measure::input_noise {output_rms gain_plus} {
+    if {$gain_plus <= 0} { fail "passband gain must be positive" }
+    return [expr {sqrt(2) * $output_rms / $gain_plus}]
+}
+
+# third-order products against the tones: the worst product over the weaker tone
+proc measure::im3_dbc {tone_low tone_high product_low product_high} {
+    return [db [expr {max($product_low, $product_high) / min($tone_low, $tone_high)}]]
+}
+
+# -3 dB edges of a single-peaked magnitude curve and their mean
+proc measure::centre_frequency {frequency magnitude} {
+    set peak [::tcl::mathfunc::max {*}$magnitude]
+    set top [lsearch -exact $magnitude $peak]
+    set level [expr {$peak / sqrt(2)}]
+    if {[lindex $magnitude 0] >= $level || [lindex $magnitude end] >= $level} {
+        fail "the response does not fall 3 dB below its peak on both sides"
+    }
+    for {set i $top} {$i > 0 && [lindex $magnitude $i-1] >= $level} {incr i -1} {}
+    set low [edge $frequency $magnitude [expr {$i - 1}] $level]
+    for {set i $top} {$i < [llength $magnitude] - 1 && [lindex $magnitude $i+1] >= $level} {incr i} {}
+    set high [edge $frequency $magnitude $i $level]
+    return [list [expr {($low + $high) / 2}] $low $high]
+}
+
+proc measure::edge {frequency magnitude i level} {
+    set f0 [lindex $frequency $i]
+    set f1 [lindex $frequency $i+1]
+    set m0 [lindex $magnitude $i]
+    set m1 [lindex $magnitude $i+1]
+    return [expr {$f0 + ($f1 - $f0) * ($level - $m0) / ($m1 - $m0)}]
+}
+
+proc measure::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,268 @@
+# Known-answer tests of the measurements that the benches use
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib measure.tcl]
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+::tcltest::configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests]
+
+proc scratch {} {
+    set folder [file join [::tcltest::temporaryDirectory] run[clock microseconds]]
+    file mkdir $folder
+    file link -symbolic [file join $folder benches] [file join $::root benches]
+    return $folder
+}
+
+# ngspice on a test case from tests/cases, in a scratch folder; returns exit code and output
+proc spice {case {edit {}}} {
+    set folder [scratch]
+    set source [file join $::root tests cases $case]
+    set handle [open $source]
+    set deck [read $handle]
+    close $handle
+    foreach {from to} $edit { set deck [string map [list $from $to] $deck] }
+    write_file [file join $folder deck.sp] $deck
+    set code [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} output options]
+    if {$code} { set code [lindex [dict get $options -errorcode] end] }
+    return [list $code $output $folder]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} { error "no figure $name" }
+    return $value
+}
+
+# a cosine of known amplitude and phase on an uneven time grid
+proc cosine_samples {amplitude phase_deg frequency periods {offset 0.0}} {
+    set time {}
+    set values {}
+    set span [expr {$periods / double($frequency)}]
+    set count 4000
+    for {set i 0} {$i <= $count} {incr i} {
+        set fraction [expr {double($i) / $count}]
+        set t [expr {$span * ($fraction + 0.3 * $fraction * (1 - $fraction))}]
+        lappend time [expr {1e-6 + $t}]
+        lappend values [expr {$offset + $amplitude * cos(2 * acos(-1) * $frequency * (1e-6 + $t) + $phase_deg * acos(-1) / 180)}]
+    }
+    return [list $time $values]
+}
+
+test tone-1 {amplitude and phase of a known cosine} -body {
+    lassign [cosine_samples 0.3 30 2e6 4 0.05] time values
+    lassign [measure::tone $time $values 2e6] amplitude phase
+    list [expr {abs($amplitude - 0.3) < 3e-4}] [expr {abs($phase - 30) < 0.1}]
+} -result {1 1}
+
+test tone-2 {a tone at the other frequency reads near zero} -body {
+    lassign [cosine_samples 0.3 0 1e6 2] time values
+    expr {[measure::amplitude $time $values 2e6] < 1e-3}
+} -result 1
+
+test tone-3 {a window of no whole periods fails} -body {
+    lassign [cosine_samples 0.3 0 2e6 3.5] time values
+    measure::tone $time $values 2e6
+} -returnCodes error -match glob -result {*not a whole number of periods*}
+
+test mean-1 {time average of an offset cosine} -body {
+    lassign [cosine_samples 0.2 10 2e6 2 0.7] time values
+    expr {abs([measure::mean $time $values] - 0.7) < 1e-4}
+} -result 1
+
+test mean-2 {time that runs backwards fails} -body {
+    measure::mean {0 2 1} {1 1 1}
+} -returnCodes error -match glob -result {*does not increase*}
+
+test irr-1 {the lower of I and Q, Q worse} -body {
+    format %.3f [measure::image_rejection_db 1.0 1.0 0.01 0.02]
+} -result 33.979
+
+test irr-2 {the lower of I and Q, I worse} -body {
+    format %.3f [measure::image_rejection_db 1.0 1.0 0.02 0.01]
+} -result 33.979
+
+test irr-3 {a swapped ratio reads negative} -body {
+    format %.3f [measure::image_rejection_db 0.01 0.01 1.0 1.0]
+} -result -40.000
+
+test irr-4 {a zero amplitude fails} -body {
+    measure::image_rejection_db 1.0 0.0 0.01 0.01
+} -returnCodes error -match glob -result {*positive*}
+
+test worst-1 {worst absolute value, negative first} -body {
+    measure::worst_abs -5.0 3.0
+} -result 5.0
+
+test worst-2 {worst absolute value, negative last} -body {
+    measure::worst_abs 3.0 -5.0
+} -result 5.0
+
+test worst-3 {a garbled value fails} -body {
+    measure::worst_abs 3.0 nan5
+} -returnCodes error -match glob -result {*not a number*}
+
+test band-1 {white density over 1 MHz} -body {
+    set frequency {}
+    set density {}
+    for {set f 1.0e6} {$f <= 3.0e6} {set f [expr {$f + 0.137e6}]} {
+        lappend frequency $f
+        lappend density 1e-8
+    }
+    format %.4e [measure::band_rms $frequency $density 1.5e6 2.5e6]
+} -result 1.0000e-05
+
+test band-2 {density rising linearly in power} -body {
+    set frequency {}
+    set density {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {1.0e6 + 5e3 * $i}]
+        lappend frequency $f
+        lappend density [expr {sqrt(1e-16 * $f / 1e6)}]
+    }
+    # integral of 1e-16 f/1e6 from 1.5 to 2.5 MHz is 2e-10
+    format %.4e [measure::band_rms $frequency $density 1.5e6 2.5e6]
+} -result [format %.4e [expr {sqrt(2e-10)}]]
+
+test band-3 {a band outside the data fails} -body {
+    measure::band_rms {1e6 2e6} {1e-8 1e-8} 1.5e6 2.5e6
+} -returnCodes error -match glob -result {*outside*}
+
+test referral-1 {sqrt(2) times output noise over the positive-frequency gain} -body {
+    format %.4e [measure::input_noise 1e-5 0.5]
+} -result 2.8284e-05
+
+test im3-1 {worst product over the weaker tone, low product worse} -body {
+    format %.3f [measure::im3_dbc 1.0 0.9 0.02 0.01]
+} -result -33.064
+
+test im3-2 {worst product over the weaker tone, high product worse} -body {
+    format %.3f [measure::im3_dbc 0.9 1.0 0.01 0.02]
+} -result -33.064
+
+test table-1 {a wrdata table reads by vector name} -body {
+    set path [file join [scratch] good.txt]
+    write_file $path " time v(a)\n 0.0 1.0\n 1e-9 2.5\n"
+    measure::column [measure::read_table $path] v(a)
+} -result {1.0 2.5}
+
+test table-2 {a missing table fails} -body {
+    measure::read_table /nonexistent/run/table.txt
+} -returnCodes error -match glob -result {*missing table*}
+
+test table-3 {a garbled number fails} -body {
+    set path [file join [scratch] garbled.txt]
+    write_file $path " time v(a)\n 0.0 1.0\n 1e-9 2.5x\n"
+    measure::read_table $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-4 {a short row fails} -body {
+    set path [file join [scratch] short.txt]
+    write_file $path " time v(a)\n 0.0 1.0\n 1e-9\n"
+    measure::read_table $path
+} -returnCodes error -match glob -result {*1 values, 2 names*}
+
+test table-5 {a missing column fails} -body {
+    set path [file join [scratch] column.txt]
+    write_file $path " time v(a)\n 0.0 1.0\n"
+    measure::column [measure::read_table $path] v(b)
+} -returnCodes error -match glob -result {*no column*}
+
+# parallel RLC: fc(code) = sqrt(f0^2 + (bw/2)^2), f0 and bw from C = 159.15p (1.3 - 0.04 code)
+proc rlc_centre {code} {
+    set c [expr {159.15e-12 * (1.3 - 0.04 * $code)}]
+    set f0 [expr {1 / (2 * acos(-1) * sqrt(39.79e-6 * $c))}]
+    set bw [expr {1 / (2 * acos(-1) * 1e3 * $c)}]
+    return [expr {sqrt($f0 * $f0 + $bw * $bw / 4)}]
+}
+
+test trim-1 {trim search picks the code nearest the target} -body {
+    lassign [spice trim_search_rlc.sp] code output
+    set fc [figure $output fc_mhz]
+    list $code [figure $output trim_code] [expr {abs($fc * 1e6 / [rlc_centre 8] - 1) < 1e-3}]
+} -result {0 8 1}
+
+test trim-2 {a lower target moves the code down} -body {
+    lassign [spice trim_search_rlc.sp {"let fc_target = 2.1e6" "let fc_target = 1.9e6"}] code output
+    list $code [figure $output trim_code]
+} -result {0 3}
+
+test trim-3 {the largest step is the last one} -body {
+    lassign [spice trim_search_rlc.sp] code output
+    set expected [expr {100 * ([rlc_centre 15] / [rlc_centre 14] - 1)}]
+    expr {abs([figure $output fc_step_max_pct] - $expected) < 0.05}
+} -result 1
+
+test trim-4 {a response with no -3 dB edges fails the run} -body {
+    lassign [spice trim_search_rlc.sp {"lp out_i_p out_i_n 39.79u" "lp out_i_p out_i_n 1e3"
+        "rp out_i_p out_i_n 1k" "rp out_i_p out_i_n 1"}] code output
+    list [expr {$code != 0}] [string match "*Error: trim search found no code*" $output] \
+        [regexp -line {^trim_code = } $output]
+} -result {1 1 0}
+
+proc noise_expected {} {
+    set e2 [expr {4 * 1.380649e-23 * 300.15 * 1e3}]
+    set a 0.5
+    set k [expr {1e-4 / (2 * acos(-1) * 15.915e-12)}]
+    set total [expr {$e2 * ($a * $a * 1e6 + $k * $k * (1 / 1.5e6 - 1 / 2.5e6))}]
+    return [expr {1e6 * sqrt(2) * sqrt($total) / ($a + $k / 2e6)}]
+}
+
+test noise-1 {input-referred noise of a complex summer with resistor noise on I and Q} -body {
+    lassign [spice noise_known.sp] code output folder
+    set result [exec tclsh [file join $::root benches post noise.tcl] $folder]
+    expr {abs([figure $result noise_uvrms] / [noise_expected] - 1) < 0.01}
+} -result 1
+
+test noise-2 {a missing noise table fails} -body {
+    set folder [scratch]
+    write_file [file join $folder gain_plus.txt] " frequency gain_plus\n 2e6 1.0\n"
+    exec tclsh [file join $::root benches post noise.tcl] $folder
+} -returnCodes error -match glob -result {*missing table*}
+
+
+proc post_figures {script folder} {
+    return [exec tclsh [file join $::root benches post $script] $folder]
+}
+
+test filter-1 {ideal complex filter: image rejection, gain, supply current and centre frequency} -body {
+    lassign [spice complex_ideal.sp] code output folder
+    set result [post_figures filter.tcl $folder]
+    list $code [figure $output trim_code] \
+        [expr {abs([figure $output fc_mhz] - 2.00347) < 1e-3}] \
+        [expr {abs([figure $result irr_db] - 36.140) < 0.05}] \
+        [expr {abs([figure $result gain_db]) < 0.01}] \
+        [expr {abs([figure $result idd_ua] - 1800) < 0.5}]
+} -result {0 9 1 1 1 1}
+
+test filter-2 {plus and minus runs swapped read as negative image rejection} -body {
+    lassign [spice complex_ideal.sp] code output folder
+    file rename [file join $folder tone_plus.txt] [file join $folder swap.txt]
+    file rename [file join $folder tone_minus.txt] [file join $folder tone_plus.txt]
+    file rename [file join $folder swap.txt] [file join $folder tone_minus.txt]
+    expr {abs([figure [post_figures filter.tcl $folder] irr_db] + 36.140) < 0.05}
+} -result 1
+
+test filter-3 {cross-coupling of the wrong sign has no passband at +2 MHz and fails the run} -body {
+    lassign [spice complex_ideal.sp {"gx_1i n1i 0" "gx_1i 0 n1i" "gx_1q 0 n1q" "gx_1q n1q 0"
+        "gx_2i n2i 0" "gx_2i 0 n2i" "gx_2q 0 n2q" "gx_2q n2q 0"}] code output
+    list [expr {$code != 0}] [regexp -line {^irr_db = } $output]
+} -result {1 0}
+
+test filter-4 {a missing tone table fails} -body {
+    lassign [spice complex_ideal.sp] code output folder
+    file delete [file join $folder tone_minus.txt]
+    post_figures filter.tcl $folder
+} -returnCodes error -match glob -result {*missing table*}
+
+foreach folder [glob -nocomplain -directory [file join $root build tests] run*] { file delete -force $folder }
+cleanupTests
+file delete -force [file join $root build tests]
+if {$::tcltest::numTests(Failed)} { exit 1 }
