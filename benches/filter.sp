@@ -12,6 +12,7 @@ vsig_q_n src_q_n vcm dc 0 ac 0.5 90 sin(0 {tone_amplitude/2} 2meg 0 0 {q_phase+1
 .control
 let fc_target = 2e6
 let trim_print = 1
+let trim_strict = 0
 .endc
 .include benches/lib/trim_search.ctl
 .include benches/lib/tone_runs.ctl

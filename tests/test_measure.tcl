@@ -36,6 +36,10 @@ proc spice {case {edit {}}} {
     return [list $code $output $folder]
 }
 
+proc post_figures {script folder} {
+    return [exec tclsh [file join $::root benches post $script] $folder]
+}
+
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value]} { error "no figure $name" }
     return $value
@@ -207,6 +211,77 @@ test trim-4 {a response with no -3 dB edges fails the run} -body {
         [regexp -line {^trim_code = } $output]
 } -result {1 1 0}
 
+test trim-5 {a strict search fails when no code reaches the target} -body {
+    lassign [spice trim_search_rlc.sp {"let fc_target = 2.1e6" "let fc_target = 3.0e6"
+        "let trim_strict = 0" "let trim_strict = 1"}] code output
+    list [expr {$code != 0}] [string match "*Error: no trim code brings fc within 5 %*" $output]
+} -result {1 1}
+
+# a table of synthetic waveforms, one column a channel, over 10 us
+proc synthetic_table {path columns} {
+    set text " time [dict keys $columns]\n"
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {6e-6 + 10e-6 * $i / 4000.0}]
+        set row [format " %.9e" $t]
+        dict for {name terms} $columns {
+            set value 0.0
+            foreach {amplitude frequency} $terms {
+                if {$frequency == 0} {
+                    set value [expr {$value + $amplitude}]
+                } else {
+                    set value [expr {$value + $amplitude * cos(2 * acos(-1) * $frequency * $t + 0.3)}]
+                }
+            }
+            append row [format " %.9e" $value]
+        }
+        append text $row\n
+    }
+    write_file $path $text
+}
+
+test im3-3 {the worse channel decides, I worse} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder im3.txt] {
+        out_i {0.5 1.9e6 0.5 2.1e6 0.005 1.7e6 0.002 2.3e6}
+        out_q {0.5 1.9e6 0.5 2.1e6 0.001 1.7e6 0.003 2.3e6}}
+    format %.2f [figure [post_figures im3.tcl $folder] im3_dbc]
+} -result -40.00
+
+test im3-4 {the worse channel decides, Q worse} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder im3.txt] {
+        out_i {0.5 1.9e6 0.5 2.1e6 0.001 1.7e6 0.003 2.3e6}
+        out_q {0.5 1.9e6 0.5 2.1e6 0.005 1.7e6 0.002 2.3e6}}
+    format %.2f [figure [post_figures im3.tcl $folder] im3_dbc]
+} -result -40.00
+
+test offset-1 {worst absolute offset, Q worse and negative} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder offset.txt] {out_i {0.003 0 0.01 2e6} out_q {-0.007 0 0.01 2e6}}
+    format %.3f [figure [post_figures offset.tcl $folder] offset_mv]
+} -result 7.000
+
+test offset-2 {worst absolute offset, I worse and negative} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder offset.txt] {out_i {-0.007 0 0.01 2e6} out_q {0.003 0 0.01 2e6}}
+    format %.3f [figure [post_figures offset.tcl $folder] offset_mv]
+} -result 7.000
+
+test lowpass-1 {gain match in both orders} -body {
+    set folder [scratch]
+    write_file [file join $folder lowpass.txt] " frequency gain_i gain_q\n 1e5 1.0 0.966\n"
+    set first [figure [post_figures lowpass.tcl $folder] gain_match_db]
+    write_file [file join $folder lowpass.txt] " frequency gain_i gain_q\n 1e5 0.966 1.0\n"
+    set second [figure [post_figures lowpass.tcl $folder] gain_match_db]
+    list [format %.4f $first] [format %.4f $second]
+} -result {0.3005 0.3005}
+
+test lowpass-2 {a garbled gain fails} -body {
+    set folder [scratch]
+    write_file [file join $folder lowpass.txt] " frequency gain_i gain_q\n 1e5 1.0 -\n"
+    post_figures lowpass.tcl $folder
+} -returnCodes error -match glob -result {*not a number*}
+
 proc noise_expected {} {
     set e2 [expr {4 * 1.380649e-23 * 300.15 * 1e3}]
     set a 0.5
@@ -228,9 +303,6 @@ test noise-2 {a missing noise table fails} -body {
 } -returnCodes error -match glob -result {*missing table*}
 
 
-proc post_figures {script folder} {
-    return [exec tclsh [file join $::root benches post $script] $folder]
-}
 
 test filter-1 {ideal complex filter: image rejection, gain, supply current and centre frequency} -body {
     lassign [spice complex_ideal.sp] code output folder

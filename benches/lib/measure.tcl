@@ -170,3 +170,8 @@ proc measure::edge {frequency magnitude i level} {
 proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# gain match of two channels in dB, whichever is larger
+proc measure::gain_match_db {gain_a gain_b} {
+    return [expr {abs([db $gain_a] - [db $gain_b])}]
+}

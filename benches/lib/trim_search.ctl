@@ -1,6 +1,7 @@
 * Trim search: the code whose centre frequency, the mean of the -3 dB edges of v(out_i_p,out_i_n)
 * under positive-frequency drive, lies nearest to fc_target. The including deck defines the
-* parameter trim_code, the AC drive and fc_target (Hz); trim_print = 1 prints fc at every code.
+* parameter trim_code, the AC drive and fc_target (Hz); trim_print = 1 prints fc at every code, and
+* trim_strict = 1 fails the run when no code brings fc within 5 % of the target.
 .control
 let trim_try = 0
 let trim_best = -1
@@ -61,5 +62,11 @@ echo "trim_code = $&trim_best"
 echo "fc_mhz = $&fc_mhz"
 if trim_print = 1
   echo "fc_step_max_pct = $&fc_step_max"
+end
+if trim_strict = 1
+  if abs(fc_best / fc_target - 1) > 0.05
+    echo "Error: no trim code brings fc within 5 % of the target"
+    quit 1
+  end
 end
 .endc

@@ -9,6 +9,7 @@ vref out_i_n 0 0
 .control
 let fc_target = 2.1e6
 let trim_print = 1
+let trim_strict = 0
 .endc
 .include benches/lib/trim_search.ctl
 .end

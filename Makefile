@@ -1,0 +1,67 @@
+# phonepolyphase
+
+KIT ?= sky130
+CORNER ?= tt
+CONFIG := signoff/phonepolyphase.toml
+CELLS := pp_gm pp_cmfb pp_bias pp_tgate pp_testmux
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/corners.toml)
+BENCHES := filter offset noise im3 lowpass cmfb_loop bias_startup
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+ifneq ($(KIT),sky130)
+$(error unknown kit '$(KIT)': phonepolyphase is designed on sky130 only (PDK_ROOT/sky130A))
+endif
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error unknown corner '$(CORNER)': the corners are $(CORNERS) (signoff/corners.toml))
+endif
+
+.PHONY: all netlist sim sim-typ corners test unit signoff core model testmode mc-long clean
+
+all: netlist
+
+netlist: $(NETLISTS) build/bench/headroom_save.ctl
+
+build/bench/headroom_save.ctl: scripts/headroom_ctl.tcl spice/pp_section1.spice spice/pp_section2.spice
+	tclsh scripts/headroom_ctl.tcl build/bench
+
+# xschem needs a ~/.xschem folder, which an empty HOME lacks
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
+	@mkdir -p build/netlist $(HOME)/.xschem
+	tclsh scripts/netlist.tcl $* build/netlist
+
+sim-typ: netlist
+	signoff sim $(CONFIG) filter --corner tt
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every bench at every corner, with the temperatures and ramps that the rows name
+corners: netlist
+	@mkdir -p runs
+	( for corner in $(CORNERS); do \
+	    for bench in $(BENCHES); do \
+	      signoff sim $(CONFIG) $$bench --corner $$corner || echo "$$bench $$corner: FAILED"; \
+	    done; \
+	    signoff sim $(CONFIG) noise --corner $$corner --at temp=85 || echo "noise $$corner 85 C: FAILED"; \
+	    signoff sim $(CONFIG) im3 --corner $$corner --at temp=85 || echo "im3 $$corner 85 C: FAILED"; \
+	    signoff sim $(CONFIG) bias_startup --corner $$corner --at tramp=100u || echo "bias_startup $$corner 100u: FAILED"; \
+	  done ) 2>&1 | tee runs/corners.log
+
+unit: netlist
+	tclsh tests/all.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# the CI command
+test: netlist
+	tclsh tests/all.tcl
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+core model testmode mc-long:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+phonepolyphase lowpass: I and Q gain match with the cross-coupling off
+.param trim_code=9 xcouple_off_level=0 inputs_short_level=0
+.include benches/lib/filter_fixture.sp
+
+vsig_i_p src_i_p vcm dc 0 ac 0.5
+vsig_i_n src_i_n vcm dc 0 ac 0.5 180
+vsig_q_p src_q_p vcm dc 0 ac 0.5 -90
+vsig_q_n src_q_n vcm dc 0 ac 0.5 90
+
+.control
+let fc_target = 2e6
+let trim_print = 0
+let trim_strict = 1
+.endc
+.include benches/lib/trim_search.ctl
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam xcouple_off_level=1
+reset
+ac lin 1 100k 100k
+let gain_i = vm(out_i_p, out_i_n)
+let gain_q = vm(out_q_p, out_q_n)
+wrdata lowpass.txt gain_i gain_q
+.endc
+.end

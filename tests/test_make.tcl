@@ -1,0 +1,29 @@
+# The make targets refuse a wrong kit or corner with a clear message
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc make_output {args} {
+    set code [catch {exec make -s -C $::root {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+test kit-1 {an unknown kit stops make} -body {
+    lassign [make_output -n netlist KIT=nokit] code output
+    list $code [string match "*unknown kit 'nokit'*sky130*" $output]
+} -result {1 1}
+
+test corner-1 {an unknown corner stops make} -body {
+    lassign [make_output -n sim BENCH=filter CORNER=nokit] code output
+    list $code [string match "*unknown corner 'nokit'*tt ss ff*" $output]
+} -result {1 1}
+
+test corner-2 {a known corner passes the check} -body {
+    lassign [make_output -n sim BENCH=filter CORNER=ss] code output
+    list $code [string match "*signoff sim*--corner ss*" $output]
+} -result {0 1}
+
+cleanupTests
+if {$::tcltest::numTests(Failed)} { exit 1 }
