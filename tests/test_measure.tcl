@@ -282,6 +282,30 @@ test lowpass-2 {a garbled gain fails} -body {
     post_figures lowpass.tcl $folder
 } -returnCodes error -match glob -result {*not a number*}
 
+test cmfb-1 {the lower loop gain and phase margin, node 1 lower in gain, node 2 in margin} -body {
+    set folder [scratch]
+    write_file [file join $folder cmfb_loops.txt] \
+        "loop loop_gain_db phase_margin_deg ctl_v cm_error_mv\n1 35.0 70.0 0.61 -4.0\n2 41.0 52.0 0.64 2.0\n"
+    set result [post_figures cmfb_loop.tcl $folder]
+    list [figure $result loop_gain_db] [figure $result phase_margin_deg] [figure $result cm_error_mv] \
+        [figure $result ctl_v_node2]
+} -result {35 52 4 0.64}
+
+test cmfb-2 {the same with the nodes exchanged} -body {
+    set folder [scratch]
+    write_file [file join $folder cmfb_loops.txt] \
+        "loop loop_gain_db phase_margin_deg ctl_v cm_error_mv\n1 41.0 52.0 0.64 2.0\n2 35.0 70.0 0.61 -4.0\n"
+    set result [post_figures cmfb_loop.tcl $folder]
+    list [figure $result loop_gain_db] [figure $result phase_margin_deg] [figure $result cm_error_mv]
+} -result {35 52 4}
+
+test cmfb-3 {one loop missing fails} -body {
+    set folder [scratch]
+    write_file [file join $folder cmfb_loops.txt] \
+        "loop loop_gain_db phase_margin_deg ctl_v cm_error_mv\n1 41.0 52.0 0.64 2.0\n"
+    post_figures cmfb_loop.tcl $folder
+} -returnCodes error -match glob -result {*expected two loops*}
+
 proc noise_expected {} {
     set e2 [expr {4 * 1.380649e-23 * 300.15 * 1e3}]
     set a 0.5

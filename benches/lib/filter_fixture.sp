@@ -1,6 +1,5 @@
-* Bench fixture of pp_filter: supply, static control pins, pin loads, 2 kOhm per input pin.
-* The including deck defines trim_code, xcouple_off_level, inputs_short_level (0 or 1) and
-* drives src_i_p, src_i_n, src_q_p, src_q_n; its sources are referenced to the vcm pin.
+* pp_filter in its bench fixture. The including deck drives src_i_p, src_i_n, src_q_p and src_q_n
+* with sources referenced to the vcm pin.
 .include spice/pp_section1.spice
 .include spice/pp_section2.spice
 .include spice/pp_filter.spice
@@ -8,28 +7,4 @@
 xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm
 + trim0 trim1 trim2 trim3 xcouple_off inputs_short atest_sel0 atest_sel1 atest_p atest_n pp_filter
 
-vsupply vdd 0 {vdd}
-
-* static logic levels
-vtrim0 trim0 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vtrim3 trim3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vxcouple xcouple_off 0 {vdd*xcouple_off_level}
-vshort inputs_short 0 {vdd*inputs_short_level}
-vsel0 atest_sel0 0 0
-vsel1 atest_sel1 0 0
-
-* mixer source impedance
-rsrc_ip src_i_p in_i_p 2k
-rsrc_in src_i_n in_i_n 2k
-rsrc_qp src_q_p in_q_p 2k
-rsrc_qn src_q_n in_q_n 2k
-
-* next stage and test pins
-cload_ip out_i_p 0 0.2p
-cload_in out_i_n 0 0.2p
-cload_qp out_q_p 0 0.2p
-cload_qn out_q_n 0 0.2p
-cload_tp atest_p 0 2p
-cload_tn atest_n 0 2p
+.include benches/lib/filter_pins.sp

@@ -175,3 +175,11 @@ proc measure::report {name value} {
 proc measure::gain_match_db {gain_a gain_b} {
     return [expr {abs([db $gain_a] - [db $gain_b])}]
 }
+
+proc measure::lowest {args} {
+    if {![llength $args]} { fail "lowest of nothing" }
+    foreach value $args {
+        if {![string is double -strict $value]} { fail "'$value' is not a number" }
+    }
+    return [::tcl::mathfunc::min {*}$args]
+}
