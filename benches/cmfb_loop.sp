@@ -24,6 +24,15 @@ iinj2 0 cm_2i_in dc 0 ac 0
 let fc_target = 2e6
 let trim_print = 0
 let trim_strict = 1
+* made here, in the constant plot, so that they outlive the analyses below
+let ctl_1_v = 0
+let ctl_2_v = 0
+let cm_error_1_mv = 0
+let cm_error_2_mv = 0
+let loop_gain_1_db = 0
+let loop_gain_2_db = 0
+let phase_margin_1_deg = 0
+let phase_margin_2_deg = 0
 .endc
 .include benches/lib/trim_search.ctl
 .control

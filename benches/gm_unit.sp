@@ -47,6 +47,8 @@ set supply = "$&vsupply"
 let gm_pair_us = 1e6 * @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 set gm_pair = "$&gm_pair_us"
 echo "gm_pair_us = $gm_pair"
+let switch_ron_ohm = 1 / @m.xdut.xm7.msky130_fd_pr__nfet_01v8[gds]
+echo "switch_ron_ohm = $&switch_ron_ohm"
 
 ac lin 1 10k 10k
 let gm_unit_us = 1e6 * real((i(vop) - i(von)) / 2)

@@ -1,4 +1,5 @@
-* Double-injection loop gain. The including deck leaves, in its current AC plot:
+* Double-injection loop gain into the vectors loop_gain_db, phase_margin_deg and unity_gain_mhz, which
+* the including deck prints. It leaves, in its current AC plot:
 * di_vx di_vy (voltage run: driver side, load side) and di_ix di_iy (current run: into driver side, into load side).
 .control
 let di_missing = 0
@@ -65,7 +66,6 @@ while di_logf[di_k + 1] < 3
 end
 let di_a = (3 - di_logf[di_k]) / (di_logf[di_k + 1] - di_logf[di_k])
 let loop_gain_db = di_db[di_k] + di_a * (di_db[di_k + 1] - di_db[di_k])
-echo "loop_gain_db = $&loop_gain_db"
 
 * first unity-gain crossing from above
 if di_db[0] < 0
@@ -89,6 +89,4 @@ let di_a = di_db[di_k] / (di_db[di_k] - di_db[di_k + 1])
 let di_fu = 10 ^ (di_logf[di_k] + di_a * (di_logf[di_k + 1] - di_logf[di_k]))
 let unity_gain_mhz = di_fu / 1e6
 let phase_margin_deg = 180 + di_phase[di_k] + di_a * (di_phase[di_k + 1] - di_phase[di_k])
-echo "unity_gain_mhz = $&unity_gain_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
 .endc

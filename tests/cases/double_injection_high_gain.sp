@@ -26,4 +26,9 @@ let di_ix = i(vinj)
 let di_iy = 1 - i(vinj)
 .endc
 .include benches/lib/double_injection.ctl
+.control
+echo "loop_gain_db = $&loop_gain_db"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_mhz = $&unity_gain_mhz"
+.endc
 .end

@@ -25,4 +25,9 @@ let di_vy = ac1.v(y)
 let di_ix = i(vinj)
 .endc
 .include benches/lib/double_injection.ctl
+.control
+echo "loop_gain_db = $&loop_gain_db"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_mhz = $&unity_gain_mhz"
+.endc
 .end
