@@ -1,0 +1,82 @@
+pp_bias start-up from a supply ramp
+.param tramp=1u
+.param tsettle=15u
+
+* separate supplies for the bias and for each load, one ramp for all
+vbias vddb 0 pwl(0 0 {tramp} {vdd})
+vloadn vddn 0 pwl(0 0 {tramp} {vdd})
+vloadp vddp 0 pwl(0 0 {tramp} {vdd})
+
+* code 9: trim0 and trim3 high
+xbias vddb 0 0 vddb vbn vbp vcm vddb 0 pp_bias
+
+* filter loads: 220 tails on vbn, 210 PMOS loads on vbp, vcm decoupling
+xtails vddn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=220 m=220
+xloads 0 vbp vddp vddp sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=210 m=210
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+* estimated wiring of the bias nets across the filter
+cw_vbn vbn 0 0.5p
+cw_vbp vbp 0 0.5p
+cw_vcm vcm 0 0.2p
+
+.tran 2n {tramp+tsettle}
+.options method=gear maxstep=20n
+
+.control
+save time v(vddb) v(vbn) v(vbp) v(vcm) i(vbias) i(vloadn) i(vloadp)
+run
+
+let vfinal = v(vddb)[length(time)-1]
+let v95 = 0.95*vfinal
+meas tran t95 when v(vddb)=$&v95 rise=1
+let tend = time[length(time)-1]
+let tavg = tend - 1u
+meas tran in_final avg i(vloadn) from=$&tavg to=$&tend
+meas tran ip_final avg i(vloadp) from=$&tavg to=$&tend
+meas tran idd_final avg i(vbias) from=$&tavg to=$&tend
+
+* the current stays inside the 2 % band from the sample after the last one outside it
+let index = vector(length(time))
+let outn = abs(i(vloadn) - in_final) gt 0.02*abs(in_final)
+let outp = abs(i(vloadp) - ip_final) gt 0.02*abs(ip_final)
+let lastn = vecmax(outn*index)
+let lastp = vecmax(outp*index)
+let last = lastn + (lastp - lastn)*(lastp gt lastn)
+
+* a band held for less than 5 us does not show a settled bias, so the run fails
+if last >= length(time) - 1
+  echo "startup: load current never inside the 2 % band"
+  quit 1
+end
+let tin = time[last + 1]
+if tend - tin < 5u
+  echo "startup: load current not settled 5 us before the end of the run"
+  quit 1
+end
+
+* settled before the supply reached 95 % counts as zero
+let tn = time[lastn + 1] - t95
+let tn = abs(tn*(tn gt 0))
+let tp = time[lastp + 1] - t95
+let tp = abs(tp*(tp gt 0))
+let startup = abs((tin - t95)*(tin gt t95))*1e6
+let startn = tn*1e6
+let startp = tp*1e6
+let ituu = -in_final/220*1e6
+let ipu = -ip_final/210*1e6
+let iddu = -idd_final*1e6
+let vbnf = v(vbn)[length(time)-1]
+let vbpf = v(vbp)[length(time)-1]
+let vcmf = v(vcm)[length(time)-1]
+echo "startup_us = $&startup"
+echo "startup_vbn_us = $&startn"
+echo "startup_vbp_us = $&startp"
+echo "vbn_v = $&vbnf"
+echo "vbp_v = $&vbpf"
+echo "vcm_v = $&vcmf"
+echo "it_load_ua = $&ituu"
+echo "ip_load_ua = $&ipu"
+echo "idd_bias_ua = $&iddu"
+.endc
+.end
