@@ -306,6 +306,35 @@ test cmfb-3 {one loop missing fails} -body {
     post_figures cmfb_loop.tcl $folder
 } -returnCodes error -match glob -result {*expected two loops*}
 
+# settle instant of the RC cases: step at 2.0005 us, tau (1k || 1M) C, 2 % after tau ln 50
+proc startup_expected {tau} {
+    return [expr {2.0005 + $tau * 1000.0 / 1001.0 * log(50) - 0.95}]
+}
+
+test startup-1 {start-up time is the later settling, the vbn load slower} -body {
+    lassign [spice startup_rc.sp] code output
+    list $code [expr {abs([figure $output startup_us] - [startup_expected 1.0]) < 0.02}] \
+        [expr {abs([figure $output startup_vbp_us] - [startup_expected 0.5]) < 0.02}]
+} -result {0 1 1}
+
+test startup-2 {start-up time is the later settling, the vbp load slower} -body {
+    lassign [spice startup_rc.sp {".param tau_n=1u tau_p=0.5u" ".param tau_n=0.5u tau_p=1u"}] code output
+    list $code [expr {abs([figure $output startup_us] - [startup_expected 1.0]) < 0.02}] \
+        [expr {abs([figure $output startup_vbn_us] - [startup_expected 0.5]) < 0.02}]
+} -result {0 1 1}
+
+test startup-3 {a current still moving at the end of the run fails} -body {
+    lassign [spice startup_rc.sp {".param tau_n=1u tau_p=0.5u" ".param tau_n=3u tau_p=0.5u"}] code output
+    list [expr {$code != 0}] [string match "*startup: load current*" $output] \
+        [regexp -line {^startup_us = } $output]
+} -result {1 1 0}
+
+test startup-4 {a bias settled before the supply reaches 95 % reads zero} -body {
+    lassign [spice startup_rc.sp {"pwl(0 0 2u 0 2.001u 1)" "pwl(0 0 0.1u 0 0.101u 1)"
+        ".param tau_n=1u tau_p=0.5u" ".param tau_n=0.1u tau_p=0.1u"}] code output
+    list $code [figure $output startup_us]
+} -result {0 0}
+
 proc noise_expected {} {
     set e2 [expr {4 * 1.380649e-23 * 300.15 * 1e3}]
     set a 0.5

@@ -1,0 +1,41 @@
+* Start-up time: from the supply (node vddb) reaching 95 % until the currents of vloadn and vloadp
+* stay within 2 % of their final values (mean of the last 1 us); vbias carries the bias's own supply.
+* A current that never settles, or holds the band for less than 5 us, fails the run.
+.control
+let vfinal = v(vddb)[length(time)-1]
+let v95 = 0.95*vfinal
+meas tran t95 when v(vddb)=$&v95 rise=1
+let tend = time[length(time)-1]
+let tavg = tend - 1u
+meas tran in_final avg i(vloadn) from=$&tavg to=$&tend
+meas tran ip_final avg i(vloadp) from=$&tavg to=$&tend
+meas tran idd_final avg i(vbias) from=$&tavg to=$&tend
+
+* the current stays inside the 2 % band from the sample after the last one outside it
+let index = vector(length(time))
+let outn = abs(i(vloadn) - in_final) gt 0.02*abs(in_final)
+let outp = abs(i(vloadp) - ip_final) gt 0.02*abs(ip_final)
+let lastn = vecmax(outn*index)
+let lastp = vecmax(outp*index)
+let last = lastn + (lastp - lastn)*(lastp gt lastn)
+
+* a band held for less than 5 us does not show a settled bias, so the run fails
+if last >= length(time) - 1
+  echo "startup: load current never inside the 2 % band"
+  quit 1
+end
+let tin = time[last + 1]
+if tend - tin < 5u
+  echo "startup: load current not settled 5 us before the end of the run"
+  quit 1
+end
+
+* settled before the supply reached 95 % counts as zero
+let tn = time[lastn + 1] - t95
+let tn = abs(tn*(tn gt 0))
+let tp = time[lastp + 1] - t95
+let tp = abs(tp*(tp gt 0))
+let startup = abs((tin - t95)*(tin gt t95))*1e6
+let startn = tn*1e6
+let startp = tp*1e6
+.endc
