@@ -7,6 +7,8 @@ CELLS := pp_gm pp_cmfb pp_bias pp_tgate pp_testmux
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/corners.toml)
 BENCHES := filter offset noise im3 lowpass cmfb_loop bias_startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+space := $(subst ,, )
+comma := ,
 
 ifneq ($(KIT),sky130)
 $(error unknown kit '$(KIT)': phonepolyphase is designed on sky130 only (PDK_ROOT/sky130A))
@@ -15,7 +17,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)': the corners are $(CORNERS) (signoff/corners.toml))
 endif
 
-.PHONY: all netlist sim sim-typ corners test unit signoff core model testmode mc-long clean
+.PHONY: all netlist sim sim-typ corners crossings test unit signoff core model testmode mc-long clean
 
 all: netlist
 
@@ -35,17 +37,23 @@ sim-typ: netlist
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# every bench at every corner, with the temperatures and ramps that the rows name
+# every bench at every corner, with the temperatures and ramps that its rows name, no mismatch
 corners: netlist
 	@mkdir -p runs
-	( for corner in $(CORNERS); do \
-	    for bench in $(BENCHES); do \
-	      signoff sim $(CONFIG) $$bench --corner $$corner || echo "$$bench $$corner: FAILED"; \
-	    done; \
-	    signoff sim $(CONFIG) noise --corner $$corner --at temp=85 || echo "noise $$corner 85 C: FAILED"; \
-	    signoff sim $(CONFIG) im3 --corner $$corner --at temp=85 || echo "im3 $$corner 85 C: FAILED"; \
-	    signoff sim $(CONFIG) bias_startup --corner $$corner --at tramp=100u || echo "bias_startup $$corner 100u: FAILED"; \
+	( for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 \
+	      || echo "$$bench: FAILED"; \
 	  done ) 2>&1 | tee runs/corners.log
+
+# the crossings of the ranges, once outside CI; the log is kept
+CROSSINGS := ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply,ss_hot_high
+crossings: netlist
+	@mkdir -p runs
+	( for bench in filter im3 cmfb_loop testmux; do \
+	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || echo "$$bench: FAILED"; \
+	  done; \
+	  signoff sim crossings/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 5 \
+	    || echo "bias_startup: FAILED" ) 2>&1 | tee runs/crossings.log
 
 unit: netlist
 	tclsh tests/all.tcl

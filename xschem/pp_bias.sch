@@ -508,17 +508,17 @@ C {lab_pin.sym} 2320 310 0 1 {name=l104 lab=vs}
 C {lab_pin.sym} 2280 340 0 0 {name=l105 lab=vg}
 C {lab_pin.sym} 2320 370 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 2320 340 0 1 {name=l107 lab=vss}
-T {tail replica with its gate on the divider, so vcm = vgs(I_t) / 0.595} 2360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 180 0 0 {name=RA[14:0]
+T {tail replica with its gate on the divider, so vcm = vgs(I_t) / 0.629} 2360 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 180 0 0 {name=RA[12:0]
 W=0.35
 L=61
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 150 0 1 {name=l108 lab=vcm,a[13:0]}
-C {lab_pin.sym} 2600 210 0 1 {name=l109 lab=a[13:0],vg}
+C {lab_pin.sym} 2600 150 0 1 {name=l108 lab=vcm,a[11:0]}
+C {lab_pin.sym} 2600 210 0 1 {name=l109 lab=a[11:0],vg}
 C {lab_pin.sym} 2580 180 0 0 {name=l110 lab=vss}
-T {15 units} 2660 160 0 0 0.2 0.2 {}
+T {13 units: vcm about 70 mV below 15 units, which the loads need at ss, 85 C, code 15} 2660 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 340 0 0 {name=RB[21:0]
 W=0.35
 L=61
@@ -528,7 +528,7 @@ mult=1}
 C {lab_pin.sym} 2600 310 0 1 {name=l111 lab=vg,b[20:0]}
 C {lab_pin.sym} 2600 370 0 1 {name=l112 lab=b[20:0],vss}
 C {lab_pin.sym} 2580 340 0 0 {name=l113 lab=vss}
-T {22 of 37 units, 2.2 Mohm in all} 2660 320 0 0 0.2 0.2 {}
+T {22 of 35 units, 2.1 Mohm in all} 2660 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 180 0 0 {name=CA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 150 0 1 {name=l114 lab=vcm}
 C {lab_pin.sym} 2800 210 0 1 {name=l115 lab=vg}

@@ -1,0 +1,109 @@
+# phonepolyphase
+
+phonepolyphase is the channel-select filter of a low-IF 2.4 GHz receiver on SKY130: a second-order
+complex (polyphase) gm-C bandpass centred at +2.00 MHz with a 1 MHz band. It takes the I and Q outputs
+of the mixers and passes only the positive-frequency channel, so the image at -2 MHz is rejected inside
+the filter. A second-order Butterworth lowpass (0.5 MHz) is built from two lossy gm-C integrators per
+channel, and cross-coupled transconductors between I and Q shift it to +2 MHz.
+
+Every transconductor is a whole number of one unit cell, pp_gm, a source-degenerated NMOS pair with split
+tails and PMOS current-source loads. A 4-bit trim shorts the same pattern of res_high_po segments in the
+constant-gm bias resistor and in every cell's degeneration ladder, so gm Rs stays fixed while the centre
+frequency moves by about 5 % a code.
+
+## Block diagram
+
+```
+             +---------------- pp_section1 ----------------+   +-------- pp_section2 --------+
+ in_i -[sw]--+-[Gin 6]-> (1I) --[G 3]-------------------------+-> (2I) -----------------------+--> out_i
+             |           ^  |  [-G 3 on itself]  [CMFB]      |    ^ |  [-G 3 on itself] [CMFB] |
+             |           |  +--[+Gx 17]--> (1Q)              |    | +--[+Gx 17]--> (2Q)        |
+             |           +-----[-Gx 17]--- (1Q)              |    +----[-Gx 17]--- (2Q)        |
+             |           ^-----[-G 3]------------------------------- (2I)                       |
+ in_q -[sw]--+-[Gin 6]-> (1Q) ... the same with I and Q exchanged and the sign of Gx changed ...+--> out_q
+             +---------------------------------------------+   +-----------------------------+
+ pp_bias (constant-gm, start-up, trim[3:0], vcm replica) -> vbn, vbp, vcm to every cell
+ pp_testmux (atest_sel[1:0]) -> atest_p, atest_n: open, outputs I, outputs Q, vcm and vbn
+```
+
+Each node carries a floating MIM capacitor between its two sides and a grounded part, and one pp_cmfb:
+a differential-difference amplifier that drives NMOS correction sinks at its node. The test switches
+(pp_tgate) put the Gx inputs on vcm when `xcouple_off` is 1 (two real lowpass channels) and the Gin
+inputs on vcm when `inputs_short` is 1.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| in_i_p, in_i_n, in_q_p, in_q_n | input | from the mixers, common mode at vcm |
+| out_i_p, out_i_n, out_q_p, out_q_n | output | node 2, for a next stage of about 0.2 pF a pin |
+| vcm | output | common-mode reference for the mixers, high impedance, decoupled on chip |
+| trim[3:0] | input | centre-frequency trim, static; code 15 is the highest frequency |
+| xcouple_off | input | 1: cross-coupling off, two real lowpass channels |
+| inputs_short | input | 1: the inputs leave the pins and go to vcm |
+| atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn |
+| atest_p, atest_n | output | analog test pins, for DC and slow measurements |
+
+## Results
+
+Every figure below comes from one whole run of `signoff run signoff/phonepolyphase.toml` on the
+schematic (xschem netlists with estimated wire loads; nothing is drawn yet). Worst means the worst
+corner, temperature, ramp or mismatch sample that the row names.
+
+| Row | Limit | Worst | Where | Typical (tt) |
+|---|---|---|---|---|
+| Image rejection, no mismatch | at least 28 dB | 35.5 dB | tt | 35.5 dB |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.4 dB | ss, sample 13 | |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.71 dB | ss | -0.67 dB |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.958 MHz | ss (code 13) | 2.010 MHz (code 9) |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 7.1 mV | ff, sample 8 | |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 261 uVrms (missed) | ss, 85 C | |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -38.5 dBc | ss | -43.3 dBc |
+| Headroom of pairs and tails | at least 0 mV | 112 mV | ss, 85 C | |
+| Supply current | at most 750 uA | 714 uA | tt | 714 uA |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.050 dB | tt, sample 6 | |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.1 dB | ss | 40.4 dB |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.6 deg | ff | 61.6 deg |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 1.29 us | ss, 1 us ramp | 1.07 us |
+
+The noise row is missed and stands in signoff/pending with its analysis. The model, the test sequencer,
+the layout of section 1 and the make targets core, model, testmode and mc-long are not built yet, so
+their rows are not measured; signoff/pending lists each of them. The run ends SIGNOFF OPEN: every
+failure is on that list, and nothing is signed off.
+
+## Use
+
+Set up and run the filter at the typical corner (the netlists are made from the xschem cells first):
+
+    make sim-typ
+
+It prints the trim code that the bench chose, the centre frequency at every code, the image rejection,
+the passband gain and the supply current. Test everything, as CI does:
+
+    make test
+
+`make test` runs the project's own tests (known-answer tests of every measurement, and the make
+targets' checks) and then `signoff run signoff/phonepolyphase.toml`. `make corners` runs every bench at
+every corner and keeps the log in runs/corners.log, and `make sim BENCH=noise CORNER=ss` runs one bench
+at one corner. A corner or kit that does not exist stops make with a message (`make sim CORNER=nokit`).
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: `signoff run signoff/phonepolyphase.toml` simulates every row of the locked limits at its corners and mismatch samples. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending |
+| ngspice 45 | every simulation, one thread a run |
+| xschem | the leaf cells and their netlists |
+| SKY130 (sky130A under PDK_ROOT) | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
+| tclsh 8.6 with tcltest | the measurement scripts and the tests |
+| GNU make | the targets above |
+
+## Run time
+
+| Run | Time |
+|---|---|
+| One whole-filter transient of 20 us at tt, ngspice on one thread | 48 s of CPU |
+| `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs) | 20.4 min wall, 158 min of CPU |
+| `.ci/run` on 8 cores, from a fresh clone | CI_WALL |
+
+Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches,
+each of which searches all 16 trim codes before its own analysis.

@@ -1,0 +1,94 @@
+# Design notes
+
+Each design failure met on the way, with its cause and its fix. Figures name the run that made them;
+all of them come from the schematic.
+
+## Netlisting
+
+xschem writes a schematic's parameters (units=1) on its `.subckt` line only when it netlists the cell
+as a child. Netlisted as the top cell, pp_gm came out without `units`, and ngspice would have refused
+every `units=6` instance. `scripts/netlist.tcl` therefore places each leaf symbol once in a throw-away
+parent sheet and cuts the leaf's own `.subckt` block out of the parent's netlist.
+
+## Control loops in ngspice
+
+The trim search sets the code with `alterparam`. Written as `alterparam trim_code = $value`, ngspice 45
+refused it ("Wrong format") and silently kept the old code, so every pass simulated the same code.
+Written without spaces (`alterparam trim_code=$value`) it takes the value.
+
+## Kit devices and ngspice
+
+- `mult` alone does not multiply a kit device here: it scales the mismatch only, and the device carried
+  one unit of current. The CMFB sinks and the bias core (K = 4 acted as K = 1, 0.1 uA) both failed this way
+  in hand-written decks. The xschem symbols write `mult` and `m` together, which is what the cells use.
+- `alter ... ac phase` is ignored without a message; the source parameter is `acphase`. A sections run
+  that relied on it read 6 dB of image rejection.
+- `alter ... dc = $&vdd` inside an AC plot gave 0, so code 15 simulated as code 0. The trim pins are now
+  driven by parameter expressions and the code is set with `alterparam`.
+- ngspice `.param` expressions have no `mod()`; the trim bits use `floor()` arithmetic.
+- Under signoff, `max()` in a deck is a two-argument function, so the largest value of a vector is taken
+  with `vecmax()`.
+- A vector made with `let` after an analysis lives in that analysis' plot and is gone for the next one.
+  The CMFB loop bench lost its node-1 results this way ("no such variable"); they are now made at the start,
+  in the constant plot.
+
+## pp_gm
+
+- The trim switches at W = 4 gave 221 ohm at ss, -40 C with low R, about 7 % of one segment. At W = 8 they
+  give 106 ohm (gm_unit bench, schematic).
+- The pair gives gm = 23 uS at 2.55 uA rather than the 26.8 uS of the plan, and body effect adds to the
+  degeneration, so a unit is 5.25 uS instead of 6.7 uS at T near 1 (gm_unit at tt, schematic). T was kept
+  near 1 for IM3, and the node capacitors were sized from the measured G (7.1 pF differential).
+
+## pp_cmfb
+
+- PMOS diode loads in the amplifier put its diode node level with the pair sources at ss, -40 C (pfet Vsg
+  1.12 to 1.33 V), so the pairs were in triode. The vcm-side current is now folded through a PMOS cascode
+  with its gate at vss.
+- The first control node, a 1.3 uA diode mirrored 17:1 into L = 2 sinks, put the second pole near 4 to
+  5 MHz and left 28.9 degrees. One short, narrow sink device a unit and 0.6 I_t in a four-device diode give
+  64 degrees (cmfb_unit at tt, schematic).
+- L = 1 sinks nearly halved the node's common-mode resistance (38 dB). The sinks are now cascoded, with the
+  cascode gate on its own 0.4 I_t long diode, because a vbn gate left the sinks at 0.12 V.
+- A block fixture without a differential load drifted by 100 to 430 mV under mismatch and saturated the
+  amplifier pairs. The fixture now has a 50 kOhm res_high_po across the outputs for the node's damping cell.
+
+## pp_bias
+
+- A start-up pull-up (W = 0.42, L = 8, gate at vss) was stronger than the detector, so the injector never
+  turned off. The pull-up is now gated by the core's NMOS gate and the detector is stronger.
+- vcm from vdd - I_t R or from a plain diode did not track from -40 C to 85 C at ss: one overshot and the
+  other undershot the narrow window at ss, 85 C. A tail replica whose gate is on a divider from vcm, which
+  multiplies a nearly constant Vgs, fixes it.
+- One pair unit in the core gave sigma(I_t) of 9.7 %. Two units, with the resistor units doubled in
+  parallel, give 5.5 % (16 samples, schematic).
+- vbp slewed its 40 pF of load gates in 2.75 us at ss. A self-disabling pull-down booster brings start-up
+  to 1.29 us (bias_startup at ss, 1 us ramp, schematic).
+
+## Filter
+
+- Noise misses its row: 261 uVrms at ss, 85 C against 150 (sign-off run, schematic). The plan assumed a
+  noise factor of 3 for the cells; the first cut is near 10. A `.noise` run with per-device summaries at tt,
+  85 C (code 10) puts about a quarter of the output noise power in the CMFB sinks, which run near weak
+  inversion, and most of the rest in the Gx cells' loads, pairs and tails. The load gm is the lever, but a
+  larger load overdrive needs headroom that ss, 85 C does not have (15 mV of load margin at code 15). This
+  is attempt 1 of 3, listed in signoff/pending.
+- At ss, -40 C with mismatch, the operating point of the filter bench converges only through ngspice's
+  transient fallback (gmin and source stepping fail), which powers the supply up like a start-up. The
+  figures of those runs are in line with the others; a nodeset for the bias nodes is the next step.
+
+## Crossings
+
+`make crossings` runs the filter, im3, cmfb_loop, testmux and bias_startup benches once at the crossings
+of the ranges (crossings/crossings.toml), outside CI, and keeps the log in runs/crossings.log.
+
+- At ss, 85 C with high passives the trim needs code 15, the bias current is 1.6 times typical, and vcm
+  was 1.371 V. The loads were left with about 15 mV, the CMFB loop gain fell to 24.5 dB against the
+  30 dB limit and the passband gain to -3.77 dB (crossing run, schematic). The vcm divider of pp_bias was
+  15:22 units. At 14:22 the loop gain read 27.9 dB with 85 mV of pair and tail headroom; at 13:22 it reads
+  30.3 dB with 58 mV of headroom, the passband gain -1.91 dB and IM3 -47.4 dBc (crossing runs, schematic).
+  13:22 is kept. The pairs and tails keep less than the plan's 0.1 V there, and the loop gain has almost
+  no margin at that crossing.
+- At ss, -40 C with low passives, ff at -40 C and ss, 85 C with high passives the trim sits at an end of
+  its range (codes 0, 0 and 15) and still lands within 3 % of 2.00 MHz, but there is no code to spare for
+  mismatch at those crossings.
