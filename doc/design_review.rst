@@ -23,14 +23,14 @@ part is not built yet stays open and is listed in ``signoff/pending``.
      - ``filter`` at tt prints ``irr_db``, which must be positive and near the ideal 36.1 dB. The
        known-answer test ``filter-1`` runs the filter bench's own measurement on an ideal complex
        filter (36.14 dB), and ``filter-3`` shows that the wrong sign fails the run. The sign-off run
-       reads 35.5 dB at tt (schematic).
+       reads 35.6 dB at tt (schematic).
    * - DR2
      - At ss, 1.71 V and 85 C with high R and C, trimming only the bias resistor with T = 0.5 nearly
        doubles every overdrive and pushes the loads into triode.
      - blocker
      - The trim shorts the same segment pattern in the bias resistor and in every degeneration
        ladder, so T = gm Rs stays fixed and gm rises only as G must.
-     - Row ``headroom`` (``im3.sat_margin_mv`` at ss, -40 C and 85 C, at the centred code): 112 mV at
+     - Row ``headroom`` (``im3.sat_margin_mv`` at ss, -40 C and 85 C, at the centred code): 58 mV at
        ss, 85 C in the sign-off run (schematic). The noise bench prints its trim code.
    * - DR3
      - Noise referred by the quadrature gain alone reads sqrt(2) low, and ngspice's inoise from one
@@ -47,13 +47,13 @@ part is not built yet stays open and is listed in ``signoff/pending``.
        so the largest step is 1/18 (5.6 %).
      - The ``filter`` bench prints fc at all 16 codes (``fc_mhz_codeN``) and ``fc_step_max_pct``
        at every corner (4.9 % at tt, schematic), and the ``centre_frequency`` row holds at every
-       corner (1.958 MHz worst, ss).
+       corner (1.954 MHz worst, ss).
    * - DR5
      - Under a constant-gm bias the overdrive scales with gm over mobility, so IM3 is worst at -40 C
        with low passives.
      - major
      - T fixed by the trim; IM3 budgeted at ss, -40 C.
-     - ``im3`` at every corner (-38.5 dBc worst, ss, schematic); the crossings run once outside CI by
+     - ``im3`` at every corner (-38.3 dBc worst, ss, schematic); the crossings run once outside CI by
        ``make crossings``, kept in ``runs/crossings.log``.
    * - DR6
      - The strobe came in the last cycle of each hold and left the tester 20 ns.
@@ -74,7 +74,7 @@ part is not built yet stays open and is listed in ``signoff/pending``.
      - major
      - Partial control through the sinks, a low-impedance control node (a diode that the sinks
        mirror) and a grounded part of each node capacitance.
-     - ``cmfb_loop`` at tt, ss and ff at the centred code: 60.6 degrees worst (ff, schematic).
+     - ``cmfb_loop`` at tt, ss and ff at the centred code: 61.1 degrees worst (ff, schematic).
    * - R2.1
      - A plain im3 deck runs at the mid code, so IM3 and headroom can pass in an untrimmed filter
        while the trimmed one fails (at ss and 85 C the centred code raises the overdrive by a further

@@ -51,21 +51,23 @@ corner, temperature, ramp or mismatch sample that the row names.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.5 dB | tt | 35.5 dB |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.4 dB | ss, sample 13 | |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.71 dB | ss | -0.67 dB |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.958 MHz | ss (code 13) | 2.010 MHz (code 9) |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 7.1 mV | ff, sample 8 | |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 261 uVrms (missed) | ss, 85 C | |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -38.5 dBc | ss | -43.3 dBc |
-| Headroom of pairs and tails | at least 0 mV | 112 mV | ss, 85 C | |
+| Image rejection, no mismatch | at least 28 dB | 35.6 dB | tt | 35.6 dB |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.7 dB | ss, sample 2 | |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.63 dB | ff | -0.59 dB |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.954 MHz | ss (code 13) | 2.007 MHz (code 9) |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 6.8 mV | ff, sample 6 | |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 241 uVrms (missed) | ss, 85 C | |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -38.3 dBc | ss | -43.1 dBc |
+| Headroom of pairs and tails | at least 0 mV | 58 mV | ss, 85 C | |
 | Supply current | at most 750 uA | 714 uA | tt | 714 uA |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.050 dB | tt, sample 6 | |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.1 dB | ss | 40.4 dB |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.6 deg | ff | 61.6 deg |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.043 dB | tt, sample 9 | |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 40.0 dB | ff | 40.6 dB |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 61.1 deg | ff | 61.9 deg |
 | Bias start-up, 1 us and 100 us ramps | at most 5 us | 1.29 us | ss, 1 us ramp | 1.07 us |
 
-The noise row is missed and stands in signoff/pending with its analysis. The model, the test sequencer,
+The noise row is missed and stands in signoff/pending with its analysis. The crossings of the ranges
+(`make crossings`, runs/crossings.log) are outside CI; there the CMFB loop gain at ss, 85 C with high
+passives has almost no margin over its 30 dB limit. The model, the test sequencer,
 the layout of section 1 and the make targets core, model, testmode and mc-long are not built yet, so
 their rows are not measured; signoff/pending lists each of them. The run ends SIGNOFF OPEN: every
 failure is on that list, and nothing is signed off.
@@ -102,7 +104,7 @@ at one corner. A corner or kit that does not exist stops make with a message (`m
 | Run | Time |
 |---|---|
 | One whole-filter transient of 20 us at tt, ngspice on one thread | 48 s of CPU |
-| `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs) | 20.4 min wall, 158 min of CPU |
+| `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs) | 18.4 min wall, 144 min of CPU |
 | `.ci/run` on 8 cores, from a fresh clone | CI_WALL |
 
 Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches,

@@ -67,7 +67,8 @@ Written without spaces (`alterparam trim_code=$value`) it takes the value.
 
 ## Filter
 
-- Noise misses its row: 261 uVrms at ss, 85 C against 150 (sign-off run, schematic). The plan assumed a
+- Noise misses its row: 261 uVrms at ss, 85 C against 150 in the first sign-off run, 241 uVrms after vcm
+  was lowered (see Crossings), both schematic. The plan assumed a
   noise factor of 3 for the cells; the first cut is near 10. A `.noise` run with per-device summaries at tt,
   85 C (code 10) puts about a quarter of the output noise power in the CMFB sinks, which run near weak
   inversion, and most of the rest in the Gx cells' loads, pairs and tails. The load gm is the lever, but a
