@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $* build/netlist
 
 sim-typ: netlist
-	signoff sim $(CONFIG) filter --corner tt
+	signoff sim $(CONFIG) filter --corner tt --samples 0
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
