@@ -35,6 +35,7 @@ sim-typ: netlist
 	signoff sim $(CONFIG) filter --corner tt --samples 0
 
 sim: netlist
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: BENCH must be one of $(BENCHES)"; exit 1;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench at every corner, with the temperatures and ramps that its rows name, no mismatch

@@ -25,5 +25,10 @@ test corner-2 {a known corner passes the check} -body {
     list $code [string match "*signoff sim*--corner ss*" $output]
 } -result {0 1}
 
+test bench-1 {an unknown bench stops make sim} -body {
+    lassign [make_output sim BENCH=nobench] code output
+    list $code [string match "*BENCH must be one of*filter*" $output]
+} -result {1 1}
+
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }
