@@ -103,9 +103,9 @@ at one corner. A corner or kit that does not exist stops make with a message (`m
 
 | Run | Time |
 |---|---|
-| One whole-filter transient of 20 us at tt, ngspice on one thread | 48 s of CPU |
+| One whole-filter transient of 20 us at tt, ngspice on one thread, idle machine | 33 s of CPU |
 | `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs) | 18.4 min wall, 144 min of CPU |
-| `.ci/run` on 8 cores, from a fresh clone with an empty HOME | 15.0 min wall, 116 min of CPU |
+| `.ci/run` on 8 cores, from a fresh clone with an empty HOME | 15.8 min wall, 123 min of CPU |
 
 Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches,
 each of which searches all 16 trim codes before its own analysis.
