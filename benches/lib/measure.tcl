@@ -144,29 +144,6 @@ proc measure::im3_dbc {tone_low tone_high product_low product_high} {
     return [db [expr {max($product_low, $product_high) / min($tone_low, $tone_high)}]]
 }
 
-# -3 dB edges of a single-peaked magnitude curve and their mean
-proc measure::centre_frequency {frequency magnitude} {
-    set peak [::tcl::mathfunc::max {*}$magnitude]
-    set top [lsearch -exact $magnitude $peak]
-    set level [expr {$peak / sqrt(2)}]
-    if {[lindex $magnitude 0] >= $level || [lindex $magnitude end] >= $level} {
-        fail "the response does not fall 3 dB below its peak on both sides"
-    }
-    for {set i $top} {$i > 0 && [lindex $magnitude $i-1] >= $level} {incr i -1} {}
-    set low [edge $frequency $magnitude [expr {$i - 1}] $level]
-    for {set i $top} {$i < [llength $magnitude] - 1 && [lindex $magnitude $i+1] >= $level} {incr i} {}
-    set high [edge $frequency $magnitude $i $level]
-    return [list [expr {($low + $high) / 2}] $low $high]
-}
-
-proc measure::edge {frequency magnitude i level} {
-    set f0 [lindex $frequency $i]
-    set f1 [lindex $frequency $i+1]
-    set m0 [lindex $magnitude $i]
-    set m1 [lindex $magnitude $i+1]
-    return [expr {$f0 + ($f1 - $f0) * ($level - $m0) / ($m1 - $m0)}]
-}
-
 proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
