@@ -3,9 +3,10 @@ pp_bias start-up from a supply ramp
 .param tsettle=15u
 
 * separate supplies for the bias and for each load, one ramp for all
-vbias vddb 0 pwl(0 0 {tramp} {vdd})
-vloadn vddn 0 pwl(0 0 {tramp} {vdd})
-vloadp vddp 0 pwl(0 0 {tramp} {vdd})
+* The dc value serves the operating point of the started state, the ramp the transient.
+vbias vddb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vloadn vddn 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vloadp vddp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * code 9: trim0 and trim3 high
 xbias vddb 0 0 vddb vbn vbp vcm vddb 0 pp_bias
@@ -23,10 +24,35 @@ cw_vcm vcm 0 0.2p
 .tran 2n {tramp+tsettle}
 .options method=gear maxstep=20n
 
+* started state, for the operating point only: at zero supply the transient's own start has no
+* other solution than all nodes at 0 V
+.nodeset v(xbias.ng)=0.78 v(xbias.nd)=0.43 v(vbn)=0.76 v(vbp)=0.42 v(vcm)=1.19
+
 .control
+* the started state at this corner, kept in the constant plot for the start-up measurement
+let ref_in = 0
+let ref_ip = 0
+let ref_vbn = 0
+let ref_vbp = 0
+op
+let ref_in = i(vloadn)
+let ref_ip = i(vloadp)
+let ref_vbn = v(vbn)
+let ref_vbp = v(vbp)
+set startup_reference
+let ref_tail_ua = -ref_in/220*1e6
+echo "started_tail_ua = $&ref_tail_ua"
+echo "started_vbn_v = $&ref_vbn"
+echo "started_vbp_v = $&ref_vbp"
+
+* the design's tail current is a few uA at every corner; a reference near zero is the dead state
+if ref_tail_ua < 0.5
+  echo "Error: the operating point of the bias is not its started state"
+  quit 1
+end
+
 save time v(vddb) v(vbn) v(vbp) v(vcm) i(vbias) i(vloadn) i(vloadp)
 run
-
 .endc
 .include benches/lib/startup.ctl
 .control

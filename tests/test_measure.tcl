@@ -255,32 +255,108 @@ test im3-4 {the worse channel decides, Q worse} -body {
     format %.2f [figure [post_figures im3.tcl $folder] im3_dbc]
 } -result -40.00
 
+# an offset run and its pin-step run; through gives the share of the 50 mV step at each output
+proc offset_tables {folder offset_i offset_q {through_i 0.0} {through_q 0.0}} {
+    synthetic_table [file join $folder offset.txt] [list out_i [list $offset_i 0 0.01 2e6] \
+        out_q [list $offset_q 0 0.01 2e6] pins_i {0 0} pins_q {0 0}]
+    synthetic_table [file join $folder offset_step.txt] \
+        [list out_i [list [expr {$offset_i + 0.05 * $through_i}] 0 0.01 2e6] \
+        out_q [list [expr {$offset_q + 0.05 * $through_q}] 0 0.01 2e6] pins_i {0.05 0} pins_q {0.05 0}]
+}
+
 test offset-1 {worst absolute offset, Q worse and negative} -body {
     set folder [scratch]
-    synthetic_table [file join $folder offset.txt] {out_i {0.003 0 0.01 2e6} out_q {-0.007 0 0.01 2e6}}
+    offset_tables $folder 0.003 -0.007
     format %.3f [figure [post_figures offset.tcl $folder] offset_mv]
 } -result 7.000
 
 test offset-2 {worst absolute offset, I worse and negative} -body {
     set folder [scratch]
-    synthetic_table [file join $folder offset.txt] {out_i {-0.007 0 0.01 2e6} out_q {0.003 0 0.01 2e6}}
+    offset_tables $folder -0.007 0.003
     format %.3f [figure [post_figures offset.tcl $folder] offset_mv]
 } -result 7.000
 
+test offset-3 {share of the pin step at the outputs, I passing more} -body {
+    set folder [scratch]
+    offset_tables $folder 0.001 0.002 0.03 -0.01
+    set result [post_figures offset.tcl $folder]
+    list [format %.2f [figure $result short_through_i_pct]] [format %.2f [figure $result short_through_q_pct]] \
+        [format %.2f [figure $result short_through_pct]]
+} -result {3.00 -1.00 3.00}
+
+test offset-4 {share of the pin step at the outputs, Q passing more and negative} -body {
+    set folder [scratch]
+    offset_tables $folder 0.001 0.002 0.01 -0.04
+    format %.2f [figure [post_figures offset.tcl $folder] short_through_pct]
+} -result 4.00
+
+test offset-5 {a step that reaches the outputs at 0 dB fails: inputs_short not taken} -body {
+    set folder [scratch]
+    offset_tables $folder 0.001 0.002 1.0 1.0
+    post_figures offset.tcl $folder
+} -returnCodes error -match glob -result {*inputs_short is not taken*}
+
+test offset-6 {a step run with no step at the pins fails} -body {
+    set folder [scratch]
+    offset_tables $folder 0.001 0.002
+    synthetic_table [file join $folder offset_step.txt] \
+        {out_i {0.001 0} out_q {0.002 0} pins_i {0 0} pins_q {0 0}}
+    post_figures offset.tcl $folder
+} -returnCodes error -match glob -result {*no step at the pins*}
+
+test offset-7 {a missing step table fails} -body {
+    set folder [scratch]
+    offset_tables $folder 0.001 0.002
+    file delete [file join $folder offset_step.txt]
+    post_figures offset.tcl $folder
+} -returnCodes error -match glob -result {*missing table*}
+
+proc lowpass_tables {folder gain_i cross_q gain_q cross_i} {
+    write_file [file join $folder lowpass_i.txt] " frequency gain_i cross_q\n 1e5 $gain_i $cross_q\n"
+    write_file [file join $folder lowpass_q.txt] " frequency gain_q cross_i\n 1e5 $gain_q $cross_i\n"
+}
+
 test lowpass-1 {gain match in both orders} -body {
     set folder [scratch]
-    write_file [file join $folder lowpass.txt] " frequency gain_i gain_q\n 1e5 1.0 0.966\n"
+    lowpass_tables $folder 1.0 1e-4 0.966 1e-4
     set first [figure [post_figures lowpass.tcl $folder] gain_match_db]
-    write_file [file join $folder lowpass.txt] " frequency gain_i gain_q\n 1e5 0.966 1.0\n"
+    lowpass_tables $folder 0.966 1e-4 1.0 1e-4
     set second [figure [post_figures lowpass.tcl $folder] gain_match_db]
     list [format %.4f $first] [format %.4f $second]
 } -result {0.3005 0.3005}
 
 test lowpass-2 {a garbled gain fails} -body {
     set folder [scratch]
-    write_file [file join $folder lowpass.txt] " frequency gain_i gain_q\n 1e5 1.0 -\n"
+    lowpass_tables $folder 1.0 1e-4 - 1e-4
     post_figures lowpass.tcl $folder
 } -returnCodes error -match glob -result {*not a number*}
+
+test lowpass-3 {leakage is the worse direction, I into Q worse} -body {
+    set folder [scratch]
+    lowpass_tables $folder 1.0 1e-3 0.5 5e-5
+    set result [post_figures lowpass.tcl $folder]
+    list [format %.2f [figure $result leakage_iq_db]] [format %.2f [figure $result leakage_qi_db]] \
+        [format %.2f [figure $result leakage_db]] [format %.3f [figure $result lowpass_gain_q_db]]
+} -result {-60.00 -80.00 -60.00 -6.021}
+
+test lowpass-4 {leakage is the worse direction, Q into I worse} -body {
+    set folder [scratch]
+    lowpass_tables $folder 1.0 1e-5 0.5 5e-4
+    format %.2f [figure [post_figures lowpass.tcl $folder] leakage_db]
+} -result -60.00
+
+test lowpass-5 {the cross-coupling left on (about -20 dB of leakage) fails} -body {
+    set folder [scratch]
+    lowpass_tables $folder 0.06 0.006 0.06 0.006
+    post_figures lowpass.tcl $folder
+} -returnCodes error -match glob -result {*cross-coupling is not off*}
+
+test lowpass-6 {a missing Q-alone table fails} -body {
+    set folder [scratch]
+    lowpass_tables $folder 1.0 1e-4 1.0 1e-4
+    file delete [file join $folder lowpass_q.txt]
+    post_figures lowpass.tcl $folder
+} -returnCodes error -match glob -result {*missing table*}
 
 test cmfb-1 {the lower loop gain and phase margin, node 1 lower in gain, node 2 in margin} -body {
     set folder [scratch]
@@ -334,6 +410,27 @@ test startup-4 {a bias settled before the supply reaches 95 % reads zero} -body 
         ".param tau_n=1u tau_p=0.5u" ".param tau_n=0.1u tau_p=0.1u"}] code output
     list $code [figure $output startup_us]
 } -result {0 0}
+
+test startup-5 {a bias that never starts reads the run's length after the 95 % point} -body {
+    lassign [spice startup_dead.sp] code output
+    list $code [string match "*did not reach its started state*" $output] [figure $output startup_us]
+} -result {0 1 11.05}
+
+test startup-6 {a load current 5 % off the started state fails, 1 % off passes} -body {
+    lassign [spice startup_rc.sp {"let ref_in = 1/1.001meg" "let ref_in = 1.05/1.001meg"}] code far
+    lassign [spice startup_rc.sp {"let ref_ip = 1/1.001meg" "let ref_ip = 1.01/1.001meg"}] code near
+    list [figure $far startup_us] [expr {abs([figure $near startup_us] - [startup_expected 1.0]) < 0.02}]
+} -result {11.05 1}
+
+test startup-7 {vbp 20 mV off the started state fails} -body {
+    lassign [spice startup_rc.sp {"let ref_vbp = 1/1.001" "let ref_vbp = 1/1.001 - 20m"}] code output
+    figure $output startup_us
+} -result 11.05
+
+test startup-8 {a deck that gives no started state fails} -body {
+    lassign [spice startup_rc.sp {"set startup_reference" ""}] code output
+    list [expr {$code != 0}] [string match "*no started state given*" $output]
+} -result {1 1}
 
 proc noise_expected {} {
     set e2 [expr {4 * 1.380649e-23 * 300.15 * 1e3}]

@@ -153,6 +153,34 @@ proc measure::gain_match_db {gain_a gain_b} {
     return [expr {abs([db $gain_a] - [db $gain_b])}]
 }
 
+# share of a change at the pins that reaches the output, in percent
+proc measure::through_pct {out_before out_after pins_before pins_after} {
+    foreach value [list $out_before $out_after $pins_before $pins_after] {
+        if {![string is double -strict $value]} { fail "'$value' is not a number" }
+    }
+    set step [expr {double($pins_after) - $pins_before}]
+    if {abs($step) < 1e-3} { fail "no step at the pins ([format %.3g $step] V)" }
+    return [expr {100.0 * ($out_after - $out_before) / $step}]
+}
+
+# what reaches the other channel, against the channel's own output
+proc measure::leakage_db {own cross} {
+    foreach value [list $own $cross] {
+        if {![string is double -strict $value]} { fail "'$value' is not a number" }
+    }
+    if {$own <= 0} { fail "leakage needs a positive own gain" }
+    if {$cross <= 0} { fail "leakage needs a positive cross gain, not $cross" }
+    return [db [expr {double($cross) / $own}]]
+}
+
+proc measure::highest {args} {
+    if {![llength $args]} { fail "highest of nothing" }
+    foreach value $args {
+        if {![string is double -strict $value]} { fail "'$value' is not a number" }
+    }
+    return [::tcl::mathfunc::max {*}$args]
+}
+
 proc measure::lowest {args} {
     if {![llength $args]} { fail "lowest of nothing" }
     foreach value $args {

@@ -15,9 +15,17 @@ rp step yp 1k
 cp yp 0 {tau_p/1k}
 vloadp yp zp 0
 rloadp zp 0 1meg
+* vbn and vbp follow the two settlings; the started state is the end of both
+evbn vbn 0 yn 0 1
+evbp vbp 0 yp 0 1
 .tran 2n 12u
 .control
-save time v(vddb) i(vbias) i(vloadn) i(vloadp)
+let ref_in = 1/1.001meg
+let ref_ip = 1/1.001meg
+let ref_vbn = 1/1.001
+let ref_vbp = 1/1.001
+set startup_reference
+save time v(vddb) v(vbn) v(vbp) i(vbias) i(vloadn) i(vloadp)
 run
 .endc
 .include benches/lib/startup.ctl
