@@ -51,9 +51,9 @@ CROSSINGS := ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply,ss_hot_high
 crossings: netlist
 	@mkdir -p runs
 	( for bench in filter im3 cmfb_loop testmux; do \
-	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || echo "$$bench: FAILED"; \
+	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || echo "$$bench: FAILED"; \
 	  done; \
-	  signoff sim crossings/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 5 \
+	  signoff sim signoff/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 5 \
 	    || echo "bias_startup: FAILED" ) 2>&1 | tee runs/crossings.log
 
 unit: netlist
@@ -69,7 +69,16 @@ test: netlist
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-core model testmode mc-long:
+# long mismatch runs of the filter and offset benches at tt and ss, outside CI; the log is kept
+MC_SAMPLES ?= 100
+MC_CORES ?= 3
+mc-long: netlist
+	@mkdir -p runs
+	-signoff sim $(CONFIG) filter offset --corner tt,ss --samples $(MC_SAMPLES) -j $(MC_CORES) \
+	  --out build/mc_long > build/mc_long.txt 2>&1
+	tclsh scripts/mc_long.tcl build/mc_long/spec $(MC_SAMPLES) runs/mc_long.log
+
+core model testmode:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

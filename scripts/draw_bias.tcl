@@ -8,8 +8,8 @@ set trim_segments {1 2 4 8}
 # sizes; any of them can be set on the command line as name=value
 array set parameter {
     pl 8  pw 16
-    w1 4  l1 8  n1 2  k 4
-    rl 1.88  rw 0.69
+    w1 6  l1 12  n1 2  k 4
+    rl 1.86  rw 0.69
     sw 20
     suw 0.42  sul 4  dtw 2  dtl 0.5  injw 4  injl 0.5
     nn 4  np 7  sinkw 2.26
