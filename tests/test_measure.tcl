@@ -278,21 +278,21 @@ test offset-2 {worst absolute offset, I worse and negative} -body {
 
 test offset-3 {share of the pin step at the outputs, I passing more} -body {
     set folder [scratch]
-    offset_tables $folder 0.001 0.002 0.03 -0.01
+    offset_tables $folder 0.001 0.002 0.003 -0.001
     set result [post_figures offset.tcl $folder]
     list [format %.2f [figure $result short_through_i_pct]] [format %.2f [figure $result short_through_q_pct]] \
         [format %.2f [figure $result short_through_pct]]
-} -result {3.00 -1.00 3.00}
+} -result {0.30 -0.10 0.30}
 
 test offset-4 {share of the pin step at the outputs, Q passing more and negative} -body {
     set folder [scratch]
-    offset_tables $folder 0.001 0.002 0.01 -0.04
+    offset_tables $folder 0.001 0.002 0.001 -0.004
     format %.2f [figure [post_figures offset.tcl $folder] short_through_pct]
-} -result 4.00
+} -result 0.40
 
-test offset-5 {a step that reaches the outputs at 0 dB fails: inputs_short not taken} -body {
+test offset-5 {a step that reaches the outputs fails: inputs_short not taken} -body {
     set folder [scratch]
-    offset_tables $folder 0.001 0.002 1.0 1.0
+    offset_tables $folder 0.001 0.002 -0.0806 -0.0335
     post_figures offset.tcl $folder
 } -returnCodes error -match glob -result {*inputs_short is not taken*}
 
@@ -345,9 +345,9 @@ test lowpass-4 {leakage is the worse direction, Q into I worse} -body {
     format %.2f [figure [post_figures lowpass.tcl $folder] leakage_db]
 } -result -60.00
 
-test lowpass-5 {the cross-coupling left on (about -20 dB of leakage) fails} -body {
+test lowpass-5 {the cross-coupling left on (about -7 dB of leakage) fails} -body {
     set folder [scratch]
-    lowpass_tables $folder 0.06 0.006 0.06 0.006
+    lowpass_tables $folder 0.0576 0.0245 0.0576 0.0245
     post_figures lowpass.tcl $folder
 } -returnCodes error -match glob -result {*cross-coupling is not off*}
 

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# With the cross-coupling on, a channel driven alone reaches the other one at about -20 dB here.
+# With the cross-coupling on, a channel driven alone reaches the other one at about -7 dB here.
 set leakage_limit_db -40.0
 
 post {

@@ -3,8 +3,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# an unshorted filter passes the step at about 0 dB
-set through_limit_pct 5.0
+# An unshorted filter passes 3 to 8 % of a DC step, because its DC gain sits about 25 dB below
+# the passband; shorted inputs pass nothing measurable.
+set through_limit_pct 0.5
 
 post {
     set run [table offset.txt]
