@@ -90,3 +90,53 @@ part is not built yet stays open and is listed in ``signoff/pending``.
      - ``cmfb_loop`` opens one CMFB in section 1 and one in section 2 inside the complete filter
        and reports the lower loop gain and the lower phase margin.
      - ``cmfb_loop`` at every corner.
+   * - R3.2
+     - At ss with 16 mismatch samples, every offset run reached its operating point only through
+       ngspice's transient fallback, several times a run (gmin and source stepping fail), which could
+       hide a bias or CMFB loop settled in a wrong state.
+     - major
+     - The cause is the four CMFB loops, not the bias: the fallback came with vbn, vbp and vcm forced
+       by sources too. benches/lib/filter_fixture.sp gives nodesets on the bias nodes, the eight node
+       voltages and the four CMFB lines, with the reason beside them.
+     - offset with 16 samples at ss and at tt, and filter with 16 samples at tt: no "Transient op
+       started" in any run log (schematic).
+   * - R3.3
+     - The crossings sat outside CI although the CMFB loop gain at ss, 85 C, 1.71 V with high passives
+       had almost no margin, and the trim sat at codes 0, 0 and 15 at three crossings with no code to
+       spare for mismatch.
+     - major
+     - signoff/crossings.toml holds the crossings, with rows for the CMFB loop gain (at least 30 dB)
+       and phase margin (at least 45 deg) at ss, 85 C, 1.71 V, high passives. A ladder with R linear in
+       code needs a 7.1 % top fc step to leave a code to spare at every crossing, against 6 %, so the
+       trim range stays open in ``signoff/pending``.
+     - ``signoff run signoff/crossings.toml``: 30.24 dB and 60.5 deg (schematic). The trim analysis in
+       doc/design_notes.md uses the fc of all 16 codes in runs/crossings.log.
+   * - R3.4
+     - The start-up bench timed only the settling of the load currents to their own final values, so
+       a bias that never starts (injector gate on vss: vbn 0.053 V, 2.2 pA a tail at tt) read 0.051 us
+       and passed.
+     - major
+     - The bench takes the started state at its corner from an operating point with nodesets on the
+       bias; the end of the run must lie within 2 % of both load currents and 10 mV of vbn and vbp, or
+       the run's length stands as the start-up time.
+     - Known-answer tests startup-5 to startup-8 (a bias that never starts, states 5 % and 20 mV off,
+       no started state given); the planted fault ``startup_injector_off`` on the ``bias_startup``
+       row.
+   * - R3.5
+     - The lowpass bench drove I and Q together with a complex tone, which a complex filter passes
+       equally with the cross-coupling on or off, and the offset bench drove dc 0 against vcm, which a
+       stuck inputs_short reads the same.
+     - major
+     - lowpass drives I alone and Q alone and fails above -40 dB of leakage between the channels;
+       offset repeats its run with 50 mV on the pins and fails when more than 0.5 % of it reaches the
+       outputs.
+     - Known-answer tests lowpass-3 to lowpass-6 and offset-3 to offset-7; at tt -180.8 dB with the mode
+       taken and -7.4 dB without it, 2e-10 % of the pin step with the inputs shorted and 8.1 % without
+       (schematic).
+   * - R3.6
+     - The 16 tt mismatch samples of the filter bench drew 651 to 753.8 uA, from the bias core's current
+       mismatch (5.7 % sigma of the tail current).
+     - minor
+     - Core pair devices of W 6, L 12 and PMOS mirrors of W 16, L 8: 1.75 % sigma. The bias moved to
+       the kit's fixed-width res_high_po_0p69 and _0p35.
+     - filter with 16 samples at tt: 684.0 to 728.1 uA, mean + 3 sigma 741.5 uA (schematic).

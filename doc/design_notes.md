@@ -74,14 +74,43 @@ Written without spaces (`alterparam trim_code=$value`) it takes the value.
   inversion, and most of the rest in the Gx cells' loads, pairs and tails. The load gm is the lever, but a
   larger load overdrive needs headroom that ss, 85 C does not have (15 mV of load margin at code 15). This
   is attempt 1 of 3, listed in signoff/pending.
-- At ss, -40 C with mismatch, the operating point of the filter bench converges only through ngspice's
-  transient fallback (gmin and source stepping fail), which powers the supply up like a start-up. The
-  figures of those runs are in line with the others; a nodeset for the bias nodes is the next step.
+- At ss, -40 C with mismatch, the operating point converged only through ngspice's transient fallback
+  (gmin and source stepping fail) in 11 of the 51 analyses of three offset runs, and in 8 of 16 codes of
+  one sample in an op-only deck. With vbn, vbp and vcm forced by sources the fallback still came, so the
+  bias is not the cause. From all-zero guesses Newton does not find the four CMFB loops and their nodes,
+  which hold every node's common mode through a high-gain loop each. Nodesets on the bias nodes alone
+  (3 fallbacks in 8 codes) or on the CMFB lines alone (5 in 8) were not enough; nodesets on the bias
+  nodes, the eight node voltages and the four CMFB lines together gave none. They stand in
+  benches/lib/filter_fixture.sp, with the reason beside them. The offset bench then ran 16 samples at
+  ss and 16 at tt, and the filter bench 16 samples at tt, without one "Transient op started" in any run
+  log (op, op_tt and idd_tt2 runs, schematic).
+
+## Benches
+
+- The start-up bench measured only how long the load currents took to come within 2 % of their final
+  values. A copy of pp_bias with the injector gate on vss stays in the zero-current state at tt (vbn
+  0.053 V, 2.2 pA a tail), settles at once and read 0.051 us, a pass. The bench now takes the started
+  state at its corner from an operating point with nodesets on the bias (the supplies have a dc value
+  beside their ramp), and the end of the transient must lie within the 2 % band of both load currents
+  and within 10 mV of vbn and vbp, which a 2 % current error moves by 2 mV at most. Otherwise the bias
+  had not started within the run, and the run's length after the 95 % point stands as the start-up
+  time, so the row fails. Known-answer tests startup-5 to startup-8 (tests/cases/startup_dead.sp).
+- The lowpass bench drove I and Q together with a complex tone. A complex filter passes that equally
+  with the cross-coupling on or off, so a stuck xcouple_off read the same gain match. The bench now
+  drives I alone and Q alone. With the mode taken the leakage between the channels is -180.8 dB at tt;
+  with the alterparam of xcouple_off removed it is -7.4 dB and the lowpass gains fall to -24.8 dB, and
+  the post fails the run above -40 dB (lp1 and lps runs, schematic).
+- The offset bench drove its inputs at dc 0 against vcm, which a stuck inputs_short reads the same. It
+  now repeats the transient with 50 mV differential on the pins: with the inputs shorted 2e-10 % of the
+  step reaches the outputs at tt, without the alterparam of inputs_short 8.1 % (I) and 3.4 % (Q), because
+  the bandpass has little gain at DC. The post fails the run above 0.5 % (of1 and ofs runs, schematic).
 
 ## Crossings
 
 `make crossings` runs the filter, im3, cmfb_loop, testmux and bias_startup benches once at the crossings
-of the ranges (crossings/crossings.toml), outside CI, and keeps the log in runs/crossings.log.
+of the ranges (signoff/crossings.toml), outside CI, and keeps the log in runs/crossings.log. The same
+configuration holds the CMFB loop gain and phase margin at ss, 85 C, 1.71 V with high passives as rows,
+which `signoff run signoff/crossings.toml` judges with one cmfb_loop run.
 
 - At ss, 85 C with high passives the trim needs code 15, the bias current is 1.6 times typical, and vcm
   was 1.371 V. The loads were left with about 15 mV, the CMFB loop gain fell to 24.5 dB against the
@@ -93,3 +122,38 @@ of the ranges (crossings/crossings.toml), outside CI, and keeps the log in runs/
 - At ss, -40 C with low passives, ff at -40 C and ss, 85 C with high passives the trim sits at an end of
   its range (codes 0, 0 and 15) and still lands within 3 % of 2.00 MHz, but there is no code to spare for
   mismatch at those crossings.
+
+### Trim range at the crossings
+
+A fit of 1/fc, linear in code, to the 16 codes of each crossing in runs/crossings.log gives
+fc = A / (R(code) + Rp) with R = 33 - code units and Rp of 1.4 to 2.5 units (switches and the cells' own
+parasitics). The code that would give 2.00 MHz is -0.81 at ss, -40 C with low passives, -0.59 at ff,
+-40 C, 2.13 at ff, 85 C, 1.71 V, 7.80 at tt, -40 C and 15.27 at ss, 85 C with high passives. The ladder
+must therefore span 33.81 / 17.73 = 1.91 in R + Rp. With F fixed units and R linear in code, one code to
+spare at each end needs (F + 14) / (F + 1) of at least 1.91, so F of 13 or less, and the top step is
+then 7.1 % in fc. Taking a code to spare as the nearest code not being 0 or 15 still needs F of 14 or
+less and a top step of 6.6 %. F of 16 or more keeps the step under 6 % but leaves the cold crossings
+below code 0. A series-segment ladder with R linear in code cannot give both, so the trim range stays
+open in signoff/pending. Mismatch moves fc by 0.5 % sigma at tt (16 samples, idd_tt2 run), about a tenth
+of a code. A ladder whose steps are equal in fc (segments weighted towards the short end) or a fifth bit
+would close it; both change pp_gm. These figures come from the crossing runs before the change of
+pp_bias below, which moved the bias current by -4 % at ss and +6 % at ff (bias_startup runs,
+schematic); the crossings are to be rerun.
+
+## pp_bias on fixed-width resistors
+
+- pp_bias is typed out by scripts/draw_bias.tcl, with the trim pattern (18 fixed units, segments of 1,
+  2, 4 and 8) at its top. The resistors are the kit's res_high_po_0p69 (core) and _0p35 (vcm divider).
+- With mult=2 m=2, the kit's fixed-width wrapper inside pp_bias carried the current of one device: the
+  m of the wrapper instance is lost one level down, and the bias current fell to a third (0.9 uA a tail
+  against 2.74 uA at tt, bias op deck, schematic). Each unit is now two strings of single devices.
+- The 16 tt samples of the filter bench drew 651 to 753.8 uA from the core's mismatch (sigma(I_t)
+  5.7 % in a bias op deck with the filter's loads). Pair devices of W 6, L 12 in place of W 1, L 2, and
+  PMOS mirrors of W 16, L 8 in place of W 8, L 4, bring sigma(I_t) to 1.75 % (16 samples, bias op deck,
+  schematic). The filter bench at tt then reads 709.5 uA nominal and 684.0 to 728.1 uA over 16 samples,
+  mean 703.9 uA and sigma 12.6 uA, so mean + 3 sigma is 741.5 uA (idd_tt2 run, schematic). The larger
+  gates slow start-up at ss with the 1 us ramp from 1.29 to 2.21 us (tt 1.92 us, ff 1.53 us,
+  bias_startup runs, schematic); a twice wider injector did not change it, because vbp sets the time.
+- The core unit is 1.86 um of res_high_po_0p69, fitted so that code 9 at tt gives 2.72 uA a tail as
+  before (2.74 uA). The heads are a larger share of each unit than at W = 1, which is why the spread over
+  corners moved.
