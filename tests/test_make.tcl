@@ -30,5 +30,16 @@ test bench-1 {an unknown bench stops make sim} -body {
     list $code [string match "*BENCH must be one of*filter*" $output]
 } -result {1 1}
 
+test mc-1 {make mc-long takes its sample count and cores from make variables} -body {
+    lassign [make_output -n mc-long MC_SAMPLES=4 MC_CORES=2] code output
+    list $code [string match "*filter offset --corner tt,ss --samples 4 -j 2*" $output] \
+        [string match "*mc_long.tcl build/mc_long/spec 4 runs/mc_long.log*" $output]
+} -result {0 1 1}
+
+test mc-2 {make mc-long runs 100 samples unless told otherwise} -body {
+    lassign [make_output -n mc-long] code output
+    list $code [string match "*--samples 100 -j 3*" $output]
+} -result {0 1}
+
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }
