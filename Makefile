@@ -51,9 +51,9 @@ CROSSINGS := ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply,ss_hot_high
 crossings: netlist
 	@mkdir -p runs
 	( for bench in filter im3 cmfb_loop testmux; do \
-	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || echo "$$bench: FAILED"; \
+	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 || echo "$$bench: FAILED"; \
 	  done; \
-	  signoff sim signoff/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 5 \
+	  signoff sim signoff/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 3 \
 	    || echo "bias_startup: FAILED" ) 2>&1 | tee runs/crossings.log
 
 unit: netlist
