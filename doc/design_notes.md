@@ -81,9 +81,10 @@ Written without spaces (`alterparam trim_code=$value`) it takes the value.
   which hold every node's common mode through a high-gain loop each. Nodesets on the bias nodes alone
   (3 fallbacks in 8 codes) or on the CMFB lines alone (5 in 8) were not enough; nodesets on the bias
   nodes, the eight node voltages and the four CMFB lines together gave none. They stand in
-  benches/lib/filter_fixture.sp, with the reason beside them. The offset bench then ran 16 samples at
-  ss and 16 at tt, and the filter bench 16 samples at tt, without one "Transient op started" in any run
-  log (op, op_tt and idd_tt2 runs, schematic).
+  benches/lib/filter_fixture.sp, with the reason beside them. With the present pp_bias the offset bench
+  ran 16 samples at ss and 16 at tt, the filter bench 16 samples at tt, and `make mc-long` 4 samples of
+  both benches at tt and ss, without one "Transient op started" in any run log (op_ss_final,
+  op_tt_final, idd_tt2 and mc_long runs, schematic).
 
 ## Benches
 
