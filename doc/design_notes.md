@@ -137,9 +137,12 @@ less and a top step of 6.6 %. F of 16 or more keeps the step under 6 % but leave
 below code 0. A series-segment ladder with R linear in code cannot give both, so the trim range stays
 open in signoff/pending. Mismatch moves fc by 0.5 % sigma at tt (16 samples, idd_tt2 run), about a tenth
 of a code. A ladder whose steps are equal in fc (segments weighted towards the short end) or a fifth bit
-would close it; both change pp_gm. These figures come from the crossing runs before the change of
-pp_bias below, which moved the bias current by -4 % at ss and +6 % at ff (bias_startup runs,
-schematic); the crossings are to be rerun.
+would close it; both change pp_gm. The figures above come from the crossing runs before the change of
+pp_bias below. The crossing runs on the present pp_bias (runs/crossings.log) still choose codes 0, 8, 0,
+2 and 15; their fit needs a span of 1.88, one spare code then costs a top step of 7.2 %, and the nearest
+code off the ends 6.2 % with F = 15, so the conclusion stands. IM3 there reads -34.5 dBc at ss, -40 C
+with low passives and -34.2 dBc at ff, -40 C (0.5 to 1 dB worse than before), and start-up takes
+2.09 us at most (ss, 85 C, high passives, 1 us ramp), all schematic.
 
 ## pp_bias on fixed-width resistors
 
