@@ -7,6 +7,10 @@ pp_gm unit cell: transconductance, output conductance, degeneration, IM3 and hea
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* ngspice passes a subcircuit's m into a nested kit subcircuit only when that one is also placed with m
+* somewhere in the deck. res_high_po_0p69 nests res_high_po, so this idle piece makes units scale the ladder.
+xmscale vss vss vss sky130_fd_pr__res_high_po W=1 L=1 mult=1 m=1
+
 * bias diodes of the interface devices
 ibn vdd vbn dc {it}
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# Types out xschem/pp_gm.sch: tclsh scripts/draw_gm.tcl > xschem/pp_gm.sch
+
+# trim pattern, in units of r_s
+set r_s 3600
+set fixed_units 18
+set segment_units {1 2 4 8}
+
+# res_high_po_0p69 at tt, 27 C: R = head + per_um L (two lengths, schematic)
+set head_ohm 525.7
+set per_um_ohm 470.98
+
+set label 0
+
+proc label {x y net flip} {
+    global label
+    incr label
+    puts "C {lab_pin.sym} $x $y 0 $flip {name=l$label lab=$net}"
+}
+
+proc note {x y text} {
+    puts "T {$text} $x $y 0 0 0.2 0.2 {}"
+}
+
+proc title {x y text} {
+    puts ""
+    puts "T {$text} $x $y 0 0 0.3 0.3 {}"
+}
+
+proc fet {kind name x y w l drain gate source bulk} {
+    puts "C {sky130_fd_pr/${kind}_01v8.sym} $x $y 0 0 {name=$name
+L=$l
+W=$w
+nf=1
+mult=\"'units'\"
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=${kind}_01v8
+spiceprefix=X
+}"
+    set drain_y [expr {$kind eq "nfet" ? $y - 30 : $y + 30}]
+    set source_y [expr {2 * $y - $drain_y}]
+    label [expr {$x + 20}] $drain_y $drain 1
+    label [expr {$x - 20}] $y $gate 0
+    label [expr {$x + 20}] $source_y $source 1
+    label [expr {$x + 20}] $y $bulk 1
+}
+
+# length for n r_s on the 10 nm grid
+proc length {units} {
+    global r_s head_ohm per_um_ohm
+    set l [expr {($units * $r_s - $head_ohm) / $per_um_ohm}]
+    return [format %.2f $l]
+}
+
+proc res {name x y units top bottom} {
+    puts "C {sky130_fd_pr/res_high_po_0p69.sym} $x $y 0 0 {name=$name
+L=[length $units]
+model=res_high_po_0p69
+spiceprefix=X
+mult=\"'units'\"}"
+    label $x [expr {$y - 30}] $top 1
+    label $x [expr {$y + 30}] $bottom 1
+    label [expr {$x - 20}] $y vss 0
+}
+
+puts {v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {degenerated NMOS pair, unit cell} 0 -300 0 0 0.4 0.4 {}
+T {typed out by scripts/draw_gm.tcl} 0 -230 0 0 0.15 0.15 {}
+T {G = gm / (2 (1 + gm Rs)), Rs = half the ladder} 0 -260 0 0 0.25 0.25 {}
+C {ipin.sym} 40 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} 40 -180 0 0 {name=p2 lab=inn}
+C {opin.sym} 160 -200 0 0 {name=p3 lab=outp}
+C {opin.sym} 160 -180 0 0 {name=p4 lab=outn}
+C {ipin.sym} 40 -160 0 0 {name=p5 lab=trim0}
+C {ipin.sym} 40 -140 0 0 {name=p6 lab=trim1}
+C {ipin.sym} 40 -120 0 0 {name=p7 lab=trim2}
+C {ipin.sym} 40 -100 0 0 {name=p8 lab=trim3}
+C {ipin.sym} 40 -80 0 0 {name=p9 lab=vbn}
+C {ipin.sym} 40 -60 0 0 {name=p10 lab=vbp}
+C {iopin.sym} 40 -40 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 40 -20 0 0 {name=p12 lab=vss}}
+
+title 0 40 loads
+fet pfet M5 100 120 8 4 outp vbp vdd vdd
+fet pfet M6 400 120 8 4 outn vbp vdd vdd
+note 160 90 "interface load, 1.15 I_t at vbp. L = 4 keeps gds small with 29 units on a node"
+
+title 0 220 "input pair"
+fet nfet M1 100 300 1 2 outn inp sp vss
+fet nfet M2 400 300 1 2 outp inn sn vss
+note 160 270 "interface pair at the density of the bias core. inp drives outn, so the cell is positive"
+
+title 0 400 "split tails"
+fet nfet M3 100 480 2 4 sp vbn vss vss
+fet nfet M4 400 480 2 4 sn vbn vss vss
+note 160 450 "interface tail, I_t at vbn. One per side leaves the ladder to set the degeneration"
+
+# ladder: half the fixed part, the segments, the other half
+set half [expr {$fixed_units / 2}]
+set total [expr {$fixed_units}]
+foreach units $segment_units { incr total $units }
+set pieces [list $half {*}$segment_units $half]
+set nodes [list sp]
+for {set k 1} {$k < [llength $pieces]} {incr k} {
+    lappend nodes t[string index abcdefghijklmnopqrstuvwxyz [expr {$k - 1}]]
+}
+lappend nodes sn
+
+title 700 -40 "degeneration ladder, R = ($total - code) r_s, r_s = [expr {$r_s / 1000.0}] k"
+set y 60
+set index 0
+foreach units $pieces {
+    res R[expr {$index + 1}] 760 $y $units [lindex $nodes $index] [lindex $nodes [expr {$index + 1}]]
+    note 800 [expr {$y == 60 ? 20 : $y}] [expr {$index == 0 ? "$units r_s, half the fixed part on each side" : "$units r_s"}]
+    incr index
+    incr y 100
+}
+note 700 [expr {$y + 60}] "L = (n r_s - $head_ohm) / $per_um_ohm um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads"
+note 700 [expr {$y + 100}] "r_s = [expr {$r_s / 1000.0}] k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 0.99, G = 5.25 uS)"
+
+title 1100 -40 "trim switches, trim_k high shorts 2^k r_s"
+set y 160
+for {set k 0} {$k < [llength $segment_units]} {incr k} {
+    fet nfet M[expr {$k + 7}] 1200 $y 8 0.15 [lindex $nodes [expr {$k + 1}]] trim$k [lindex $nodes [expr {$k + 2}]] vss
+    incr y 100
+}
+note 1260 300 "Gate at vdd with the ladder near 0.3 V gives 106 ohm at ss, -40 C, 1.71 V, low R (gm_unit run, schematic), 3.4 % of r_s"

@@ -39,6 +39,20 @@ Written without spaces (`alterparam trim_code=$value`) it takes the value.
 - The pair gives gm = 23 uS at 2.55 uA rather than the 26.8 uS of the plan, and body effect adds to the
   degeneration, so a unit is 5.25 uS instead of 6.7 uS at T near 1 (gm_unit at tt, schematic). T was kept
   near 1 for IM3, and the node capacitors were sized from the measured G (7.1 pF differential).
+- The ladder moved from res_high_po at W = 1, which has no layout, to res_high_po_0p69. Lengths follow
+  R = 525.7 ohm + 470.98 ohm/um L, fitted from two lengths at tt, 27 C, so every piece keeps its resistance
+  (fixed halves 67.68 um, segments 6.53, 14.17, 29.46 and 60.03 um). The gm_unit bench at tt reads
+  Rs = 42.897 kOhm against 42.899 before, G = 5.247 uS at code 9, 4.379 at code 0 and 6.048 at code 15,
+  all within 0.01 % of the W = 1 ladder (schematic, plain ngspice with the signoff header at tt).
+- With the 0p69 ladder, the 17-unit cell of gm_unit read 0.63 uS a unit. ngspice passes a subcircuit's m
+  on to a nested kit subcircuit only when that subcircuit is also placed with m somewhere in the deck, and
+  res_high_po_0p69 is a wrapper around res_high_po. The filter benches work because pp_bias places
+  res_high_po with m; the block benches now hold one idle res_high_po with m for the same reason. If the
+  bias resistor moves to a fixed-width device as well, every deck needs such a piece.
+- Where the m does reach res_high_po, its parasitic capacitance scales with units twice (86.6 fF a piece
+  end with m = 17 in a 17-unit cell against 5.1 fF with m = 1), so the ladder nodes of the Gx cells carry
+  about 17 times their drawn parasitic capacitance in every schematic run. The W = 1 ladder had the same
+  fault. It is a fault of the simulation, not of the circuit, and extraction will replace it.
 
 ## pp_cmfb
 
