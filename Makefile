@@ -17,7 +17,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)': the corners are $(CORNERS) (signoff/corners.toml))
 endif
 
-.PHONY: all netlist sim sim-typ corners crossings test unit signoff core model testmode mc-long clean
+.PHONY: all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
 
 all: netlist
 
@@ -55,6 +55,19 @@ crossings: netlist
 	  done; \
 	  signoff sim crossings/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 5 \
 	    || echo "bias_startup: FAILED" ) 2>&1 | tee runs/crossings.log
+
+# output noise of I by device group and section, at the noise row's ss and 85 C unless CORNER or TEMP is given
+ifeq ($(origin CORNER),file)
+BREAKDOWN_AT := --corner ss --at temp=$(or $(TEMP),85)
+else
+BREAKDOWN_AT := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+endif
+noise-breakdown: netlist
+	@case "$(TEMP)" in *[!0-9-]*|?*-*|-) echo "make noise-breakdown: TEMP must be whole degrees C"; exit 1;; esac
+	@[ -z "$(TEMP)" ] || { [ $(TEMP) -ge -40 ] && [ $(TEMP) -le 85 ]; } \
+	  || { echo "make noise-breakdown: TEMP must lie from -40 to 85 C"; exit 1; }
+	signoff sim breakdown/noise_breakdown.toml noise_breakdown $(BREAKDOWN_AT) --schematic --out build/sim/noise_breakdown
+	@cat build/sim/noise_breakdown/spec/noise_breakdown/*/breakdown.txt
 
 unit: netlist
 	tclsh tests/all.tcl

@@ -30,5 +30,30 @@ test bench-1 {an unknown bench stops make sim} -body {
     list $code [string match "*BENCH must be one of*filter*" $output]
 } -result {1 1}
 
+test breakdown-1 {make noise-breakdown defaults to the noise row's ss at 85 C} -body {
+    lassign [make_output -n noise-breakdown] code output
+    list $code [string match "*signoff sim breakdown/noise_breakdown.toml*--corner ss --at temp=85*" $output]
+} -result {0 1}
+
+test breakdown-2 {a corner alone runs at that corner's own temperature} -body {
+    lassign [make_output -n noise-breakdown CORNER=ff] code output
+    list $code [string match "*--corner ff *" $output] [string match "*temp=*" $output]
+} -result {0 1 0}
+
+test breakdown-3 {a temperature that is not whole degrees stops make noise-breakdown} -body {
+    lassign [make_output noise-breakdown TEMP=hot] code output
+    list $code [string match "*TEMP must be whole degrees C*" $output]
+} -result {1 1}
+
+test breakdown-4 {a temperature outside the specification's range stops make noise-breakdown} -body {
+    lassign [make_output noise-breakdown CORNER=ss TEMP=125] code output
+    list $code [string match "*TEMP must lie from -40 to 85 C*" $output]
+} -result {1 1}
+
+test breakdown-5 {an unknown corner stops make noise-breakdown} -body {
+    lassign [make_output -n noise-breakdown CORNER=nokit] code output
+    list $code [string match "*unknown corner 'nokit'*" $output]
+} -result {1 1}
+
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }
