@@ -7,15 +7,15 @@ vdd vdd 0 {vdd}
 vdda vdda vdd 0
 ibn vdd vbn 2.6u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-ibp vbp 0 2.99u
+ibp vbp 0 2.78u
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 vcm vcm 0 1.2
 
 * node fixture: loads, input pairs at common mode, tails
 xlp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult={units} m={units}
 xln outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult={units} m={units}
-xpp outp vcm tailp 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={units} m={units}
-xpn outn vcm tailn 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={units} m={units}
+xpp outp vcm tailp 0 sky130_fd_pr__nfet_01v8 W=1.25 L=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 mult={units} m={units}
+xpn outn vcm tailn 0 sky130_fd_pr__nfet_01v8 W=1.25 L=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 mult={units} m={units}
 xtp tailp vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={units} m={units}
 xtn tailn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={units} m={units}
 

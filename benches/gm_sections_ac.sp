@@ -11,7 +11,7 @@ vss vss 0 0
 * bias diodes of the interface devices
 ibn vdd vbn dc {it}
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-ibp vbp vss dc {1.15*it}
+ibp vbp vss dc {1.07*it}
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 vcm vcm 0 {vocm}
 

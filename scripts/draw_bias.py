@@ -110,7 +110,7 @@ fet('nfet_01v8', 'M6', 1300, 180, 2, 4, nn, 'vbn', 'vbn', 'vss', 'vss',
 # vbp
 text(1700, -100, 'vbp', 0.3)
 npn = g('np', '7')
-fet('nfet_01v8', 'M7', 1800, 180, g('sinkw', '2.26'), 4, npn, 'vbp', 'vbn', 'vss', 'vss',
+fet('nfet_01v8', 'M7', 1800, 180, g('sinkw', '2.10'), 4, npn, 'vbp', 'vbn', 'vss', 'vss',
     'W 2.26 against 2, so the loads carry 1.15 I_t with their drains at vcm')
 fet('pfet_01v8', 'M8', 1800, 20, 8, 4, npn, 'vbp', 'vbp', 'vdd', 'vdd', 'load device copies, drive for about 40 pF of load gates')
 

@@ -93,12 +93,12 @@ C {iopin.sym} 40 -20 0 0 {name=p12 lab=vss}}
 title 0 40 loads
 fet pfet M5 100 120 8 4 outp vbp vdd vdd
 fet pfet M6 400 120 8 4 outn vbp vdd vdd
-note 160 90 "interface load, 1.15 I_t at vbp. L = 4 keeps gds small with 29 units on a node"
+note 160 90 "interface load, 1.07 I_t at vbp. L = 4 keeps gds small with 29 units on a node"
 
 title 0 220 "input pair"
-fet nfet M1 100 300 1 2 outn inp sp vss
-fet nfet M2 400 300 1 2 outp inn sn vss
-note 160 270 "interface pair at the density of the bias core. inp drives outn, so the cell is positive"
+fet nfet M1 100 300 1.25 2.5 outn inp sp vss
+fet nfet M2 400 300 1.25 2.5 outp inn sn vss
+note 160 270 "interface pair, W/L of the bias core at 1.6 times its area: less flicker noise and output conductance. Longer pairs raise the passband gain and IM3 cold. inp drives outn, so the cell is positive"
 
 title 0 400 "split tails"
 fet nfet M3 100 480 2 4 sp vbn vss vss

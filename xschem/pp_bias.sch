@@ -319,7 +319,7 @@ T {tail device copies at 4 I_t, to charge the heavy tail gate load quickly} 1360
 T {vbp} 1700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M7
 L=4
-W=2.26
+W=2.10
 nf=1
 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -169,7 +169,7 @@ C {lab_pin.sym} 920 100 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 920 130 0 1 {name=l32 lab=pbias}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M9
 L=2
-W=1
+W=0.68
 nf=1
 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -185,8 +185,8 @@ C {lab_pin.sym} 1120 70 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1080 100 0 0 {name=l34 lab=pbias}
 C {lab_pin.sym} 1120 100 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1120 130 0 1 {name=l36 lab=fold}
-T {8:5 of I_t, so 0.6 I_t is left
-for the diode at balance} 1160 80 0 0 0.2 0.2 {}
+T {1.28 I_t at W 0.68 (narrow pfets carry more
+than W says), so 0.28 I_t is left for the diode} 1160 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=M10
 L=0.5
 W=2
@@ -209,7 +209,7 @@ T {gate at vss: fold sits one pfet Vsg up, which tracks
 the pfet threshold and stays above the pair sources
 from ss cold to ff hot} 1160 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M11
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=4
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1080 400 0 0 {name=l42 lab=ctl_out}
 C {lab_pin.sym} 1120 400 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 430 0 1 {name=l44 lab=vss}
 T {four sink devices: each side mirrors it units:4,
-0.15 units I_t at balance; the diode keeps
+0.07 units I_t at balance; the diode keeps
 the control node low impedance} 1160 380 0 0 0.2 0.2 {}
 
 T {cascode bias} 1500 20 0 0 0.3 0.3 {}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1880 200 0 0 {name=l54 lab=cascode_bias}
 C {lab_pin.sym} 1920 200 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1920 230 0 1 {name=l56 lab=sink_p}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=M16
-L=1
+L=0.5
 W=0.42
 nf=1
 mult="'units'"
@@ -327,7 +327,7 @@ C {lab_pin.sym} 2180 200 0 0 {name=l62 lab=cascode_bias}
 C {lab_pin.sym} 2220 200 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2220 230 0 1 {name=l64 lab=sink_n}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M17
-L=1
+L=0.5
 W=0.42
 nf=1
 mult="'units'"
@@ -349,4 +349,6 @@ conductance off the node, which
 would halve the loop gain} 1960 110 0 0 0.2 0.2 {}
 T {short and narrow: the sinks' gate
 area loads the control diode and
-sets the loop's second pole} 1960 460 0 0 0.2 0.2 {}
+sets the loop's second pole. L 0.5
+keeps that pole at a third of the
+diode current} 1960 460 0 0 0.2 0.2 {}

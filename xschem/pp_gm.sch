@@ -57,12 +57,12 @@ C {lab_pin.sym} 420 150 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 380 120 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 420 90 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 120 0 1 {name=l8 lab=vdd}
-T {interface load, 1.15 I_t at vbp. L = 4 keeps gds small with 29 units on a node} 160 90 0 0 0.2 0.2 {}
+T {interface load, 1.07 I_t at vbp. L = 4 keeps gds small with 29 units on a node} 160 90 0 0 0.2 0.2 {}
 
 T {input pair} 0 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M1
-L=2
-W=1
+L=2.5
+W=1.25
 nf=1
 mult="'units'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,8 +79,8 @@ C {lab_pin.sym} 80 300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 120 330 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 120 300 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M2
-L=2
-W=1
+L=2.5
+W=1.25
 nf=1
 mult="'units'"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 380 300 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 330 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 420 300 0 1 {name=l16 lab=vss}
-T {interface pair at the density of the bias core. inp drives outn, so the cell is positive} 160 270 0 0 0.2 0.2 {}
+T {interface pair, W/L of the bias core at 1.6 times its area: less flicker noise and output conductance. Longer pairs raise the passband gain and IM3 cold. inp drives outn, so the cell is positive} 160 270 0 0 0.2 0.2 {}
 
 T {split tails} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 480 0 0 {name=M3
