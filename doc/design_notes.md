@@ -107,3 +107,47 @@ of the ranges (crossings/crossings.toml), outside CI, and keeps the log in runs/
 - At ss, -40 C with low passives, ff at -40 C and ss, 85 C with high passives the trim sits at an end of
   its range (codes 0, 0 and 15) and still lands within 3 % of 2.00 MHz, but there is no code to spare for
   mismatch at those crossings.
+
+## Noise
+
+The noise row is taken at ss, 85 C, where the trim sits at code 15. `make noise-breakdown` splits the
+output noise power of I into device groups and sections; its total equals the noise bench's output
+noise. Every figure below is from the schematic at ss, 85 C, code 15.
+
+| Group (% of output noise power) | Attempt 1 | Attempt 2 |
+|---|---|---|
+| CMFB sinks | 29.7 | 14.5 |
+| loads | 26.2 | 32.2 |
+| pairs | 19.4 | 21.0 |
+| tails | 15.6 | 20.4 |
+| degeneration | 6.5 | 8.5 |
+| switches | 2.4 | 3.2 |
+| section 1 / section 2 | 36.7 / 63.2 | 38.5 / 61.3 |
+| output noise | 137.2 uVrms | 125.0 uVrms |
+| passband gain | -1.86 dB | -1.34 dB |
+| input-referred (noise_uvrms) | 240.4 uVrms | 206.1 uVrms |
+
+Attempt 1 is the first cut with the 0p69 ladder (runs nb0 and noise1, 240.4 uVrms, against 241.4 with
+the W = 1 ladder). Two findings of its breakdown set the course. Flicker noise is not small at 2 MHz:
+it is 38 % of the sinks' noise power and 44 % of the pairs' (W 1, L 2), and the sinks (W 0.42, L 1)
+run at gm/I = 13 /V, so they make more noise than the loads for an eighth of the current. The passband
+gain at code 15 is low because the nodes' output conductance rises with the current: at ss, 85 C a
+17-unit pair has gds = 3.3 uS beside 3.9 uS for its loads, and 29 such units on a node add about a
+third to the damping G.
+
+Attempt 2 is sizing alone:
+- The loads carry 1.07 I_t instead of 1.15 I_t (sinkw 2.10 in the bias generator), so the sinks carry
+  0.07 I_t a unit. The fold source M9 of pp_cmfb is W 0.68, which leaves 0.28 I_t for the diode
+  (W 0.8 gave 1.40 I_t instead of 1.28, because narrow pfets carry more than their width says, and the
+  common mode sat 17 mV low). Sinks and diode are L 0.5, which keeps the control pole at the lower
+  diode current. The supply current at tt falls from 714 to 661 uA.
+- The pairs are W 1.25, L 2.5, the bias core's W/L at 1.6 times its area: less flicker noise and a
+  lower gds. W 2, L 4 gave 193 uVrms, but the passband gain at ss, -40 C rose to +0.88 dB and IM3 at
+  ff, -40 C to -31.5 dBc, above the specification's -32 (ff, 1.89 V, low passives, the crossing
+  ff_cold). W 1.5, L 3 gave 201 uVrms. W 1.25, L 2.5 keeps -33.4 dBc there (-34.7 before).
+
+Runs of attempt 2 (schematic, a2b): noise_uvrms 206.1 at ss, 85 C; filter at tt irr 35.9 dB, gain
+-0.22 dB, fc 2.009 MHz, 661 uA; filter at ss gain -0.17 dB, at ff -0.29 dB; im3 -38.8 dBc at ss,
+-40 C, -43.4 at ff, -33.4 at ff, -40 C; headroom 63.7 mV at ss, 85 C and 172.6 mV at ss, -40 C;
+cmfb_loop at least 40.2 dB and 57.8 degrees at tt, ss and ff, 31.6 dB and 53.3 degrees at the
+crossing ss_hot_high (30.3 dB before). The common mode sits 4 to 11 mV below vcm.
