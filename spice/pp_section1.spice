@@ -42,25 +42,26 @@ xcmfb_i n1_i_p n1_i_n vcm vbn cm_i_out cm_i_in vdd vss pp_cmfb units=29
 xcmfb_q n1_q_p n1_q_n vcm vbn cm_q_out cm_q_in vdd vss pp_cmfb units=29
 
 * node capacitors, 11.9 um x 11.9 um MIM units of 0.290 pF
-* The floating part is two antiparallel halves of 10 units (5.81 pF), so each side carries half of
-* its bottom plate. The grounded part, 7 units a side with the bottom plate on vss, adds 1.02 pF
-* differential and sets the dominant pole of the CMFB loop. The unit size puts fc at 2.00 MHz at
-* code 9 and tt with the cells' own capacitance (gm_sections_ac with bench bias, schematic).
-xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=10 m=10
-xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=10 m=10
-xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=7 m=7
-xcg_in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=7 m=7
-xcf_qa n1_q_p n1_q_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=10 m=10
-xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=10 m=10
-xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=7 m=7
-xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=7 m=7
+* The floating part is two antiparallel halves of 9 units (5.22 pF), so each side carries half of
+* its bottom plate. The grounded part, 11 units a side with the bottom plate on vss, adds 1.60 pF
+* differential and sets the dominant pole of the CMFB loop, which the degenerated sinks need lower.
+* 9 + 9 + 11 / 2 units keep the differential capacitance of 10 + 10 + 7 / 2. The unit size puts fc at
+* 2.00 MHz at code 9 and tt with the cells' own capacitance (gm_sections_ac with bench bias, schematic).
+xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcg_in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcf_qa n1_q_p n1_q_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
 
 * estimated wiring, until extraction replaces it
-* Each side gets 1.7 % of its MIM (half the floating part and its grounded part, 4.94 pF) as
-* bottom plate, 84 fF, plus 20 fF of routing.
-cw_n1_i_p n1_i_p vss 104f
-cw_n1_i_n n1_i_n vss 104f
-cw_n1_q_p n1_q_p vss 104f
-cw_n1_q_n n1_q_n vss 104f
+* Each side gets 1.7 % of its MIM (half the floating part and its grounded part, 5.80 pF) as
+* bottom plate, 99 fF, plus 20 fF of routing.
+cw_n1_i_p n1_i_p vss 119f
+cw_n1_i_n n1_i_n vss 119f
+cw_n1_q_p n1_q_p vss 119f
+cw_n1_q_n n1_q_n vss 119f
 
 .ends pp_section1

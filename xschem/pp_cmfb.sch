@@ -225,7 +225,7 @@ spiceprefix=X
 C {lab_pin.sym} 1120 370 0 1 {name=l41 lab=ctl_out}
 C {lab_pin.sym} 1080 400 0 0 {name=l42 lab=ctl_out}
 C {lab_pin.sym} 1120 400 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1120 430 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1120 430 0 1 {name=l44 lab=deg_d}
 T {four sink devices: each side mirrors it units:4,
 0.07 units I_t at balance; the diode keeps
 the control node low impedance} 1160 380 0 0 0.2 0.2 {}
@@ -307,7 +307,7 @@ spiceprefix=X
 C {lab_pin.sym} 1920 370 0 1 {name=l57 lab=sink_p}
 C {lab_pin.sym} 1880 400 0 0 {name=l58 lab=ctl_in}
 C {lab_pin.sym} 1920 400 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1920 430 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1920 430 0 1 {name=l60 lab=deg_p}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M15
 L=0.5
 W=1
@@ -343,7 +343,7 @@ spiceprefix=X
 C {lab_pin.sym} 2220 370 0 1 {name=l65 lab=sink_n}
 C {lab_pin.sym} 2180 400 0 0 {name=l66 lab=ctl_in}
 C {lab_pin.sym} 2220 400 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 2220 430 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2220 430 0 1 {name=l68 lab=deg_n}
 T {cascodes take the sinks' output
 conductance off the node, which
 would halve the loop gain} 1960 110 0 0 0.2 0.2 {}
@@ -352,3 +352,35 @@ area loads the control diode and
 sets the loop's second pole. L 0.5
 keeps that pole at a third of the
 diode current} 1960 460 0 0 0.2 0.2 {}
+
+T {sink degeneration} 2500 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2560 160 0 0 {name=RP
+L="'(222e3 / units - 525.7) / 470.98'"
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2560 130 0 1 {name=l69 lab=deg_p}
+C {lab_pin.sym} 2560 190 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2540 160 0 0 {name=l71 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2560 300 0 0 {name=RN
+L="'(222e3 / units - 525.7) / 470.98'"
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2560 270 0 1 {name=l72 lab=deg_n}
+C {lab_pin.sym} 2560 330 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 2540 300 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2560 440 0 0 {name=RD
+L=116.72
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2560 410 0 1 {name=l75 lab=deg_d}
+C {lab_pin.sym} 2560 470 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2540 440 0 0 {name=l77 lab=vss}
+T {one res_high_po_0p69 a side under all its sinks: 222 kOhm / units,
+and 222 kOhm / 4 under the diode, so the mirror stays units:4.
+About 40 mV at tt: the sinks' noise power falls to about a third,
+and the loop still reaches twice the nominal sink current.
+One straight piece each, because every extra segment adds
+525.7 ohm of heads} 2620 120 0 0 0.2 0.2 {}

@@ -2,94 +2,87 @@
 
 ## Degenerated CMFB sinks
 
-The correction sinks of pp_cmfb are the largest noise source of the first cut. They run near weak
+The correction sinks of pp_cmfb were the largest noise source of the first cut. They run near weak
 inversion, where gm/I is highest, and their noise current reaches the node one for one. We keep the
 sinks and their control diode and put a res_high_po_0p69 under each side's sinks and under the diode.
 Everything else in the CMFB (amplifier, fold, cascodes, the mirror ratio of units to 4) stays.
 
 ### The changed block
 
-| Device | Now | Changed |
+| Device | Before | Changed |
 |---|---|---|
 | sinks M16, M17 | `units` devices a side, W 0.42, L 0.5, sources on vss | sources of each side joined on deg_p or deg_n |
-| RP, RN (new) | | one res_high_po_0p69 a side, deg to vss, R_s = 444 kOhm / units |
+| RP, RN (new) | | one res_high_po_0p69 a side, deg to vss, R_s = 222 kOhm / units |
 | diode M11 | 4 devices, W 0.42, L 0.5, source on vss | source on deg_d |
-| RD (new) | | one res_high_po_0p69, deg_d to vss, R_d = 444 kOhm / 4 = 111 kOhm |
+| RD (new) | | one res_high_po_0p69, deg_d to vss, R_d = 222 kOhm / 4 = 55.5 kOhm |
 | grounded node capacitors (sections) | 7 units a side | 11 units a side |
 | floating node capacitors (sections) | two halves of 10 units | two halves of 9 units |
 
-R_s is one resistor a side, not one a unit, because `units` parallel copies of 444 kOhm would take
-units squared times the area. For 29 units R_s is 15.3 kOhm (L = 31.4 um), for 23 units 19.3 kOhm
-(L = 39.9 um), and R_d is 111 kOhm (L = 234.6 um), with L = (R - 525.7 ohm) / 470.98 ohm/um as in
-pp_gm. In the schematic L is an expression of `units`. Each sink unit still sees R_s units, the same
-as the diode's 4 devices see R_d 4, so the mirror ratio stays units / 4.
+R_s is one resistor a side, not one a unit, because `units` parallel copies of 222 kOhm would take
+units squared times the area. For 29 units R_s is 7.66 kOhm (L = 15.15 um), for 23 units 9.65 kOhm
+(L = 19.38 um), and R_d is 55.5 kOhm (L = 116.72 um), with L = (R - 525.7 ohm) / 470.98 ohm/um as in
+pp_gm. That rule holds for one straight piece, since every further series segment adds 525.7 ohm of
+heads, so each resistor is drawn as one piece. In the schematic L is an expression of `units`. Each
+sink unit sees R_s units, as each of the diode's 4 devices sees R_d 4, so the mirror ratio stays
+units / 4. The differential capacitance stays at 20 + 7/2 = 18 + 11/2 = 23.5 units.
 
-The sizing that comes before this change (no review needed) is in the design notes: the loads carry
-1.07 I_t instead of 1.15 I_t, so the sinks carry s = 0.07 I_t a unit, the fold source M9 is W 0.8,
-and the sinks and the diode are L 0.5.
-
-### Equations and numbers
-
-A sink unit of transconductance gm with R_s units in its source, x = gm R_s units, gives
-
-    i_n^2 = 4 k T gm (gamma + x) / (1 + x)^2,     G_sink = gm / (1 + x)
-
-against 4 k T gamma gm without it. Near weak inversion gm/I is about 1/(n U_T), so x = (gm/I) (I R),
-where I R is the drop across the resistor:
-
-| Case | Sink current a side (29 units) | I R | gm/I | x | noise power of a sink |
-|---|---|---|---|---|---|
-| tt, 27 C, code 9 | 5.3 uA | 0.08 V | about 30 /V | 2.4 | 0.26 of undegenerated |
-| ss, 85 C, code 15 | 6.8 uA | 0.10 V | 17 /V (measured) | 1.7 | 0.32 |
-
-The sinks' flicker noise (38 % of their noise at ss, 85 C) drops by (1 + x)^2.
-
-### Headroom
-
-The sink sources sit at I R, at most 0.12 V (ss, 85 C, code 15, with a quarter more current than
-nominal for mismatch). The sink drains are held by the cascodes M14, M15 at cascode_bias - Vgs, 0.61
-to 0.67 V at ss, 85 C, so every sink keeps 0.5 V of Vds. The nodes, the loads, the pairs and the tails
-see no change.
-
-### CMFB output range
-
-The control voltage rises by I R: ctl = Vgs(sink) + I R. It read 0.61 V at tt before and 0.71 V with
-the resistors (cmfb_loop, schematic). The highest case is ss, -40 C, where the nfet threshold is
-highest, and we expect about 0.85 V there. The amplifier's output reaches up to fold minus the
-saturation voltage of the cascode M10, whose gate is on vss: about 1.0 V at ss, -40 C. The
-cmfb_loop bench prints ctl_v at every corner, and the crossing ss_hot_high is run as well. Downwards
-the range is the same as before (zero sink current).
-
-The sinks can take up to the whole fold current: the diode carries at most 1.28 I_t against
-0.28 I_t nominal, so the sinks can absorb 4.6 times their nominal current. That covers a load-to-tail
-mismatch of up to 25 % of s a node, far more than the two bias mirrors give.
-
-### Loop
-
-The loop gain is the amplifier's gm times the mirror ratio units / 4 times the node's common-mode
-resistance. The degeneration scales the diode and the sinks alike, so the loop gain stays: 41.5 dB at
-tt against 41.2 dB without it (cmfb_loop, schematic, scratch netlists).
-
-The second pole sits at the control node, gm(diode) / ((1 + x) C_ctl), so it drops by 1 + x. With the
-resistors alone the phase margin fell from 59.0 to 47.6 degrees at tt (node 1). The grounded part of
-each node capacitor sets the loop's unity-gain frequency, so we raise it from 7 to 11 units a side and
-take 2 units off the floating part, which keeps the differential capacitance and fc: 7 to 12 units
-gave 59.5 degrees at tt. The area grows by 8 MIM units a node, about 1200 um2, and the resistors add
-about 900 um2 for the four amplifiers.
+The sizing that comes before this change (attempt 2 in the design notes) needs no review: the loads
+carry 1.07 I_t, so the sinks carry 0.07 I_t a unit, the fold source M9 is W 0.68, and the sinks and
+the diode are L 0.5.
 
 ### Noise
 
-| Run (ss, 85 C, code 15, schematic) | Sinks | Output noise | Input-referred |
-|---|---|---|---|
-| sizing only (share 0.07, pairs W 2 L 4) | 15.1 % | 131.1 uVrms | 193.3 uVrms |
-| with degenerated sinks | 2.8 % | 122.5 uVrms | 180.7 uVrms |
-| and grounded capacitors 12 units | 2.8 % | 121.7 uVrms | 179.5 uVrms |
+A sink with R_s units in its source has x = (gm + gmb) R_s units. The single-unit deck of the review
+gave a noise power of 0.20 (tt) and 0.18 (ss, 85 C) of the undegenerated sink at 444 kOhm units,
+which matches the drop from 15.1 % to 2.8 % of the output noise seen in the filter. At 222 kOhm
+units (about 40 mV at tt) the sinks fall from 14.5 % to 4.8 % of the output noise power at ss, 85 C,
+code 15 (noise breakdown a2b against a3, schematic).
 
-These figures come from the noise breakdown on scratch netlists and will be repeated on the built
-cells. The change alone does not bring the noise row within its limit.
+### Headroom
 
-### Checks after the build
+The sink sources sit at I R, 40 mV at tt and 70 mV at ss, 85 C, code 15. The sink drains are held by
+the cascodes at 0.61 to 0.67 V, so every sink keeps more than 0.5 V of Vds. The nodes, the loads, the
+pairs and the tails see no change.
 
-cmfb_loop at tt, ss and ff and at the crossing ss_hot_high (loop gain, phase margin, ctl_v, common-mode
-error); cmfb_unit at tt; offset at tt with 16 samples; filter at tt, ss and ff; im3 at ss and ff; the
-noise breakdown at ss, 85 C.
+### CMFB output range
+
+ctl = Vgs(sink) + I R. In the filter it reads 0.66 V at tt, 0.73 V at ss (-40 C), 0.58 V at ff and
+0.69 V at the crossing ss_hot_high (cmfb_loop, schematic), against 0.61, 0.69, 0.53 and 0.62 V without
+the resistors. The downward range is unchanged (zero sink current).
+
+Upwards, the reach is the largest sink current that the loop can draw. The cmfb_unit bench now pushes
+extra load current into both outputs and reports where the common mode has risen by 50 mV, as a
+ratio of the sinks' nominal current. It reads 2.43 at tt, 1.97 at ss, 85 C, 2.33 at ff, 85 C and 2.46
+at ss, -40 C (node of 29 units, schematic). Without the resistors the same bench gives 2.37, 1.96 and
+2.30 at tt, ss, 85 C and ff, 85 C, so the reach is set by the amplifier's current, not by ctl, at
+this degeneration. The plan's first figure of 4.6 times counted the whole fold current and was wrong.
+A reach of about 2 covers a load-to-tail surplus of twice the nominal 0.07 I_t.
+
+### Loop
+
+The loop gain is the amplifier's gm times units / 4 times the node's common-mode resistance, and the
+degeneration scales the diode and the sinks alike. The second pole at the control node drops by
+1 + x, which the larger grounded capacitors pay for. cmfb_loop on the built cells (schematic):
+
+| Corner | Loop gain | Phase margin |
+|---|---|---|
+| tt, 27 C | 41.3 dB | 62.2 deg |
+| tt, -40 C / 85 C | 43.6 / 38.4 dB | 63.3 / 61.9 deg |
+| ss, -40 C / 85 C | 40.7 / 31.6 dB | 60.9 / 59.6 deg |
+| ff, 85 C / -40 C | 40.3 / 44.6 dB | 64.3 / 65.0 deg |
+| crossing ss_hot_high | 31.6 dB | 59.6 deg |
+
+### Area
+
+The three resistors of one amplifier have 147 to 156 um of body, about 600 um2 for the four
+amplifiers with spacing and heads. Each node grows by 6 MIM units (8 grounded, 2 floating fewer),
+about 850 um2 a node.
+
+### Review findings
+
+| # | Finding | Action |
+|---|---|---|
+| 1 | At 444 kOhm units the amplifier's output limit caps the sink current at about twice nominal, and the range statement was wrong. | Degeneration halved to 222 kOhm units. The reach is measured in cmfb_unit at tt, ss and ff, 85 C and ss, -40 C (above); it is the same with and without the resistors. The cmfb_loop bench belongs to the sign-off rows and is not changed; the reach stays in the block bench. Range statement corrected. |
+| 2 | The quoted phase margin came from 12 grounded units, not 11, and only tt was reported. | Built with 11 units and run at tt, ss and ff at both temperatures and at the crossing (table above). |
+| 3 | The noise equation left out gamma and body effect. | The formula is replaced by the single-unit deck and the filter's measured drop. |
+| 4 | Resistor area low, MIM growth high, folded segments change R. | One straight piece per resistor; area figures corrected. |
