@@ -82,12 +82,7 @@ Written without spaces (`alterparam trim_code=$value`) it takes the value.
 ## Filter
 
 - Noise misses its row: 261 uVrms at ss, 85 C against 150 in the first sign-off run, 241 uVrms after vcm
-  was lowered (see Crossings), both schematic. The plan assumed a
-  noise factor of 3 for the cells; the first cut is near 10. A `.noise` run with per-device summaries at tt,
-  85 C (code 10) puts about a quarter of the output noise power in the CMFB sinks, which run near weak
-  inversion, and most of the rest in the Gx cells' loads, pairs and tails. The load gm is the lever, but a
-  larger load overdrive needs headroom that ss, 85 C does not have (15 mV of load margin at code 15). This
-  is attempt 1 of 3, listed in signoff/pending.
+  was lowered (see Crossings), both schematic. The three attempts are in the Noise section below.
 - At ss, -40 C with mismatch, the operating point of the filter bench converges only through ngspice's
   transient fallback (gmin and source stepping fail), which powers the supply up like a start-up. The
   figures of those runs are in line with the others; a nodeset for the bias nodes is the next step.
@@ -114,18 +109,18 @@ The noise row is taken at ss, 85 C, where the trim sits at code 15. `make noise-
 output noise power of I into device groups and sections; its total equals the noise bench's output
 noise. Every figure below is from the schematic at ss, 85 C, code 15.
 
-| Group (% of output noise power) | Attempt 1 | Attempt 2 |
-|---|---|---|
-| CMFB sinks | 29.7 | 14.5 |
-| loads | 26.2 | 32.2 |
-| pairs | 19.4 | 21.0 |
-| tails | 15.6 | 20.4 |
-| degeneration | 6.5 | 8.5 |
-| switches | 2.4 | 3.2 |
-| section 1 / section 2 | 36.7 / 63.2 | 38.5 / 61.3 |
-| output noise | 137.2 uVrms | 125.0 uVrms |
-| passband gain | -1.86 dB | -1.34 dB |
-| input-referred (noise_uvrms) | 240.4 uVrms | 206.1 uVrms |
+| Group (% of output noise power) | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| CMFB sinks | 29.7 | 14.5 | 4.8 |
+| loads | 26.2 | 32.2 | 35.9 |
+| pairs | 19.4 | 21.0 | 23.4 |
+| tails | 15.6 | 20.4 | 22.8 |
+| degeneration | 6.5 | 8.5 | 9.4 |
+| switches | 2.4 | 3.2 | 3.5 |
+| section 1 / section 2 | 36.7 / 63.2 | 38.5 / 61.3 | 38.5 / 61.3 |
+| output noise | 137.2 uVrms | 125.0 uVrms | 118.4 uVrms |
+| passband gain | -1.86 dB | -1.34 dB | -1.34 dB |
+| input-referred (noise_uvrms) | 240.4 uVrms | 206.1 uVrms | 195.3 uVrms |
 
 Attempt 1 is the first cut with the 0p69 ladder (runs nb0 and noise1, 240.4 uVrms, against 241.4 with
 the W = 1 ladder). Two findings of its breakdown set the course. Flicker noise is not small at 2 MHz:
@@ -151,3 +146,28 @@ Runs of attempt 2 (schematic, a2b): noise_uvrms 206.1 at ss, 85 C; filter at tt 
 -40 C, -43.4 at ff, -33.4 at ff, -40 C; headroom 63.7 mV at ss, 85 C and 172.6 mV at ss, -40 C;
 cmfb_loop at least 40.2 dB and 57.8 degrees at tt, ss and ff, 31.6 dB and 53.3 degrees at the
 crossing ss_hot_high (30.3 dB before). The common mode sits 4 to 11 mV below vcm.
+
+Attempt 3 changes the CMFB (reviewed, doc/plan_changes.md): one res_high_po_0p69 of 222 kOhm / units
+under each side's sinks and 55.5 kOhm under the control diode, and 11 grounded MIM units a side with
+floating halves of 9 units. The sinks fall to 4.8 % of the output noise power. The noise bench reads
+195.3 uVrms at ss, 85 C (noise_a3, schematic), the same as the breakdown (a3). The other rows on the
+built cells (a3 runs, schematic): filter at tt irr 36.0 dB, gain -0.22 dB, fc 2.006 MHz, 661 uA; gain
+-0.16 dB at ss and -0.29 dB at ff; im3 -38.7 dBc at ss, -40 C, -43.4 dBc at ff, -33.4 dBc at ff,
+-40 C; headroom 64.0 mV at ss, 85 C and 171.8 mV at ss, -40 C; cmfb_loop at least 31.6 dB and 59.6
+degrees over tt, ss and ff at -40 C and 85 C and at the crossing ss_hot_high.
+
+Tried and dropped while sizing:
+- Loads W 12, L 6 (same W/L as the bias copy M8, W 8, L 4) gave 185 uVrms, but the loads then carried
+  less than the tails and the sinks switched off (0.007 % of the noise), so the CMFB had lost the node.
+  A longer load needs its bias copy changed with it, which the bias generator has no parameter for.
+- Loads W 6 with the bias copy's current raised (sinkw 3.01) lowered the output noise by 7 %, but the
+  loads came near triode at ss, 85 C and the gain fell 1.35 dB, so the input-referred noise rose to
+  262 uVrms.
+- Tails W 4, L 8 put fc out of the trim range at ss, 85 C.
+- vcm one divider unit lower (ra 12) gave 192.3 uVrms, but the headroom at ss, 85 C fell from 64 to
+  38 mV, and trim switches of W 16 gave 194.8 uVrms. Neither was kept.
+
+The row stays in signoff/pending. With F = (195.3 / 77)^2 = 6.4, meeting 150 uVrms needs F of 3.8 or
+C and G about 1.7 times larger. The remaining noise is in the loads, pairs, tails and ladder, whose
+gm/I is fixed by the 1.71 V headroom at ss, 85 C, and 1.7 times the cell current (about 950 uA for
+the cells at tt) is beyond the specification's 750 uA.
