@@ -126,7 +126,7 @@ foreach units $pieces {
     incr y 100
 }
 note 700 [expr {$y + 60}] "L = (n r_s - $head_ohm) / $per_um_ohm um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads"
-note 700 [expr {$y + 100}] "r_s = [expr {$r_s / 1000.0}] k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 0.99, G = 5.25 uS)"
+note 700 [expr {$y + 100}] "r_s = [expr {$r_s / 1000.0}] k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 1.00, G = 5.27 uS)"
 
 title 1100 -40 "trim switches, trim_k high shorts 2^k r_s"
 set y 160

@@ -193,7 +193,7 @@ C {lab_pin.sym} 760 590 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 740 560 0 0 {name=l42 lab=vss}
 T {9 r_s} 800 560 0 0 0.2 0.2 {}
 T {L = (n r_s - 525.7) / 470.98 um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads} 700 720 0 0 0.2 0.2 {}
-T {r_s = 3.6 k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 0.99, G = 5.25 uS)} 700 760 0 0 0.2 0.2 {}
+T {r_s = 3.6 k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 1.00, G = 5.27 uS)} 700 760 0 0 0.2 0.2 {}
 
 T {trim switches, trim_k high shorts 2^k r_s} 1100 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=M7
