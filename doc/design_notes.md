@@ -155,9 +155,10 @@ built cells (a3 runs, schematic): filter at tt irr 36.0 dB, gain -0.22 dB, fc 2.
 -0.16 dB at ss and -0.29 dB at ff; im3 -38.7 dBc at ss, -40 C, -43.4 dBc at ff, -33.4 dBc at ff,
 -40 C; headroom 64.0 mV at ss, 85 C and 171.8 mV at ss, -40 C; cmfb_loop at least 31.6 dB and 59.6
 degrees over tt, ss and ff at -40 C and 85 C and at the crossing ss_hot_high. With 16 mismatch samples at tt the
-image rejection is 35.2 dB or more (a3_filter_tt_mc), the offset 5.3 mV or less (a3_offset_tt), and the
-supply current 661 uA nominal with a sigma of 28 uA, which puts mean + 3 sigma near 745 uA against
-the 750 uA limit. bias_startup at ss reads 1.28 us (a3_startup_ss). gm_unit at tt gives G = 5.27 uS,
+image rejection is 35.2 dB or more (a3_filter_tt_mc), the offset 5.3 mV or less (a3_offset_tt) and the
+I/Q gain match 0.068 dB or less (a3_lowpass_tt). The supply current is 661 uA nominal with a sigma of
+28 uA over those samples, which puts mean + 3 sigma near 745 uA against the 750 uA limit. bias_startup
+at ss reads 1.28 us (a3_startup_ss). gm_unit at tt gives G = 5.27 uS,
 T = 1.00 and an output conductance of 0.046 uS a unit (0.055 before) at code 9.
 
 Tried and dropped while sizing:
