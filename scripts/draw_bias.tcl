@@ -12,7 +12,7 @@ array set parameter {
     rl 1.86  rw 0.69
     sw 20
     suw 0.42  sul 4  dtw 2  dtl 0.5  injw 4  injl 0.5
-    nn 4  np 7  sinkw 2.26
+    nn 4  np 7  sinkw 2.10
     kick 1  mjw 0.5  mjl 8  mkw 1
     nc 2  ncp 2  ra 13  rb 22  dl 61  dw 0.35  cw 10
 }
@@ -163,7 +163,7 @@ fet nfet_01v8 M6 1300 180 2 4 $nn vbn vbn vss vss "tail device copies at $nn I_t
 
 # vbp
 note 1700 -100 "vbp" 0.3
-fet nfet_01v8 M7 1800 180 $sinkw 4 $np vbp vbn vss vss "W $sinkw against 2, so the loads carry 1.15 I_t with their drains at vcm"
+fet nfet_01v8 M7 1800 180 $sinkw 4 $np vbp vbn vss vss "W $sinkw against 2, so the loads carry 1.07 I_t with their drains at vcm"
 fet pfet_01v8 M8 1800 20 8 4 $np vbp vbp vdd vdd "load device copies, drive for about 40 pF of load gates"
 
 if {$kick} {

@@ -354,7 +354,7 @@ T {tail device copies at 4 I_t, to charge the heavy tail gate load quickly} 1360
 T {vbp} 1700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M7
 L=4
-W=2.26
+W=2.10
 nf=1
 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,7 +370,7 @@ C {lab_pin.sym} 1820 150 0 1 {name=l83 lab=vbp}
 C {lab_pin.sym} 1820 210 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1780 180 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1820 180 0 1 {name=l86 lab=vss}
-T {W 2.26 against 2, so the loads carry 1.15 I_t with their drains at vcm} 1860 160 0 0 0.2 0.2 {}
+T {W 2.10 against 2, so the loads carry 1.07 I_t with their drains at vcm} 1860 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 20 0 0 {name=M8
 L=4
 W=8
