@@ -5,6 +5,10 @@ The plan was reviewed before design work by reading and hand calculation. Each f
 with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose
 part is not built yet stays open and is listed in ``signoff/pending``.
 
+Rows R3.7 to R3.10 come from the review of the changed CMFB (degenerated sinks, doc/plan_changes.md),
+held before it was built. The review read only the specification and the changed plan, worked the cases
+by hand and with small decks of its own on the kit's devices, and did not run the full CMFB loops.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -90,6 +94,18 @@ part is not built yet stays open and is listed in ``signoff/pending``.
      - ``cmfb_loop`` opens one CMFB in section 1 and one in section 2 inside the complete filter
        and reports the lower loop gain and the lower phase margin.
      - ``cmfb_loop`` at every corner.
+   * - R3.1
+     - Input-referred noise read 241 uVrms at ss, 85 C (code 15) against the specification's 150. The
+       cells' noise factor was near 10: CMFB sinks near weak inversion 30 % of the output noise power,
+       loads 26 %, pairs 19 %, tails 16 %, and the passband gain fell to -1.9 dB there.
+     - blocker
+     - Attempt 2 (sizing): CMFB share 0.07 I_t, sinks and diode L 0.5, pairs W 1.25 L 2.5 (206.1 uVrms).
+       Attempt 3 (reviewed change, rows R3.7 to R3.10): degenerated CMFB sinks and 11 grounded node
+       capacitor units a side (195.3 uVrms). Still missed; the remaining noise sits in loads, pairs,
+       tails and ladder, whose gm/I is set by the headroom at 1.71 V, and the C and G that 150 uVrms
+       needs cost about 950 uA of cell current. Open in ``signoff/pending`` with its best figure.
+     - ``make noise-breakdown`` (known-answer tests breakdown-1 to breakdown-5 and
+       test_noise_breakdown.tcl) and the ``noise`` row; the three attempts are in doc/design_notes.md.
    * - R3.2
      - At ss with 16 mismatch samples, every offset run reached its operating point only through
        ngspice's transient fallback, several times a run (gmin and source stepping fail), which could
@@ -140,3 +156,32 @@ part is not built yet stays open and is listed in ``signoff/pending``.
      - Core pair devices of W 6, L 12 and PMOS mirrors of W 16, L 8: 1.75 % sigma. The bias moved to
        the kit's fixed-width res_high_po_0p69 and _0p35.
      - filter with 16 samples at tt: 684.0 to 728.1 uA, mean + 3 sigma 741.5 uA (schematic).
+   * - R3.7
+     - Degenerated sinks at 444 kOhm units (changed plan): at ss, 85 C, code 15 the control voltage
+       reaches 0.75 V against an amplifier output limit of 0.90 to 0.97 V, so the sinks can draw only
+       1.9 to 2.2 times their nominal current, not the 4.6 times the plan claimed.
+     - major
+     - Degeneration halved to 222 kOhm units. The cmfb_unit bench measures the reach (the extra load
+       current that raises the common mode by 50 mV): 1.97 times nominal at ss, 85 C, the same as
+       without the resistors, so the amplifier's current sets it.
+     - cmfb_unit at tt, ss and ff at 85 C and ss at -40 C (schematic). Not a sign-off row: the reach is
+       not in the cmfb_loop bench.
+   * - R3.8
+     - The changed plan quoted 59.5 degrees of CMFB phase margin from 12 grounded capacitor units at tt
+       while it built 11, and gave no other corner; the control pole falls by 1 + x, most at -40 C.
+     - minor
+     - Built with 11 units and run at tt, ss and ff at -40 C and 85 C and at ss, 85 C with high
+       passives: at least 31.6 dB and 59.6 degrees.
+     - cmfb_loop at every corner and the crossings row of ``signoff/crossings.toml``.
+   * - R3.9
+     - The sink noise ratio in the changed plan (0.26 and 0.32) did not follow from its own formula,
+       which left out gamma and body effect (0.40 and 0.49 from the formula).
+     - minor
+     - The plan quotes a single-unit deck (0.20 at tt, 0.18 at ss, 85 C) and the filter's measured drop.
+     - ``make noise-breakdown`` at ss, 85 C: sinks 14.5 % before and 4.8 % after (schematic).
+   * - R3.10
+     - The plan's resistor area (900 um2) was low and its MIM growth (8 units a node) high; a folded
+       resistor drawn in segments comes out about 3 % high, which would shift the sink mirror ratio.
+     - minor
+     - One straight piece for each CMFB resistor; area figures corrected in doc/plan_changes.md.
+     - The drawn section 1 (``make core``), LVS against the schematic.
