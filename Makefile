@@ -17,7 +17,9 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown corner '$(CORNER)': the corners are $(CORNERS) (signoff/corners.toml))
 endif
 
-.PHONY: all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
+SHELL := /bin/bash
+
+.PHONY: list-configs all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
 
 all: netlist
 
@@ -75,12 +77,24 @@ unit: netlist
 signoff: netlist
 	signoff run $(CONFIG)
 
-# the CI command
+# every configuration in signoff/ but the files that they include
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+list-configs:
+	@echo $(CONFIGS)
+
+# the CI command: each configuration's log goes to build/ci, and any FAIL fails the target
 test: netlist
 	tclsh tests/all.tcl
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@mkdir -p build/ci
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "--- signoff run $$config"; \
+	    signoff run $$config 2>&1 | tee build/ci/$$name.log; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 # long mismatch runs of the filter and offset benches at tt and ss, outside CI; the log is kept
 MC_SAMPLES ?= 100

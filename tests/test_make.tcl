@@ -66,5 +66,12 @@ test breakdown-5 {an unknown corner stops make noise-breakdown} -body {
     list $code [string match "*unknown corner 'nokit'*" $output]
 } -result {1 1}
 
+test config-1 {CI signs off every configuration in signoff/ and none of the files they include} -body {
+    lassign [make_output -s list-configs] code output
+    set configs [lsort [split [string trim $output]]]
+    list $code [expr {"signoff/phonepolyphase.toml" in $configs}] [expr {"signoff/crossings.toml" in $configs}] \
+        [lsearch -glob $configs *limits*] [lsearch $configs signoff/corners.toml]
+} -result {0 1 1 -1 -1}
+
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }
