@@ -149,5 +149,8 @@ test divider-4 {a missing gain table fails the run} -body {
     exec tclsh [file join $::root benches post noise_breakdown.tcl] $folder
 } -returnCodes error -match glob -result {*missing table*}
 
+foreach folder [glob -nocomplain -directory [::tcltest::temporaryDirectory] breakdown*] {
+    file delete -force $folder
+}
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }
