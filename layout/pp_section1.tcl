@@ -63,7 +63,6 @@ proc via4 {x y} {
 
 proc port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
 }
 
@@ -230,6 +229,17 @@ proc device {model w l {nf 1}} {
             if {[llength $group] == 0} { error "$def: no metal1 found for the $name terminal" }
             dict set geometry terminals $name [bbox $group]
         }
+    } elseif {[string match *cap_mim* $model]} {
+        lassign [bbox [lsearch -all -inline -regexp $rects {^(mimcap|mimcapcontact) }]] cx1 cy1 cx2 cy2
+        set top {}
+        set bottom {}
+        foreach r [lsearch -all -inline -regexp $rects {^(metal4|via3|mimcapcontact) }] {
+            if {([lindex $r 1] + [lindex $r 3]) / 2 > $cx2} { lappend bottom $r } else { lappend top $r }
+        }
+        dict set geometry terminals top [bbox $top]
+        dict set geometry terminals bottom [bbox $bottom]
+        dict set geometry terminals plate [bbox [lsearch -all -inline -regexp $rects {^(metal3|via3) }]]
+        dict set geometry terminals capm [list $cx1 $cy1 $cx2 $cy2]
     } else {
         set top {}
         set bottom {}
@@ -401,3 +411,283 @@ proc draw_row {name zones shared left} {
     set ::row($name) [dict create width $x height $height depth [strap_y $depth] straps $straps]
     return $::row($name)
 }
+
+# node capacitors
+# Units of 1I and 1Q stand in columns, I Q I Q Q I Q I, so that each channel is symmetric about
+# the centre. Inside a channel every unit has a partner at the point mirrored through the centre:
+# A (top p, bottom n) and B (top n, bottom p) pairs are alike, a grounded pair is one p and one n,
+# and one pair is a dummy. A ring of dummies surrounds the array; dummies are shorted plates.
+# Each column has its top-plate lines in the channel to its left (p on metal4, reached directly,
+# and n on metal4, reached over p in metal5) and its bottom-plate lines in the channel to its right
+# (vss on metal3, reached directly, p and n on metal3, reached under it in metal2). The lines of
+# I columns leave the array at its top and those of Q columns at its bottom, on metal3.
+proc mim_counts {} {
+    global section
+    set counts {}
+    foreach instance [dict get $section devices] {
+        set model [dict get $instance model]
+        if {![string match *cap_mim* $model]} continue
+        lassign [dict get $instance nets] top bottom
+        set channel [expr {[string match *_i_* $top] ? "i" : "q"}]
+        set kind [expr {$bottom eq "vss" ? "g" : ([string match *_p $top] ? "a" : "b")}]
+        dict incr counts $channel.$kind [dict get $instance mult]
+        dict set counts size [list [dict get $instance w] [dict get $instance l]]
+    }
+    return $counts
+}
+
+proc draw_mim_array {name columns rows} {
+    set counts [mim_counts]
+    lassign [dict get $counts size] w l
+    set unit [device sky130_fd_pr__cap_mim_m3_1 $w $l]
+    set terminals [dict get $unit terminals]
+    lassign [dict get $terminals plate] px1 py1 px2 py2
+    lassign [dict get $terminals top] tx1 ty1 tx2 ty2
+    lassign [dict get $terminals bottom] bx1 by1 bx2 by2
+    lassign [dict get $terminals capm] cx1 cy1 cx2 cy2
+    set channel 12.0
+    set pitch_x [expr {$px2 - $px1 + $channel}]
+    set pitch_y [expr {$py2 - $py1 + 1.2}]
+    set ncols [llength $columns]
+
+    # slots of each channel, paired through the centre
+    set kinds {}
+    foreach chan {i q} {
+        set pairs {}
+        for {set r 0} {$r < $rows} {incr r} {
+            for {set c 0} {$c < $ncols} {incr c} {
+                if {[lindex $columns $c] ne $chan} continue
+                set mr [expr {$rows - 1 - $r}]
+                set mc [expr {$ncols - 1 - $c}]
+                if {$r * $ncols + $c < $mr * $ncols + $mc} { lappend pairs [list $r $c $mr $mc] }
+            }
+        }
+        set left [dict create a [expr {[dict get $counts $chan.a] / 2}] \
+            b [expr {[dict get $counts $chan.b] / 2}] g [expr {[dict get $counts $chan.g] / 2}]]
+        set total [expr {[dict get $left a] + [dict get $left b] + [dict get $left g]}]
+        if {$total > [llength $pairs]} { error "mim array: $total pairs do not fit in [llength $pairs]" }
+        set flip 0
+        set index 0
+        foreach pair $pairs {
+            lassign $pair r c mr mc
+            # the kind furthest behind its share of the slots so far
+            set best d
+            set lag -1e9
+            foreach kind {a b g} {
+                set share [expr {double([dict get $counts $chan.$kind]) / 2 / [llength $pairs]}]
+                set used [expr {[dict get $counts $chan.$kind] / 2 - [dict get $left $kind]}]
+                set behind [expr {$share * ($index + 1) - $used}]
+                if {[dict get $left $kind] > 0 && $behind > $lag} { set best $kind; set lag $behind }
+            }
+            incr index
+            if {$best ne "d"} { dict incr left $best -1 }
+            if {$best eq "g"} {
+                set first [expr {$flip ? "gn" : "gp"}]
+                set second [expr {$flip ? "gp" : "gn"}]
+                set flip [expr {!$flip}]
+            } else {
+                set first $best
+                set second $best
+            }
+            dict set kinds $r,$c [list $chan $first]
+            dict set kinds $mr,$mc [list $chan $second]
+        }
+    }
+
+    load $name
+    set exits {}
+    set lines {}
+    for {set r -1} {$r <= $rows} {incr r} {
+        for {set c -1} {$c <= $ncols} {incr c} {
+            set x0 [expr {$c * $pitch_x - $px1}]
+            set y0 [expr {$r * $pitch_y - $py1}]
+            place [dict get $unit def] $x0 $y0
+            set yc [expr {$y0 + ($ty1 + $ty2) / 2}]
+            if {![dict exists $kinds $r,$c] || [lindex [dict get $kinds $r,$c] 1] eq "d"} {
+                rect metal4 [expr {$x0 + $tx2 - 0.3}] [expr {$y0 + $by1}] \
+                    [expr {$x0 + $bx1 + 0.05}] [expr {$y0 + $by2}]
+                continue
+            }
+            lassign [dict get $kinds $r,$c] chan kind
+            set p n1_${chan}_p
+            set n n1_${chan}_n
+            switch $kind {
+                a  { set top $p; set bottom $n }
+                b  { set top $n; set bottom $p }
+                gp { set top $p; set bottom vss }
+                gn { set top $n; set bottom vss }
+            }
+            set left_edge [expr {$x0 + $px1}]
+            set right_edge [expr {$x0 + $px2}]
+
+            # top plate to the lines on the left
+            set near [expr {$left_edge - 3.2}]
+            set far [expr {$left_edge - 5.6}]
+            if {$top eq $p} {
+                rect metal4 $near [expr {$yc - 0.8}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.8}]
+                dict lappend lines [list $near metal4 $p $chan] $yc
+            } else {
+                set via [expr {$left_edge - 0.9}]
+                rect metal4 $via [expr {$yc - 0.8}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.8}]
+                via4 $via $yc
+                via4 $far $yc
+                rect metal5 $far [expr {$yc - 0.8}] $via [expr {$yc + 0.8}]
+                dict lappend lines [list $far metal4 $n $chan] $yc
+            }
+
+            # bottom plate to the lines on the right
+            set slot [lsearch -exact [list vss $p $n] $bottom]
+            set line [expr {$right_edge + 1.9 + 1.2 * $slot}]
+            if {$slot == 0} {
+                rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] [expr {$line + 0.3}] [expr {$yc + 0.3}]
+            } else {
+                set via [expr {$right_edge + 0.6}]
+                rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] $via [expr {$yc + 0.3}]
+                via2 $via $yc
+                via2 $line $yc
+                rect metal2 $via [expr {$yc - 0.2}] $line [expr {$yc + 0.2}]
+            }
+            dict lappend lines [list $line metal3 $bottom $chan] $yc
+        }
+    }
+
+    # lines, from their last unit to the edge of the array, then one via down to metal3
+    set array_top [expr {($rows + 1) * $pitch_y}]
+    set array_bottom [expr {-$pitch_y}]
+    dict for {key ys} $lines {
+        lassign $key x layer net chan
+        set half [expr {$layer eq "metal4" ? 0.8 : 0.3}]
+        if {$chan eq "i"} {
+            set from [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+            set to $array_top
+        } else {
+            set from [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+            set to $array_bottom
+        }
+        rect $layer [expr {$x - $half}] $from [expr {$x + $half}] $to
+        if {$layer eq "metal4"} { via3 $x [expr {$to - ($chan eq "i" ? 0.5 : -0.5)}] }
+        rect metal3 [expr {$x - 0.3}] [expr {min($to, $to - ($chan eq "i" ? 1.0 : -1.0))}] \
+            [expr {$x + 0.3}] [expr {max($to, $to - ($chan eq "i" ? 1.0 : -1.0))}]
+        lappend exits [list $x $to $net $chan]
+    }
+    set ::mim [dict create exits $exits left [expr {-$pitch_x - 1}] \
+        right [expr {($ncols + 1) * $pitch_x}] top $array_top bottom $array_bottom]
+    return $::mim
+}
+
+# pp_section1 itself
+set gm [dict create]
+set cmfb_units 1
+foreach instance [dict get $section instances] {
+    lassign $instance inst cell nets params
+    dict set gm $inst [dict create cell $cell nets $nets params $params]
+    if {$cell eq "pp_cmfb"} { set cmfb_units [dict get $params units] }
+}
+
+# every device is generated before any is placed
+set cell_lists [dict create pp_gm_unit [cell_entries pp_gm 1] pp_tgate [cell_entries pp_tgate 1] \
+    pp_cmfb_$cmfb_units [cell_entries pp_cmfb $cmfb_units]]
+dict for {name entries} $cell_lists {
+    foreach entry $entries {
+        lassign $entry model w l
+        device $model $w $l
+    }
+}
+set counts [mim_counts]
+device sky130_fd_pr__cap_mim_m3_1 {*}[dict get $counts size]
+dict for {name entries} $cell_lists { draw_strip $name $entries }
+
+# rows, I above the capacitors and Q below them, mirrored
+set row_order {
+    i {xshunt_in_ip xseries_in_ip xshunt_in_in xseries_in_in xgin_i xgdamp_i xgback_i xgx_i
+       xshunt_x_qp xseries_x_qp xshunt_x_qn xseries_x_qn xcmfb_i}
+    q {xshunt_in_qp xseries_in_qp xshunt_in_qn xseries_in_qn xgin_q xgdamp_q xgback_q xgx_q
+       xshunt_x_ip xseries_x_ip xshunt_x_in xseries_x_in xcmfb_q}
+}
+set trunk_nets {vdd vss vbn vbp trim0 trim1 trim2 trim3 vcm inputs_short xcouple_off
+    n1_i_p n1_i_n n1_q_p n1_q_n}
+set trunk_pitch 1.2
+set left [expr {-2.0 - [llength $trunk_nets] * $trunk_pitch}]
+
+foreach {chan order} $row_order {
+    set zones {}
+    foreach inst $order {
+        set cell [dict get $gm $inst cell]
+        set ports [dict get $cells $cell ports]
+        set netmap {}
+        foreach port $ports net [dict get $gm $inst nets] { dict set netmap $port $net }
+        switch $cell {
+            pp_gm   { lappend zones [list $inst pp_gm_unit [dict get $gm $inst params units] $netmap] }
+            pp_cmfb { lappend zones [list $inst pp_cmfb_$cmfb_units 1 $netmap] }
+            default { lappend zones [list $inst $cell 1 $netmap] }
+        }
+    }
+    draw_row row_$chan $zones $trunk_nets $left
+}
+
+set rows [expr {int(ceil(double([dict get $counts i.a] + [dict get $counts i.b] + [dict get $counts i.g]) / 4))}]
+draw_mim_array mim_array {i q i q q i q i} $rows
+
+load pp_section1
+set gap 4.0
+set array_x [expr {2.0 - [dict get $mim left]}]
+set row_i_y [expr {[dict get $mim top] + $gap - [dict get $row(row_i) depth]}]
+set row_q_y [expr {[dict get $mim bottom] - $gap + [dict get $row(row_q) depth]}]
+place row_i 0 $row_i_y
+place mim_array $array_x 0
+place row_q 0 $row_q_y v
+
+proc strap_at {chan net} {
+    global row row_i_y row_q_y
+    lassign [dict get $row(row_$chan) straps $net] y x1 x2
+    if {$chan eq "i"} { return [list [expr {$row_i_y + $y}] $x1 $x2] }
+    return [list [expr {$row_q_y - $y}] $x1 $x2]
+}
+
+# capacitor lines up to row I and down to row Q
+foreach exit [dict get $mim exits] {
+    lassign $exit x y net chan
+    set x [expr {$x + $array_x}]
+    set target [lindex [strap_at $chan $net] 0]
+    rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $target
+    via2 $x $target
+}
+
+# trunks joining the rows, on metal3 left of everything
+set index 0
+foreach net $trunk_nets {
+    set x [expr {-2.0 - $index * $trunk_pitch}]
+    set y_i [lindex [strap_at i $net] 0]
+    set y_q [lindex [strap_at q $net] 0]
+    rect metal3 [expr {$x - 0.3}] $y_q [expr {$x + 0.3}] $y_i
+    via2 $x $y_i
+    via2 $x $y_q
+    port_label $net metal3 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 1.0
+    incr index
+}
+
+# the other ports, at the left end of their straps
+foreach port [dict get $section ports] {
+    if {$port in $trunk_nets} continue
+    set chan [expr {[string match *_i_* $port] ? "i" : "q"}]
+    lassign [strap_at $chan $port] y x1 x2
+    port_label $port metal2 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.8}] [expr {$y + 0.2}]
+}
+
+# GDS first: a DRC run before the write loses the resistors' RPM layer
+select top cell
+cif ostyle gdsii
+gds write $root/build/layout/pp_section1.gds
+puts "pp_section1: [box width] x [box height] (internal units), GDS in build/layout/pp_section1.gds"
+
+drc on
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "pp_section1: $errors Magic DRC errors"
+if {$errors != 0} {
+    puts [drc listall why]
+    exit 1
+}
+quit -noprompt

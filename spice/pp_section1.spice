@@ -55,12 +55,4 @@ xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=10 m=10
 xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=7 m=7
 xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=7 m=7
 
-* estimated wiring, until extraction replaces it
-* Each side gets 1.7 % of its MIM (half the floating part and its grounded part, 4.94 pF) as
-* bottom plate, 84 fF, plus 20 fF of routing.
-cw_n1_i_p n1_i_p vss 104f
-cw_n1_i_n n1_i_n vss 104f
-cw_n1_q_p n1_q_p vss 104f
-cw_n1_q_n n1_q_n vss 104f
-
 .ends pp_section1
