@@ -135,12 +135,6 @@ proc read_subckts {file} {
     return $cells
 }
 
-set cells {}
-foreach cell {pp_gm pp_cmfb pp_tgate} {
-    set cells [dict merge $cells [read_subckts $root/build/netlist/$cell.spice]]
-}
-set section [dict get [read_subckts $root/spice/pp_section1.spice] pp_section1]
-
 # device generators
 # Each size is generated once in a scratch cell and written out, so that its terminals can be read
 # from the .mag (writeall, because loading and saving a generated cell loses its RPM layer in the
@@ -178,16 +172,20 @@ proc bbox {rects} {
 proc generator_params {model w l nf} {
     set params [sky130::${model}_defaults]
     if {[string match *fet* $model]} {
-        dict set params w [expr {$w * $nf}]
+        dict set params w $w
         dict set params nf $nf
         dict set params l $l
         dict set params botc 0
         dict set params viagl 100
     } elseif {[string match *res_high_po* $model]} {
         dict set params l $l
+        dict set params guard 0
     } else {
+        # Magic counts metal4 over metal3 inside a MIM as wiring, though capm shields it, so the
+        # top contact covers a fifth of the plate only.
         dict set params w $w
         dict set params l $l
+        dict set params ccov 20
     }
     return $params
 }
@@ -209,26 +207,36 @@ proc device {model w l {nf 1}} {
     set metal1 [lsearch -all -inline -regexp $rects {^(metal1|viali) }]
     set geometry [dict create def $def extent [bbox $rects] terminals {}]
     if {[string match *fet* $model]} {
+        # source and drain strips from left to right, the gate pads above them, the ring on the left
         lassign [bbox [lsearch -all -inline -regexp $rects {^(nmos|pmos) }]] gx1 gy1 gx2 gy2
-        set groups {gate {} left {} right {} ring {}}
+        set gate {}
+        set ring {}
+        set strips {}
         foreach r $metal1 {
             lassign $r layer a b c d
             set xc [expr {($a + $c) / 2}]
             set yc [expr {($b + $d) / 2}]
-            if {$yc > $gy2 && $xc > $gx1 && $xc < $gx2} {
-                dict lappend groups gate $r
-            } elseif {$xc < $gx1 - 0.4} {
-                dict lappend groups ring $r
-            } elseif {$xc < $gx1 && $yc >= $gy1 && $yc <= $gy2} {
-                dict lappend groups left $r
-            } elseif {$xc > $gx2 && $xc < $gx2 + 0.4 && $yc >= $gy1 && $yc <= $gy2} {
-                dict lappend groups right $r
+            if {$xc < $gx1 - 0.4} {
+                lappend ring $r
+            } elseif {$yc > $gy2 && $xc > $gx1 && $xc < $gx2} {
+                lappend gate $r
+            } elseif {$yc >= $gy1 && $yc <= $gy2} {
+                lappend strips $r
             }
         }
-        dict for {name group} $groups {
-            if {[llength $group] == 0} { error "$def: no metal1 found for the $name terminal" }
-            dict set geometry terminals $name [bbox $group]
+        set groups {}
+        set reach -1e9
+        foreach r [lsort -real -index 1 $strips] {
+            if {[lindex $r 1] > $reach + 0.01} { lappend groups {} }
+            lset groups end [concat [lindex $groups end] [list $r]]
+            set reach [expr {max($reach, [lindex $r 3])}]
         }
+        if {[llength $groups] != $nf + 1 || $gate eq {} || $ring eq {}} {
+            error "$def: [llength $groups] source and drain strips for $nf fingers"
+        }
+        dict set geometry terminals gate [bbox $gate]
+        dict set geometry terminals ring [bbox $ring]
+        dict set geometry terminals strips [lmap group $groups { bbox $group }]
     } elseif {[string match *cap_mim* $model]} {
         lassign [bbox [lsearch -all -inline -regexp $rects {^(mimcap|mimcapcontact) }]] cx1 cy1 cx2 cy2
         set top {}
@@ -257,10 +265,12 @@ proc device {model w l {nf 1}} {
 # Devices stand in one line, left to right, with every terminal brought down on its own metal1
 # lane to the bottom edge of the cell (y = 0). Gates and the tops of resistors are carried over
 # the device in metal2 to a lane on its right. The pins are {x net} pairs for the row's straps.
+# An entry is {model w l nf nets}: nets are {strips gate bulk} for a transistor, with one net for
+# each source and drain strip from the left, and {top bottom} for a resistor.
 proc draw_strip {name entries} {
     foreach entry $entries {
-        lassign $entry model w l
-        device $model $w $l
+        lassign $entry model w l nf
+        device $model $w $l $nf
     }
     load $name
     set x 0.0
@@ -268,8 +278,8 @@ proc draw_strip {name entries} {
     set pins {}
     set height 0.0
     foreach entry $entries {
-        lassign $entry model w l nets
-        set geometry [device $model $w $l]
+        lassign $entry model w l nf nets
+        set geometry [device $model $w $l $nf]
         lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
         set ox [expr {$x - $ex1}]
         set oy [expr {$base - $ey1}]
@@ -278,22 +288,26 @@ proc draw_strip {name entries} {
         set jog [expr {$ey2 + $oy + 0.5}]
         set terminals [dict get $geometry terminals]
         if {[string match *fet* $model]} {
-            lassign $nets drain gate source bulk
-            set down [list left $drain right $source ring $bulk]
-            set up [list gate $gate]
+            lassign $nets strips gate bulk
+            set down [list [dict get $terminals ring] $bulk]
+            foreach box [dict get $terminals strips] net $strips { lappend down $box $net }
+            set gate_box [dict get $terminals gate]
+            lassign $gate_box a b c d
+            rect metal1 [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}]
+            set up [list $gate_box $gate]
         } else {
             lassign $nets top bottom
-            set down [list bottom $bottom]
-            set up [list top $top]
+            set down [list [dict get $terminals bottom] $bottom]
+            set up [list [dict get $terminals top] $top]
         }
-        foreach {terminal net} $down {
-            lassign [dict get $terminals $terminal] a b c d
+        foreach {box net} $down {
+            lassign $box a b c d
             set xc [expr {($a + $c) / 2 + $ox}]
             lane $xc 0 [expr {($b + $d) / 2 + $oy}]
             lappend pins [list $xc $net]
         }
-        foreach {terminal net} $up {
-            lassign [dict get $terminals $terminal] a b c d
+        foreach {box net} $up {
+            lassign $box a b c d
             set xc [expr {($a + $c) / 2 + $ox}]
             lane $xc [expr {($b + $d) / 2 + $oy}] $jog
             via1 $xc $jog
@@ -309,19 +323,42 @@ proc draw_strip {name entries} {
     return $::strip($name)
 }
 
-# the devices of one cell, one entry per drawn device
+# the devices of one cell as drawn
+# Copies of a transistor and neighbours of equal size, gate and bulk that share a source or drain
+# become the fingers of one device (the two loads of pp_gm, its two tails, the CMFB sinks).
 proc cell_entries {cell units} {
     global cells
     set entries {}
     foreach device [dict get $cells $cell devices] {
         set count [dict get $device mult]
         if {$count eq "units"} { set count $units }
-        set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
-        set nets [dict get $device nets]
-        if {[string match res_* $model]} { set nets [lrange $nets 0 1] }
+        set model [dict get $device model]
+        lassign [dict get $device nets] drain gate source bulk
         for {set i 0} {$i < $count} {incr i} {
-            lappend entries [list [dict get $device model] [dict get $device w] \
-                [dict get $device l] $nets]
+            if {![string match *fet* $model]} {
+                lappend entries [list $model [dict get $device w] [dict get $device l] 1 \
+                    [list $drain $gate]]
+                continue
+            }
+            set size [list $model [dict get $device w] [dict get $device l]]
+            if {[llength $entries] > 0} {
+                lassign [lindex $entries end] last_model last_w last_l last_nf last_nets
+                lassign $last_nets strips last_gate last_bulk
+                if {[list $last_model $last_w $last_l] eq $size && $last_gate eq $gate \
+                        && $last_bulk eq $bulk} {
+                    if {$last_nf == 1 && [lindex $strips 0] in [list $drain $source]} {
+                        set strips [lreverse $strips]
+                    }
+                    set end [lindex $strips end]
+                    if {$end eq $source || $end eq $drain} {
+                        lappend strips [expr {$end eq $source ? $drain : $source}]
+                        lset entries end [list {*}$size [expr {$last_nf + 1}] \
+                            [list $strips $gate $bulk]]
+                        continue
+                    }
+                }
+            }
+            lappend entries [list {*}$size 1 [list [list $drain $source] $gate $bulk]]
         }
     }
     return $entries
@@ -330,11 +367,16 @@ proc cell_entries {cell units} {
 # rows
 # A row is a line of cells over a bank of horizontal metal2 straps, one a net. Each zone is one
 # instance of the section (a pp_gm group, a pp_cmfb, a pp_tgate) and maps the pins of its cells to
-# the section's nets; a net of one zone alone reuses the strap heights of other zones.
-set strap_pitch 0.8
-proc strap_y {index} { return [expr {-1.0 - $index * $::strap_pitch}] }
+# the section's nets; a net of one zone alone reuses the strap heights of other zones. The shared
+# nets stand above the zones' own straps, except the node nets, which come last and keep 2 um
+# from their neighbours, so that only their own lanes and the capacitor lines reach them.
+proc strap_style {net} {
+    if {$net in {vdd vss}} { return {2.0 0.4} }
+    if {[string match n1_* $net]} { return {0.4 2.0} }
+    return {0.4 0.4}
+}
 
-proc draw_row {name zones shared left} {
+proc draw_row {name zones shared_top shared_bottom left} {
     load $name
     set x 0.0
     set placed {}
@@ -361,15 +403,16 @@ proc draw_row {name zones shared left} {
         set x [expr {$x + 1.0}]
     }
 
-    # strap heights: shared nets first, in the given order, then each zone's own nets
+    # strap order: shared nets, the nets of more than one zone, each zone's own, the node nets
     set index 0
     set tracks {}
-    foreach net $shared {
+    foreach net $shared_top {
         dict set tracks $net $index
         incr index
     }
     dict for {net labels} $zone_of {
-        if {![dict exists $tracks $net] && [llength [lsort -unique $labels]] > 1} {
+        if {![dict exists $tracks $net] && $net ni $shared_bottom
+                && [llength [lsort -unique $labels]] > 1} {
             dict set tracks $net $index
             incr index
         }
@@ -378,19 +421,43 @@ proc draw_row {name zones shared left} {
     set depth $index
     set previous ""
     dict for {net labels} $zone_of {
-        if {[dict exists $tracks $net]} continue
+        if {[dict exists $tracks $net] || $net in $shared_bottom} continue
         set label [lindex $labels 0]
         if {$label ne $previous} { set index $first_local; set previous $label }
         dict set tracks $net $index
         incr index
         set depth [expr {max($depth, $index)}]
     }
+    foreach net $shared_bottom {
+        dict set tracks $net $depth
+        incr depth
+    }
 
-    # straps and the lanes down to them
+    # strap heights
+    set style {}
+    dict for {net index} $tracks {
+        lassign [strap_style $net] width gap
+        if {[dict exists $style $index]} {
+            lassign [dict get $style $index] other_width other_gap
+            set width [expr {max($width, $other_width)}]
+            set gap [expr {max($gap, $other_gap)}]
+        }
+        dict set style $index [list $width $gap]
+    }
+    set edge -0.6
+    set ys {}
+    for {set index 0} {$index < $depth} {incr index} {
+        lassign [dict get $style $index] width gap
+        lappend ys [expr {$edge - $gap - $width / 2}]
+        set edge [expr {$edge - $gap - $width}]
+    }
+    set bottom [expr {$edge - 2.0}]
+
+    # lanes down to the straps, then the straps
     set spans {}
     foreach pin $placed {
         lassign $pin px net
-        set y [strap_y [dict get $tracks $net]]
+        set y [lindex $ys [dict get $tracks $net]]
         lane $px 0.1 [expr {$y - 0.2}]
         via1 $px $y
         if {[dict exists $spans $net]} {
@@ -401,14 +468,18 @@ proc draw_row {name zones shared left} {
         }
     }
     set straps {}
+    foreach net [concat $shared_top $shared_bottom] {
+        if {![dict exists $spans $net]} { dict set spans $net [list $left $left] }
+    }
     dict for {net span} $spans {
         lassign $span a b
-        if {$net in $shared} { set a $left }
-        set y [strap_y [dict get $tracks $net]]
-        rect metal2 [expr {$a - 0.4}] [expr {$y - 0.2}] [expr {$b + 0.4}] [expr {$y + 0.2}]
+        if {$net in $shared_top || $net in $shared_bottom} { set a $left }
+        set y [lindex $ys [dict get $tracks $net]]
+        set half [expr {[lindex [strap_style $net] 0] / 2}]
+        rect metal2 [expr {$a - 0.4}] [expr {$y - $half}] [expr {$b + 0.4}] [expr {$y + $half}]
         dict set straps $net [list $y [expr {$a - 0.4}] [expr {$b + 0.4}]]
     }
-    set ::row($name) [dict create width $x height $height depth [strap_y $depth] straps $straps]
+    set ::row($name) [dict create width $x height $height depth $bottom straps $straps]
     return $::row($name)
 }
 
@@ -524,11 +595,11 @@ proc draw_mim_array {name columns rows} {
             set near [expr {$left_edge - 3.2}]
             set far [expr {$left_edge - 5.6}]
             if {$top eq $p} {
-                rect metal4 $near [expr {$yc - 0.8}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.8}]
+                rect metal4 $near [expr {$yc - 0.3}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.3}]
                 dict lappend lines [list $near metal4 $p $chan] $yc
             } else {
                 set via [expr {$left_edge - 0.9}]
-                rect metal4 $via [expr {$yc - 0.8}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.8}]
+                rect metal4 $via [expr {$yc - 0.3}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.3}]
                 via4 $via $yc
                 via4 $far $yc
                 rect metal5 $far [expr {$yc - 0.8}] $via [expr {$yc + 0.8}]
@@ -575,68 +646,7 @@ proc draw_mim_array {name columns rows} {
     return $::mim
 }
 
-# pp_section1 itself
-set gm [dict create]
-set cmfb_units 1
-foreach instance [dict get $section instances] {
-    lassign $instance inst cell nets params
-    dict set gm $inst [dict create cell $cell nets $nets params $params]
-    if {$cell eq "pp_cmfb"} { set cmfb_units [dict get $params units] }
-}
-
-# every device is generated before any is placed
-set cell_lists [dict create pp_gm_unit [cell_entries pp_gm 1] pp_tgate [cell_entries pp_tgate 1] \
-    pp_cmfb_$cmfb_units [cell_entries pp_cmfb $cmfb_units]]
-dict for {name entries} $cell_lists {
-    foreach entry $entries {
-        lassign $entry model w l
-        device $model $w $l
-    }
-}
-set counts [mim_counts]
-device sky130_fd_pr__cap_mim_m3_1 {*}[dict get $counts size]
-dict for {name entries} $cell_lists { draw_strip $name $entries }
-
-# rows, I above the capacitors and Q below them, mirrored
-set row_order {
-    i {xshunt_in_ip xseries_in_ip xshunt_in_in xseries_in_in xgin_i xgdamp_i xgback_i xgx_i
-       xshunt_x_qp xseries_x_qp xshunt_x_qn xseries_x_qn xcmfb_i}
-    q {xshunt_in_qp xseries_in_qp xshunt_in_qn xseries_in_qn xgin_q xgdamp_q xgback_q xgx_q
-       xshunt_x_ip xseries_x_ip xshunt_x_in xseries_x_in xcmfb_q}
-}
-set trunk_nets {vdd vss vbn vbp trim0 trim1 trim2 trim3 vcm inputs_short xcouple_off
-    n1_i_p n1_i_n n1_q_p n1_q_n}
-set trunk_pitch 1.2
-set left [expr {-2.0 - [llength $trunk_nets] * $trunk_pitch}]
-
-foreach {chan order} $row_order {
-    set zones {}
-    foreach inst $order {
-        set cell [dict get $gm $inst cell]
-        set ports [dict get $cells $cell ports]
-        set netmap {}
-        foreach port $ports net [dict get $gm $inst nets] { dict set netmap $port $net }
-        switch $cell {
-            pp_gm   { lappend zones [list $inst pp_gm_unit [dict get $gm $inst params units] $netmap] }
-            pp_cmfb { lappend zones [list $inst pp_cmfb_$cmfb_units 1 $netmap] }
-            default { lappend zones [list $inst $cell 1 $netmap] }
-        }
-    }
-    draw_row row_$chan $zones $trunk_nets $left
-}
-
-set rows [expr {int(ceil(double([dict get $counts i.a] + [dict get $counts i.b] + [dict get $counts i.g]) / 4))}]
-draw_mim_array mim_array {i q i q q i q i} $rows
-
-load pp_section1
-set gap 4.0
-set array_x [expr {2.0 - [dict get $mim left]}]
-set row_i_y [expr {[dict get $mim top] + $gap - [dict get $row(row_i) depth]}]
-set row_q_y [expr {[dict get $mim bottom] - $gap + [dict get $row(row_q) depth]}]
-place row_i 0 $row_i_y
-place mim_array $array_x 0
-place row_q 0 $row_q_y v
-
+# a strap of row I or row Q in the coordinates of pp_section1
 proc strap_at {chan net} {
     global row row_i_y row_q_y
     lassign [dict get $row(row_$chan) straps $net] y x1 x2
@@ -644,50 +654,132 @@ proc strap_at {chan net} {
     return [list [expr {$row_q_y - $y}] $x1 $x2]
 }
 
-# capacitor lines up to row I and down to row Q
-foreach exit [dict get $mim exits] {
-    lassign $exit x y net chan
-    set x [expr {$x + $array_x}]
-    set target [lindex [strap_at $chan $net] 0]
-    rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $target
-    via2 $x $target
-}
+# pp_section1 itself
+# Magic returns 0 after an error in its script, so every failure leaves through exit 1.
+if {[catch {
+    set cells {}
+    foreach cell {pp_gm pp_cmfb pp_tgate} {
+        set cells [dict merge $cells [read_subckts $root/build/netlist/$cell.spice]]
+    }
+    set section [dict get [read_subckts $root/spice/pp_section1.spice] pp_section1]
 
-# trunks joining the rows, on metal3 left of everything
-set index 0
-foreach net $trunk_nets {
-    set x [expr {-2.0 - $index * $trunk_pitch}]
-    set y_i [lindex [strap_at i $net] 0]
-    set y_q [lindex [strap_at q $net] 0]
-    rect metal3 [expr {$x - 0.3}] $y_q [expr {$x + 0.3}] $y_i
-    via2 $x $y_i
-    via2 $x $y_q
-    port_label $net metal3 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 1.0
-    incr index
-}
+    set gm [dict create]
+    set cmfb_units 1
+    foreach instance [dict get $section instances] {
+        lassign $instance inst cell nets params
+        dict set gm $inst [dict create cell $cell nets $nets params $params]
+        if {$cell eq "pp_cmfb"} { set cmfb_units [dict get $params units] }
+    }
 
-# the other ports, at the left end of their straps
-foreach port [dict get $section ports] {
-    if {$port in $trunk_nets} continue
-    set chan [expr {[string match *_i_* $port] ? "i" : "q"}]
-    lassign [strap_at $chan $port] y x1 x2
-    port_label $port metal2 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.8}] [expr {$y + 0.2}]
-}
+    # every device is generated before any is placed
+    set cell_lists [dict create pp_gm_unit [cell_entries pp_gm 1] pp_tgate [cell_entries pp_tgate 1] \
+        pp_cmfb_$cmfb_units [cell_entries pp_cmfb $cmfb_units]]
+    dict for {name entries} $cell_lists {
+        foreach entry $entries {
+            lassign $entry model w l nf
+            device $model $w $l $nf
+        }
+    }
+    set counts [mim_counts]
+    device sky130_fd_pr__cap_mim_m3_1 {*}[dict get $counts size]
+    dict for {name entries} $cell_lists {
+        draw_strip $name $entries
+        puts [format "%s: %d devices, %.1f um x %.1f um" $name [llength $entries] \
+            [dict get $strip($name) width] [dict get $strip($name) height]]
+    }
 
-# GDS first: a DRC run before the write loses the resistors' RPM layer
-select top cell
-cif ostyle gdsii
-gds write $root/build/layout/pp_section1.gds
-puts "pp_section1: [box width] x [box height] (internal units), GDS in build/layout/pp_section1.gds"
+    # rows, I above the capacitors and Q below them, mirrored
+    set row_order {
+        i {xshunt_x_qp xseries_x_qp xshunt_x_qn xseries_x_qn xgx_i xgdamp_i xgback_i xgin_i
+           xseries_in_ip xshunt_in_ip xseries_in_in xshunt_in_in xcmfb_i}
+        q {xshunt_x_ip xseries_x_ip xshunt_x_in xseries_x_in xgx_q xgdamp_q xgback_q xgin_q
+           xseries_in_qp xshunt_in_qp xseries_in_qn xshunt_in_qn xcmfb_q}
+    }
+    set top_nets {vbp vbn trim0 trim1 trim2 trim3 inputs_short xcouple_off vcm vdd vss}
+    set node_nets {n1_i_p n1_i_n n1_q_p n1_q_n}
+    set trunk_nets [concat $top_nets $node_nets]
+    set trunk_pitch 1.2
+    set left [expr {-2.0 - [llength $trunk_nets] * $trunk_pitch}]
 
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "pp_section1: $errors Magic DRC errors"
-if {$errors != 0} {
-    puts [drc listall why]
+    foreach {chan order} $row_order {
+        set zones {}
+        foreach inst $order {
+            set cell [dict get $gm $inst cell]
+            set ports [dict get $cells $cell ports]
+            set netmap {}
+            foreach port $ports net [dict get $gm $inst nets] { dict set netmap $port $net }
+            switch $cell {
+                pp_gm   { lappend zones [list $inst pp_gm_unit [dict get $gm $inst params units] $netmap] }
+                pp_cmfb { lappend zones [list $inst pp_cmfb_$cmfb_units 1 $netmap] }
+                default { lappend zones [list $inst $cell 1 $netmap] }
+            }
+        }
+        draw_row row_$chan $zones $top_nets $node_nets $left
+    }
+
+    set rows [expr {int(ceil(double([dict get $counts i.a] + [dict get $counts i.b] + [dict get $counts i.g]) / 4))}]
+    draw_mim_array mim_array {i q i q q i q i} $rows
+
+    load pp_section1
+    set gap 4.0
+    set array_x [expr {2.0 - [dict get $mim left]}]
+    set row_i_y [expr {[dict get $mim top] + $gap - [dict get $row(row_i) depth]}]
+    set row_q_y [expr {[dict get $mim bottom] - $gap + [dict get $row(row_q) depth]}]
+    place row_i 0 $row_i_y
+    place mim_array $array_x 0
+    place row_q 0 $row_q_y v
+
+    # capacitor lines up to row I and down to row Q
+    foreach exit [dict get $mim exits] {
+        lassign $exit x y net chan
+        set x [expr {$x + $array_x}]
+        set target [lindex [strap_at $chan $net] 0]
+        rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $target
+        via2 $x $target
+    }
+
+    # trunks joining the rows, on metal3 left of everything
+    set index 0
+    foreach net $trunk_nets {
+        set x [expr {-2.0 - $index * $trunk_pitch}]
+        set y_i [lindex [strap_at i $net] 0]
+        set y_q [lindex [strap_at q $net] 0]
+        rect metal3 [expr {$x - 0.3}] $y_q [expr {$x + 0.3}] $y_i
+        via2 $x $y_i
+        via2 $x $y_q
+        port_label $net metal3 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 1.0
+        incr index
+    }
+
+    # the other ports, at the left end of their straps
+    foreach port [dict get $section ports] {
+        if {$port in $trunk_nets} continue
+        set chan [expr {[string match *_i_* $port] ? "i" : "q"}]
+        lassign [strap_at $chan $port] y x1 x2
+        port_label $port metal2 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.8}] [expr {$y + 0.2}]
+    }
+
+    # GDS first: a DRC run before the write loses the resistors' RPM layer
+    select top cell
+    cif ostyle gdsii
+    gds write $root/build/layout/pp_section1.gds
+    set size [box size]
+    puts [format "pp_section1: %.1f um x %.1f um, GDS in build/layout/pp_section1.gds" \
+        [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}]]
+
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "pp_section1: $errors Magic DRC errors"
+    if {$errors != 0} {
+        puts [drc listall why]
+        error "Magic DRC is not clean"
+    }
+} message]} {
+    puts stderr "pp_section1: $message"
+    puts stderr $errorInfo
     exit 1
 }
 quit -noprompt
