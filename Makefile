@@ -69,7 +69,16 @@ test: netlist
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-core model testmode mc-long:
+# pp_section1 drawn by Magic from the cell netlists; the script exits non-zero on any error or on
+# Magic DRC errors, and the picture in doc/ is taken from the GDS it wrote
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+core: netlist
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_section1.tcl < /dev/null
+	test -s build/layout/pp_section1.gds
+	klayout -zz -r layout/pp_section1_png.py
+
+model testmode mc-long:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

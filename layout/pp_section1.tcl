@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set outdir $root/build/layout
 file mkdir $outdir
 cd $outdir
+file delete {*}[glob -nocomplain *.mag *.ext]
 snap internal
 drc off
 
