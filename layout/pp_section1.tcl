@@ -534,9 +534,12 @@ proc draw_mim_array {name columns rows} {
                 if {$r * $ncols + $c < $mr * $ncols + $mc} { lappend pairs [list $r $c $mr $mc] }
             }
         }
+        # an odd floating half leaves one A and one B unit, which then form a pair of their own
+        set odd_a [expr {[dict get $counts $chan.a] % 2}]
+        if {$odd_a != [dict get $counts $chan.b] % 2} { error "mim array: unequal floating halves" }
         set left [dict create a [expr {[dict get $counts $chan.a] / 2}] \
-            b [expr {[dict get $counts $chan.b] / 2}] g [expr {[dict get $counts $chan.g] / 2}]]
-        set total [expr {[dict get $left a] + [dict get $left b] + [dict get $left g]}]
+            b [expr {[dict get $counts $chan.b] / 2}] g [expr {[dict get $counts $chan.g] / 2}] ab $odd_a]
+        set total [expr {[dict get $left a] + [dict get $left b] + [dict get $left g] + $odd_a}]
         if {$total > [llength $pairs]} { error "mim array: $total pairs do not fit in [llength $pairs]" }
         set flip 0
         set index 0
@@ -545,9 +548,10 @@ proc draw_mim_array {name columns rows} {
             # the kind furthest behind its share of the slots so far
             set best d
             set lag -1e9
-            foreach kind {a b g} {
-                set share [expr {double([dict get $counts $chan.$kind]) / 2 / [llength $pairs]}]
-                set used [expr {[dict get $counts $chan.$kind] / 2 - [dict get $left $kind]}]
+            foreach kind {a b g ab} {
+                set pairs_of_kind [expr {$kind eq "ab" ? $odd_a : [dict get $counts $chan.$kind] / 2}]
+                set share [expr {double($pairs_of_kind) / [llength $pairs]}]
+                set used [expr {$pairs_of_kind - [dict get $left $kind]}]
                 set behind [expr {$share * ($index + 1) - $used}]
                 if {[dict get $left $kind] > 0 && $behind > $lag} { set best $kind; set lag $behind }
             }
@@ -557,6 +561,9 @@ proc draw_mim_array {name columns rows} {
                 set first [expr {$flip ? "gn" : "gp"}]
                 set second [expr {$flip ? "gp" : "gn"}]
                 set flip [expr {!$flip}]
+            } elseif {$best eq "ab"} {
+                set first a
+                set second b
             } else {
                 set first $best
                 set second $best
