@@ -107,3 +107,22 @@ of the ranges (crossings/crossings.toml), outside CI, and keeps the log in runs/
 - At ss, -40 C with low passives, ff at -40 C and ss, 85 C with high passives the trim sits at an end of
   its range (codes 0, 0 and 15) and still lands within 3 % of 2.00 MHz, but there is no code to spare for
   mismatch at those crossings.
+
+## Layout of section 1
+
+- The first GDS of the gm unit extracted its ladder as res_generic_po, and LVS failed. Magic had lost
+  the RPM layer of the resistors in the GDS because its DRC ran before the write. The script now writes
+  the GDS first and runs DRC after it (signoff extract on one unit, then on the section).
+- Via4 drawn on the top plate of a MIM unit overlapped the generator's capm contact in the subcell, which
+  Magic's DRC refuses. The via now sits on a metal4 stub just outside the plate (Magic DRC, make core).
+- Magic returns 0 after an error in its script. The drawing script catches every error and leaves with
+  exit 1, so make core fails on it.
+- The first full section was 3.15 mm long and put 1.8 pF of extracted wiring on each node side,
+  750 fF of it between the two sides (signoff extract, extracted), against the 104 fF estimate. The
+  pole of node 1 fell 17 %. Multi-finger devices shortened the rows to 2.24 mm, the node straps moved to
+  the bottom of the bank with 2 um of space, and the MIM top contact was narrowed because Magic counts
+  metal4 over metal3 inside a MIM as wiring. The node sides now carry about 1.0 pF each, 250 fF of it
+  between the sides, and the pole at tt is 1.846 MHz against 2.034 MHz on the schematic (section1
+  bench). In the whole filter at tt this moved the trim from code 9 to 10 and the supply current to
+  765.7 uA against the 750 uA limit (filter bench, extracted section 1). One unit less in each floating
+  half would make up for it; that sizing is outside the layout.
