@@ -69,7 +69,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 # netlists
 # Continuation lines are joined and quoted expressions dropped, then W, L, nf and mult are read
-# by name. A mult of 'units' is one device a unit.
+# by name. A mult of 'units' is one device a unit; a W or L may be an expression of units.
 proc read_subckts {file} {
     set handle [open $file]
     set text [read $handle]
@@ -120,8 +120,8 @@ proc read_subckts {file} {
         set device [dict create inst [lindex $words 0] model [lindex $words $index] \
             nets [lrange $words 1 [expr {$index - 1}]] w 0 l 0 nf 1 mult 1]
         foreach key {W L nf} field {w l nf} {
-            if {[regexp "(?:^|\\s)$key=(\[0-9.eE+-\]+)" $line -> value]} {
-                dict set device $field $value
+            if {[regexp "\\s$key=(?:'(\[^'\]*)'|(\[0-9.eE+-\]+))" $line -> quoted value]} {
+                dict set device $field [expr {$quoted ne "" ? $quoted : $value}]
             }
         }
         if {[regexp {\smult=(\d+)} $line -> value]} {
@@ -333,6 +333,10 @@ proc cell_entries {cell units} {
     foreach device [dict get $cells $cell devices] {
         set count [dict get $device mult]
         if {$count eq "units"} { set count $units }
+        foreach field {w l} {
+            set size [expr [string map [list units $units] [dict get $device $field]]]
+            dict set device $field [format %.3f $size]
+        }
         set model [dict get $device model]
         lassign [dict get $device nets] drain gate source bulk
         for {set i 0} {$i < $count} {incr i} {
