@@ -489,8 +489,8 @@ proc draw_row {name zones shared_top shared_bottom left} {
 }
 
 # node capacitors
-# Units of 1I and 1Q stand in columns, I Q I Q Q I Q I, so that each channel is symmetric about
-# the centre. Inside a channel every unit has a partner at the point mirrored through the centre:
+# Units of 1I and 1Q stand in columns, I Q I Q ... Q I Q I, so that each channel is symmetric
+# about the centre. Inside a channel every unit has a partner at the point mirrored through the centre:
 # A (top p, bottom n) and B (top n, bottom p) pairs are alike, a grounded pair is one p and one n,
 # and one pair is a dummy. A ring of dummies surrounds the array; dummies are shorted plates.
 # Each column has its top-plate lines in the channel to its left (p on metal4, reached directly,
@@ -729,8 +729,14 @@ if {[catch {
         draw_row row_$chan $zones $top_nets $node_nets $left
     }
 
-    set rows [expr {int(ceil(double([dict get $counts i.a] + [dict get $counts i.b] + [dict get $counts i.g]) / 4))}]
-    draw_mim_array mim_array {i q i q q i q i} $rows
+    # capacitor columns I Q I Q ... mirrored about the centre, few rows so that the rows stay close
+    set half_columns 10
+    set columns {}
+    for {set c 0} {$c < $half_columns} {incr c} { lappend columns [expr {$c % 2 ? "q" : "i"}] }
+    set columns [concat $columns [lreverse $columns]]
+    set units [expr {[dict get $counts i.a] + [dict get $counts i.b] + [dict get $counts i.g]}]
+    set rows [expr {int(ceil(double($units) / $half_columns))}]
+    draw_mim_array mim_array $columns $rows
 
     load pp_section1
     set gap 4.0
