@@ -187,5 +187,12 @@ the cells at tt) is beyond the specification's 750 uA.
   metal4 over metal3 inside a MIM as wiring. The node sides now carry about 1.0 pF each, 250 fF of it
   between the sides, and the pole at tt is 1.846 MHz against 2.034 MHz on the schematic (section1
   bench). In the whole filter at tt this moved the trim from code 9 to 10 and the supply current to
-  765.7 uA against the 750 uA limit (filter bench, extracted section 1). One unit less in each floating
-  half would make up for it; that sizing is outside the layout.
+  765.7 uA against the 750 uA limit (filter bench, extracted section 1, cells before the degenerated
+  sinks). With the present cells the same step gives 708.3 uA against 660.7 uA (filter bench at tt,
+  extracted against schematic section 1). About 0.6 pF less differential node capacitance would make
+  up for the wiring; that sizing is outside the layout.
+- With the extracted wiring, node 1 alone at code 9 reaches 1.521 MHz at ss, below the 1.53 MHz that
+  code 15 needs to bring it to 2.00 MHz (section1 row of signoff/core.toml, extracted section 1).
+- Magic crashed ("Box out of bounds") on the sink resistors of pp_cmfb, whose L is an expression of
+  units: the netlist reader took it as 0. W and L are now read as expressions and evaluated with the
+  cell's units.

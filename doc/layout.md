@@ -17,16 +17,19 @@ cell, and gates and resistor tops are carried over their device in metal2 to a l
 transistor has its own tap ring, tied on its left side to vss or vdd. Copies of a device, and neighbours
 of equal size, gate and bulk that share a source or drain, are drawn as fingers of one device: the two
 loads of pp_gm are one two-finger PMOS with the vdd strip in the middle, and likewise its two tails,
-while the input pair stays two devices side by side. The CMFB sinks are 29-finger devices.
+while the input pair stays two devices side by side. The CMFB sinks are 29-finger devices. A device
+list is read from the netlist, so a new device in a cell (such as the sink resistors of pp_cmfb) is
+drawn without a change to the script.
 
 | Cell | Devices drawn | Size |
 |---|---|---|
-| pp_gm unit (units=1) | 14 (16 of the schematic) | 63.4 um x 73.8 um |
+| pp_gm unit (units=1) | 14 | 64.4 um x 73.8 um |
 | pp_tgate | 4 | 14.8 um x 7.8 um |
-| pp_cmfb, units=29 | 16 (148 of the schematic) | 248.7 um x 7.8 um |
+| pp_cmfb, units=29 | 19 | 224.6 um x 122.9 um |
 
-The gm unit is one Magic cell placed 58 times. The degeneration ladder is six straight
-res_high_po_0p69 resistors, the longest of which (67.68 um) sets the height of the unit.
+The gm unit is one Magic cell placed 58 times. Its degeneration ladder is six straight
+res_high_po_0p69 resistors, the longest of which (67.68 um) sets the height of the unit. The 116.72 um
+resistor under the diode of pp_cmfb sets the height of that cell.
 
 ## Floorplan
 
@@ -53,14 +56,15 @@ the test controls and the four node nets).
 
 ## Node capacitors
 
-Each node has two antiparallel floating halves of 10 units (A: top p, bottom n; B: top n, bottom p)
-and 7 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
-stand in 8 columns of 9, ordered I Q I Q Q I Q I, so each channel is symmetric about the centre of the
-array. Inside a channel each unit has a partner at the point mirrored through the centre: A and B
-units pair with their own kind, each grounded pair is one Gp and one Gn, and the one remaining pair of
-each channel is a dummy. A ring of dummies, 42 in all, surrounds the array. Every group therefore has
-its centroid at the centre of the array, except Gp and Gn, whose centroids are mirror images and
-whose sum is centred. Dummies have their plates shorted and are left floating.
+Each node has two antiparallel floating halves of 9 units (A: top p, bottom n; B: top n, bottom p)
+and 11 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
+stand in 20 columns of 4, ordered I Q I Q ... Q I Q I, so each channel is symmetric about the centre of
+the array. Inside a channel each unit has a partner at the point mirrored through the centre: A and B
+units pair with their own kind, the odd A and B unit of a 9-unit half form one mixed pair, and each
+grounded pair is one Gp and one Gn. Every group therefore has its centroid at the centre of the array,
+except Gp and Gn, whose centroids are mirror images and whose sum is centred. A ring of 52 dummies
+surrounds the array. Dummies have their plates shorted and are left floating. A count that does not
+fill the columns leaves dummy pairs inside the array.
 
 Each column has its top-plate lines in the channel on its left and its bottom-plate lines in the
 channel on its right. The nearer line is reached directly (metal4 for the top plate, metal3 for the
@@ -78,58 +82,61 @@ cm_*) on metal2 at the left end of their strap.
 
 ## Results
 
-DRC, LVS and extraction are signoff's (`signoff run signoff/core.toml`). The run of this revision
-passed drc (Magic full rules and the KLayout deck), lvs and pex, and the layout fault (a grounded MIM
-pair strapped to one side) was caught by LVS. Antennas and density were not checked.
+DRC, LVS and extraction are signoff's. The last `signoff run signoff/core.toml` passed drc (Magic full
+rules and the KLayout deck), lvs, pex and the layout fault (a grounded MIM pair strapped to one side of
+the node, caught by LVS). Antennas and density were not checked. The run ends SIGNOFF FAIL on the
+section1 row alone (see below).
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 2237.8 um x 379.2 um | make core |
-| Area (pp_section1.area_um2) | 848 514 um2 | signoff run, layout |
-| All extracted wiring (pp_section1.wiring_fF) | 19 945 fF | signoff run, extracted |
+| Size | 2242.6 um x 414.6 um | make core |
+| Area (pp_section1.area_um2) | 929 705 um2 | signoff run, layout |
+| All extracted wiring (pp_section1.wiring_fF) | 20 387 fF | signoff run, extracted |
 
 Wiring capacitance of the node nets, summed from the Cw capacitors of build/extracted/pp_section1.spice
 (`signoff extract signoff/core.toml pp_section1`):
 
 | Node | Total | Of which to the other side of the node |
 |---|---|---|
-| n1_i_p | 993 fF | 253 fF |
-| n1_i_n | 997 fF | 253 fF |
-| n1_q_p | 1015 fF | 248 fF |
-| n1_q_n | 1005 fF | 248 fF |
+| n1_i_p | 996 fF | 222 fF |
+| n1_i_n | 1002 fF | 222 fF |
+| n1_q_p | 1017 fF | 217 fF |
+| n1_q_n | 1012 fF | 217 fF |
 
-The schematic estimated 104 fF a side to ground. The layout gives about 740 fF a side to other nets and
-250 fF between the two sides, so the differential node capacitance grows by about 0.62 pF against
-0.05 pF estimated, roughly 8 % of the node. About a third of it comes from the capacitor array (lines,
-stubs and the remaining contact strips) and the rest from the 2.2 mm straps and the lanes of the rows.
+The schematic estimated 104 fF a side to ground (119 fF for the present 9 + 9 + 11 units). The layout
+gives about 780 fF a side to other nets and 220 fF between the two sides, so the differential node
+capacitance grows by about 0.61 pF where 0.05 to 0.06 pF was estimated, roughly 8 % of the node. With
+the capacitor array removed from a flat Magic extraction, n1_i_p keeps 689 fF, 75 fF of it to n1_i_n:
+the array adds about 310 fF a side and most of the coupling between the sides, and the 2.2 mm straps
+and the lanes of the rows give the rest.
 
 | Run | Pole of node 1 at code 9 (section1 bench) | Source |
 |---|---|---|
-| `signoff sim signoff/core.toml section1 --corner tt --schematic` | 2.034 MHz | schematic, no wire loads |
-| `signoff sim signoff/core.toml section1 --corner tt` | 1.846 MHz | extracted section 1 |
-| `signoff run signoff/core.toml`, worst corner (ss) | 1.533 MHz (limit 1.53 to 2.69) | extracted section 1, schematic bias |
+| `signoff sim signoff/core.toml section1 --corner tt --schematic` | 2.032 MHz | schematic, no wire loads |
+| `signoff run signoff/core.toml` at tt | 1.846 MHz | extracted section 1 |
+| `signoff run signoff/core.toml` at ss | 1.521 MHz (limit 1.53 to 2.69, missed) | extracted section 1 |
+| `signoff run signoff/core.toml` at ff | 2.297 MHz | extracted section 1 |
 
 The limits of the section1 row are the code-9 poles that codes 0 to 15 can still bring to 2.00 MHz,
 from the filter's 16-code sweep at tt (fc at codes 0 and 15 is 0.743 and 1.304 of code 9, schematic,
-runs/corners.log). The row is judged on the schematic of pp_bias and pp_gm (the bias and the node-1
-load of section 2), which have no layout, so signoff counts it as not met.
+runs/corners.log). The row is judged with the schematic of pp_bias and pp_gm (the bias and the node-1
+load of section 2), which have no layout, so signoff cannot count it as met. At ss it is missed as
+well: with the extracted wiring, code 15 brings node 1 alone to about 1.98 MHz instead of 2.00 MHz.
 
-The whole filter with the extracted section 1 (`signoff sim signoff/phonepolyphase.toml filter
---corner tt --samples 0 --out build/sim/filter_x`) chose code 10 instead of 9:
+The whole filter at tt (`signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0`,
+--out build/sim/filter_x and, with --schematic, build/sim/filter_s):
 
 | Figure | Section 1 schematic, no wire loads | Section 1 extracted |
 |---|---|---|
 | Trim code | 9 | 10 |
-| Centre frequency | 2.016 MHz | 1.995 MHz |
-| Image rejection | 35.57 dB | 35.37 dB |
-| Passband gain | -0.55 dB | -0.78 dB |
-| Supply current | 714.3 uA | 765.7 uA (limit 750) |
+| Centre frequency | 2.015 MHz | 1.994 MHz |
+| Image rejection | 35.91 dB | 35.72 dB |
+| Passband gain | -0.23 dB | -0.45 dB |
+| Supply current | 660.7 uA | 708.3 uA |
 
 The supply current follows the code, because the constant-gm bias raises its current with the square
-of gm. The extra wiring capacitance therefore costs the supply-current row at tt, and it takes one of
-the codes that the slow corners need. Taking one unit off each floating half (9 units instead of 10,
-0.58 pF less differential capacitance) about makes up for it. The script draws that case as well (odd
-halves form one mixed A-B pair). With spice/pp_section1.spice changed to 9 units for this one run and
-not committed, `make core` passed Magic DRC, `signoff extract` matched, and the filter bench at tt
-(build/sim/filter_x9, extracted section 1) chose code 9 with fc 1.999 MHz, 35.37 dB of image rejection,
--0.59 dB of passband gain and 714.7 uA of supply current.
+of gm. The extra wiring capacitance thus takes one trim code and 48 uA at tt, and one of the codes that
+the slow corners need. Taking about 0.6 pF of differential capacitance off the node (one unit off each
+floating half is 0.58 pF) would make up for it. Such a change is drawn by the script as it stands: with
+the earlier cells and halves of 9 instead of 10 units (a one-off edit, not committed), `make core`
+passed Magic DRC, `signoff extract` matched, and the filter bench at tt chose code 9 with fc 1.999 MHz.
