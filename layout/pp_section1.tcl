@@ -183,10 +183,10 @@ proc generator_params {model w l nf} {
         dict set params guard 0
     } else {
         # Magic counts metal4 over metal3 inside a MIM as wiring, though capm shields it, so the
-        # top contact covers a fifth of the plate only.
+        # top contact covers a tenth of the plate only.
         dict set params w $w
         dict set params l $l
-        dict set params ccov 20
+        dict set params ccov 10
     }
     return $params
 }
@@ -492,11 +492,12 @@ proc draw_row {name zones shared_top shared_bottom left} {
 # Units of 1I and 1Q stand in columns, I Q I Q ... Q I Q I, so that each channel is symmetric
 # about the centre. Inside a channel every unit has a partner at the point mirrored through the centre:
 # A (top p, bottom n) and B (top n, bottom p) pairs are alike, a grounded pair is one p and one n,
-# and one pair is a dummy. A ring of dummies surrounds the array; dummies are shorted plates.
-# Each column has its top-plate lines in the channel to its left (p on metal4, reached directly,
-# and n on metal4, reached over p in metal5) and its bottom-plate lines in the channel to its right
-# (vss on metal3, reached directly, p and n on metal3, reached under it in metal2). The lines of
-# I columns leave the array at its top and those of Q columns at its bottom, on metal3.
+# and slots left over are dummy pairs. A ring of dummies surrounds the array; dummies are shorted
+# plates. Each column has its top-plate lines in the channel to its left (p on metal4, reached
+# directly, and n on metal4 2.4 um further, reached over p in metal5) and its bottom-plate lines in
+# the channel to its right (p on metal3, reached directly, then vss and n, reached under it in
+# metal2, so that vss stands between p and n). The lines of I columns leave the array at its top and
+# those of Q columns at its bottom, on metal3.
 proc mim_counts {} {
     global section
     set counts {}
@@ -521,7 +522,7 @@ proc draw_mim_array {name columns rows} {
     lassign [dict get $terminals top] tx1 ty1 tx2 ty2
     lassign [dict get $terminals bottom] bx1 by1 bx2 by2
     lassign [dict get $terminals capm] cx1 cy1 cx2 cy2
-    set channel 12.0
+    set channel 14.0
     set pitch_x [expr {$px2 - $px1 + $channel}]
     set pitch_y [expr {$py2 - $py1 + 1.2}]
     set ncols [llength $columns]
@@ -605,7 +606,7 @@ proc draw_mim_array {name columns rows} {
 
             # top plate to the lines on the left
             set near [expr {$left_edge - 3.2}]
-            set far [expr {$left_edge - 5.6}]
+            set far [expr {$left_edge - 7.2}]
             if {$top eq $p} {
                 rect metal4 $near [expr {$yc - 0.3}] [expr {$x0 + $tx1 + 1.0}] [expr {$yc + 0.3}]
                 dict lappend lines [list $near metal4 $p $chan] $yc
@@ -619,7 +620,7 @@ proc draw_mim_array {name columns rows} {
             }
 
             # bottom plate to the lines on the right
-            set slot [lsearch -exact [list vss $p $n] $bottom]
+            set slot [lsearch -exact [list $p vss $n] $bottom]
             set line [expr {$right_edge + 1.9 + 1.2 * $slot}]
             if {$slot == 0} {
                 rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] [expr {$line + 0.3}] [expr {$yc + 0.3}]
