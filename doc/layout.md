@@ -68,12 +68,14 @@ fill the columns leaves dummy pairs inside the array.
 
 Each column has its top-plate lines in the channel on its left and its bottom-plate lines in the
 channel on its right. The nearer line is reached directly (metal4 for the top plate, metal3 for the
-bottom plate), the others over it in metal5 or under it in metal2. The lines of the I columns leave the
+bottom plate), the others over it in metal5 or under it in metal2. The two top lines stand 2.4 um
+apart, and the vss line stands between the p and n bottom lines. The lines of the I columns leave the
 array upwards to row I and those of the Q columns downwards to row Q.
 
 Magic counts metal4 over metal3 inside a MIM as wiring, although capm lies between them at the top
 plate's potential. The top contact of each unit therefore covers a fifth of the plate only
-(generator parameter ccov = 20), which removed about 230 fF a side of this count.
+(generator parameter ccov = 10). Narrowing it from the full plate to a fifth removed about 230 fF a
+side of this count (signoff extract, extracted).
 
 ## Ports
 
@@ -91,37 +93,38 @@ section1 row alone (see below).
 |---|---|---|
 | Size | 2242.6 um x 414.6 um | make core |
 | Area (pp_section1.area_um2) | 929 705 um2 | signoff run, layout |
-| All extracted wiring (pp_section1.wiring_fF) | 20 387 fF | signoff run, extracted |
+| All extracted wiring (pp_section1.wiring_fF) | 20 287 fF | signoff run, extracted |
 
 Wiring capacitance of the node nets, summed from the Cw capacitors of build/extracted/pp_section1.spice
 (`signoff extract signoff/core.toml pp_section1`):
 
 | Node | Total | Of which to the other side of the node |
 |---|---|---|
-| n1_i_p | 996 fF | 222 fF |
-| n1_i_n | 1002 fF | 222 fF |
-| n1_q_p | 1017 fF | 217 fF |
-| n1_q_n | 1012 fF | 217 fF |
+| n1_i_p | 938 fF | 171 fF |
+| n1_i_n | 959 fF | 171 fF |
+| n1_q_p | 961 fF | 169 fF |
+| n1_q_n | 970 fF | 169 fF |
 
 The schematic estimated 104 fF a side to ground (119 fF for the present 9 + 9 + 11 units). The layout
-gives about 780 fF a side to other nets and 220 fF between the two sides, so the differential node
-capacitance grows by about 0.61 pF where 0.05 to 0.06 pF was estimated, roughly 8 % of the node. With
-the capacitor array removed from a flat Magic extraction, n1_i_p keeps 689 fF, 75 fF of it to n1_i_n:
-the array adds about 310 fF a side and most of the coupling between the sides, and the 2.2 mm straps
-and the lanes of the rows give the rest.
+gives about 790 fF a side to other nets and 170 fF between the two sides, so the differential node
+capacitance grows by about 0.56 pF where 0.05 to 0.06 pF was estimated, roughly 7 % of the node. With
+the capacitor array removed from a flat Magic extraction of the same GDS, n1_i_p keeps 686 fF, 70 fF
+of it to n1_i_n: the array adds about 250 fF a side and 100 fF between the sides, and the 2.2 mm
+straps and the lanes of the rows give the rest. A strap of metal2 takes about 80 aF/um to the
+substrate, almost all of it at its edges, so only a shorter row lowers it.
 
 | Run | Pole of node 1 at code 9 (section1 bench) | Source |
 |---|---|---|
 | `signoff sim signoff/core.toml section1 --corner tt --schematic` | 2.032 MHz | schematic, no wire loads |
-| `signoff run signoff/core.toml` at tt | 1.846 MHz | extracted section 1 |
-| `signoff run signoff/core.toml` at ss | 1.521 MHz (limit 1.53 to 2.69, missed) | extracted section 1 |
-| `signoff run signoff/core.toml` at ff | 2.297 MHz | extracted section 1 |
+| `signoff run signoff/core.toml` at tt | 1.858 MHz | extracted section 1 |
+| `signoff run signoff/core.toml` at ss | 1.529 MHz (limit 1.53 to 2.69, missed) | extracted section 1 |
+| `signoff run signoff/core.toml` at ff | 2.313 MHz | extracted section 1 |
 
 The limits of the section1 row are the code-9 poles that codes 0 to 15 can still bring to 2.00 MHz,
 from the filter's 16-code sweep at tt (fc at codes 0 and 15 is 0.743 and 1.304 of code 9, schematic,
 runs/corners.log). The row is judged with the schematic of pp_bias and pp_gm (the bias and the node-1
 load of section 2), which have no layout, so signoff cannot count it as met. At ss it is missed as
-well: with the extracted wiring, code 15 brings node 1 alone to about 1.98 MHz instead of 2.00 MHz.
+well, by 0.04 %: with the extracted wiring, code 15 brings node 1 alone just short of 2.00 MHz.
 
 The whole filter at tt (`signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0`,
 --out build/sim/filter_x and, with --schematic, build/sim/filter_s):
@@ -129,14 +132,14 @@ The whole filter at tt (`signoff sim signoff/phonepolyphase.toml filter --corner
 | Figure | Section 1 schematic, no wire loads | Section 1 extracted |
 |---|---|---|
 | Trim code | 9 | 10 |
-| Centre frequency | 2.015 MHz | 1.994 MHz |
-| Image rejection | 35.91 dB | 35.72 dB |
-| Passband gain | -0.23 dB | -0.45 dB |
+| Centre frequency | 2.015 MHz | 2.001 MHz |
+| Image rejection | 35.91 dB | 35.68 dB |
+| Passband gain | -0.23 dB | -0.42 dB |
 | Supply current | 660.7 uA | 708.3 uA |
 
 The supply current follows the code, because the constant-gm bias raises its current with the square
 of gm. The extra wiring capacitance thus takes one trim code and 48 uA at tt, and one of the codes that
-the slow corners need. Taking about 0.6 pF of differential capacitance off the node (one unit off each
+the slow corners need. Taking about 0.55 pF of differential capacitance off the node (one unit off each
 floating half is 0.58 pF) would make up for it. Such a change is drawn by the script as it stands: with
 the earlier cells and halves of 9 instead of 10 units (a one-off edit, not committed), `make core`
 passed Magic DRC, `signoff extract` matched, and the filter bench at tt chose code 9 with fc 1.999 MHz.
