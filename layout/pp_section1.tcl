@@ -373,15 +373,15 @@ proc cell_entries {cell units} {
 # A row is a line of cells over a bank of horizontal metal2 straps, one a net. Each zone is one
 # instance of the section (a pp_gm group, a pp_cmfb, a pp_tgate) and maps the pins of its cells to
 # the section's nets; a net of one zone alone reuses the strap heights of other zones. The shared
-# nets stand above the zones' own straps, except the node nets, which come last and keep 2 um
-# from their neighbours, so that only their own lanes and the capacitor lines reach them.
+# nets stand above the zones' own straps, the node nets first: their lanes are the shortest, and
+# they keep 2 um from their neighbours.
 proc strap_style {net} {
     if {$net in {vdd vss}} { return {2.0 0.4} }
     if {[string match n1_* $net]} { return {0.4 2.0} }
     return {0.4 0.4}
 }
 
-proc draw_row {name zones shared_top shared_bottom left} {
+proc draw_row {name zones shared left} {
     load $name
     set x 0.0
     set placed {}
@@ -408,16 +408,15 @@ proc draw_row {name zones shared_top shared_bottom left} {
         set x [expr {$x + 1.0}]
     }
 
-    # strap order: shared nets, the nets of more than one zone, each zone's own, the node nets
+    # strap order: shared nets, the nets of more than one zone, then each zone's own
     set index 0
     set tracks {}
-    foreach net $shared_top {
+    foreach net $shared {
         dict set tracks $net $index
         incr index
     }
     dict for {net labels} $zone_of {
-        if {![dict exists $tracks $net] && $net ni $shared_bottom
-                && [llength [lsort -unique $labels]] > 1} {
+        if {![dict exists $tracks $net] && [llength [lsort -unique $labels]] > 1} {
             dict set tracks $net $index
             incr index
         }
@@ -426,16 +425,12 @@ proc draw_row {name zones shared_top shared_bottom left} {
     set depth $index
     set previous ""
     dict for {net labels} $zone_of {
-        if {[dict exists $tracks $net] || $net in $shared_bottom} continue
+        if {[dict exists $tracks $net]} continue
         set label [lindex $labels 0]
         if {$label ne $previous} { set index $first_local; set previous $label }
         dict set tracks $net $index
         incr index
         set depth [expr {max($depth, $index)}]
-    }
-    foreach net $shared_bottom {
-        dict set tracks $net $depth
-        incr depth
     }
 
     # strap heights
@@ -473,12 +468,12 @@ proc draw_row {name zones shared_top shared_bottom left} {
         }
     }
     set straps {}
-    foreach net [concat $shared_top $shared_bottom] {
+    foreach net $shared {
         if {![dict exists $spans $net]} { dict set spans $net [list $left $left] }
     }
     dict for {net span} $spans {
         lassign $span a b
-        if {$net in $shared_top || $net in $shared_bottom} { set a $left }
+        if {$net in $shared} { set a $left }
         set y [lindex $ys [dict get $tracks $net]]
         set half [expr {[lindex [strap_style $net] 0] / 2}]
         rect metal2 [expr {$a - 0.4}] [expr {$y - $half}] [expr {$b + 0.4}] [expr {$y + $half}]
@@ -727,7 +722,9 @@ if {[catch {
                 default { lappend zones [list $inst $cell 1 $netmap] }
             }
         }
-        draw_row row_$chan $zones $top_nets $node_nets $left
+        set other [expr {$chan eq "i" ? "q" : "i"}]
+        set own_first [list n1_${chan}_p n1_${chan}_n n1_${other}_p n1_${other}_n]
+        draw_row row_$chan $zones [concat $own_first $top_nets] $left
     }
 
     # capacitor columns I Q I Q ... mirrored about the centre, few rows so that the rows stay close
