@@ -199,7 +199,9 @@ the cells at tt) is beyond the specification's 750 uA.
 - With the extracted wiring, node 1 alone at code 9 reaches 1.529 MHz at ss, below the 1.53 MHz that
   code 15 needs to bring it to 2.00 MHz (section1 row of signoff/core.toml, extracted section 1). The
   vss line between the p and n bottom lines of the MIM array, wider top lines and a narrower top
-  contact took the node sides from about 1.0 pF to 0.94 to 0.97 pF; the rows give about 0.69 pF of it.
+  contact took the node sides from about 1.0 pF to 0.94 to 0.97 pF. Moving the node straps to the top
+  of the bank, next to the cells, shortened their lanes and took the sides to 0.79 to 0.84 pF; the
+  pole at ss is then 1.535 MHz (same row, extracted section 1).
 - Magic crashed ("Box out of bounds") on the sink resistors of pp_cmfb, whose L is an expression of
   units: the netlist reader took it as 0. W and L are now read as expressions and evaluated with the
   cell's units.

@@ -49,9 +49,9 @@ gradient along the rows therefore falls equally on both channels. A row holds, f
 Under the cells of a row runs a bank of horizontal metal2 straps, one for each net. Every unit of a gm
 group connects to the same straps, including its inner nodes (sp, sn, ta to te), so the N units of a
 group are exactly the N-fold device of the schematic and LVS merges them. Straps of nets that belong to
-one zone only reuse the heights of other zones. The node nets come last in the bank and keep 2 um from
-their neighbours, so that only their own lanes and the capacitor lines reach them, and vdd and vss are
-2 um wide. Metal3 trunks left of the rows join the nets that both rows use (supplies, biases, trim, vcm,
+one zone only reuse the heights of other zones. The node nets come first, next to the cells, with the
+row's own channel ahead of the other one, so that their lanes are the shortest, and they keep 2 um from
+their neighbours. vdd and vss are 2 um wide. Metal3 trunks left of the rows join the nets that both rows use (supplies, biases, trim, vcm,
 the test controls and the four node nets).
 
 ## Node capacitors
@@ -93,38 +93,39 @@ section1 row alone (see below).
 |---|---|---|
 | Size | 2242.6 um x 414.6 um | make core |
 | Area (pp_section1.area_um2) | 929 705 um2 | signoff run, layout |
-| All extracted wiring (pp_section1.wiring_fF) | 20 287 fF | signoff run, extracted |
+| All extracted wiring (pp_section1.wiring_fF) | 21 692 fF | signoff run, extracted |
 
 Wiring capacitance of the node nets, summed from the Cw capacitors of build/extracted/pp_section1.spice
 (`signoff extract signoff/core.toml pp_section1`):
 
 | Node | Total | Of which to the other side of the node |
 |---|---|---|
-| n1_i_p | 938 fF | 171 fF |
-| n1_i_n | 959 fF | 171 fF |
-| n1_q_p | 961 fF | 169 fF |
-| n1_q_n | 970 fF | 169 fF |
+| n1_i_p | 787 fF | 181 fF |
+| n1_i_n | 836 fF | 181 fF |
+| n1_q_p | 788 fF | 180 fF |
+| n1_q_n | 828 fF | 180 fF |
 
 The schematic estimated 104 fF a side to ground (119 fF for the present 9 + 9 + 11 units). The layout
-gives about 790 fF a side to other nets and 170 fF between the two sides, so the differential node
-capacitance grows by about 0.56 pF where 0.05 to 0.06 pF was estimated, roughly 7 % of the node. With
-the capacitor array removed from a flat Magic extraction of the same GDS, n1_i_p keeps 686 fF, 70 fF
-of it to n1_i_n: the array adds about 250 fF a side and 100 fF between the sides, and the 2.2 mm
-straps and the lanes of the rows give the rest. A strap of metal2 takes about 80 aF/um to the
+gives 610 to 655 fF a side to other nets and 180 fF between the two sides, so the differential node
+capacitance grows by about 0.50 pF where 0.05 to 0.06 pF was estimated, roughly 6 % of the node. The n
+side carries about 45 fF more than the p side because its strap lies 2.4 um further from the cells; I
+and Q agree within 8 fF. With the capacitor array removed from a flat Magic extraction of the same GDS,
+n1_i_p keeps 535 fF, 79 fF of it to n1_i_n: the array adds about 250 fF a side and 100 fF between the
+sides, and the 2.2 mm straps and the lanes of the rows give the rest. A strap of metal2 takes about 80 aF/um to the
 substrate, almost all of it at its edges, so only a shorter row lowers it.
 
 | Run | Pole of node 1 at code 9 (section1 bench) | Source |
 |---|---|---|
 | `signoff sim signoff/core.toml section1 --corner tt --schematic` | 2.032 MHz | schematic, no wire loads |
-| `signoff run signoff/core.toml` at tt | 1.858 MHz | extracted section 1 |
-| `signoff run signoff/core.toml` at ss | 1.529 MHz (limit 1.53 to 2.69, missed) | extracted section 1 |
-| `signoff run signoff/core.toml` at ff | 2.313 MHz | extracted section 1 |
+| `signoff run signoff/core.toml` at tt | 1.866 MHz | extracted section 1 |
+| `signoff run signoff/core.toml` at ss | 1.535 MHz (limit 1.53 to 2.69) | extracted section 1 |
+| `signoff run signoff/core.toml` at ff | 2.325 MHz | extracted section 1 |
 
 The limits of the section1 row are the code-9 poles that codes 0 to 15 can still bring to 2.00 MHz,
 from the filter's 16-code sweep at tt (fc at codes 0 and 15 is 0.743 and 1.304 of code 9, schematic,
 runs/corners.log). The row is judged with the schematic of pp_bias and pp_gm (the bias and the node-1
-load of section 2), which have no layout, so signoff cannot count it as met. At ss it is missed as
-well, by 0.04 %: with the extracted wiring, code 15 brings node 1 alone just short of 2.00 MHz.
+load of section 2), which have no layout, so signoff cannot count it as met; on them it is met at
+every corner, with 0.3 % to spare at ss.
 
 The whole filter at tt (`signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0`,
 --out build/sim/filter_x and, with --schematic, build/sim/filter_s):
@@ -132,14 +133,15 @@ The whole filter at tt (`signoff sim signoff/phonepolyphase.toml filter --corner
 | Figure | Section 1 schematic, no wire loads | Section 1 extracted |
 |---|---|---|
 | Trim code | 9 | 10 |
-| Centre frequency | 2.015 MHz | 2.001 MHz |
-| Image rejection | 35.91 dB | 35.68 dB |
-| Passband gain | -0.23 dB | -0.42 dB |
+| Centre frequency | 2.015 MHz | 2.005 MHz |
+| Image rejection | 35.91 dB | 35.67 dB |
+| Passband gain | -0.23 dB | -0.41 dB |
 | Supply current | 660.7 uA | 708.3 uA |
 
 The supply current follows the code, because the constant-gm bias raises its current with the square
 of gm. The extra wiring capacitance thus takes one trim code and 48 uA at tt, and one of the codes that
-the slow corners need. Taking about 0.55 pF of differential capacitance off the node (one unit off each
+the slow corners need (fc at code 9 is 1.927 MHz with the extracted section). Taking about 0.5 pF of
+differential capacitance off the node (one unit off each
 floating half is 0.58 pF) would make up for it. Such a change is drawn by the script as it stands: with
 the earlier cells and halves of 9 instead of 10 units (a one-off edit, not committed), `make core`
 passed Magic DRC, `signoff extract` matched, and the filter bench at tt chose code 9 with fc 1.999 MHz.
