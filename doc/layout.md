@@ -73,9 +73,9 @@ apart, and the vss line stands between the p and n bottom lines. The lines of th
 array upwards to row I and those of the Q columns downwards to row Q.
 
 Magic counts metal4 over metal3 inside a MIM as wiring, although capm lies between them at the top
-plate's potential. The top contact of each unit therefore covers a fifth of the plate only
-(generator parameter ccov = 10). Narrowing it from the full plate to a fifth removed about 230 fF a
-side of this count (signoff extract, extracted).
+plate's potential. The top contact of each unit therefore covers a tenth of the plate only
+(generator parameter ccov = 10). Narrowing it from the full plate to a fifth had removed about 230 fF
+a side of this count (signoff extract, extracted).
 
 ## Ports
 
@@ -111,8 +111,8 @@ capacitance grows by about 0.50 pF where 0.05 to 0.06 pF was estimated, roughly 
 side carries about 45 fF more than the p side because its strap lies 2.4 um further from the cells; I
 and Q agree within 8 fF. With the capacitor array removed from a flat Magic extraction of the same GDS,
 n1_i_p keeps 535 fF, 79 fF of it to n1_i_n: the array adds about 250 fF a side and 100 fF between the
-sides, and the 2.2 mm straps and the lanes of the rows give the rest. A strap of metal2 takes about 80 aF/um to the
-substrate, almost all of it at its edges, so only a shorter row lowers it.
+sides, and the 2.2 mm straps and the lanes of the rows give the rest. A strap of metal2 takes about
+80 aF/um to the substrate, almost all of it at its edges, so only a shorter row lowers it.
 
 | Run | Pole of node 1 at code 9 (section1 bench) | Source |
 |---|---|---|
