@@ -23,25 +23,22 @@ SHELL := /bin/bash
 
 all: netlist
 
-netlist: $(NETLISTS) build/bench/headroom_save.ctl
-
-build/bench/headroom_save.ctl: scripts/headroom_ctl.tcl spice/pp_section1.spice spice/pp_section2.spice
-	tclsh scripts/headroom_ctl.tcl build/bench
+netlist: $(NETLISTS)
 
 # xschem needs a ~/.xschem folder, which an empty HOME lacks
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	@mkdir -p build/netlist $(HOME)/.xschem
 	tclsh scripts/netlist.tcl $* build/netlist
 
-sim-typ: netlist
+sim-typ: netlist core
 	signoff sim $(CONFIG) filter --corner tt --samples 0
 
-sim: netlist
+sim: netlist core
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: BENCH must be one of $(BENCHES)"; exit 1;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench at every corner, with the temperatures and ramps that its rows name, no mismatch
-corners: netlist
+corners: netlist core
 	@mkdir -p runs
 	( for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 \
@@ -50,7 +47,7 @@ corners: netlist
 
 # the crossings of the ranges, once outside CI; the log is kept
 CROSSINGS := ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply,ss_hot_high
-crossings: netlist
+crossings: netlist core
 	@mkdir -p runs
 	( for bench in filter im3 cmfb_loop testmux; do \
 	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 || echo "$$bench: FAILED"; \
@@ -74,7 +71,7 @@ noise-breakdown: netlist
 unit: netlist
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist core
 	signoff run $(CONFIG)
 
 # every configuration in signoff/ but the files that they include
@@ -84,7 +81,7 @@ list-configs:
 	@echo $(CONFIGS)
 
 # the CI command: each configuration's log goes to build/ci, and any FAIL fails the target
-test: netlist
+test: netlist core
 	tclsh tests/all.tcl
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -99,13 +96,24 @@ test: netlist
 # long mismatch runs of the filter and offset benches at tt and ss, outside CI; the log is kept
 MC_SAMPLES ?= 100
 MC_CORES ?= 3
-mc-long: netlist
+mc-long: netlist core
 	@mkdir -p runs
 	-signoff sim $(CONFIG) filter offset --corner tt,ss --samples $(MC_SAMPLES) -j $(MC_CORES) \
 	  --out build/mc_long > build/mc_long.txt 2>&1
 	tclsh scripts/mc_long.tcl build/mc_long/spec $(MC_SAMPLES) runs/mc_long.log
 
-core model testmode:
+# pp_section1 drawn by Magic from the cell netlists; the script exits non-zero on any error or on
+# Magic DRC errors, and the picture in doc/ is taken from the GDS it wrote
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+core: netlist
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_section1.tcl < /dev/null
+	test -s build/layout/pp_section1.gds
+	klayout -zz -r layout/pp_section1_png.py
+	signoff extract $(CONFIG) pp_section1
+	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice
+
+model testmode:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,31 +1,78 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/headroom_ctl.tcl OUTDIR
+# usage: tclsh scripts/headroom_ctl.tcl OUTDIR EXTRACTED_SECTION1 ?SPICE_DIR?
 #
 # Writes headroom_save.ctl and headroom_measure.ctl for benches/im3.sp: the least Vds - Vdsat
 # over the run of the pair and tail devices of every pp_gm instance in the two sections.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-lassign $argv outdir
-if {$outdir eq ""} { puts stderr "usage: tclsh scripts/headroom_ctl.tcl OUTDIR"; exit 1 }
+lassign $argv outdir extracted spice_dir
+if {$outdir eq "" || $extracted eq ""} {
+    puts stderr "usage: tclsh scripts/headroom_ctl.tcl OUTDIR EXTRACTED_SECTION1 ?SPICE_DIR?"
+    exit 1
+}
+if {$spice_dir eq ""} { set spice_dir [file join $root spice] }
 
-# pair (xm1, xm2) and tails (xm3, xm4) of xschem/pp_gm.sch
-set devices {xm1 xm2 xm3 xm4}
-
-set probes {}
-foreach {section file} {xsection1 pp_section1.spice xsection2 pp_section2.spice} {
-    set handle [open [file join $root spice $file]]
+proc read_joined {path} {
+    if {[catch {open $path} handle]} {
+        puts stderr "headroom_ctl: cannot read $path"
+        exit 1
+    }
     set text [read $handle]
     close $handle
-    set count 0
-    foreach line [split $text \n] {
+    regsub -all {\n\+} $text { } text
+    return [split $text \n]
+}
+
+# pp_gm instances of a section and their unit counts
+proc gm_instances {path} {
+    set instances {}
+    foreach line [read_joined $path] {
         if {[regexp -nocase {^(x\S+)\s.*\spp_gm(\s|$)} $line -> instance]} {
-            incr count
-            foreach device $devices {
-                lappend probes "@m.xdut.xcore.$section.[string tolower $instance].$device.msky130_fd_pr__nfet_01v8"
-            }
+            set units 1
+            regexp -nocase {\sunits\s*=\s*(\d+)} $line -> units
+            lappend instances [string tolower $instance] $units
         }
     }
-    if {!$count} { puts stderr "headroom_ctl: no pp_gm instance in spice/$file"; exit 1 }
+    if {![llength $instances]} {
+        puts stderr "headroom_ctl: no pp_gm instance in $path"
+        exit 1
+    }
+    return $instances
+}
+
+set kit_nfet msky130_fd_pr__nfet_01v8
+set probes {}
+
+# section 1 is simulated from its layout: the pair and tail devices are found in the extracted
+# netlist by the source nets of their unit (x<instance>_sp, _sn), whichever way round Magic wrote
+# drain and source
+set nfets {}
+foreach line [read_joined $extracted] {
+    if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8(\s|$)} $line -> name drain gate source]} {
+        lappend nfets [string tolower $name] [string tolower $drain] [string tolower $gate] [string tolower $source]
+    }
+}
+foreach {instance units} [gm_instances [file join $spice_dir pp_section1.spice]] {
+    set found 0
+    foreach {name drain gate source} $nfets {
+        if {[lsearch -exact [list ${instance}_sp ${instance}_sn] $drain] >= 0
+            || [lsearch -exact [list ${instance}_sp ${instance}_sn] $source] >= 0} {
+            lappend probes "@m.xdut.xcore.xsection1.$name.$kit_nfet"
+            incr found
+        }
+    }
+    # two pair and two tail devices a unit
+    if {$found != 4 * $units} {
+        puts stderr "headroom_ctl: $found pair and tail devices of $instance in $extracted, expected [expr {4 * $units}]"
+        exit 1
+    }
+}
+
+# section 2 is simulated from the schematic: pair (xm1, xm2) and tails (xm3, xm4) of pp_gm
+foreach {instance units} [gm_instances [file join $spice_dir pp_section2.spice]] {
+    foreach device {xm1 xm2 xm3 xm4} {
+        lappend probes "@m.xdut.xcore.xsection2.$instance.$device.$kit_nfet"
+    }
 }
 
 file mkdir $outdir
@@ -36,12 +83,13 @@ foreach probe $probes { puts $save "save $probe\[vds\] $probe\[vdsat\]" }
 puts $save ".endc"
 close $save
 
+# Vds is taken as a magnitude because an extracted device may have drain and source swapped
 set measure [open [file join $outdir headroom_measure.ctl] w]
 puts $measure "* written by scripts/headroom_ctl.tcl"
 puts $measure ".control"
 puts $measure "let headroom_least = 10"
 foreach probe $probes {
-    puts $measure "let headroom_device = vecmin($probe\[vds\] - $probe\[vdsat\])"
+    puts $measure "let headroom_device = vecmin(abs($probe\[vds\]) - $probe\[vdsat\])"
     puts $measure "if headroom_device < headroom_least"
     puts $measure "  let headroom_least = headroom_device"
     puts $measure "end"

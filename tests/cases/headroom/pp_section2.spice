@@ -1,0 +1,4 @@
+* one pp_gm instance of a made-up section 2
+.subckt pp_section2 a_p a_n b_p b_n vbn vbp vdd vss
+xgc a_p a_n b_p b_n t0 t1 t2 t3 vbn vbp vdd vss pp_gm units=3
+.ends

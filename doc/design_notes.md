@@ -244,3 +244,32 @@ The row stays in signoff/pending. With F = (195.3 / 77)^2 = 6.4, meeting 150 uVr
 C and G about 1.7 times larger. The remaining noise is in the loads, pairs, tails and ladder, whose
 gm/I is fixed by the 1.71 V headroom at ss, 85 C, and 1.7 times the cell current (about 950 uA for
 the cells at tt) is beyond the specification's 750 uA.
+## Layout of section 1
+
+- The first GDS of the gm unit extracted its ladder as res_generic_po, and LVS failed. Magic had lost
+  the RPM layer of the resistors in the GDS because its DRC ran before the write. The script now writes
+  the GDS first and runs DRC after it (signoff extract on one unit, then on the section).
+- Via4 drawn on the top plate of a MIM unit overlapped the generator's capm contact in the subcell, which
+  Magic's DRC refuses. The via now sits on a metal4 stub just outside the plate (Magic DRC, make core).
+- Magic returns 0 after an error in its script. The drawing script catches every error and leaves with
+  exit 1, so make core fails on it.
+- The first full section was 3.15 mm long and put 1.8 pF of extracted wiring on each node side,
+  750 fF of it between the two sides (signoff extract, extracted), against the 104 fF estimate. The
+  pole of node 1 fell 17 %. Multi-finger devices shortened the rows to 2.24 mm, the node straps moved to
+  the bottom of the bank with 2 um of space, and the MIM top contact was narrowed because Magic counts
+  metal4 over metal3 inside a MIM as wiring. The node sides now carry about 1.0 pF each, 250 fF of it
+  between the sides, and the pole at tt is 1.846 MHz against 2.034 MHz on the schematic (section1
+  bench). In the whole filter at tt this moved the trim from code 9 to 10 and the supply current to
+  765.7 uA against the 750 uA limit (filter bench, extracted section 1, cells before the degenerated
+  sinks). With the present cells the same step gives 708.3 uA against 660.7 uA (filter bench at tt,
+  extracted against schematic section 1). About 0.6 pF less differential node capacitance would make
+  up for the wiring; that sizing is outside the layout.
+- With the extracted wiring, node 1 alone at code 9 reaches 1.529 MHz at ss, below the 1.53 MHz that
+  code 15 needs to bring it to 2.00 MHz (section1 row of signoff/core.toml, extracted section 1). The
+  vss line between the p and n bottom lines of the MIM array, wider top lines and a narrower top
+  contact took the node sides from about 1.0 pF to 0.94 to 0.97 pF. Moving the node straps to the top
+  of the bank, next to the cells, shortened their lanes and took the sides to 0.79 to 0.84 pF; the
+  pole at ss is then 1.535 MHz (same row, extracted section 1).
+- Magic crashed ("Box out of bounds") on the sink resistors of pp_cmfb, whose L is an expression of
+  units: the netlist reader took it as 0. W and L are now read as expressions and evaluated with the
+  cell's units.
