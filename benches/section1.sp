@@ -13,6 +13,11 @@ vshort inputs_short 0 0
 xbias trim0 trim1 trim2 trim3 vbn vbp vcm vdd 0 pp_bias
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 m=1
 
+* From zero the operating point of the CMFB loops is found only by ngspice's transient fallback, so
+* Newton starts from the bias, the nodes and the CMFB lines near their settled values.
+.nodeset v(xbias.ng)=0.78 v(xbias.nd)=0.43 v(vbn)=0.76 v(vbp)=0.42 v(vcm)=1.19
+.nodeset v(n1_i_p)=1.19 v(n1_i_n)=1.19 v(n1_q_p)=1.19 v(n1_q_n)=1.19 v(cm_i)=0.7 v(cm_q)=0.7
+
 * node 2 held at vcm, so node 1 is one lossy complex integrator with its pole at +Gx/C
 xsec1 in_i_p in_i_n in_q_p in_q_n n1_i_p n1_i_n n1_q_p n1_q_n vcm vcm vcm vcm
 + trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off inputs_short cm_i cm_i cm_q cm_q vdd 0 pp_section1

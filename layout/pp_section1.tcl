@@ -508,6 +508,22 @@ proc mim_counts {} {
     return $counts
 }
 
+# bottom plate of a unit to its line in the channel on its right: slot 0 (p) directly on metal3,
+# slots 1 (vss) and 2 (n) under the nearer lines in metal2
+proc bottom_plate {right_edge yc slot} {
+    set line [expr {$right_edge + 1.9 + 1.2 * $slot}]
+    if {$slot == 0} {
+        rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] [expr {$line + 0.3}] [expr {$yc + 0.3}]
+    } else {
+        set via [expr {$right_edge + 0.6}]
+        rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] $via [expr {$yc + 0.3}]
+        via2 $via $yc
+        via2 $line $yc
+        rect metal2 $via [expr {$yc - 0.2}] $line [expr {$yc + 0.2}]
+    }
+    return $line
+}
+
 proc draw_mim_array {name columns rows} {
     set counts [mim_counts]
     lassign [dict get $counts size] w l
@@ -582,9 +598,14 @@ proc draw_mim_array {name columns rows} {
             set y0 [expr {$r * $pitch_y - $py1}]
             place [dict get $unit def] $x0 $y0
             set yc [expr {$y0 + ($ty1 + $ty2) / 2}]
+            # dummies: plates shorted and on vss, because a floating plate leaves the operating
+            # point without a DC path
             if {![dict exists $kinds $r,$c] || [lindex [dict get $kinds $r,$c] 1] eq "d"} {
                 rect metal4 [expr {$x0 + $tx2 - 0.3}] [expr {$y0 + $by1}] \
                     [expr {$x0 + $bx1 + 0.05}] [expr {$y0 + $by2}]
+                set chan [lindex $columns [expr {min(max($c, 0), $ncols - 1)}]]
+                set line [bottom_plate [expr {$x0 + $px2}] $yc 1]
+                dict lappend lines [list $line metal3 vss $chan] $yc
                 continue
             }
             lassign [dict get $kinds $r,$c] chan kind
@@ -615,17 +636,7 @@ proc draw_mim_array {name columns rows} {
             }
 
             # bottom plate to the lines on the right
-            set slot [lsearch -exact [list $p vss $n] $bottom]
-            set line [expr {$right_edge + 1.9 + 1.2 * $slot}]
-            if {$slot == 0} {
-                rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] [expr {$line + 0.3}] [expr {$yc + 0.3}]
-            } else {
-                set via [expr {$right_edge + 0.6}]
-                rect metal3 [expr {$right_edge - 0.6}] [expr {$yc - 0.3}] $via [expr {$yc + 0.3}]
-                via2 $via $yc
-                via2 $line $yc
-                rect metal2 $via [expr {$yc - 0.2}] $line [expr {$yc + 0.2}]
-            }
+            set line [bottom_plate $right_edge $yc [lsearch -exact [list $p vss $n] $bottom]]
             dict lappend lines [list $line metal3 $bottom $chan] $yc
         }
     }
