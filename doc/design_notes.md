@@ -273,3 +273,19 @@ the cells at tt) is beyond the specification's 750 uA.
 - Magic crashed ("Box out of bounds") on the sink resistors of pp_cmfb, whose L is an expression of
   units: the netlist reader took it as 0. W and L are now read as expressions and evaluated with the
   cell's units.
+- To make up for the wiring, section 1 now has floating halves of 8 units and 12 grounded units a side
+  (section 2 keeps 9 and 11): 0.43 pF less differential capacitance, where the wiring added about
+  0.5 pF. Node 1 alone at code 9 then reads 1.624 MHz at ss (limit 1.53), 1.991 MHz at tt and
+  2.517 MHz at ff, and the whole filter at tt chooses code 9 again, with 656 uA (section1 row and filter
+  bench, extracted section 1).
+- The dummy MIM units of the ring had their plates shorted but tied to nothing. Each was a node with no
+  DC path, the matrix was singular there, and every bench with the drawn section reached its operating
+  point only through ngspice's transient fallback (section1 at tt, ss and ff, filter at tt, im3 at ss).
+  The dummies' bottom plates now go to the vss line of their column, and the same runs show no
+  fallback (section1 and filter at tt, extracted section 1).
+- The headroom of the im3 bench read Vds and Vdsat of the pair and tail devices by their schematic
+  names, which the extracted section 1 does not have, so every im3 run failed. `make core` now writes
+  the probes of section 1 from the extracted netlist (`signoff extract`, the same netlist that signoff
+  simulates), finding the devices by their unit's source nets, and takes Vds as a magnitude because
+  Magic may write drain and source the other way round (known-answer tests headroom-1 to headroom-4).
+  im3 at ss then reads 63.1 mV of headroom at 85 C and -37.4 dBc at -40 C (extracted section 1).

@@ -56,14 +56,16 @@ the test controls and the four node nets).
 
 ## Node capacitors
 
-Each node has two antiparallel floating halves of 9 units (A: top p, bottom n; B: top n, bottom p)
-and 11 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
+Each node has two antiparallel floating halves of 8 units (A: top p, bottom n; B: top n, bottom p)
+and 12 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
 stand in 20 columns of 4, ordered I Q I Q ... Q I Q I, so each channel is symmetric about the centre of
 the array. Inside a channel each unit has a partner at the point mirrored through the centre: A and B
 units pair with their own kind, the odd A and B unit of a 9-unit half form one mixed pair, and each
 grounded pair is one Gp and one Gn. Every group therefore has its centroid at the centre of the array,
 except Gp and Gn, whose centroids are mirror images and whose sum is centred. A ring of 52 dummies
-surrounds the array. Dummies have their plates shorted and are left floating. A count that does not
+surrounds the array. Dummies have their plates shorted and tied to vss through a bottom-plate line,
+because a floating plate has no DC path and the operating point then failed over to ngspice's transient
+fallback in every bench. A count that does not
 fill the columns leaves dummy pairs inside the array.
 
 Each column has its top-plate lines in the channel on its left and its bottom-plate lines in the
@@ -84,64 +86,50 @@ cm_*) on metal2 at the left end of their strap.
 
 ## Results
 
-DRC, LVS and extraction are signoff's. The last `signoff run signoff/core.toml` passed drc (Magic full
-rules and the KLayout deck), lvs, pex and the layout fault (a grounded MIM pair strapped to one side of
-the node, caught by LVS). Antennas and density were not checked. The run ends SIGNOFF FAIL on the
-section1 row alone (see below).
+DRC, LVS and extraction are signoff's. `signoff run signoff/core.toml --only drc,lvs` passed drc (Magic
+full rules and the KLayout deck) and lvs on the section as committed; the whole configuration, with pex
+and the layout fault (a grounded MIM pair strapped to one side of the node, caught by LVS), runs in CI.
+Antennas and density were not checked.
 
 | Figure | Value | Source |
 |---|---|---|
 | Size | 2242.6 um x 414.6 um | make core |
-| Area (pp_section1.area_um2) | 929 705 um2 | signoff run, layout |
-| All extracted wiring (pp_section1.wiring_fF) | 21 692 fF | signoff run, extracted |
+| Area (pp_section1.area_um2) | 929 700 um2 | signoff run --only drc,lvs, layout |
+
+The section is large because every transistor has its own tap ring and the rows are long (29 units of
+64 um a row); the 67.7 um straight resistors of the ladder set the height of a unit. Shorter rows, with
+folded resistors and shared taps, would shrink the area and the strap capacitance together.
 
 Wiring capacitance of the node nets, summed from the Cw capacitors of build/extracted/pp_section1.spice
-(`signoff extract signoff/core.toml pp_section1`):
+(`signoff extract signoff/phonepolyphase.toml pp_section1`, extracted):
 
-| Node | Total | Of which to the other side of the node |
-|---|---|---|
-| n1_i_p | 787 fF | 181 fF |
-| n1_i_n | 836 fF | 181 fF |
-| n1_q_p | 788 fF | 180 fF |
-| n1_q_n | 828 fF | 180 fF |
+| Node | Total | To vss | To the other node nets |
+|---|---|---|---|
+| n1_i_p | 708 fF | 339 fF | 151 fF |
+| n1_i_n | 760 fF | 360 fF | 165 fF |
+| n1_q_p | 709 fF | 328 fF | 162 fF |
+| n1_q_n | 754 fF | 364 fF | 154 fF |
 
-The schematic estimated 104 fF a side to ground (119 fF for the present 9 + 9 + 11 units). The layout
-gives 610 to 655 fF a side to other nets and 180 fF between the two sides, so the differential node
-capacitance grows by about 0.50 pF where 0.05 to 0.06 pF was estimated, roughly 6 % of the node. The n
-side carries about 45 fF more than the p side because its strap lies 2.4 um further from the cells; I
-and Q agree within 8 fF. With the capacitor array removed from a flat Magic extraction of the same GDS,
-n1_i_p keeps 535 fF, 79 fF of it to n1_i_n: the array adds about 250 fF a side and 100 fF between the
-sides, and the 2.2 mm straps and the lanes of the rows give the rest. A strap of metal2 takes about
-80 aF/um to the substrate, almost all of it at its edges, so only a shorter row lowers it.
+The rest of each total goes to the cells' own nets (supplies, biases, inputs). The schematic estimated
+104 fF a side to ground. The layout adds about 0.5 pF of differential capacitance to each node, where
+0.05 pF was estimated, so section 1 carries one floating unit fewer in each half (halves of 8, against 9
+in section 2) and one grounded unit more a side (12, against 11), which takes 0.43 pF back and keeps the
+trim code at tt at 9. The MIM array adds about 250 fF a side of this wiring, and the 2.2 mm straps and
+the lanes of the rows give the rest. A strap of metal2 takes about 80 aF/um to the substrate, almost all
+of it at its edges, so only a shorter row lowers it.
 
 | Run | Pole of node 1 at code 9 (section1 bench) | Source |
 |---|---|---|
-| `signoff sim signoff/core.toml section1 --corner tt --schematic` | 2.032 MHz | schematic, no wire loads |
-| `signoff run signoff/core.toml` at tt | 1.866 MHz | extracted section 1 |
-| `signoff run signoff/core.toml` at ss | 1.535 MHz (limit 1.53 to 2.69) | extracted section 1 |
-| `signoff run signoff/core.toml` at ff | 2.325 MHz | extracted section 1 |
+| `signoff run signoff/core.toml --only spec` at tt | 1.991 MHz | extracted section 1 |
+| the same at ss | 1.624 MHz (limit 1.53 to 2.69) | extracted section 1 |
+| the same at ff | 2.517 MHz | extracted section 1 |
 
 The limits of the section1 row are the code-9 poles that codes 0 to 15 can still bring to 2.00 MHz,
 from the filter's 16-code sweep at tt (fc at codes 0 and 15 is 0.743 and 1.304 of code 9, schematic,
 runs/corners.log). The row is judged with the schematic of pp_bias and pp_gm (the bias and the node-1
-load of section 2), which have no layout, so signoff cannot count it as met; on them it is met at
-every corner, with 0.3 % to spare at ss.
+load of section 2), which have no layout, so signoff cannot count it as met and it stands in
+signoff/pending; on them it is met at every corner.
 
-The whole filter at tt (`signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0`,
---out build/sim/filter_x and, with --schematic, build/sim/filter_s):
-
-| Figure | Section 1 schematic, no wire loads | Section 1 extracted |
-|---|---|---|
-| Trim code | 9 | 10 |
-| Centre frequency | 2.015 MHz | 2.005 MHz |
-| Image rejection | 35.91 dB | 35.67 dB |
-| Passband gain | -0.23 dB | -0.41 dB |
-| Supply current | 660.7 uA | 708.3 uA |
-
-The supply current follows the code, because the constant-gm bias raises its current with the square
-of gm. The extra wiring capacitance thus takes one trim code and 48 uA at tt, and one of the codes that
-the slow corners need (fc at code 9 is 1.927 MHz with the extracted section). Taking about 0.5 pF of
-differential capacitance off the node (one unit off each
-floating half is 0.58 pF) would make up for it. Such a change is drawn by the script as it stands: with
-the earlier cells and halves of 9 instead of 10 units (a one-off edit, not committed), `make core`
-passed Magic DRC, `signoff extract` matched, and the filter bench at tt chose code 9 with fc 1.999 MHz.
+The whole filter at tt with the extracted section 1 (`signoff sim signoff/phonepolyphase.toml filter
+--corner tt --samples 0`) chooses code 9 and reads fc 1.988 MHz, image rejection 35.90 dB, passband gain
+-0.26 dB and 656 uA.
