@@ -74,7 +74,8 @@ failure is on that list, and nothing is signed off.
 
 ## Use
 
-Set up and run the filter at the typical corner (the netlists are made from the xschem cells first):
+Set up and run the filter at the typical corner (the netlists are made from the xschem cells and
+section 1 is drawn and extracted first):
 
     make sim-typ
 
@@ -84,19 +85,39 @@ the passband gain and the supply current. Test everything, as CI does:
     make test
 
 `make test` runs the project's own tests (known-answer tests of every measurement, and the make
-targets' checks) and then `signoff run signoff/phonepolyphase.toml`. `make corners` runs every bench at
-every corner and keeps the log in runs/corners.log, and `make sim BENCH=noise CORNER=ss` runs one bench
-at one corner. A corner or kit that does not exist stops make with a message (`make sim CORNER=nokit`).
+targets' checks) and then `signoff run` on every configuration in signoff/: phonepolyphase.toml (the
+whole filter at the corners, with section 1 extracted), core.toml (section 1 drawn: DRC, LVS,
+extraction and its own bench) and crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with high
+passives). Other targets:
+
+| Target | What it does |
+|---|---|
+| `make core` | draws pp_section1 with Magic (layout/pp_section1.tcl), checks Magic DRC, renders doc/pp_section1.png and extracts the section |
+| `make sim BENCH=noise CORNER=ss` | one bench at one corner |
+| `make corners` | every bench at every corner, kept in runs/corners.log |
+| `make crossings` | every bench at the crossings of the ranges, kept in runs/crossings.log |
+| `make noise-breakdown CORNER=ss TEMP=85` | the output noise power by device group and by section (schematic, section 1 without its wiring) |
+| `make mc-long MC_SAMPLES=100 MC_CORES=3` | filter and offset over 100 mismatch samples at tt and ss, kept in runs/mc_long.log |
+
+A corner or kit that does not exist stops make with a message (`make sim CORNER=nokit`).
+
+ngspice passes the m of an instance into a nested subcircuit only for subcircuits that the deck also
+places with m itself, and the kit's fixed-width res_high_po wrappers place res_high_po without it.
+Every configuration therefore includes spice/ngspice_m_fix.spice, one idle res_high_po with both ends
+on ground, without which a cell of `units` parallel ladders simulates as one.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off: `signoff run signoff/phonepolyphase.toml` simulates every row of the locked limits at its corners and mismatch samples. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending |
+| signoff | the project's sign-off: `signoff run` on each configuration in signoff/ simulates every row at its corners and mismatch samples, and for the drawn section runs DRC, LVS and extraction. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending |
 | ngspice 45 | every simulation, one thread a run |
 | xschem | the leaf cells and their netlists |
-| SKY130 (sky130A under PDK_ROOT) | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
-| tclsh 8.6 with tcltest | the measurement scripts and the tests |
+| Magic | drawing section 1 with the kit's device generators, DRC and extraction |
+| netgen | LVS, through signoff |
+| KLayout | the kit's DRC deck, through signoff, and the picture of the layout |
+| SKY130 (sky130A under PDK_ROOT) | nfet_01v8, pfet_01v8, res_high_po (0p35 and 0p69) and cap_mim_m3_1 |
+| tclsh 8.6 with tcltest | the generators, the measurement scripts and the tests |
 | GNU make | the targets above |
 
 ## Run time
