@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
 # Types out xschem/pp_bias.sch: tclsh scripts/draw_bias.tcl ?name=value ...? > xschem/pp_bias.sch
 
-# trim pattern, shared with every pp_gm ladder
-set trim_fixed 18
-set trim_segments {1 2 4 8}
+source [file join [file dirname [info script]] schematic_common.tcl]
 
 # sizes; any of them can be set on the command line as name=value
 array set parameter {
@@ -49,21 +47,7 @@ proc note {x y text {size 0.2}} {
 }
 
 proc fet {model name x y w l mult drain gate source body {comment {}}} {
-    put "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name
-L=$l
-W=$w
-nf=1
-mult=$mult
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=$model
-spiceprefix=X
-}
-"
+    put "[kit_mos $model $name $x $y $w $l $mult]\n"
     if {[string index $model 0] eq "n"} {
         label [expr {$x + 20}] [expr {$y - 30}] $drain
         label [expr {$x + 20}] [expr {$y + 30}] $source

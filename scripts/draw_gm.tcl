@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Types out xschem/pp_gm.sch: tclsh scripts/draw_gm.tcl > xschem/pp_gm.sch
 
+source [file join [file dirname [info script]] schematic_common.tcl]
+
 # trim pattern, in units of r_s
 set r_s 3600
-set fixed_units 18
-set segment_units {1 2 4 8}
+set fixed_units $trim_fixed
+set segment_units $trim_segments
 
 # res_high_po_0p69 at tt, 27 C: R = head + per_um L (two lengths, schematic)
 set head_ohm 525.7
@@ -28,20 +30,7 @@ proc title {x y text} {
 }
 
 proc fet {kind name x y w l drain gate source bulk} {
-    puts "C {sky130_fd_pr/${kind}_01v8.sym} $x $y 0 0 {name=$name
-L=$l
-W=$w
-nf=1
-mult=\"'units'\"
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=${kind}_01v8
-spiceprefix=X
-}"
+    puts [kit_mos ${kind}_01v8 $name $x $y $w $l "\"'units'\""]
     set drain_y [expr {$kind eq "nfet" ? $y - 30 : $y + 30}]
     set source_y [expr {2 * $y - $drain_y}]
     label [expr {$x + 20}] $drain_y $drain 1
