@@ -19,7 +19,7 @@ endif
 
 SHELL := /bin/bash
 
-.PHONY: list-configs all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
+.PHONY: list-configs layout all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
 
 all: netlist
 
@@ -105,11 +105,15 @@ mc-long: netlist core
 # pp_section1 drawn by Magic from the cell netlists; the script exits non-zero on any error or on
 # Magic DRC errors, and the picture in doc/ is taken from the GDS it wrote
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-core: netlist
+layout: netlist
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_section1.tcl < /dev/null
 	test -s build/layout/pp_section1.gds
 	klayout -zz -r layout/pp_section1_png.py
+
+# the extraction stops here when the layout does not match the schematic; the probes of the im3
+# headroom measurement are taken from it
+core: layout
 	signoff extract $(CONFIG) pp_section1
 	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice
 
