@@ -289,3 +289,14 @@ the cells at tt) is beyond the specification's 750 uA.
   simulates), finding the devices by their unit's source nets, and takes Vds as a magnitude because
   Magic may write drain and source the other way round (known-answer tests headroom-1 to headroom-4).
   im3 at ss then reads 63.1 mV of headroom at 85 C and -37.4 dBc at -40 C (extracted section 1).
+- With halves of 8 and 12 grounded units, the whole sign-off run read the CMFB phase margin at 46.5
+  degrees at ss (limit 45), and the crossings row at ss, 85 C, 1.71 V with high passives failed at
+  41.7 degrees, against 59.6 on the schematic (signoff run of both configurations, extracted section 1).
+  Node 2, still schematic, kept 69 degrees. Deleting the extracted wiring of the CMFB amplifier's nets
+  alone from the netlist gave 57.5 degrees, of its control node alone (cm_i_in, cm_i_out, deg_d, about
+  105 fF) 47.7, and of the sinks' drain and source nodes alone 45.1, so the drawn amplifier adds poles
+  all along the loop. Four more grounded units a side, added to the same netlist, gave 50.4 degrees.
+  Section 1 now has floating halves of 6 units and 20 grounded units a side, the same differential
+  capacitance with more of it to ground, which lowers the loop's unity-gain frequency: 60.0, 60.5 and
+  61.9 degrees at ss, tt and ff and 57.1 degrees at the crossing (cmfb_loop, extracted section 1). A
+  shorter CMFB cell would be the better cure and is left for a later layout.

@@ -56,8 +56,8 @@ the test controls and the four node nets).
 
 ## Node capacitors
 
-Each node has two antiparallel floating halves of 8 units (A: top p, bottom n; B: top n, bottom p)
-and 12 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
+Each node has two antiparallel floating halves of 6 units (A: top p, bottom n; B: top n, bottom p)
+and 20 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
 stand in 20 columns of 4, ordered I Q I Q ... Q I Q I, so each channel is symmetric about the centre of
 the array. Inside a channel each unit has a partner at the point mirrored through the centre: A and B
 units pair with their own kind, the odd A and B unit of a 9-unit half form one mixed pair, and each
@@ -86,15 +86,15 @@ cm_*) on metal2 at the left end of their strap.
 
 ## Results
 
-DRC, LVS and extraction are signoff's. `signoff run signoff/core.toml --only drc,lvs` passed drc (Magic
+DRC, LVS and extraction are signoff's. `signoff run signoff/core.toml --only drc,lvs,spec` passed drc (Magic
 full rules and the KLayout deck) and lvs on the section as committed; the whole configuration, with pex
 and the layout fault (a grounded MIM pair strapped to one side of the node, caught by LVS), runs in CI.
 Antennas and density were not checked.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 2242.6 um x 414.6 um | make core |
-| Area (pp_section1.area_um2) | 929 700 um2 | signoff run --only drc,lvs, layout |
+| Size | 2242.6 um x 441.6 um | make core |
+| Area (pp_section1.area_um2) | 990 300 um2 | signoff run --only drc,lvs,spec, layout |
 
 The section is large because every transistor has its own tap ring and the rows are long (29 units of
 64 um a row); the 67.7 um straight resistors of the ladder set the height of a unit. Shorter rows, with
@@ -105,24 +105,28 @@ Wiring capacitance of the node nets, summed from the Cw capacitors of build/extr
 
 | Node | Total | To vss | To the other node nets |
 |---|---|---|---|
-| n1_i_p | 708 fF | 339 fF | 151 fF |
-| n1_i_n | 760 fF | 360 fF | 165 fF |
-| n1_q_p | 709 fF | 328 fF | 162 fF |
-| n1_q_n | 754 fF | 364 fF | 154 fF |
+| n1_i_p | 775 fF | 402 fF | 152 fF |
+| n1_i_n | 866 fF | 449 fF | 171 fF |
+| n1_q_p | 773 fF | 388 fF | 165 fF |
+| n1_q_n | 858 fF | 455 fF | 157 fF |
 
 The rest of each total goes to the cells' own nets (supplies, biases, inputs). The schematic estimated
 104 fF a side to ground. The layout adds about 0.5 pF of differential capacitance to each node, where
-0.05 pF was estimated, so section 1 carries one floating unit fewer in each half (halves of 8, against 9
-in section 2) and one grounded unit more a side (12, against 11), which takes 0.43 pF back and keeps the
-trim code at tt at 9. The MIM array adds about 250 fF a side of this wiring, and the 2.2 mm straps and
-the lanes of the rows give the rest. A strap of metal2 takes about 80 aF/um to the substrate, almost all
-of it at its edges, so only a shorter row lowers it.
+0.05 pF was estimated. Its CMFB amplifier also loads the loop's control node (cm_i_in, cm_i_out and the
+diode's degeneration node, about 105 fF together) and the sinks' drain and source nodes (100 to 145 fF
+each), which took the phase margin of the node-1 loop from 59.6 to 41.7 degrees at ss, 85 C, 1.71 V
+with high passives. Section 1 therefore has floating halves of 6 units and 20 grounded units a side
+(section 2 keeps 9 + 9 and 11), the same differential capacitance less the wiring and a larger common-mode
+capacitance, which lowers the loop's unity-gain frequency. The trim code at tt stays 9. The MIM array
+adds about 250 fF a side of the node wiring, and the 2.2 mm straps and the lanes of the rows give the
+rest. A strap of metal2 takes about 80 aF/um to the substrate, almost all of it at its edges, so only a
+shorter row lowers it.
 
 | Run | Pole of node 1 at code 9 (section1 bench) | Source |
 |---|---|---|
-| `signoff run signoff/core.toml --only spec` at tt | 1.991 MHz | extracted section 1 |
-| the same at ss | 1.624 MHz (limit 1.53 to 2.69) | extracted section 1 |
-| the same at ff | 2.517 MHz | extracted section 1 |
+| `signoff run signoff/core.toml --only drc,lvs,spec` at tt | 1.979 MHz | extracted section 1 |
+| the same at ss | 1.615 MHz (limit 1.53 to 2.69) | extracted section 1 |
+| the same at ff | 2.499 MHz | extracted section 1 |
 
 The limits of the section1 row are the code-9 poles that codes 0 to 15 can still bring to 2.00 MHz,
 from the filter's 16-code sweep at tt (fc at codes 0 and 15 is 0.743 and 1.304 of code 9, schematic,
@@ -131,5 +135,6 @@ load of section 2), which have no layout, so signoff cannot count it as met and 
 signoff/pending; on them it is met at every corner.
 
 The whole filter at tt with the extracted section 1 (`signoff sim signoff/phonepolyphase.toml filter
---corner tt --samples 0`) chooses code 9 and reads fc 1.988 MHz, image rejection 35.90 dB, passband gain
--0.26 dB and 656 uA.
+--corner tt --samples 0`) chooses code 9 and reads fc 1.982 MHz, image rejection 35.90 dB, passband gain
+-0.26 dB and 656 uA. The cmfb_loop bench reads 60.0, 60.5 and 61.9 degrees of phase margin at ss, tt and ff
+and 57.1 degrees at ss, 85 C, 1.71 V with high passives (node 1, extracted section 1).
