@@ -125,7 +125,7 @@ by hand and with small decks of its own on the kit's devices, and did not run th
        and phase margin (at least 45 deg) at ss, 85 C, 1.71 V, high passives. A ladder with R linear in
        code needs a 7.1 % top fc step to leave a code to spare at every crossing, against 6 %, so the
        trim range stays open in ``signoff/pending``.
-     - ``signoff run signoff/crossings.toml``: 30.24 dB and 60.5 deg (schematic). The trim analysis in
+     - ``signoff run signoff/crossings.toml``: 31.6 dB and 57.1 deg (CI run of e81ca1c, extracted section 1). The trim analysis in
        doc/design_notes.md uses the fc of all 16 codes in runs/crossings.log.
    * - R3.4
      - The start-up bench timed only the settling of the load currents to their own final values, so

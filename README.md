@@ -43,34 +43,62 @@ inputs on vcm when `inputs_short` is 1.
 | atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn |
 | atest_p, atest_n | output | analog test pins, for DC and slow measurements |
 
+## Layout
+
+Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, test switches and node capacitors) is
+drawn by one Magic Tcl script, layout/pp_section1.tcl, from the device sizes of the xschem netlists
+(`make core`). The gm units stand in an I row and a Q row, mirror images about the capacitor array,
+which interleaves the MIM units of 1I and 1Q in common centroid inside a ring of dummies. Every row
+that holds section 1 simulates its extracted netlist; section 2, the bias and the test mux are
+simulated from their schematics with estimated wire loads. doc/layout.md has the floorplan and the
+extracted figures.
+
+![pp_section1](doc/pp_section1.png)
+
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/phonepolyphase.toml` on the
-schematic (xschem netlists with estimated wire loads; nothing is drawn yet). Worst means the worst
-corner, temperature, ramp or mismatch sample that the row names.
+Every figure below comes from the clean CI run of commit e81ca1c (`.ci/run` in a fresh clone, which
+runs `signoff run` on each configuration). Section 1 is simulated from its extracted layout (Magic,
+capacitance only); section 2, the bias, the test switches and the test mux from their xschem netlists
+with estimated wire loads. signoff words every row "met on the schematic" because some cells are
+schematics. Worst means the worst corner, temperature, ramp or mismatch sample that the row names.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.6 dB | tt | 35.6 dB |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.7 dB | ss, sample 2 | |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.63 dB | ff | -0.59 dB |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.954 MHz | ss (code 13) | 2.007 MHz (code 9) |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 6.8 mV | ff, sample 6 | |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 241 uVrms (missed) | ss, 85 C | |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -38.3 dBc | ss | -43.1 dBc |
-| Headroom of pairs and tails | at least 0 mV | 58 mV | ss, 85 C | |
-| Supply current | at most 750 uA | 714 uA | tt | 714 uA |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.043 dB | tt, sample 9 | |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 40.0 dB | ff | 40.6 dB |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 61.1 deg | ff | 61.9 deg |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 1.29 us | ss, 1 us ramp | 1.07 us |
+| Image rejection, no mismatch | at least 28 dB | 35.9 dB | tt | 35.9 dB |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.9 dB | ss, sample 9 | 35.0 dB (sample 9) |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.50 dB (lowest), -0.05 dB (highest) | ff, ss | -0.26 dB |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.982 MHz | tt (code 9) | 1.982 MHz (code 9) |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.7 mV | ff, sample 11 | |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 196 uVrms (missed) | ss, 85 C (code 15) | |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -37.4 dBc | ss | -42.1 dBc |
+| Headroom of pairs and tails | at least 0 mV | 63 mV | ss, 85 C | |
+| Supply current | at most 750 uA | 656 uA | tt | 656 uA |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.047 dB | tt, sample 5 | |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 40.1 dB | ff | 41.4 dB |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.0 deg | ss | 60.5 deg |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 2.23 us | ss, 1 us ramp | 1.93 us |
+| CMFB loop gain, ss, 85 C, 1.71 V, high passives (crossings.toml) | at least 30 dB | 31.6 dB | that crossing | |
+| CMFB phase margin, the same crossing (crossings.toml) | at least 45 deg | 57.1 deg | that crossing | |
+| Pole of node 1 alone at code 9 (core.toml) | 1.53 to 2.69 MHz | 1.615 MHz | ss | |
 
-The noise row is missed and stands in signoff/pending with its analysis. The crossings of the ranges
-(`make crossings`, runs/crossings.log) are outside CI; there the CMFB loop gain at ss, 85 C with high
-passives has almost no margin over its 30 dB limit. The model, the test sequencer,
-the layout of section 1 and the make targets core, model, testmode and mc-long are not built yet, so
-their rows are not measured; signoff/pending lists each of them. The run ends SIGNOFF OPEN: every
-failure is on that list, and nothing is signed off.
+Section 1 as drawn passes Magic's full DRC, the kit's KLayout deck and netgen LVS, and is
+2242.6 um x 441.6 um (990 300 um2). The supply current over mismatch comes from `make mc-long`
+(runs/mc_long.log, 100 samples a corner, run on the cells before section 1 was drawn, schematic with
+estimated wire loads): 654.8 uA mean and 9.8 uA sigma at tt, so mean plus 3 sigma is 684 uA against the
+750 uA limit. Image rejection over those samples is 34.8 dB at worst at tt and 34.4 dB at ss, and the
+offset 5.2 mV at worst.
+
+The noise row is missed after three recorded attempts (doc/design_notes.md, Noise) and stands in
+signoff/pending with its analysis: the noise factor is 6.4 against the 3.8 that the row needs, and the
+larger C and G that would meet it cost about 1.7 times the cell current, beyond the supply limit. The
+trim range has no code to spare at three crossings, which a ladder with R linear in code cannot give
+within a 6 % step (pending row trim_range). The section-1 row of core.toml is judged with the bias and
+section 2's coupling cells as schematics and stands in pending until they are drawn, as does the
+planted layout fault that LVS no longer sees at an even count of grounded pairs. The model, the test
+sequencer and the make targets model and testmode are not built yet, so their rows are not measured.
+Each configuration ends SIGNOFF OPEN or PASS: every failure is on the pending list, and nothing is
+signed off.
 
 ## Use
 
@@ -124,9 +152,13 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 
 | Run | Time |
 |---|---|
-| One whole-filter transient of 20 us at tt, ngspice on one thread, idle machine | 33 s of CPU |
-| `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs) | 18.4 min wall, 144 min of CPU |
-| `.ci/run` on 8 cores, from a fresh clone with an empty HOME | 15.8 min wall, 123 min of CPU |
+| `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs, section 1 extracted) | 26.0 min wall for its rows |
+| `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench and two layout faults) | about 3 min |
+| `signoff run signoff/crossings.toml` (one cmfb_loop run) | 2 min |
+| `.ci/run` on 8 cores, from a fresh clone with an empty HOME | 30.8 min wall, 198 min of CPU |
+| `make mc-long` with 4 cores (400 runs), on a machine shared with other runs | about 37 min |
 
 Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches,
-each of which searches all 16 trim codes before its own analysis.
+each of which searches all 16 trim codes before its own analysis. The extracted section 1 holds 760
+transistors and about 1600 wiring capacitors, which makes the sign-off run about 1.4 times longer than
+on the schematic (18.4 min before section 1 was drawn).
