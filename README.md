@@ -95,7 +95,9 @@ larger C and G that would meet it cost about 1.7 times the cell current, beyond 
 trim range has no code to spare at three crossings, which a ladder with R linear in code cannot give
 within a 6 % step (pending row trim_range). The section-1 row of core.toml is judged with the bias and
 section 2's coupling cells as schematics and stands in pending until they are drawn, as does the
-planted layout fault that LVS no longer sees at an even count of grounded pairs. The model, the test
+planted layout fault that LVS no longer sees at an even count of grounded pairs. At the crossings of the ranges
+(`make crossings`, runs/crossings.log, outside CI) IM3 at ss, -40 C with low passives reads -31.97 dBc
+against -32, a miss by 0.03 dB that is listed in signoff/pending too. The model, the test
 sequencer and the make targets model and testmode are not built yet, so their rows are not measured.
 Each configuration ends SIGNOFF OPEN or PASS: every failure is on the pending list, and nothing is
 signed off.

@@ -300,3 +300,14 @@ the cells at tt) is beyond the specification's 750 uA.
   capacitance with more of it to ground, which lowers the loop's unity-gain frequency: 60.0, 60.5 and
   61.9 degrees at ss, tt and ff and 57.1 degrees at the crossing (cmfb_loop, extracted section 1). A
   shorter CMFB cell would be the better cure and is left for a later layout.
+
+## Crossings on the final cells
+
+`make crossings` on the final cells, with section 1 extracted (runs/crossings.log), misses one row:
+IM3 at ss, -40 C, 1.71 V with low passives reads -31.97 dBc against the specification's -32 (code 0),
+where the same crossing read -32.88 dBc with section 1 as a schematic. ff, -40 C with low passives
+reads -33.4 dBc. Every other crossing figure holds: image rejection 34.8 dB or more, CMFB loop gain
+31.6 dB and phase margin 57.1 degrees or more, headroom 63 mV, start-up 2.11 us. The miss is listed in
+signoff/pending and not mended yet. The constant-gm bias scales the Gx cells' overdrive with gm over
+mobility, so cold, low passives is the IM3 corner; a larger degeneration T or a lower Gx swing are the
+levers, and each moves the noise row, which already misses.
