@@ -54,9 +54,9 @@ foreach line [read_joined $extracted] {
 }
 foreach {instance units} [gm_instances [file join $spice_dir pp_section1.spice]] {
     set found 0
+    set unit_sources [list ${instance}_sp ${instance}_sn]
     foreach {name drain gate source} $nfets {
-        if {[lsearch -exact [list ${instance}_sp ${instance}_sn] $drain] >= 0
-            || [lsearch -exact [list ${instance}_sp ${instance}_sn] $source] >= 0} {
+        if {$drain in $unit_sources || $source in $unit_sources} {
             lappend probes "@m.xdut.xcore.xsection1.$name.$kit_nfet"
             incr found
         }

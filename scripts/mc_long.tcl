@@ -23,7 +23,7 @@ set figures {
 }
 
 set lines {}
-lappend lines "Mismatch runs of the filter and offset benches, $count samples a corner, schematic"
+lappend lines "Mismatch runs of the filter and offset benches, $count samples a corner, [mc::netlists $folder]"
 lappend lines [format "%-10s %-6s %6s %6s %10s %10s %10s %8s" figure corner runs failed mean sigma worst yield]
 set failures {}
 if {[catch {

@@ -105,3 +105,16 @@ proc mc::last_words {run} {
     }
     return "no $run/post.log figure"
 }
+
+# what the runs simulated, from the cells of one run (every run of a folder has the same)
+proc mc::netlists {folder} {
+    set cells [lindex [lsort [glob -nocomplain -directory $folder */*/cells.spice]] 0]
+    if {$cells eq ""} { return "netlists not recorded" }
+    set handle [open $cells]
+    set text [read $handle]
+    close $handle
+    if {[string match "*pp_section1, extracted by Magic*" $text]} {
+        return "section 1 extracted, the other cells schematic"
+    }
+    return "schematic"
+}

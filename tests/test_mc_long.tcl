@@ -114,6 +114,15 @@ test log-2 {a missing run folder fails the script} -body {
         [file join [::tcltest::temporaryDirectory] nothing.log]
 } -returnCodes error -match glob -result {*no runs of filter*}
 
+test log-3 {the log says what the runs simulated, from their cells} -body {
+    set folder [runs filter tt irr_db {30 31}]
+    set before [mc::netlists $folder]
+    write_file [file join $folder filter tt_sample_1 cells.spice] ".subckt pp_gm a b\n.ends\n"
+    set schematic [mc::netlists $folder]
+    write_file [file join $folder filter tt_sample_1 cells.spice] "* pp_section1, extracted by Magic\n.subckt pp_section1 a\n.ends\n"
+    list $before $schematic [mc::netlists $folder]
+} -result {{netlists not recorded} schematic {section 1 extracted, the other cells schematic}}
+
 foreach folder [glob -nocomplain -directory [::tcltest::temporaryDirectory] mc*] {
     file delete -force $folder
 }
