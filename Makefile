@@ -117,8 +117,26 @@ core: layout
 	signoff extract $(CONFIG) pp_section1
 	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice
 
-model testmode:
+testmode:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# pp_filter_model: block benches and transistor trim search at every corner, one parameter file a
+# corner in build/model, the model's fc against the transistors (build/model/summary.md)
+MODEL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+model: netlist core
+	rm -rf build/model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model/sim
+	signoff sim benches/model/blocks.toml unit_offset --corner $(MODEL_CORNERS) --samples 16 -j 2 --out build/model/offset
+	signoff sim benches/model/blocks.toml unit_cubic --corner $(MODEL_CORNERS) --samples 0 -j 2 --out build/model/cubic
+	tclsh benches/model/model_params.tcl build/model $(CORNERS)
+
+.PHONY: model-records
+
+# records of the model too long for CI, from the typical parameters of make model; the log is kept
+model-records:
+	@test -s build/model/tt.params || { echo "make model-records: run make model first"; exit 1; }
+	@mkdir -p runs
+	tclsh benches/model/records.tcl build/model/tt.params build/model/records runs/model.log
 
 clean:
 	rm -rf build

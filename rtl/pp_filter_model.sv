@@ -112,6 +112,17 @@ module pp_filter_model #(
         end
     endtask
 
+    function automatic string parameter_name(input int index);
+        if (index < 16) return $sformatf("gm_code%0d", index);
+        if (index < 32) return $sformatf("gout_code%0d", index - 16);
+        case (index)
+            32: return "c_node1";
+            33: return "c_node2";
+            34: return "cubic";
+            default: return "offset_sigma";
+        endcase
+    endfunction
+
     // parameter file: "name value" lines, # comments; every name exactly once
     task automatic load_file(input string path);
         int handle;
@@ -159,7 +170,7 @@ module pp_filter_model #(
         end
         $fclose(handle);
         for (int k = 0; k < 36; k++)
-            if (!seen[k]) $fatal(1, "pp_filter_model: %s lacks parameter %0d of 36 (gm_code0..15, gout_code0..15, c_node1, c_node2, cubic, offset_sigma)", path, k);
+            if (!seen[k]) $fatal(1, "pp_filter_model: %s lacks %s", path, parameter_name(k));
         for (int code = 0; code < 16; code++)
             if (gm_code[code] <= 0.0 || gout_code[code] < 0.0)
                 $fatal(1, "pp_filter_model: %s: gm_code%0d must be positive and gout_code%0d not negative", path, code, code);

@@ -320,3 +320,75 @@ proc model::measure_fc {command folder params trim {amplitude 0.002}} {
     }
     return [centre_frequency $frequencies $magnitudes]
 }
+
+# A parameter file back as a dict; the same rules as the model's own reader
+proc model::read_params {path} {
+    variable codes
+    set names {}
+    for {set code 0} {$code < $codes} {incr code} { lappend names gm_code$code }
+    for {set code 0} {$code < $codes} {incr code} { lappend names gout_code$code }
+    lappend names c_node1 c_node2 cubic offset_sigma
+    set result {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} { continue }
+        lassign $words name value
+        if {[llength $words] != 2 || ![string is double -strict $value]} { fail "$path line $number is not 'name number'" }
+        if {$name ni $names} { fail "$path line $number: unknown name $name" }
+        if {[dict exists $result $name]} { fail "$path line $number: $name given twice" }
+        dict set result $name $value
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} { fail "$path lacks $name" }
+    }
+    return $result
+}
+
+# Rows of a signoff values.csv as a list of {row where value}
+proc model::values_csv {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$path is not a signoff values.csv" }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} { fail "$path: line not understood: $line" }
+        lappend result [lrange $fields 0 2]
+    }
+    return $result
+}
+
+# Offset sigma (V) of a corner from the mismatch samples of unit_offset (mV)
+proc model::offset_sigma {rows corner} {
+    set values {}
+    foreach row $rows {
+        lassign $row name where value
+        if {$name eq "unit_offset" && [regexp "^$corner sample \\d+\$" $where]} { lappend values $value }
+    }
+    if {[llength $values] < 2} { fail "unit_offset has [llength $values] samples at $corner" }
+    return [expr {[sigma $values] * 1e-3}]
+}
+
+# One value of a row at a corner, without samples
+proc model::row_value {rows row corner} {
+    set found {}
+    foreach entry $rows {
+        lassign $entry name where value
+        if {$name eq $row && $where eq $corner} { lappend found $value }
+    }
+    if {[llength $found] != 1} { fail "$row has [llength $found] values at $corner, not one" }
+    return [lindex $found 0]
+}
+
+# Image rejection (dB): the 2 MHz output for the +2 MHz input over that for -2 MHz, on I and on Q,
+# the lower of the two. Tones of amplitude (V peak) after 6 us, over 5 us.
+proc model::image_rejection {command folder plusargs {amplitude 0.02}} {
+    set plan [format "6 5 2e6 %g 0 0 2e6 0 0 0\n6 5 -2e6 %g 0 0 2e6 0 0 0\n" $amplitude $amplitude]
+    set points [measures [run_plan $command $folder image $plan $plusargs]]
+    if {[llength $points] != 2} { fail "image rejection needs two measures, got [llength $points]" }
+    lassign $points wanted image
+    set on_i [expr {20 * log10([lindex $wanted 1] / [lindex $image 1])}]
+    set on_q [expr {20 * log10([lindex $wanted 2] / [lindex $image 2])}]
+    return [expr {min($on_i, $on_q)}]
+}
