@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // Real-number model of pp_filter. Defaults are the typical corner; another corner's parameters are
 // loaded at run time with +pp_model_params=FILE (build/model/CORNER.params from make model), and
-// +pp_seed=N and +pp_gx_mismatch=X override SEED and GX_MISMATCH.
+// +pp_seed=N and +pp_gx_mismatch=X override SEED and GX_MISMATCH. SEED = 0 gives no offsets, and
+// GX_MISMATCH = 0.02 makes the Gx cells into Q 2 % stronger than those into I.
 
 // The four differential nodes 1I, 1Q, 2I and 2Q are integrated together with fourth-order
 // Runge-Kutta on a fixed step of STEP_NS, each node's C dv/dt being the sum of its cells' currents.
@@ -45,17 +46,20 @@ module pp_filter_model #(
 
     real v1i, v1q, v2i, v2q;
 
-    // typical corner, plan values (G of 20 uS at code 9, R linear in code)
+    // typical corner, from make model (build/model/tt.params)
     task automatic load_typical();
-        gm_code[0] = 4.7536e-6;  gm_code[1] = 4.9102e-6;  gm_code[2] = 5.0774e-6;  gm_code[3] = 5.2564e-6;
-        gm_code[4] = 5.4485e-6;  gm_code[5] = 5.6552e-6;  gm_code[6] = 5.8781e-6;  gm_code[7] = 6.1194e-6;
-        gm_code[8] = 6.3813e-6;  gm_code[9] = 6.6667e-6;  gm_code[10] = 6.9787e-6;  gm_code[11] = 7.3214e-6;
-        gm_code[12] = 7.6995e-6;  gm_code[13] = 8.1188e-6;  gm_code[14] = 8.5864e-6;  gm_code[15] = 9.1111e-6;
-        for (int code = 0; code < 16; code++) gout_code[code] = 0.01 * gm_code[code];
-        c_node1 = 9.02e-12;
-        c_node2 = 9.02e-12;
-        cubic = 0.39;
-        offset_sigma = 2.0e-3;
+        gm_code[0] = 3.9422e-06;  gm_code[1] = 4.0517e-06;  gm_code[2] = 4.1731e-06;  gm_code[3] = 4.2963e-06;
+        gm_code[4] = 4.4403e-06;  gm_code[5] = 4.5806e-06;  gm_code[6] = 4.7377e-06;  gm_code[7] = 4.8986e-06;
+        gm_code[8] = 5.0977e-06;  gm_code[9] = 5.2857e-06;  gm_code[10] = 5.4989e-06;  gm_code[11] = 5.7200e-06;
+        gm_code[12] = 5.9855e-06;  gm_code[13] = 6.2512e-06;  gm_code[14] = 6.5582e-06;  gm_code[15] = 6.8829e-06;
+        gout_code[0] = 2.8634e-08;  gout_code[1] = 2.9774e-08;  gout_code[2] = 3.1091e-08;  gout_code[3] = 3.2466e-08;
+        gout_code[4] = 3.4164e-08;  gout_code[5] = 3.5871e-08;  gout_code[6] = 3.7893e-08;  gout_code[7] = 4.0062e-08;
+        gout_code[8] = 4.2999e-08;  gout_code[9] = 4.5918e-08;  gout_code[10] = 4.9543e-08;  gout_code[11] = 5.3644e-08;
+        gout_code[12] = 5.9289e-08;  gout_code[13] = 6.5691e-08;  gout_code[14] = 7.4585e-08;  gout_code[15] = 8.6209e-08;
+        c_node1 = 7.2469e-12;
+        c_node2 = 7.2281e-12;
+        cubic = 0.2851;
+        offset_sigma = 4.9485e-03;
     endtask
 
     // a plain decimal or exponent number, nothing else

@@ -58,6 +58,11 @@ proc records {params folder log} {
     foreach line [split [model::read_text $params] \n] {
         if {[string match "#*" $line]} { lappend lines "  [string trim $line {# }]" }
     }
+    set values [model::read_params $params]
+    lappend lines [format "  gm of the unit %.3f uS and output conductance %.4f uS at code 9, node C %.3f and %.3f pF," \
+        [expr {[dict get $values gm_code9] * 1e6}] [expr {[dict get $values gout_code9] * 1e6}] \
+        [expr {[dict get $values c_node1] * 1e12}] [expr {[dict get $values c_node2] * 1e12}]]
+    lappend lines [format "  cubic %.4f /V2, unit offset sigma %.2f mV" [dict get $values cubic] [expr {[dict get $values offset_sigma] * 1e3}]]
     lappend lines "Trim code 9, offsets drawn with seed 1, Icarus Verilog, step 5 ns. Tones are complex:" \
         "+f is I = A cos, Q = A sin, with A the differential peak of each tone." ""
 
