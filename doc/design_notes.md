@@ -311,3 +311,19 @@ reads -33.4 dBc. Every other crossing figure holds: image rejection 34.8 dB or m
 signoff/pending and not mended yet. The constant-gm bias scales the Gx cells' overdrive with gm over
 mobility, so cold, low passives is the IM3 corner; a larger degeneration T or a lower Gx swing are the
 levers, and each moves the noise row, which already misses.
+
+## Real-number model
+
+- The tone testbench read I and Q amplitudes 0.1 % apart for a complex tone that the model passed as
+  a perfect circle. SystemVerilog rounds a real to the nearest integer in a cast, so the `+ 0.5` we
+  had added made every window one step longer than its whole periods. Fixed with $rtoi. Found with
+  the ideal parameters in Icarus.
+- The model did not move at all in Icarus 13: `$isunknown` on a concatenation of the known controls
+  returned 1. The unknown-control test is now a reduction XOR compared with 1'bx.
+- Verilator's $sscanf returns -1, not the count of conversions, when a line has fewer words than the
+  format, so every parameter line looked blank and the file seemed empty. The model now splits its
+  parameter lines into words itself, which both simulators treat alike.
+- The model reads 0.2 to 0.5 % below the transistor filter at every corner (make model). The node
+  bench puts the CMFB sinks and switches into the node conductance at about 0.3 % of node 1's, which
+  the model leaves out; the rest is not traced. It is far inside the 3 % of the specification, so the
+  model is left as the design's equations.
