@@ -103,8 +103,8 @@ of at least 1 us, and the edges are interpolated linearly. The error is |fc_mode
 
 ## Results
 
-From `make model` on commit d8455ca (model bench) with section 1 extracted and the other blocks
-as xschem netlists. The fc figures are the transistor trim search and the model at the same code.
+From `make model` on commit 40d1fbe, with section 1 extracted and the other blocks as xschem
+netlists. The fc figures are the transistor trim search and the model at the same code.
 
 | Corner | Code | gm unit (uS) | gout unit (uS) | C node 1 (pF) | C node 2 (pF) | Offset sigma (mV) | Cubic (1/V2) | fc transistors (MHz) | fc model (MHz) | fc error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -116,9 +116,9 @@ The model reads 0.2 to 0.5 % low at every corner against the 3 % of the specific
 offset come from the unit at code 9, not at the chosen code, and the schematic units (pp_gm, pp_bias)
 are used for them.
 
-The signoff bench took 66 s at tt, 75 s at ss and 61 s at ff on one core, and `signoff sim` adds
-about 30 s once for the extraction of section 1. `make model` took 3 min 21 s wall with -j 2,
-including `make core`.
+The signoff bench took 53 s at tt, 76 s at ss and 65 s at ff on one core each, and `signoff sim`
+adds about 30 s once for the extraction of section 1. `make model` took 3 min 15 s wall with -j 2,
+including `make core`, on a machine shared with other runs.
 
 The records in runs/model.log (model, typical parameters, code 9) give an IM3 of -43.2 dBc with 70 mV
 tones, where the transistor im3 bench reads -42.1 dBc at tt. Image rejection falls from 35.6 dB
@@ -127,9 +127,9 @@ without Gx mismatch to 33.4 dB at 2 % and 30.8 dB at 5 %.
 ## Planted fault
 
 tests/faults/gx_units_section2.patch gives the cross-coupling cells of section 2 15 units instead
-of 17. The trim search re-centres the transistor filter, and the model, which keeps 17, puts fc 5.97 %
-high at tt and 5.70 % at ss (`signoff sim` with the patch applied by hand, model bench). The
-model_centre_frequency row must fail under it.
+of 17. The trim search re-centres the transistor filter, and the model, which keeps 17, puts fc
+5.97 % high at tt, 5.70 % at ss and 6.14 % at ff, so the model_centre_frequency row fails at every
+corner (`signoff run --only faults` on commit 40d1fbe).
 
 ## Tests
 
