@@ -12,7 +12,7 @@ input offset sigma. The model runs in Icarus Verilog (`iverilog -g2012`, `vvp`) 
 
 | Port | Type | Description |
 |---|---|---|
-| in_i, in_q | input real | differential input voltages about vcm (V); +2 MHz is in_i = A cos, in_q = A sin |
+| in_i, in_q | input real | differential input voltages about vcm (V), with +2 MHz as in_i = A cos, in_q = A sin |
 | trim | input logic [3:0] | centre-frequency trim code |
 | xcouple_off | input logic | 1: the Gx inputs are at vcm (zero differential), two real lowpass channels |
 | inputs_short | input logic | 1: the Gin inputs are at vcm |
