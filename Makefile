@@ -120,5 +120,21 @@ core: layout
 model testmode:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
+# test sequencer: cocotb bench and reset test in Icarus, and the stock OpenROAD flow in build/flow
+.PHONY: venv sequencer flow
+COCOTB := build/venv/bin/cocotb-config
+$(COCOTB): benches/sequencer/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r benches/sequencer/requirements.txt
+	touch $@
+
+venv: $(COCOTB)
+
+sequencer: $(COCOTB)
+	tclsh benches/sequencer/run.tcl
+
+flow:
+	tclsh flow/run.tcl
+
 clean:
 	rm -rf build
