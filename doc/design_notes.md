@@ -311,3 +311,15 @@ reads -33.4 dBc. Every other crossing figure holds: image rejection 34.8 dB or m
 signoff/pending and not mended yet. The constant-gm bias scales the Gx cells' overdrive with gm over
 mobility, so cold, low passives is the IM3 corner; a larger degeneration T or a lower Gx swing are the
 levers, and each moves the noise row, which already misses.
+
+## Test sequencer
+
+- The first reset test asserted reset at 25 ns, after the first clock edge, and read no unknown output
+  on a copy of pp_sequencer whose strobe register was left out of the reset. At that edge rst_n was
+  still X, and Icarus took the else branches of the unknown conditions and loaded strobe with 0. The
+  test now asserts reset at 2 ns, before any clock edge, and the same copy reads 9 unknown outputs
+  (benches/sequencer/reset_tb.sv in Icarus). The committed RTL reads 0.
+- The first reading of the flow's slack report appended a corner's setup and hold values under the
+  corner itself instead of under the check, so only the last group of each corner counted. The tests
+  slack-1 and worst-2 of tests/test_flow_report.tcl failed on it, and the reading now keeps a list a
+  corner and a check.
