@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// Test sequencer of pp_filter. A rising edge of start steps the filter through normal mode,
-// cross-coupling off and inputs shorted, each for 2 x hold_cycles clock cycles: the filter settles
-// for the first hold_cycles, and strobe is high for the second while the tester measures.
-// hold_cycles is taken at start, a zero hold raises error for one cycle instead, and a start while
-// busy is ignored. rst_n clears every register asynchronously, so the filter is back in normal mode
-// as soon as reset is asserted.
+// Steps pp_filter through normal mode, cross-coupling off and inputs shorted on a rising edge of
+// start, each mode for 2 x hold_cycles clock cycles: the filter settles for the first hold_cycles and
+// strobe is high for the second while the tester measures. A zero hold raises error for one cycle
+// instead, and a start while busy is ignored. rst_n clears every register asynchronously, so the
+// filter returns to normal mode as soon as reset is asserted.
 module pp_sequencer (
     input  logic        clk,
     input  logic        rst_n,
