@@ -329,7 +329,7 @@ async def start_while_busy(dut):
     monitor = Monitor(dut)
     taken = await pulse_start(dut, 20)
 
-    # a second start with another hold in the xcouple_off mode; the hold input stays changed
+    # a second start in the xcouple_off mode, with another hold that stays on the input
     await wait_cycles(dut, 28)
     await FallingEdge(dut.clk)
     await pulse_start(dut, 7)
