@@ -7,8 +7,8 @@ from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
-TESTS = ("reset_outputs", "hold_200", "hold_1", "hold_65535", "start_while_busy", "zero_hold",
-         "reset_mid_sequence")
+TESTS = ("reset_outputs", "hold_200", "hold_1", "hold_65535", "start_while_busy", "start_held",
+         "zero_hold", "reset_mid_sequence")
 
 
 def count_failures(checks_path, results_path):

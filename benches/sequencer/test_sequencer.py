@@ -340,6 +340,26 @@ async def start_while_busy(dut):
 
 
 @cocotb.test(timeout_time=1, timeout_unit="ms")
+async def start_held(dut):
+    checks = Checks(dut, "start_held")
+    await reset(dut)
+    monitor = Monitor(dut)
+    dut.hold_cycles.value = 2
+    dut.start.value = 1
+    await RisingEdge(dut.clk)
+    taken = cycle_of(now_ns())
+
+    # start stays high past the end of the sequence
+    await wait_cycles(dut, 20)
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    await wait_cycles(dut, 8)
+    monitor.stop()
+    check_sequence(checks, monitor.events, taken, 2)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=1, timeout_unit="ms")
 async def zero_hold(dut):
     checks = Checks(dut, "zero_hold")
     await reset(dut)

@@ -70,6 +70,7 @@ against the table above, cycle by cycle, and each failed check counts once in `f
 | hold_1 | timing only |
 | hold_65535 | timing, and the filter content at each strobe |
 | start_while_busy | a second start with another hold in the xcouple_off mode changes nothing |
+| start_held | start held high for 20 cycles, longer than a sequence of hold 2 (12 cycles), runs one sequence |
 | zero_hold | error for exactly one cycle and no sequence, then a start with a hold of 3 runs |
 | reset_mid_sequence | reset between edges in the xcouple_off window returns normal mode before the next edge, nothing resumes after release, and a new start runs |
 
