@@ -114,15 +114,16 @@ reports is tested by tests/test_flow_report.tcl on reports in tests/cases/flow.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| sequencer.failures | 0 | 0 (134 checks in 7 tests) | cocotb bench around the filter model of commit 80fa5d6 (model, typical corner) |
+| sequencer.failures | 0 | 0 (151 checks in 8 tests) | cocotb bench around the filter model of commit 80fa5d6 (model, typical corner) |
 | sequencer.unknown_outputs | 0 | 0 (73 samples of 5 outputs) | Icarus reset test (RTL) |
 | sequencer_flow.setup_slack_ns | at least 0 | 8.337 ns, at the slow corner | routed layout with the flow's extracted parasitics |
 | sequencer_flow.hold_slack_ns | at least 0 | 0.105 ns, at the fast corner | routed layout with the flow's extracted parasitics |
 | sequencer_flow.violations | 0 | 0 | detailed router |
 
-All five come from `signoff sim signoff/phonepolyphase.toml sequencer --out build/sim/sequencer` and
-`signoff sim signoff/phonepolyphase.toml sequencer_flow --out build/sim/sequencer_flow` on commit
-5c9c6b2. At the slow corner the hold slack is 0.776 ns, and at the fast corner the setup slack is
+The bench figures come from `signoff sim signoff/phonepolyphase.toml sequencer --out
+build/sim/sequencer` on commit 490b093, and the flow figures from `signoff sim
+signoff/phonepolyphase.toml sequencer_flow --out build/sim/sequencer_flow` on commit 5c9c6b2, whose
+RTL is the same. At the slow corner the hold slack is 0.776 ns, and at the fast corner the setup slack is
 13.599 ns. The routed block has 277 instances and 2487 um2 of cells in a die of 7226 um2 (38 %
 utilisation). In the model run the normal mode read -0.66 dB on I and Q, the xcouple_off mode
 -24.4 dB on both, and the inputs-shorted mode 0.60 mV and -1.70 mV of offset with no tone.
@@ -131,13 +132,13 @@ Two slips were tried on a copy of the RTL, with the same bench and model, and ne
 
 | Slip | failures |
 |---|---|
-| strobe in the first half of each mode | 44 |
-| xcouple_off mode skipped | 33 |
+| strobe in the first half of each mode | 49 |
+| xcouple_off mode skipped | 38 |
 
 ## Run time
 
 | Run | Time |
 |---|---|
-| cocotb bench (hold_65535 simulates 7.9 ms of the model and takes most of it) | 3.7 min |
+| cocotb bench (hold_65535 simulates 7.9 ms of the model and takes most of it) | 3.9 min |
 | reset test | under 1 s |
 | flow/run.tcl, flow and corner report on 2 cores | 1.8 min |
