@@ -138,5 +138,21 @@ model-records:
 	@mkdir -p runs
 	tclsh benches/model/records.tcl build/model/tt.params build/model/records runs/model.log
 
+# test sequencer: cocotb bench and reset test in Icarus, and the stock OpenROAD flow in build/flow
+.PHONY: venv sequencer flow
+COCOTB := build/venv/bin/cocotb-config
+$(COCOTB): benches/sequencer/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r benches/sequencer/requirements.txt
+	touch $@
+
+venv: $(COCOTB)
+
+sequencer: $(COCOTB)
+	tclsh benches/sequencer/run.tcl
+
+flow:
+	tclsh flow/run.tcl
+
 clean:
 	rm -rf build

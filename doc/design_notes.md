@@ -327,3 +327,15 @@ levers, and each moves the noise row, which already misses.
   bench puts the CMFB sinks and switches into the node conductance at about 0.3 % of node 1's, which
   the model leaves out; the rest is not traced. It is far inside the 3 % of the specification, so the
   model is left as the design's equations.
+
+## Test sequencer
+
+- The first reset test asserted reset at 25 ns, after the first clock edge, and read no unknown output
+  on a copy of pp_sequencer whose strobe register was left out of the reset. At that edge rst_n was
+  still X, and Icarus took the else branches of the unknown conditions and loaded strobe with 0. The
+  test now asserts reset at 2 ns, before any clock edge, and the same copy reads 9 unknown outputs
+  (benches/sequencer/reset_tb.sv in Icarus). The committed RTL reads 0.
+- The first reading of the flow's slack report appended a corner's setup and hold values under the
+  corner itself instead of under the check, so only the last group of each corner counted. The tests
+  slack-1 and worst-2 of tests/test_flow_report.tcl failed on it, and the reading now keeps a list a
+  corner and a check.
