@@ -62,8 +62,13 @@ by hand and with small decks of its own on the kit's devices, and did not run th
    * - DR6
      - The strobe came in the last cycle of each hold and left the tester 20 ns.
      - major
-     - Each mode lasts 2 x hold_cycles, strobe high for the second half.
-     - Open: the sequencer is not built yet (``signoff/pending``).
+     - Each mode lasts 2 x hold_cycles, strobe high for the second half (``rtl/pp_sequencer.sv``).
+     - The cocotb bench (``benches/sequencer/test_sequencer.py``, bench ``sequencer``) runs
+       hold_cycles of 1, 200 and 65535 and checks in every mode that strobe rises exactly
+       hold_cycles after the mode began, stays high hold_cycles while the mode holds, and that the
+       mode lasts 2 x hold_cycles. It reads ``failures = 0`` around the filter model. A copy that
+       raises strobe in the first half of each mode reads 49 failures, and the planted fault
+       ``sequencer_mode_skipped`` 38.
    * - DR7
      - At ss and -40 C the PMOS load gates sit near 0.32 to 0.45 V, below what an NMOS-input DDA can
        reach.
