@@ -117,8 +117,35 @@ core: layout
 	signoff extract $(CONFIG) pp_section1
 	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice
 
-model testmode:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# pp_sequencer in Icarus drives the filter through its tester modes, at tt with section 1 extracted.
+# One run takes about 11 minutes, so it has its own configuration outside signoff/.
+.PHONY: testmode-faults datasheet
+TESTMODE_VVP := build/testmode/pp_testmode_cosim.vvp
+$(TESTMODE_VVP): benches/lib/pp_testmode_cosim.sv rtl/pp_sequencer.sv
+	@mkdir -p build/testmode
+	iverilog -g2012 -o $@ $^
+
+testmode: netlist core $(TESTMODE_VVP)
+	@mkdir -p runs
+	set -o pipefail; signoff sim testmode/testmode.toml testmode --corner tt --out build/sim/testmode 2>&1 \
+	  | tee runs/testmode.log
+
+# the same run with a mode pin of the filter held, one patch of tests/faults each; every figure of
+# the mode that is not taken must move, or the measurement refuses the run
+TESTMODE_FAULTS := $(wildcard tests/faults/testmode_*.patch)
+testmode-faults: netlist core $(TESTMODE_VVP)
+	@mkdir -p runs build/testmode_faults
+	( for patch in $(TESTMODE_FAULTS); do \
+	    name=$$(basename $$patch .patch); \
+	    patch -s -o build/testmode_faults/$$name.sp benches/testmode.sp $$patch || exit 1; \
+	    sed "s|benches/testmode.sp|build/testmode_faults/$$name.sp|" testmode/testmode.toml \
+	      > build/testmode_faults/$$name.toml; \
+	    echo "--- $$name"; \
+	    signoff sim build/testmode_faults/$$name.toml testmode --corner tt --out build/sim/$$name; \
+	  done ) 2>&1 | tee runs/testmode_faults.log
 
 clean:
 	rm -rf build

@@ -25,7 +25,9 @@ proc measure::read_table {path} {
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] != $width} { fail "$path line $row: [llength $values] values, $width names" }
         foreach name $names value $values {
-            if {![string is double -strict $value]} { fail "$path line $row: '$value' is not a number" }
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                fail "$path line $row: '$value' is not a number"
+            }
             lappend columns($name) $value
         }
     }
@@ -187,4 +189,62 @@ proc measure::lowest {args} {
         if {![string is double -strict $value]} { fail "'$value' is not a number" }
     }
     return [::tcl::mathfunc::min {*}$args]
+}
+
+# intervals where a logic waveform lies above threshold, edges interpolated
+proc measure::high_windows {time values threshold} {
+    if {[llength $time] != [llength $values] || [llength $time] < 2} { fail "high_windows needs two equal lists" }
+    if {[lindex $values 0] > $threshold} { fail "the signal is high at the start of the run" }
+    set windows {}
+    set rise {}
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        if {($v0 > $threshold) == ($v1 > $threshold)} { continue }
+        set t0 [lindex $time $i-1]
+        set t1 [lindex $time $i]
+        set crossing [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
+        if {$v1 > $threshold} {
+            set rise $crossing
+        } else {
+            lappend windows [list $rise $crossing]
+            set rise {}
+        }
+    }
+    if {$rise ne {}} { fail "the signal is still high at the end of the run" }
+    return $windows
+}
+
+# indices of the points from t_start to t_end
+proc measure::span_indices {time t_start t_end} {
+    set first -1
+    set last -1
+    set i 0
+    foreach t $time {
+        if {$t >= $t_start && $t <= $t_end} {
+            if {$first < 0} { set first $i }
+            set last $i
+        }
+        incr i
+    }
+    if {$first < 0 || $last <= $first} { fail "no points from $t_start to $t_end s" }
+    return [list $first $last]
+}
+
+# from the first point at or after t_start, the most whole periods of frequency that end by t_end
+proc measure::whole_periods {time t_start t_end frequency} {
+    lassign [span_indices $time $t_start $t_end] first last
+    set t0 [lindex $time $first]
+    set periods [expr {int(floor(([lindex $time $last] - $t0) * $frequency + 1e-6))}]
+    if {$periods < 1} { fail "less than one period of $frequency Hz from $t_start to $t_end s" }
+    set end [nearest_index $time [expr {$t0 + $periods / double($frequency)}] $first $last]
+    return [list $first $end $periods]
+}
+
+proc measure::nearest_index {time t first last} {
+    set best $first
+    for {set i $first} {$i <= $last} {incr i} {
+        if {abs([lindex $time $i] - $t) < abs([lindex $time $best] - $t)} { set best $i }
+    }
+    return $best
 }
