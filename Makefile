@@ -147,5 +147,10 @@ testmode-faults: netlist core $(TESTMODE_VVP)
 	    signoff sim build/testmode_faults/$$name.toml testmode --corner tt --out build/sim/$$name; \
 	  done ) 2>&1 | tee runs/testmode_faults.log
 
+# the curves of doc/datasheet.md, outside CI: simulations into build/datasheet, PNGs into doc/
+datasheet: netlist core
+	tclsh scripts/datasheet.tcl simulate
+	tclsh scripts/datasheet.tcl plot
+
 clean:
 	rm -rf build

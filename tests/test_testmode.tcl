@@ -162,6 +162,26 @@ test periods-1 {the most whole periods inside a window} -body {
     measure::whole_periods $time 1.05e-6 8.9e-6 1e6
 } -result {105 805 7}
 
+proc make_output {args} {
+    set code [catch {exec make -s -C $::root {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+test make-1 {make testmode runs the testmode bench at tt with the sequencer compiled in, and keeps its log} -body {
+    lassign [make_output -n -W rtl/pp_sequencer.sv testmode] code output
+    list $code [string match "*iverilog -g2012 -o build/testmode/pp_testmode_cosim.vvp*rtl/pp_sequencer.sv*" $output] \
+        [string match "*signoff sim testmode/testmode.toml testmode --corner tt*tee runs/testmode.log*" $output]
+} -result {0 1 1}
+
+test make-2 {make datasheet simulates, then plots} -body {
+    lassign [make_output -n datasheet] code output
+    list $code [string match "*datasheet.tcl simulate*datasheet.tcl plot*" $output]
+} -result {0 1}
+
+test datasheet-1 {the datasheet script refuses an unknown step} -body {
+    exec tclsh [file join $::root scripts datasheet.tcl] plots
+} -returnCodes error -match glob -result {*usage*}
+
 foreach folder [glob -nocomplain -directory [file join $root build tests_testmode] run*] { file delete -force $folder }
 cleanupTests
 file delete -force [file join $root build tests_testmode]

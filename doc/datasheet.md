@@ -1,0 +1,196 @@
+# phonepolyphase datasheet
+
+phonepolyphase is the channel-select filter of a low-IF 2.4 GHz receiver on SKY130. It takes the
+differential I and Q outputs of the mixers and passes the channel at +2.00 MHz with a 1 MHz band, while
+the image at -2 MHz is rejected inside the filter. It is a second-order complex gm-C bandpass: a
+0.5 MHz Butterworth lowpass built from two lossy gm-C integrators a channel, shifted to +2 MHz by
+cross-coupled transconductors between I and Q. A 4-bit trim sets the centre frequency, and a small test
+sequencer steps the filter through three tester modes.
+
+## Block diagram
+
+```
+             +---------------- pp_section1 ----------------+   +-------- pp_section2 --------+
+ in_i -[sw]--+-[Gin 6]-> (1I) --[G 3]-------------------------+-> (2I) -----------------------+--> out_i
+             |           ^  |  [-G 3 on itself]  [CMFB]      |    ^ |  [-G 3 on itself] [CMFB] |
+             |           |  +--[+Gx 17]--> (1Q)              |    | +--[+Gx 17]--> (2Q)        |
+             |           +-----[-Gx 17]--- (1Q)              |    +----[-Gx 17]--- (2Q)        |
+             |           ^-----[-G 3]------------------------------- (2I)                       |
+ in_q -[sw]--+-[Gin 6]-> (1Q) ... the same with I and Q exchanged and the sign of Gx changed ...+--> out_q
+             +---------------------------------------------+   +-----------------------------+
+ pp_bias (constant-gm, start-up, trim[3:0], vcm replica) -> vbn, vbp, vcm to every cell
+ pp_testmux (atest_sel[1:0]) -> atest_p, atest_n
+ pp_sequencer (clk, rst_n, start, hold_cycles) -> xcouple_off, inputs_short, strobe, busy, error
+```
+
+The numbers are unit cells of pp_gm, a source-degenerated NMOS pair with PMOS current-source loads.
+Each node has a floating MIM capacitor, a grounded part and its own CMFB amplifier. The trim shorts the
+same res_high_po segments in the bias resistor and in every cell's degeneration, so the centre
+frequency moves by about 5 % a code while gm Rs stays fixed. The switches marked sw (pp_tgate) put the
+Gin inputs on vcm when inputs_short is 1, and further switches put the Gx inputs on vcm when
+xcouple_off is 1.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| in_i_p, in_i_n, in_q_p, in_q_n | input | differential I and Q from the mixers, common mode at vcm |
+| out_i_p, out_i_n, out_q_p, out_q_n | output | node 2 of I and Q, for a next stage of about 0.2 pF a pin |
+| vcm | output | common-mode reference for the mixers, high impedance, 2 pF on chip |
+| trim[3:0] | input | centre-frequency trim, static, code 15 the highest frequency |
+| xcouple_off | input | 1: cross-coupling off, two real lowpass channels |
+| inputs_short | input | 1: the Gin inputs leave the pins and go to vcm |
+| atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn |
+| atest_p, atest_n | output | analog test pins for DC and slow measurements |
+
+pp_sequencer drives xcouple_off and inputs_short on chip.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz |
+| rst_n | input | asynchronous reset, active low, returns the filter to normal mode |
+| start | input | a rising edge starts a test |
+| hold_cycles[15:0] | input | cycles of settling, and of strobe, in each mode, taken at start |
+| strobe | output | high while the tester measures |
+| busy | output | high from start to the end of the last strobe |
+| error | output | high for one cycle after a start with hold_cycles of zero |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| Input common mode | vcm (1.19 V at tt) |
+| Source impedance of the mixers | 2 kOhm a pin |
+| Load | 0.2 pF a output pin, 2 pF a test pin |
+| Input level | 20 mV peak differential a channel for the image-rejection rows, 70 mV a tone for IM3 |
+| Process corners | tt (1.8 V, 27 C), ss (1.71 V, -40 C, high R and C), ff (1.89 V, 85 C, low R and C) |
+
+## Electrical characteristics
+
+Every transistor figure below comes from the clean CI run of commit e81ca1c (`.ci/run` in a fresh
+clone, which runs `signoff run` on each configuration). In that run section 1 is simulated from its
+extracted layout (Magic, capacitance only) and section 2, the bias, the switches and the test mux from
+their schematics with estimated wire loads. We write "extracted" for that mix in the View column, and
+"schematic" where the bench holds no part of section 1. The filter chooses its trim code at every
+corner and mismatch sample, as production test would, and the figures are taken at that code.
+
+| Row | Limit | Typical | Worst | Where (worst) | View |
+|---|---|---|---|---|---|
+| Image rejection, no mismatch | at least 28 dB | 35.9 dB | 35.9 dB | tt | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 35.0 dB | 34.9 dB | ss, sample 9 | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.26 dB | -0.50 dB, -0.05 dB | ff (lowest), ss (highest) | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.982 MHz (code 9) | 1.982 MHz | tt | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 5.7 mV | ff, sample 11 | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 196 uVrms, missed | ss, 85 C, code 15 | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -42.1 dBc | -37.4 dBc | ss | extracted |
+| Headroom of pairs and tails | at least 0 mV | | 63 mV | ss, 85 C | extracted |
+| Supply current | at most 750 uA | 656 uA | 656 uA | tt | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.047 dB | tt, sample 5 | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 41.4 dB | 40.1 dB | ff | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.5 deg | 60.0 deg | ss | extracted |
+| Bias start-up, 1 us and 100 us ramps | at most 5 us | 1.93 us | 2.23 us | ss, 1 us ramp | schematic |
+| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.6 dB | that crossing | extracted |
+| CMFB phase margin at the same crossing | at least 45 deg | | 57.1 deg | that crossing | extracted |
+| Model centre frequency against the transistors | within 3 % | not measured yet | not measured yet | | model |
+| Sequencer bench failures | 0 | not measured yet | not measured yet | | |
+| Unknown sequencer outputs after reset | 0 | not measured yet | not measured yet | | |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | not measured yet | not measured yet | | |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | not measured yet | not measured yet | | |
+| Routing and DRC violations of the sequencer | 0 | not measured yet | not measured yet | | |
+| Test mode, passband gain in the normal strobe | -4 to 1 dB | not measured yet | | | extracted |
+| Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | not measured yet | | | extracted |
+| Test mode, offset in the shorted-input strobe | at most 15 mV | not measured yet | | | extracted |
+
+The longer mismatch run (`make mc-long`, runs/mc_long.log, 100 samples at tt and at ss, schematic
+with estimated wire loads, run before section 1 was drawn) gives a supply current of 654.8 uA mean and
+9.8 uA sigma at tt, image rejection of 34.8 dB at worst at tt and 34.4 dB at ss, and an offset of
+5.2 mV at worst.
+
+## Curves
+
+Every curve is made by `make datasheet` (scripts/datasheet.tcl), which runs the benches of
+benches/datasheet/datasheet.toml at tt and the noise breakdown at ss, 85 C into build/datasheet, or
+reads a recorded run. The title of each plot names its run and view.
+
+![Response](pp_response.png)
+
+The response of out_i to a tone on I and Q at the chosen code (code 9 at tt), from an AC sweep with
+section 1 extracted. Positive frequencies have Q lagging I by 90 degrees; negative frequencies are the
+image side. The passband sits at +2 MHz and the image at -2 MHz lies about 36 dB below it.
+
+![Trim](pp_trim.png)
+
+Centre frequency at every trim code at the three corners, read from runs/corners.log (`make corners`,
+schematic with estimated wire loads, before section 1 was drawn). The grey band is the 1.90 to
+2.10 MHz window. Each corner has codes inside it: 9 at tt, 13 at ss and 2 at ff in that run.
+
+![Image rejection](pp_image_rejection.png)
+
+Image rejection over the 100 mismatch samples a corner of runs/mc_long.log (schematic, before section
+1 was drawn), as mean with 3 sigma bars and the worst sample. The log keeps only these statistics.
+
+![Noise](pp_noise.png)
+![Noise breakdown](pp_noise_breakdown.png)
+
+Input-referred noise density at ss, 85 C on the schematic (section 1 without its wiring), as
+sqrt(2) times the output noise of I over the passband gain, which is the noise that put on I and Q
+independently gives the same output. The breakdown splits the output noise power of I by device group.
+In that run the input-referred total is 198 uVrms, and section 1 gives 40 % of the output noise power
+and section 2 60 %. The loads, tails and pairs together give about 82 %.
+
+![Two-tone](pp_two_tone.png)
+
+Spectrum of out_i in 100 kHz bins over 10 us with two 70 mV tones at +1.9 and +2.1 MHz, at tt with
+section 1 extracted. The third-order products in band fall at +1.7 and +2.3 MHz.
+
+![CMFB loop](pp_cmfb_loop.png)
+
+Loop gain and phase of the CMFB loops of I in sections 1 and 2, by double injection at the output of
+each CMFB amplifier, at tt with section 1 extracted.
+
+![Bias start-up](pp_bias_startup.png)
+
+pp_bias with its filter loads starting from a 1 us supply ramp at tt (schematic). The tail current is
+that of one of the 220 tails on vbn.
+
+## Test modes
+
+A tester drives clk, rst_n, start and hold_cycles and reads the outputs while strobe is high. After a
+rising edge of start the sequencer holds normal mode, then cross-coupling off, then inputs shorted.
+Each mode lasts 2 x hold_cycles cycles: the filter settles for the first hold_cycles and strobe is high
+for the second. The mode changes on the clock edge that ends the strobe, so a measurement should leave
+out the last cycle of each window.
+
+| Mode | xcouple_off | inputs_short | What the tester measures with a +2 MHz tone on I and Q |
+|---|---|---|---|
+| normal | 0 | 0 | passband gain of I |
+| cross-coupling off | 1 | 0 | gains of I and of Q, two real 0.5 MHz lowpass channels (about -24 dB at 2 MHz) |
+| inputs shorted | 0 | 1 | DC offset of I and Q |
+
+We use hold_cycles of 200 (4 us at 50 MHz). The slowest poles of the filter have a time constant of
+about 0.45 us in every mode, so 4 us is about 9 time constants. The step of the lowpass mode, from the
+passband to 24 dB below it, then decays to about 0.02 dB of the new level. `make testmode` checks this
+on the transistors: the tone in each window changes by less than 0.05 dB between its first and last
+two periods, and the offset by less than 0.5 mV, or the run fails. A window of 4 us holds seven whole
+periods of 2 MHz after the last cycle is left out.
+
+## Layout
+
+![pp_section1](pp_section1.png)
+
+Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, switches and capacitors) is drawn and
+measures 2242.6 um x 441.6 um (990 300 um2). It passes Magic's full DRC, the kit's KLayout deck and
+netgen LVS. Section 2, the bias and the test mux are not drawn yet. doc/layout.md
+describes the floorplan.
+
+## Limitations
+
+- The noise row is missed: 196 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
+  would need about 1.7 times the cell current, beyond the supply limit.
+- At the crossings of the ranges (runs/crossings.log) the trim has no code to spare at ss, -40 C with
+  low passives and at ss, 85 C with high passives, and IM3 at ss, -40 C with low passives reads
+  -31.97 dBc against -32 dBc.
+- There is no I/Q or offset trim.
