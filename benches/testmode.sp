@@ -1,5 +1,9 @@
 phonepolyphase testmode: pp_sequencer steps the filter through its tester modes
 .param trim_code=9 xcouple_off_level=0 inputs_short_level=0
+* hold_cycles of 200 is 4 us at 50 MHz, about 9 time constants of the slowest poles (0.45 us), so
+* the 24 dB step into the lowpass mode settles to 0.02 dB. The measurement refuses a window that moves.
+* trim_code 9 is the code that the filter bench chooses at tt with section 1 extracted. The deck runs
+* no trim search, because ngspice hangs when a d_cosim instance meets a reset between analyses.
 .param tone_amplitude=20m hold_cycles=200
 .csparam hold_cycles={hold_cycles}
 .include spice/pp_section1.spice

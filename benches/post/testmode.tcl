@@ -8,10 +8,11 @@ set tone_hz 2e6
 # inputs_short that each needs. The shorted mode leaves xcouple_off to the sequencer.
 set modes {normal {0 0} lowpass {1 0} shorted {- 1}}
 
-# With the cross-coupling off, +2 MHz lies 24 dB down the 0.5 MHz lowpass; with it on, in the passband.
+# With the cross-coupling off, +2 MHz lies 24 dB down the 0.5 MHz lowpass. With it on, the tone is in
+# the passband.
 set lowpass_drop_min_db 12.0
 
-# Shorted inputs keep the tone out of the outputs; an unshorted filter passes it at the passband gain.
+# An unshorted filter passes the tone at the passband gain.
 set short_leakage_limit_db -40.0
 
 # The mode changes at the clock edge that ends the strobe, and pins of unequal load cross the

@@ -311,3 +311,17 @@ reads -33.4 dBc. Every other crossing figure holds: image rejection 34.8 dB or m
 signoff/pending and not mended yet. The constant-gm bias scales the Gx cells' overdrive with gm over
 mobility, so cold, low passives is the IM3 corner; a larger degeneration T or a lower Gx swing are the
 levers, and each moves the noise row, which already misses.
+
+## Test mode and datasheet benches
+
+- A deck that runs an analysis, then `reset`, then another analysis with a d_cosim instance hangs
+  ngspice (a small deck around pp_sequencer with op, reset and op again never returned). The testmode
+  bench therefore runs no trim search and holds trim code 9, the code that the filter bench chooses at
+  tt with section 1 extracted. A run at another corner needs that corner's code in the deck.
+- Tcl's `string is double` accepts nan and inf, so a wrdata table with a NaN read as numbers.
+  measure::read_table now refuses both (test testmode-15).
+- One testmode run, 24.3 us of transient with the 50 MHz clock and section 1 extracted, takes about
+  11 minutes on one thread, against about 6 minutes that a row of the sign-off may take. hold_cycles
+  cannot go much below 200, because the 24 dB step into the lowpass mode needs about 8.6 time
+  constants of 0.45 us to come within 0.03 dB. The bench therefore has its own configuration,
+  testmode/testmode.toml, outside signoff/.
