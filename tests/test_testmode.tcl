@@ -105,9 +105,9 @@ test testmode-6 {the cross-coupling left on fails} -body {
     run {{lowpass gain_i} 0.95 {lowpass gain_q} 0.95 {lowpass xcouple} 0}
 } -returnCodes error -match glob -result {*xcouple pin is 0 during the lowpass strobe*}
 
-test testmode-7 {lowpass gains near the passband fail even with the pin high} -body {
+test testmode-7 {lowpass gains near the normal ones fail even with the pin high} -body {
     run {{lowpass gain_i} 0.95 {lowpass gain_q} 0.95}
-} -returnCodes error -match glob -result {*cross-coupling is not off*}
+} -returnCodes error -match glob -result {*xcouple_off does not act*}
 
 test testmode-8 {a tone through unshorted inputs fails} -body {
     run {{shorted gain_i} 0.95 {shorted gain_q} 0.95}

@@ -102,7 +102,7 @@ post {
     set drop [measure::lowest [expr {[measure::db $gain(normal_i)] - [measure::db $gain(lowpass_i)]}] \
         [expr {[measure::db $gain(normal_q)] - [measure::db $gain(lowpass_q)]}]]
     if {$drop < $lowpass_drop_min_db} {
-        measure::fail "the lowpass gains lie only [format %.1f $drop] dB below the passband: the cross-coupling is not off"
+        measure::fail "the lowpass gains lie only [format %.1f $drop] dB below the normal ones: xcouple_off does not act"
     }
     measure::report gain_match_db [measure::gain_match_db $gain(lowpass_i) $gain(lowpass_q)]
 
