@@ -64,8 +64,8 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 | Temperature | -40 to 85 C |
 | Input common mode | vcm (1.19 V at tt) |
 | Source impedance of the mixers | 2 kOhm a pin |
-| Load | 0.2 pF a output pin, 2 pF a test pin |
-| Input level | 20 mV peak differential a channel for the image-rejection rows, 70 mV a tone for IM3 |
+| Load | 0.2 pF on each output pin, 2 pF on each test pin |
+| Input level | 20 mV peak differential on each channel for image rejection, 70 mV a tone for IM3 |
 | Process corners | tt (1.8 V, 27 C), ss (1.71 V, -40 C, high R and C), ff (1.89 V, 85 C, low R and C) |
 
 ## Electrical characteristics
