@@ -9,8 +9,7 @@ set out build/datasheet
 set plots [file join $out plots]
 
 proc fail {message} {
-    puts stderr "datasheet: $message"
-    exit 1
+    return -code error "datasheet: $message"
 }
 
 proc write_file {path text} {
@@ -71,10 +70,8 @@ $body
     puts "doc/$name.png"
 }
 
-proc plot_response {} {
-    global out plots
-    set plus [table $out/tt response response_plus.txt]
-    set minus [table $out/tt response response_minus.txt]
+# the -f sweep mirrored onto negative frequencies, then the +f sweep, in MHz
+proc response_rows {plus minus} {
     set rows {}
     foreach f [lreverse [measure::column $minus frequency]] g [lreverse [measure::column $minus gain_db]] {
         lappend rows [list [expr {-$f / 1e6}] $g]
@@ -82,6 +79,12 @@ proc plot_response {} {
     foreach f [measure::column $plus frequency] g [measure::column $plus gain_db] {
         lappend rows [list [expr {$f / 1e6}] $g]
     }
+    return $rows
+}
+
+proc plot_response {} {
+    global out plots
+    set rows [response_rows [table $out/tt response response_plus.txt] [table $out/tt response response_minus.txt]]
     columns $plots/response.dat "frequency_mhz gain_db" $rows
     gnuplot pp_response "set title 'Response of out_i, tt, chosen code, section 1 extracted (make datasheet)'
 set xlabel 'frequency (MHz), negative: Q leads I'
@@ -91,22 +94,26 @@ set yrange \[-70:5\]
 plot '$plots/response.dat' using 1:2 with lines lw 2 notitle"
 }
 
-# fc at every trim code from the corner run's filter lines
-proc plot_trim {} {
-    global plots
-    set log [read_file runs/corners.log]
+# fc at every trim code from the filter lines of a corner run, a row a code
+proc trim_rows {log} {
     set rows {}
     for {set code 0} {$code < 16} {incr code} { set row($code) $code }
     foreach corner {tt ss ff} {
-        if {![regexp -line "^filter $corner: (.*)\$" $log -> line]} { fail "runs/corners.log has no filter line at $corner" }
+        if {![regexp -line "^filter $corner: (.*)\$" $log -> line]} { fail "no filter line at $corner" }
         for {set code 0} {$code < 16} {incr code} {
-            if {![regexp "fc_mhz_code$code=(\[0-9.eE+-\]+)" $line -> fc]} {
-                fail "runs/corners.log has no fc_mhz_code$code at $corner"
+            if {![regexp "fc_mhz_code$code=(\[^,\\s\]+)" $line -> fc] || ![string is double -strict $fc]} {
+                fail "no fc_mhz_code$code at $corner"
             }
             lappend row($code) $fc
         }
     }
     for {set code 0} {$code < 16} {incr code} { lappend rows $row($code) }
+    return $rows
+}
+
+proc plot_trim {} {
+    global plots
+    set rows [trim_rows [read_file runs/corners.log]]
     columns $plots/trim.dat "code fc_tt fc_ss fc_ff (MHz)" $rows
     gnuplot pp_trim "set title 'Centre frequency by trim code, runs/corners.log (schematic, before section 1 was drawn)'
 set xlabel 'trim code'
@@ -118,18 +125,26 @@ plot '$plots/trim.dat' using 1:2 with linespoints title 'tt', '' using 1:3 with 
     '' using 1:4 with linespoints title 'ff, 85 C'"
 }
 
-# the summary rows of the long mismatch run
-proc plot_mismatch {} {
-    global plots
+# the image-rejection rows of the long mismatch run: position, corner, mean, mean -+ 3 sigma, worst, samples
+proc mismatch_rows {log} {
     set rows {}
     set position 0
-    foreach line [split [read_file runs/mc_long.log] \n] {
+    foreach line [split $log \n] {
         if {[regexp {^irr_db\s+(\S+)\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> corner runs failed mean sigma worst]} {
+            foreach value [list $mean $sigma $worst] {
+                if {![string is double -strict $value]} { fail "'$value' is not a number in the irr_db row at $corner" }
+            }
             lappend rows [list $position $corner $mean [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}] $worst $runs]
             incr position
         }
     }
-    if {[llength $rows] < 2} { fail "runs/mc_long.log has no irr_db rows at two corners" }
+    if {[llength $rows] < 2} { fail "no irr_db rows at two corners" }
+    return $rows
+}
+
+proc plot_mismatch {} {
+    global plots
+    set rows [mismatch_rows [read_file runs/mc_long.log]]
     columns $plots/mismatch.dat "position corner mean minus_3sigma plus_3sigma worst samples" $rows
     gnuplot pp_image_rejection "set title 'Image rejection over [lindex $rows 0 6] mismatch samples a corner, runs/mc_long.log (schematic)'
 set ylabel 'image rejection (dB)'
@@ -140,14 +155,32 @@ plot '$plots/mismatch.dat' using 1:3:4:5:xticlabels(2) with yerrorbars pt 7 titl
     '' using 1:6 with points pt 9 ps 1.5 title 'worst sample', 28 with lines dt 2 title 'limit'"
 }
 
-proc plot_noise {} {
-    global out plots
-    set spectrum [table $out/noise noise_breakdown output_noise.txt]
-    set gain [lindex [measure::column [table $out/noise noise_breakdown gain_plus.txt] gain_plus] 0]
+# input-referred density in nV/sqrt(Hz) against MHz, as the noise row refers it
+proc noise_rows {spectrum gain} {
     set rows {}
     foreach f [measure::column $spectrum frequency] density [measure::column $spectrum onoise_spectrum] {
         lappend rows [list [expr {$f / 1e6}] [expr {1e9 * [measure::input_noise $density $gain]}]]
     }
+    return $rows
+}
+
+# the device groups of breakdown.txt, without the split by section that follows them
+proc breakdown_rows {text} {
+    set rows {}
+    foreach line [lrange [split $text \n] 1 end] {
+        if {[regexp {^\s*$} $line]} { break }
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> group share]} { continue }
+        if {![string is double -strict $share]} { fail "'$share' is not a share of group $group" }
+        if {![regexp {^(section|outside)} $group]} { lappend rows [list $group $share] }
+    }
+    if {![llength $rows]} { fail "no device groups in the breakdown" }
+    return $rows
+}
+
+proc plot_noise {} {
+    global out plots
+    set gain [lindex [measure::column [table $out/noise noise_breakdown gain_plus.txt] gain_plus] 0]
+    set rows [noise_rows [table $out/noise noise_breakdown output_noise.txt] $gain]
     columns $plots/noise.dat "frequency_mhz input_nv_per_root_hz" $rows
     gnuplot pp_noise "set title 'Input-referred noise density, ss, 85 C, schematic (make datasheet)'
 set xlabel 'frequency (MHz)'
@@ -155,15 +188,7 @@ set ylabel 'nV/sqrt(Hz), on I and Q independently'
 set yrange \[0:*\]
 plot '$plots/noise.dat' using 1:2 with lines lw 2 notitle"
 
-    set rows {}
-    set text [read_file [file join [run_folder $out/noise noise_breakdown] breakdown.txt]]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*$} $line] || [regexp {^largest} $line]} { break }
-        if {[regexp {^(\S+)\s+([0-9.]+)$} $line -> group share] && ![regexp {^(section|outside)} $group]} {
-            lappend rows [list $group $share]
-        }
-    }
-    if {![llength $rows]} { fail "no groups in breakdown.txt" }
+    set rows [breakdown_rows [read_file [file join [run_folder $out/noise noise_breakdown] breakdown.txt]]]
     columns $plots/noise_breakdown.dat "group share_pct" $rows
     gnuplot pp_noise_breakdown "set title 'Output noise power of I by device group, ss, 85 C, schematic (make datasheet)'
 set ylabel 'share of output noise power (%)'
@@ -174,18 +199,22 @@ set xtics rotate by -30
 plot '$plots/noise_breakdown.dat' using 0:2:xticlabels(1) with boxes notitle"
 }
 
+# amplitude in dBV of each bin up to count against MHz, with -180 dBV for an empty bin
+proc spectrum_rows {time values bin_hz count} {
+    set rows {}
+    for {set bin 1} {$bin <= $count} {incr bin} {
+        set f [expr {$bin * $bin_hz}]
+        set amplitude [measure::amplitude $time $values $f]
+        lappend rows [list [expr {$f / 1e6}] [expr {20 * log10(max($amplitude, 1e-9))}]]
+    }
+    return $rows
+}
+
 # spectrum of out_i in 100 kHz bins over the 10 us that the im3 bench keeps
 proc plot_two_tone {} {
     global out plots
     set run [table $out/tt im3 im3.txt]
-    set time [measure::column $run time]
-    set values [measure::column $run out_i]
-    set rows {}
-    for {set bin 1} {$bin <= 40} {incr bin} {
-        set f [expr {$bin * 1e5}]
-        set amplitude [measure::amplitude $time $values $f]
-        lappend rows [list [expr {$f / 1e6}] [expr {20 * log10(max($amplitude, 1e-9))}]]
-    }
+    set rows [spectrum_rows [measure::column $run time] [measure::column $run out_i] 1e5 40]
     columns $plots/two_tone.dat "frequency_mhz dbv" $rows
     gnuplot pp_two_tone "set title 'out_i with 70 mV tones at +1.9 and +2.1 MHz, tt, section 1 extracted (make datasheet)'
 set xlabel 'frequency (MHz)'
@@ -243,17 +272,25 @@ plot '$plots/startup.dat' using 1:2 with lines title 'supply', '' using 1:3 with
     '' using 1:6 axes x1y2 with lines dt 2 lw 2 title 'one tail (uA)'"
 }
 
-switch -- [lindex $argv 0] {
-    simulate { simulate }
-    plot {
-        file mkdir $plots
-        plot_response
-        plot_trim
-        plot_mismatch
-        plot_noise
-        plot_two_tone
-        plot_cmfb
-        plot_startup
+# the steps run only when the script is run, not when a test sources it
+if {[file normalize $argv0] ne [file normalize [info script]]} { return }
+set status [catch {
+    switch -- [lindex $argv 0] {
+        simulate { simulate }
+        plot {
+            file mkdir $plots
+            plot_response
+            plot_trim
+            plot_mismatch
+            plot_noise
+            plot_two_tone
+            plot_cmfb
+            plot_startup
+        }
+        default { fail "usage: tclsh scripts/datasheet.tcl simulate|plot" }
     }
-    default { fail "usage: tclsh scripts/datasheet.tcl simulate|plot" }
+} message]
+if {$status} {
+    puts stderr $message
+    exit 1
 }
