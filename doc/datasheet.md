@@ -118,8 +118,8 @@ reads a recorded run. The title of each plot names its run and view.
 ![Response](pp_response.png)
 
 The response of out_i to a tone on I and Q at the chosen code (code 9 at tt), from an AC sweep with
-section 1 extracted. Positive frequencies have Q lagging I by 90 degrees; negative frequencies are the
-image side. The passband sits at +2 MHz and the image at -2 MHz lies about 36 dB below it.
+section 1 extracted. At positive frequencies Q lags I by 90 degrees, and the negative frequencies are
+the image side. The passband sits at +2 MHz and the image at -2 MHz lies about 36 dB below it.
 
 ![Trim](pp_trim.png)
 
@@ -136,8 +136,8 @@ Image rejection over the 100 mismatch samples a corner of runs/mc_long.log (sche
 ![Noise breakdown](pp_noise_breakdown.png)
 
 Input-referred noise density at ss, 85 C on the schematic (section 1 without its wiring), as
-sqrt(2) times the output noise of I over the passband gain, which is the noise that put on I and Q
-independently gives the same output. The breakdown splits the output noise power of I by device group.
+sqrt(2) times the output noise of I over the passband gain. That is the noise which, put on I and Q
+independently, gives the same output noise. The breakdown splits the output noise power of I by device group.
 In that run the input-referred total is 198 uVrms, and section 1 gives 40 % of the output noise power
 and section 2 60 %. The loads, tails and pairs together give about 82 %.
 
@@ -183,8 +183,8 @@ periods of 2 MHz after the last cycle is left out.
 
 Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, switches and capacitors) is drawn and
 measures 2242.6 um x 441.6 um (990 300 um2). It passes Magic's full DRC, the kit's KLayout deck and
-netgen LVS. Section 2, the bias and the test mux are not drawn yet. doc/layout.md
-describes the floorplan.
+netgen LVS. Section 2, the bias and the test mux are not drawn yet. doc/layout.md describes the
+floorplan.
 
 ## Limitations
 
