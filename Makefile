@@ -133,19 +133,26 @@ testmode: netlist core $(TESTMODE_VVP)
 	set -o pipefail; signoff sim testmode/testmode.toml testmode --corner tt --out build/sim/testmode 2>&1 \
 	  | tee runs/testmode.log
 
-# the same run with a mode pin of the filter held, one patch of tests/faults each; every figure of
-# the mode that is not taken must move, or the measurement refuses the run
+# the same run with a mode pin of the filter held, one patch of tests/faults each: the figures of the
+# mode that is not taken move and the measurement refuses the run, and a run that passes fails the target
 TESTMODE_FAULTS := $(wildcard tests/faults/testmode_*.patch)
 testmode-faults: netlist core $(TESTMODE_VVP)
 	@mkdir -p runs build/testmode_faults
-	( for patch in $(TESTMODE_FAULTS); do \
+	set -o pipefail; ( status=0; for patch in $(TESTMODE_FAULTS); do \
 	    name=$$(basename $$patch .patch); \
 	    patch -s -o build/testmode_faults/$$name.sp benches/testmode.sp $$patch || exit 1; \
 	    sed "s|benches/testmode.sp|build/testmode_faults/$$name.sp|" testmode/testmode.toml \
 	      > build/testmode_faults/$$name.toml; \
 	    echo "--- $$name"; \
-	    signoff sim build/testmode_faults/$$name.toml testmode --corner tt --out build/sim/$$name; \
-	  done ) 2>&1 | tee runs/testmode_faults.log
+	    if signoff sim build/testmode_faults/$$name.toml testmode --corner tt --out build/sim/$$name; then \
+	      echo "$$name: missed, the run passed"; status=1; \
+	    elif grep -q "^Error: measure:" build/sim/$$name/spec/testmode/tt/post.log; then \
+	      echo "$$name: caught, the measurement refused the run after these figures:"; \
+	      cat build/sim/$$name/spec/testmode/tt/post.log; \
+	    else \
+	      echo "$$name: the run failed before the measurement"; status=1; \
+	    fi; \
+	  done; exit $$status ) 2>&1 | tee runs/testmode_faults.log
 
 # the curves of doc/datasheet.md, outside CI: simulations into build/datasheet, PNGs into doc/
 datasheet: netlist core

@@ -173,6 +173,12 @@ test make-1 {make testmode runs the testmode bench at tt with the sequencer comp
         [string match "*signoff sim testmode/testmode.toml testmode --corner tt*tee runs/testmode.log*" $output]
 } -result {0 1 1}
 
+test make-3 {make testmode-faults runs every mode-not-taken patch and keeps its log} -body {
+    lassign [make_output -n -W rtl/pp_sequencer.sv testmode-faults] code output
+    list $code [string match "*testmode_inputs_short_not_taken.patch*testmode_normal_not_taken.patch*testmode_xcouple_off_not_taken.patch*" $output] \
+        [string match "*tee runs/testmode_faults.log*" $output]
+} -result {0 1 1}
+
 test make-2 {make datasheet simulates, then plots} -body {
     lassign [make_output -n datasheet] code output
     list $code [string match "*datasheet.tcl simulate*datasheet.tcl plot*" $output]
