@@ -177,6 +177,12 @@ on the transistors: the tone in each window changes by less than 0.05 dB between
 two periods, and the offset by less than 0.5 mV, or the run fails. A window of 4 us holds seven whole
 periods of 2 MHz after the last cycle is left out.
 
+The measurement also refuses a run in which a mode did not reach the filter. `make testmode-faults`
+holds one mode pin of the filter at a time (runs/testmode_faults.log). With xcouple_off held at 1 the
+passband gain reads -24.0 dB instead of -0.26 dB, with it held at 0 the lowpass gains read -0.26 dB
+instead of -24.0 dB, and with inputs_short held at 0 the tone reaches the outputs at 0 dB of the
+normal gain instead of -74 dB. Each of these runs is refused.
+
 ## Layout
 
 ![pp_section1](pp_section1.png)
