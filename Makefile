@@ -117,9 +117,6 @@ core: layout
 	signoff extract $(CONFIG) pp_section1
 	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice
 
-testmode:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
-
 # pp_filter_model: block benches and transistor trim search at every corner, one parameter file a
 # corner in build/model, the model's fc against the transistors (build/model/summary.md)
 MODEL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
@@ -153,6 +150,45 @@ sequencer: $(COCOTB)
 
 flow:
 	tclsh flow/run.tcl
+
+# pp_sequencer in Icarus drives the filter through its tester modes, at tt with section 1 extracted.
+# One run takes about 11 minutes, so it has its own configuration outside signoff/.
+.PHONY: testmode-faults datasheet
+TESTMODE_VVP := build/testmode/pp_testmode_cosim.vvp
+$(TESTMODE_VVP): benches/lib/pp_testmode_cosim.sv rtl/pp_sequencer.sv
+	@mkdir -p build/testmode
+	iverilog -g2012 -o $@ $^
+
+testmode: netlist core $(TESTMODE_VVP)
+	@mkdir -p runs
+	set -o pipefail; signoff sim testmode/testmode.toml testmode --corner tt --out build/sim/testmode 2>&1 \
+	  | tee runs/testmode.log
+
+# the same run with a mode pin of the filter held, one patch of tests/faults each: the figures of the
+# mode that is not taken move and the measurement refuses the run, and a run that passes fails the target
+TESTMODE_FAULTS := $(wildcard tests/faults/testmode_*.patch)
+testmode-faults: netlist core $(TESTMODE_VVP)
+	@mkdir -p runs build/testmode_faults
+	set -o pipefail; ( status=0; for patch in $(TESTMODE_FAULTS); do \
+	    name=$$(basename $$patch .patch); \
+	    patch -s -o build/testmode_faults/$$name.sp benches/testmode.sp $$patch || exit 1; \
+	    sed "s|benches/testmode.sp|build/testmode_faults/$$name.sp|" testmode/testmode.toml \
+	      > build/testmode_faults/$$name.toml; \
+	    echo "--- $$name"; \
+	    if signoff sim build/testmode_faults/$$name.toml testmode --corner tt --out build/sim/$$name; then \
+	      echo "$$name: missed, the run passed"; status=1; \
+	    elif grep -q "^Error: measure:" build/sim/$$name/spec/testmode/tt/post.log; then \
+	      echo "$$name: caught, the measurement refused the run after these figures:"; \
+	      cat build/sim/$$name/spec/testmode/tt/post.log; \
+	    else \
+	      echo "$$name: the run failed before the measurement"; status=1; \
+	    fi; \
+	  done; exit $$status ) 2>&1 | tee runs/testmode_faults.log
+
+# the curves of doc/datasheet.md, outside CI: simulations into build/datasheet, PNGs into doc/
+datasheet: netlist core
+	tclsh scripts/datasheet.tcl simulate
+	tclsh scripts/datasheet.tcl plot
 
 clean:
 	rm -rf build
