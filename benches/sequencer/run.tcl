@@ -27,41 +27,39 @@ foreach tool {iverilog vvp} {
     }
 }
 
-# cocotb bench
-set started [clock seconds]
-if {[catch {exec $python benches/sequencer/run_bench.py --out [file join $out cocotb] \
-        > [file join $out cocotb.log] 2>@1}]} {
-    fail "the cocotb bench did not finish, see build/sequencer/cocotb.log"
-}
-set log [read_log [file join $out cocotb.log]]
-if {![regexp -line {^failures = (\d+)$} $log -> failures]} {
-    fail "the cocotb bench printed no failure count, see build/sequencer/cocotb.log"
-}
-puts "cocotb bench: [expr {[clock seconds] - $started}] s"
-foreach line [split $log \n] {
-    if {[string match "FAIL *" $line] || [string match "sequencer bench: *" $line]} {
-        puts $line
+# runs one step's commands and returns the count that its log prints under name
+proc run_step {step commands log name keep} {
+    global out
+    set started [clock seconds]
+    if {[catch {foreach command $commands { exec {*}$command }} message]} {
+        fail "the $step did not run: $message, see build/sequencer/$log"
     }
+    set text [read_log [file join $out $log]]
+    if {![regexp -line "^$name = (\\d+)\$" $text -> count]} {
+        fail "the $step printed no $name, see build/sequencer/$log"
+    }
+    puts "$step: [expr {[clock seconds] - $started}] s"
+    foreach line [split $text \n] {
+        foreach pattern $keep {
+            if {[string match $pattern $line]} {
+                puts $line
+                break
+            }
+        }
+    }
+    return $count
 }
 
+# cocotb bench
+set failures [run_step "cocotb bench" [list \
+    [list $python benches/sequencer/run_bench.py --out [file join $out cocotb] > [file join $out cocotb.log] 2>@1]] \
+    cocotb.log failures {"FAIL *" "sequencer bench: *"}]
+
 # reset test
-set started [clock seconds]
-if {[catch {
-    exec iverilog -g2012 -o [file join $out reset.vvp] rtl/pp_sequencer.sv benches/sequencer/reset_tb.sv 2>@1
-    exec vvp -n [file join $out reset.vvp] > [file join $out reset.log] 2>@1
-} message]} {
-    fail "the reset test did not run: $message"
-}
-set log [read_log [file join $out reset.log]]
-if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]} {
-    fail "the reset test printed no count, see build/sequencer/reset.log"
-}
-puts "reset test: [expr {[clock seconds] - $started}] s"
-foreach line [split $log \n] {
-    if {[string match "unknown output *" $line] || [string match "reset test: *" $line]} {
-        puts $line
-    }
-}
+set unknown [run_step "reset test" [list \
+    [list iverilog -g2012 -o [file join $out reset.vvp] rtl/pp_sequencer.sv benches/sequencer/reset_tb.sv 2>@1] \
+    [list vvp -n [file join $out reset.vvp] > [file join $out reset.log] 2>@1]] \
+    reset.log unknown_outputs {"unknown output *" "reset test: *"}]
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
