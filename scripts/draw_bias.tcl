@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] schematic_common.tcl]
 array set parameter {
     pl 8  pw 16
     w1 6  l1 12  n1 2  k 4
-    rl 1.86  rw 0.69
+    rl 2.07  rw 0.69
     sw 20
     suw 0.42  sul 4  dtw 2  dtl 0.5  injw 4  injl 0.5
     nn 4  np 7  sinkw 2.10

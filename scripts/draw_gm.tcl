@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] schematic_common.tcl]
 
 # trim pattern, in units of r_s
-set r_s 3600
+set r_s 3856
 set fixed_units $trim_fixed
 set segment_units $trim_segments
 

@@ -2,7 +2,7 @@
 
 # trim pattern of the bias resistor and of every pp_gm ladder, in units: a fixed part and the
 # segments that trim[0] to trim[3] short
-set trim_fixed 18
+set trim_fixed 16
 set trim_segments {1 2 4 8}
 
 # a kit MOS symbol with the junction areas and perimeters that the kit's own symbols write

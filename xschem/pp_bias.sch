@@ -92,26 +92,26 @@ C {lab_pin.sym} 420 230 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l15 lab=nd}
 C {lab_pin.sym} 420 260 0 1 {name=l16 lab=vdd}
 T {mirror unit: the load device at I_t} 460 240 0 0 0.2 0.2 {}
-T {R = (33 - code) units of res_high_po} 0 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 500 0 0 {name=RFa[17:0]
-L=1.86
+T {R = (31 - code) units of res_high_po} 0 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 500 0 0 {name=RFa[15:0]
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 470 0 1 {name=l17 lab=rtop,fa[16:0]}
-C {lab_pin.sym} 100 530 0 1 {name=l18 lab=fa[16:0],s8}
+C {lab_pin.sym} 100 470 0 1 {name=l17 lab=rtop,fa[14:0]}
+C {lab_pin.sym} 100 530 0 1 {name=l18 lab=fa[14:0],s8}
 C {lab_pin.sym} 80 500 0 0 {name=l19 lab=vss}
-T {fixed 18 units} 160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 640 0 0 {name=RFb[17:0]
-L=1.86
+T {fixed 16 units} 160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 640 0 0 {name=RFb[15:0]
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 610 0 1 {name=l20 lab=rtop,fb[16:0]}
-C {lab_pin.sym} 100 670 0 1 {name=l21 lab=fb[16:0],s8}
+C {lab_pin.sym} 100 610 0 1 {name=l20 lab=rtop,fb[14:0]}
+C {lab_pin.sym} 100 670 0 1 {name=l21 lab=fb[14:0],s8}
 C {lab_pin.sym} 80 640 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 500 0 0 {name=R8a[7:0]
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 300 530 0 1 {name=l24 lab=ea[6:0],s4}
 C {lab_pin.sym} 280 500 0 0 {name=l25 lab=vss}
 T {8 units} 360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 640 0 0 {name=R8b[7:0]
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 300 610 0 1 {name=l26 lab=s8,eb[6:0]}
 C {lab_pin.sym} 300 670 0 1 {name=l27 lab=eb[6:0],s4}
 C {lab_pin.sym} 280 640 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 500 0 0 {name=R4a[3:0]
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 500 530 0 1 {name=l30 lab=da[2:0],s2}
 C {lab_pin.sym} 480 500 0 0 {name=l31 lab=vss}
 T {4 units} 560 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 640 0 0 {name=R4b[3:0]
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 500 610 0 1 {name=l32 lab=s4,db[2:0]}
 C {lab_pin.sym} 500 670 0 1 {name=l33 lab=db[2:0],s2}
 C {lab_pin.sym} 480 640 0 0 {name=l34 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 700 500 0 0 {name=R2a[1:0]
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 700 530 0 1 {name=l36 lab=ca[0:0],s1}
 C {lab_pin.sym} 680 500 0 0 {name=l37 lab=vss}
 T {2 units} 760 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 700 640 0 0 {name=R2b[1:0]
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 700 610 0 1 {name=l38 lab=s2,cb[0:0]}
 C {lab_pin.sym} 700 670 0 1 {name=l39 lab=cb[0:0],s1}
 C {lab_pin.sym} 680 640 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 900 500 0 0 {name=R1a
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 900 530 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 880 500 0 0 {name=l43 lab=vss}
 T {unit: 2 strings in parallel, L sets I_t at code 9} 960 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 900 640 0 0 {name=R1b
-L=1.86
+L=2.07
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

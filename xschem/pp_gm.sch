@@ -137,18 +137,18 @@ C {lab_pin.sym} 420 510 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 480 0 1 {name=l24 lab=vss}
 T {interface tail, I_t at vbn. One per side leaves the ladder to set the degeneration} 160 450 0 0 0.2 0.2 {}
 
-T {degeneration ladder, R = (33 - code) r_s, r_s = 3.6 k} 700 -40 0 0 0.3 0.3 {}
+T {degeneration ladder, R = (31 - code) r_s, r_s = 3.856 k} 700 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 60 0 0 {name=R1
-L=67.68
+L=64.38
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
 C {lab_pin.sym} 760 30 0 1 {name=l25 lab=sp}
 C {lab_pin.sym} 760 90 0 1 {name=l26 lab=ta}
 C {lab_pin.sym} 740 60 0 0 {name=l27 lab=vss}
-T {9 r_s, half the fixed part on each side} 800 20 0 0 0.2 0.2 {}
+T {8 r_s, half the fixed part on each side} 800 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 160 0 0 {name=R2
-L=6.53
+L=7.07
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 760 190 0 1 {name=l29 lab=tb}
 C {lab_pin.sym} 740 160 0 0 {name=l30 lab=vss}
 T {1 r_s} 800 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 260 0 0 {name=R3
-L=14.17
+L=15.26
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 760 290 0 1 {name=l32 lab=tc}
 C {lab_pin.sym} 740 260 0 0 {name=l33 lab=vss}
 T {2 r_s} 800 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 360 0 0 {name=R4
-L=29.46
+L=31.63
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 760 390 0 1 {name=l35 lab=td}
 C {lab_pin.sym} 740 360 0 0 {name=l36 lab=vss}
 T {4 r_s} 800 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 460 0 0 {name=R5
-L=60.03
+L=64.38
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -184,16 +184,16 @@ C {lab_pin.sym} 760 490 0 1 {name=l38 lab=te}
 C {lab_pin.sym} 740 460 0 0 {name=l39 lab=vss}
 T {8 r_s} 800 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 560 0 0 {name=R6
-L=67.68
+L=64.38
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
 C {lab_pin.sym} 760 530 0 1 {name=l40 lab=te}
 C {lab_pin.sym} 760 590 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 740 560 0 0 {name=l42 lab=vss}
-T {9 r_s} 800 560 0 0 0.2 0.2 {}
+T {8 r_s} 800 560 0 0 0.2 0.2 {}
 T {L = (n r_s - 525.7) / 470.98 um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads} 700 720 0 0 0.2 0.2 {}
-T {r_s = 3.6 k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 1.00, G = 5.27 uS)} 700 760 0 0 0.2 0.2 {}
+T {r_s = 3.856 k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 1.00, G = 5.27 uS)} 700 760 0 0 0.2 0.2 {}
 
 T {trim switches, trim_k high shorts 2^k r_s} 1100 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=M7

@@ -353,3 +353,36 @@ levers, and each moves the noise row, which already misses.
   cannot go much below 200, because the 24 dB step into the lowpass mode needs about 8.6 time
   constants of 0.45 us to come within 0.03 dB. The bench therefore has its own configuration,
   testmode/testmode.toml, outside signoff/.
+
+## Trim range: attempts
+
+The trim search on main picks code 0 at ss, -40 C, 1.71 V with low passives (ss_cold_low), code 1 at
+ff, -40 C (ff_cold) and code 15 at ss, 85 C, 1.71 V with high passives (ss_hot_high). We count a
+crossing as having a spare code when the search picks a code from 1 to 14, and the largest fc step of
+the 16-code sweep must be 6 % or less. Every attempt below was netlisted, section 1 was redrawn and
+extracted with `make core`, and the filter bench ran with --samples 0 at those three crossings
+(signoff/crossings.toml) and at tt. Figures are from section 1 extracted and the other blocks as
+schematics, and the lines that the bench printed are kept in runs/trim_attempts.log.
+
+We planned the attempts with a fit of 1/fc = b (R + Rp) at each crossing, with R the bias resistor in
+units of the main bias unit. It fits the 16 codes of runs/crossings.log within 0.35 %. The exact code
+c* below is interpolated between the two codes around 2.00 MHz, so it shows how much of the spare code
+is left.
+
+| Attempt | Crossing | trim_code | c* | fc_mhz | fc_step_max_pct | idd_ua | irr_db |
+|---|---|---|---|---|---|---|---|
+| main | ss_cold_low | 0 | 0.36 | 1.9805 | 4.87 | 404 | 36.46 |
+| main | ff_cold | 1 | 0.52 | 2.0270 | 5.11 | 417 | 36.02 |
+| main | ss_hot_high | 15 | 15.3 | 1.9752 | 4.74 | 1033 | 34.85 |
+| 1 | ss_cold_low | 1 | 0.52 | 2.0282 | 5.43 | 420 | 36.16 |
+| 1 | ff_cold | 1 | 0.66 | 2.0199 | 5.76 | 416 | 36.03 |
+| 1 | ss_hot_high | 14 | 14.39 | 1.9601 | 5.29 | 1018 | 34.98 |
+| 1 | tt | 9 | | 2.0166 | 5.57 | 677 | 35.73 |
+
+Attempt 1 keeps the ladder and shortens its fixed part from 18 to 16 units. Every unit grows by 1.071
+to recentre, which is r_s from 3.6 to 3.856 k in pp_gm and the bias unit from L = 1.86 to 2.07 um.
+gm and Rs move by the same factor, so T stays where it was. The fit predicted codes 1, 1 and 14 with
+a largest step of 5.76 %, and the runs (a1_cross, a1_tt) give exactly that. It meets the target, but
+only just: the target sits at c* of 0.52 and 0.66 on the cold side and 14.39 on the hot side, so a
+sample that needs half a code more than these would be trimmed at the end code again. F = 15 would give
+c* near 1 and 14 but a 6.1 % step, by the same fit.
