@@ -48,18 +48,18 @@ module pp_filter_model #(
 
     // typical corner, from make model (build/model/tt.params)
     task automatic load_typical();
-        gm_code[0] = 3.9422e-06;  gm_code[1] = 4.0517e-06;  gm_code[2] = 4.1731e-06;  gm_code[3] = 4.2963e-06;
-        gm_code[4] = 4.4403e-06;  gm_code[5] = 4.5806e-06;  gm_code[6] = 4.7377e-06;  gm_code[7] = 4.8986e-06;
-        gm_code[8] = 5.0977e-06;  gm_code[9] = 5.2857e-06;  gm_code[10] = 5.4989e-06;  gm_code[11] = 5.7200e-06;
-        gm_code[12] = 5.9855e-06;  gm_code[13] = 6.2512e-06;  gm_code[14] = 6.5582e-06;  gm_code[15] = 6.8829e-06;
-        gout_code[0] = 2.8634e-08;  gout_code[1] = 2.9774e-08;  gout_code[2] = 3.1091e-08;  gout_code[3] = 3.2466e-08;
-        gout_code[4] = 3.4164e-08;  gout_code[5] = 3.5871e-08;  gout_code[6] = 3.7893e-08;  gout_code[7] = 4.0062e-08;
-        gout_code[8] = 4.2999e-08;  gout_code[9] = 4.5918e-08;  gout_code[10] = 4.9543e-08;  gout_code[11] = 5.3644e-08;
-        gout_code[12] = 5.9289e-08;  gout_code[13] = 6.5691e-08;  gout_code[14] = 7.4585e-08;  gout_code[15] = 8.6209e-08;
-        c_node1 = 7.2469e-12;
-        c_node2 = 7.2281e-12;
-        cubic = 0.2851;
-        offset_sigma = 4.9485e-03;
+        gm_code[0] = 3.9204e-06;  gm_code[1] = 4.0368e-06;  gm_code[2] = 4.1662e-06;  gm_code[3] = 4.2984e-06;
+        gm_code[4] = 4.4527e-06;  gm_code[5] = 4.6046e-06;  gm_code[6] = 4.7753e-06;  gm_code[7] = 4.9515e-06;
+        gm_code[8] = 5.1692e-06;  gm_code[9] = 5.3777e-06;  gm_code[10] = 5.6155e-06;  gm_code[11] = 5.8648e-06;
+        gm_code[12] = 6.1653e-06;  gm_code[13] = 6.4708e-06;  gm_code[14] = 6.8273e-06;  gm_code[15] = 7.2101e-06;
+        gout_code[0] = 2.8415e-08;  gout_code[1] = 2.9622e-08;  gout_code[2] = 3.1021e-08;  gout_code[3] = 3.2497e-08;
+        gout_code[4] = 3.4321e-08;  gout_code[5] = 3.6182e-08;  gout_code[6] = 3.8403e-08;  gout_code[7] = 4.0819e-08;
+        gout_code[8] = 4.4105e-08;  gout_code[9] = 4.7458e-08;  gout_code[10] = 5.1693e-08;  gout_code[11] = 5.6620e-08;
+        gout_code[12] = 6.3587e-08;  gout_code[13] = 7.1906e-08;  gout_code[14] = 8.4168e-08;  gout_code[15] = 1.0178e-07;
+        c_node1 = 7.2476e-12;
+        c_node2 = 7.2287e-12;
+        cubic = 0.2744;
+        offset_sigma = 6.8142e-03;
     endtask
 
     // a plain decimal or exponent number, nothing else

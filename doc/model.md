@@ -103,26 +103,28 @@ of at least 1 us, and the edges are interpolated linearly. The error is |fc_mode
 
 ## Results
 
-From `make model` on commit 40d1fbe, with section 1 extracted and the other blocks as xschem
-netlists. The fc figures are the transistor trim search and the model at the same code.
+From `make model` on commit 4c5e898 (the trim ladder with 16 fixed units), with section 1 extracted
+and the other blocks as xschem netlists. The fc figures are the transistor trim search and the model
+at the same code.
 
 | Corner | Code | gm unit (uS) | gout unit (uS) | C node 1 (pF) | C node 2 (pF) | Offset sigma (mV) | Cubic (1/V2) | fc transistors (MHz) | fc model (MHz) | fc error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 5.286 | 0.0459 | 7.247 | 7.228 | 4.95 | 0.285 | 1.98237 | 1.97627 | 0.31 |
-| ss | 14 | 5.989 | 0.0548 | 8.107 | 8.145 | 4.87 | 0.674 | 2.00453 | 1.99392 | 0.53 |
-| ff | 2 | 4.697 | 0.0394 | 6.446 | 6.373 | 5.00 | 0.127 | 1.98649 | 1.98319 | 0.17 |
+| tt | 9 | 5.378 | 0.0475 | 7.248 | 7.230 | 6.81 | 0.274 | 2.01665 | 2.0102 | 0.32 |
+| ss | 13 | 5.909 | 0.0533 | 8.107 | 8.140 | 6.70 | 0.654 | 1.97801 | 1.9677 | 0.52 |
+| ff | 2 | 4.689 | 0.0393 | 6.447 | 6.370 | 6.92 | 0.120 | 1.98276 | 1.9797 | 0.16 |
 
 The model reads 0.2 to 0.5 % low at every corner against the 3 % of the specification. The cubic and
 offset come from the unit at code 9, not at the chosen code, and the schematic units (pp_gm, pp_bias)
-are used for them.
+are used for them. The offset sigma rose from about 4.9 mV on the ladder of 18 fixed units (commit
+40d1fbe) to about 6.8 mV. Both are sigmas over 16 samples, whose own spread is about 18 %, and the
+cause of the rest was not traced.
 
-The signoff bench took 53 s at tt, 76 s at ss and 65 s at ff on one core each, and `signoff sim`
-adds about 30 s once for the extraction of section 1. `make model` took 3 min 15 s wall with -j 2,
-including `make core`, on a machine shared with other runs.
+On commit 40d1fbe the signoff bench took 53 s at tt, 76 s at ss and 65 s at ff on one core each, and
+`signoff sim` adds about 30 s once for the extraction of section 1. `make model` took 3 min 15 s wall
+with -j 2, including `make core`, on a machine shared with other runs.
 
-The records in runs/model.log (model, typical parameters, code 9) give an IM3 of -43.2 dBc with 70 mV
-tones, where the transistor im3 bench reads -42.1 dBc at tt. Image rejection falls from 35.6 dB
-without Gx mismatch to 33.4 dB at 2 % and 30.8 dB at 5 %.
+The records in runs/model.log (model, typical parameters, code 9) give an IM3 of -43.7 dBc with 70 mV
+tones. Image rejection falls from 35.5 dB without Gx mismatch to 33.2 dB at 2 % and 30.7 dB at 5 %.
 
 ## Planted fault
 
