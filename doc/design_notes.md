@@ -303,14 +303,19 @@ the cells at tt) is beyond the specification's 750 uA.
 
 ## Crossings on the final cells
 
-`make crossings` on the final cells, with section 1 extracted (runs/crossings.log), misses one row:
-IM3 at ss, -40 C, 1.71 V with low passives reads -31.97 dBc against the specification's -32 (code 0),
-where the same crossing read -32.88 dBc with section 1 as a schematic. ff, -40 C with low passives
-reads -33.4 dBc. Every other crossing figure holds: image rejection 34.8 dB or more, CMFB loop gain
-31.6 dB and phase margin 57.1 degrees or more, headroom 63 mV, start-up 2.11 us. The miss is listed in
-signoff/pending and not mended yet. The constant-gm bias scales the Gx cells' overdrive with gm over
-mobility, so cold, low passives is the IM3 corner; a larger degeneration T or a lower Gx swing are the
-levers, and each moves the noise row, which already misses.
+`make crossings` on the cells with section 1 drawn, and the ladder of 18 fixed units, missed one row:
+IM3 at ss, -40 C, 1.71 V with low passives read -31.97 dBc against the specification's -32 (code 0),
+where the same crossing read -32.88 dBc with section 1 as a schematic. The constant-gm bias scales the
+Gx cells' overdrive with gm over mobility, so cold, low passives is the IM3 corner, and with the trim
+at code 0 the filter ran 1 % below 2.00 MHz, with the least current.
+
+The ladder of 16 fixed units (attempt 1 of "Trim range: attempts" below) mends it. The search now
+picks code 1 there, 2.028 MHz, and IM3 reads -32.83 dBc (runs/crossings.log, section 1 extracted).
+The codes at the five crossings are 1, 8, 1, 2 and 14, so every crossing keeps a code to spare, with
+a largest fc step of 5.76 %. Image rejection is 34.98 dB or more, the CMFB loop gain 31.9 dB and its
+phase margin 57.3 degrees or more, the headroom 64 mV. The IM3 row and the two spare codes are now
+rows of signoff/crossings.toml, which CI runs. The attempts on the IM3 miss with the old ladder are
+kept under "IM3 at the cold crossing: attempts".
 
 ## Real-number model
 
@@ -373,16 +378,69 @@ is left.
 |---|---|---|---|---|---|---|---|
 | main | ss_cold_low | 0 | 0.36 | 1.9805 | 4.87 | 404 | 36.46 |
 | main | ff_cold | 1 | 0.52 | 2.0270 | 5.11 | 417 | 36.02 |
-| main | ss_hot_high | 15 | 15.3 | 1.9752 | 4.74 | 1033 | 34.85 |
+| main | ss_hot_high | 15 | 15.3 (fit) | 1.9752 | 4.74 | 1033 | 34.85 |
 | 1 | ss_cold_low | 1 | 0.52 | 2.0282 | 5.43 | 420 | 36.16 |
 | 1 | ff_cold | 1 | 0.66 | 2.0199 | 5.76 | 416 | 36.03 |
 | 1 | ss_hot_high | 14 | 14.39 | 1.9601 | 5.29 | 1018 | 34.98 |
 | 1 | tt | 9 | | 2.0166 | 5.57 | 677 | 35.73 |
+| 2 | ss_cold_low | 1 | 0.94 | 2.0032 | 6.14 | 411 | 36.28 |
+| 2 | ff_cold | 1 | 1.08 | 1.9948 | 6.13 | 407 | 36.13 |
+| 2 | ss_hot_high | 14 | 14.04 | 1.9960 | 5.99 | 1054 | 34.67 |
+| 2 | tt | 9 | | 2.0286 | 6.11 | 683 | 35.68 |
+| 3 | ss_cold_low | 1 | 0.81 | 2.0107 | 5.69 | 415 | 36.23 |
+| 3 | ff_cold | 1 | 1.28 | 1.9816 | 5.86 | 396 | 36.22 |
+| 3 | ss_hot_high | 14 | 14.00 | 2.0004 | 5.56 | 1086 | 34.44 |
+| 3 | tt | 9 | | 2.0238 | 5.78 | 681 | 35.70 |
 
 Attempt 1 keeps the ladder and shortens its fixed part from 18 to 16 units. Every unit grows by 1.071
 to recentre, which is r_s from 3.6 to 3.856 k in pp_gm and the bias unit from L = 1.86 to 2.07 um.
 gm and Rs move by the same factor, so T stays where it was. The fit predicted codes 1, 1 and 14 with
-a largest step of 5.76 %, and the runs (a1_cross, a1_tt) give exactly that. It meets the target, but
-only just: the target sits at c* of 0.52 and 0.66 on the cold side and 14.39 on the hot side, so a
-sample that needs half a code more than these would be trimmed at the end code again. F = 15 would give
-c* near 1 and 14 but a 6.1 % step, by the same fit.
+a largest step of 5.76 %, and the runs (a1_cross, a1_tt) give exactly that, so it meets the target.
+The target sits at c* of 0.52 and 0.66 on the cold side and 14.39 on the hot side. A sample is still
+trimmed to within half a step while its c* stays between -0.5 and 15.5, which leaves about one code
+(5 % of fc) for mismatch on each side. F = 15 would put c* near 1 and 14 but give a 6.1 % step, by the
+same fit.
+
+Attempt 2 starts again from main and keeps the series ladder, but moves the segment weights off 1, 2,
+4 and 8. With binary segments every odd code shorts the same LSB, so the fc steps near code 0 are
+smaller than they need to be, while the top step sets the limit. Segments of 1, 2.05, 4.25 and 8.7 units
+with 16 fixed units and every unit scaled by 1.050 let the lower codes reach further for the same top
+step. r_s is 3.776 k in pp_gm. In pp_bias a segment off the unit grid is made of the nearest number of
+devices, each lengthened to the segment's share (8.7 units as 9 devices of L = 1.91 um, for example),
+and the head and per-length values of res_high_po_0p69 moved to scripts/schematic_common.tcl so that
+both generators use them. The runs (a2_cross, a2_tt) give codes 1, 1 and 14 with the target at c* of
+0.94, 1.08 and 14.04, but steps of 6.14 % at ss_cold_low and 6.13 % at ff_cold, so it misses. The fit
+had predicted 5.87 %. A fit of 1/fc to the four bits separately shows why. The effective weights are
+1, 2.12, 4.46 and 9.19 at ss_cold_low (1, 2.06, 4.19 and 8.43 on main). A closed switch leaves about
+0.06 units in place of its segment, which explains all three ratios, so the LSB is effectively 6 %
+short against the MSB. The largest steps are therefore at codes 7 to 8 and 11 to 12, not at the top.
+
+Attempt 3 is built on attempt 2 and changes two things. The first is the untrimmed spread. The bias
+resistor moves to res_high_po_0p35 near the kit's minimum length (a unit is two devices of L = 0.52 um
+in parallel), so about half of every device is in its heads. In the kit's model the heads have no
+temperature coefficient and a process spread of 12.5 % against 14.8 % for the body, so the bias
+resistor, and gm with it, moves less between the cold, low and the hot, high crossings. The cells'
+ladders stay on long 0p69 pieces, so by the kit's model T rises by about 2 % from cold to hot. The second change sets the
+weights to 1, 2.05, 4.15 and 8.5 with every unit scaled by 1.057 (r_s 3.806 k), from a fit that
+includes the switch resistance found in attempt 2. The runs (a3_cross, a3_tt) give codes 1, 1 and 14
+with a largest step of 5.86 % (ff_cold, codes 13 to 14), so it meets the target. The target sits at
+c* of 0.81, 1.28 and 14.00. Against the fit without the 0p35 resistor the span between ss_cold_low and
+ss_hot_high shrank by 0.14 code (about 0.8 % of fc), less than the 1.2 % we had estimated from the
+kit's model, and the whole range came out 0.7 % low in fc. There are costs. Each 0p35 device is
+0.18 um2, so from the kit's mismatch coefficients the bias resistor's sigma at code 9 is about 0.9 %
+against 0.4 % on main (an estimate, no mismatch run was made). The supply current at ss_hot_high rose to
+1086 uA (1033 uA on main) and the passband gain there fell to -1.71 dB (-1.39 dB on main). At the
+other two crossings the search picks code 8 at tt, -40 C and code 3 at ff, 85 C, 1.71 V with steps of
+5.83 and 5.64 % (a3_cross2). IM3 (a3_im3) reads -32.66 dBc at ss_cold_low, now at code 1 and no
+longer past the specification's -32 (-31.97 dBc on main at code 0), and -32.40 dBc at ff_cold
+(-33.37 on main). Start-up (a3_startup, at the bench's default ramp) takes 1.80 us at ss_cold_low
+and 2.04 us at ss_hot_high.
+
+Attempts 1 and 3 leave a spare code at every crossing with the step under 6 %. We keep attempt 1,
+which changes only sizes, keeps the bias resistor on the long 0p69 pieces and its matching, and gives
+the better IM3 at the cold crossing (-32.83 dBc against -32.66). Neither leaves the
+2.00 MHz target strictly inside codes 1 to 14, which would take c* of at least 1 at ss_cold_low. By the
+fit that still needs a step of about 6.1 % with four series segments. Only the filter bench was run on
+these attempts, and im3 and bias_startup on attempt 3 at two crossings. The other benches (noise,
+offset, cmfb_loop) and the mismatch samples have not been rerun, and the operating point at ff_cold needed gmin and source stepping in
+attempts 1 to 3.
