@@ -444,3 +444,70 @@ fit that still needs a step of about 6.1 % with four series segments. Only the f
 these attempts, and im3 and bias_startup on attempt 3 at two crossings. The other benches (noise,
 offset, cmfb_loop) and the mismatch samples have not been rerun, and the operating point at ff_cold needed gmin and source stepping in
 attempts 1 to 3.
+
+## IM3 at the cold crossing: attempts
+
+These attempts were made on the ladder of 18 fixed units, before the trim change that mended the
+miss (see "Crossings on the final cells"), and none of them is in the design. "Present" below means
+those cells. The crossing ss, -40 C, 1.71 V with low passives (ss_cold_low) read -31.97 dBc against
+the specification's -32 dBc with section 1 extracted. The constant-gm bias fixes gm, and with it the current
+that centres fc, so the pair overdrive Vov = 2 I / gm is smallest where the mobility is highest. Each
+attempt raises Vov or the degeneration and pays for it in current, and the noise row at ss, 85 C is
+the one that resists. Every figure below is from `signoff sim` with section 1 extracted after
+`make core` on that attempt's cells and the other cells as schematics. Runs b are the present cells
+rerun the same way, and the ff_cold figure of the present cells comes from runs/crossings.log.
+
+| Figure (bench, corner) | Present (b) | Attempt 1 (a1) | Attempt 2 (a2) | Attempt 3 (a3d) |
+|---|---|---|---|---|
+| im3_dbc, crossings, ss_cold_low (code) | -31.97 (0) | -33.16 (0) | -34.73 (1) | -32.12 (1) |
+| im3_dbc, crossings, ff_cold (code) | -33.4 (0) | -34.55 (0) | -35.02 (1) | -33.20 (1) |
+| im3_dbc, ss at -40 C / 85 C | -37.39 / -48.39 | -38.85 / -50.41 | -39.19 / -46.56 | -37.55 / -46.06 |
+| sat_margin_mv, ss at -40 C / 85 C | 171.9 / 63.4 | 150.1 / 37.0 | 169.4 / 58.7 | 179.2 / 66.1 |
+| filter, tt: code, fc_mhz | 9, 1.982 | 9, 1.984 | 9, 1.972 | 9, 1.963 |
+| filter, tt: irr_db, gain_db | 35.90, -0.26 | 35.87, -0.28 | 35.85, -0.35 | 36.49, +0.23 |
+| filter, tt: idd_ua | 656.5 | 701.0 | 698.2 | 698.1 |
+| filter, crossings, ss_hot_high: code, fc_mhz | 15, 1.975 | 15, 1.974 | 15, 1.967 | 15, 1.961 |
+| filter, crossings, ss_hot_high: irr_db, gain_db | 34.85, -1.39 | 34.78, -1.48 | 34.36, -1.93 | 34.93, -1.40 |
+| noise_uvrms, ss at 85 C | 195.9 | 200.7 | 204.2 | 195.2 |
+
+Attempt 1 lowers the pair W/L and raises the tail mirror. The pair goes to W 1.2, L 2.6 (W/L 1.083
+times smaller than the bias core at the same area), the tails to W 2.17 and the loads to W 8.67, so
+the cells carry 1.083 I_t with the same gm and 8 % more overdrive. IM3 is met with 1.2 dB to spare,
+but the noise rises to 200.7 uVrms and the supply current by 45 uA, so the attempt fails the noise
+constraint. The headroom at ss, 85 C falls from 63 to 37 mV, probably because the vcm replica still
+copies a tail at I_t and does not follow the larger pair Vgs.
+
+Attempt 2 raises the degeneration at the same G. The ladder unit r_s goes from 3.6 to 3.73 kOhm and
+the bias resistor unit from 1.86 to 1.75 um of res_high_po_0p69 (about 4 % less resistance), so gm
+rises by about 4 %, T from 1.00 to about 1.08 and the current by about 8 % at every code. IM3 is met
+with 2.7 dB to spare and the cold crossing now leaves code 0 free, but the noise rises to 204.2 uVrms.
+The output noise (the input-referred figure times the gain) falls slightly. The extra current raises the output conductance on the nodes at
+ss, 85 C, code 15, so the passband gain there falls by 0.54 dB, and the input-referred noise rises
+with it.
+
+Attempt 3 builds on attempt 2 and spends most of its IM3 margin on noise. The pairs go to W 1.75,
+L 3.5 (the W/L of the bias core at 2.5 times its area), which lowers their flicker noise and output
+conductance, so the gain at ss, 85 C returns to -1.40 dB and the noise to 195.2 uVrms. The higher gain
+cold costs 2.6 dB of IM3 at ss_cold_low, where the row is now met by 0.12 dB. The passband gain
+rises with it: +0.48 dB in the filter bench at ss (a3d_filter_ss) and +0.73 and +0.92 dB at ff_cold and ss_cold_low (a3d_filter_cold, +0.10 and
++0.32 dB in runs/crossings.log), against the specification's +1 dB. Eight mismatch samples at tt
+(a3d_filter_tt_mc) read 689.9 to 741.0 uA, mean 710.0 uA and sigma 21.0 uA, so mean + 3 sigma is
+about 773 uA. The same samples of the present cells (b_filter_tt_mc) read 639.7 to 662.5 uA with
+a sigma of 7.8 uA, all at code 9. With attempt 3 the nominal fc at tt sits at 1.963 MHz, so mismatch
+moves some samples to code 10 and about 35 uA more (sigma of the code 0.52). Other steps on top of
+attempt 2 were dropped (noise at ss, 85 C and im3 at ss_cold_low, extracted section 1):
+
+| Step on attempt 2 | noise_uvrms | im3_dbc at ss_cold_low |
+|---|---|---|
+| loads W 10, L 5, bias copies M8 and MQ the same size (run a3) | 201.6 | -34.53 |
+| loads W 12, L 6, bias copies the same size (a3b) | 200.8 | not run |
+| vcm divider 13:23 instead of 13:22 (a3c, headroom 44.5 mV at ss, 85 C) | 201.1 | not run |
+| pairs W 1.75, L 3.5 and divider 13:23 (a3e) | 192.4 | -30.77 |
+
+A lower vcm helps the loads at ss, 85 C but costs IM3 cold, so the divider stays at 13:22.
+
+None of the three attempts meets the IM3 row together with every constraint. Attempts 1 and 2 miss
+the noise. Attempt 3 meets IM3, noise, headroom, fc and image rejection, but the IM3 and the gain at
+ss_cold_low are within 0.12 and 0.08 dB of their limits, and the supply current no longer leaves room
+for mismatch, because the trim at tt now falls between codes 9 and 10. Every attempt costs about 42
+to 45 uA at tt, which is most of the room below 750 uA.
