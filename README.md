@@ -116,9 +116,10 @@ the passband gain and the supply current. Test everything, as CI does:
 
 `make test` runs the project's own tests (known-answer tests of every measurement, and the make
 targets' checks) and then `signoff run` on every configuration in signoff/: phonepolyphase.toml (the
-whole filter at the corners, with section 1 extracted), core.toml (section 1 drawn: DRC, LVS,
-extraction and its own bench) and crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with high
-passives). Other targets:
+whole filter at the corners with section 1 extracted, the model against the transistors, and the
+sequencer's bench, reset test and flow), core.toml (section 1 drawn: DRC, LVS, extraction and its own
+bench) and crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with high passives, and IM3 and the spare
+trim codes at the cold and hot crossings). Other targets:
 
 | Target | What it does |
 |---|---|
@@ -128,6 +129,14 @@ passives). Other targets:
 | `make crossings` | every bench at the crossings of the ranges, kept in runs/crossings.log |
 | `make noise-breakdown CORNER=ss TEMP=85` | the output noise power by device group and by section (schematic, section 1 without its wiring) |
 | `make mc-long MC_SAMPLES=100 MC_CORES=3` | filter and offset over 100 mismatch samples at tt and ss, kept in runs/mc_long.log |
+| `make model` | block benches at tt, ss and ff (unit gm and output conductance at every code, node capacitance, unit offset and cubic term), one parameter file a corner in build/model, and the model's centre frequency against the transistors (doc/model.md) |
+| `make model-records` | the model's long records from the typical parameters: IM3 against tone level, image rejection against Gx mismatch, a two-tone spectrum, kept in runs/model.log |
+| `make venv` | the Python environment with cocotb in build/venv |
+| `make sequencer` | the sequencer's cocotb bench around the model and its reset test, in Icarus (doc/sequencer.md) |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, with setup and hold slack at the slow and fast corners and the router's violations |
+| `make testmode` | the sequencer in Icarus (ngspice d_cosim) steps the transistor filter through its three modes at tt, kept in runs/testmode.log |
+| `make testmode-faults` | the same with each mode pin held in turn, kept in runs/testmode_faults.log; each run must be refused |
+| `make datasheet` | the curves of doc/datasheet.md, simulated at tt and ss or read from the kept runs, plotted with gnuplot |
 
 A corner or kit that does not exist stops make with a message (`make sim CORNER=nokit`).
 
@@ -148,6 +157,11 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 | KLayout | the kit's DRC deck, through signoff, and the picture of the layout |
 | SKY130 (sky130A under PDK_ROOT) | nfet_01v8, pfet_01v8, res_high_po (0p35 and 0p69) and cap_mim_m3_1 |
 | tclsh 8.6 with tcltest | the generators, the measurement scripts and the tests |
+| Icarus Verilog 13 | the model, the sequencer's bench and reset test, and the sequencer inside ngspice (d_cosim) |
+| Verilator 5 | the model, in the project's tests |
+| cocotb 2.1.0 (PyPI, in build/venv) | the sequencer's self-checking bench |
+| Yosys and OpenROAD (OpenROAD-flow-scripts under FLOW_HOME) | the sequencer's stock flow on sky130hd |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's curves, outside CI |
 | GNU make | the targets above |
 
 ## Run time
