@@ -57,50 +57,49 @@ extracted figures.
 
 ## Results
 
-Every figure below comes from the clean CI run of commit e81ca1c (`.ci/run` in a fresh clone, which
-runs `signoff run` on each configuration). Section 1 is simulated from its extracted layout (Magic,
-capacitance only); section 2, the bias, the test switches and the test mux from their xschem netlists
-with estimated wire loads. signoff words every row "met on the schematic" because some cells are
-schematics. Worst means the worst corner, temperature, ramp or mismatch sample that the row names.
+The trim ladder moved from 18 to 16 fixed units (every unit 1.071 times longer) after the last clean
+CI run (commit e81ca1c), so that every crossing keeps a spare trim code. The figures below come from
+runs made on the present cells with section 1 extracted (Magic, capacitance only) and section 2, the
+bias, the switches and the test mux as xschem netlists with estimated wire loads. "corners" is
+`make corners` (runs/corners.log, no mismatch), "crossings" `make crossings` (runs/crossings.log),
+"model" `make model` (doc/model.md), "testmode" `make testmode` (runs/testmode.log). The rows with
+mismatch samples were last judged in the CI run of e81ca1c on the old ladder, and their figures are
+given from that run, marked e81ca1c. The whole of CI was started on commit 0691f56, and its figures
+are not in this table.
 
-| Row | Limit | Worst | Where | Typical (tt) |
-|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.9 dB | tt | 35.9 dB |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.9 dB | ss, sample 9 | 35.0 dB (sample 9) |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.50 dB (lowest), -0.05 dB (highest) | ff, ss | -0.26 dB |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.982 MHz | tt (code 9) | 1.982 MHz (code 9) |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.7 mV | ff, sample 11 | |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 196 uVrms (missed) | ss, 85 C (code 15) | |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -37.4 dBc | ss | -42.1 dBc |
-| Headroom of pairs and tails | at least 0 mV | 63 mV | ss, 85 C | |
-| Supply current | at most 750 uA | 656 uA | tt | 656 uA |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.047 dB | tt, sample 5 | |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 40.1 dB | ff | 41.4 dB |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.0 deg | ss | 60.5 deg |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 2.23 us | ss, 1 us ramp | 1.93 us |
-| CMFB loop gain, ss, 85 C, 1.71 V, high passives (crossings.toml) | at least 30 dB | 31.6 dB | that crossing | |
-| CMFB phase margin, the same crossing (crossings.toml) | at least 45 deg | 57.1 deg | that crossing | |
-| Pole of node 1 alone at code 9 (core.toml) | 1.53 to 2.69 MHz | 1.615 MHz | ss | |
+| Row | Limit | Worst | Where | Typical (tt) | Run |
+|---|---|---|---|---|---|
+| Image rejection, no mismatch | at least 28 dB | 35.57 dB | ff | 35.73 dB | corners |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.9 dB | ss, sample 9 | | e81ca1c |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.52 dB, -0.03 dB | ff, ss | -0.28 dB | corners |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.978 MHz | ss (code 13) | 2.017 MHz (code 9) | corners |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.7 mV | ff, sample 11 | | e81ca1c |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 195.9 uVrms (missed) | ss, 85 C (code 14) | | corners |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -37.0 dBc | ss | -42.7 dBc | corners |
+| Headroom of pairs and tails | at least 0 mV | 64.1 mV | ss, 85 C | | corners |
+| Supply current | at most 750 uA | 676.9 uA | tt | 676.9 uA | corners |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.047 dB | tt, sample 5 | | e81ca1c |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 40.1 dB | ff | 41.2 dB | corners |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.2 deg | tt | 60.2 deg | corners |
+| Model centre frequency against the transistors | within 3 % | 0.52 % | ss | 0.32 % | model |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | sequencer bench (model, tt) |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | make flow |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | make flow |
+| IM3 at ss, -40 C, 1.71 V, low passives (crossings.toml) | at most -32 dBc | -32.83 dBc (code 1) | that crossing | | crossings |
+| Spare trim code at the cold and hot crossings (crossings.toml) | codes 1 to 14 | 1 and 14 | ss cold low, ss hot high | | crossings |
+| CMFB loop gain and phase margin at ss, 85 C, high passives (crossings.toml) | 30 dB, 45 deg | 31.9 dB, 57.3 deg | that crossing | | crossings |
+| Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.28 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode |
 
-Section 1 as drawn passes Magic's full DRC, the kit's KLayout deck and netgen LVS, and is
-2242.6 um x 441.6 um (990 300 um2). The supply current over mismatch comes from `make mc-long`
-(runs/mc_long.log, 100 samples a corner, run on the cells before section 1 was drawn, schematic with
-estimated wire loads): 654.8 uA mean and 9.8 uA sigma at tt, so mean plus 3 sigma is 684 uA against the
-750 uA limit. Image rejection over those samples is 34.8 dB at worst at tt and 34.4 dB at ss, and the
-offset 5.2 mV at worst.
-
-The noise row is missed after three recorded attempts (doc/design_notes.md, Noise) and stands in
-signoff/pending with its analysis: the noise factor is 6.4 against the 3.8 that the row needs, and the
-larger C and G that would meet it cost about 1.7 times the cell current, beyond the supply limit. The
-trim range has no code to spare at three crossings, which a ladder with R linear in code cannot give
-within a 6 % step (pending row trim_range). The section-1 row of core.toml is judged with the bias and
-section 2's coupling cells as schematics and stands in pending until they are drawn, as does the
-planted layout fault that LVS no longer sees at an even count of grounded pairs. At the crossings of the ranges
-(`make crossings`, runs/crossings.log, outside CI) IM3 at ss, -40 C with low passives reads -31.97 dBc
-against -32, a miss by 0.03 dB that is listed in signoff/pending too. The model, the test
-sequencer and the make targets model and testmode are not built yet, so their rows are not measured.
-Each configuration ends SIGNOFF OPEN or PASS: every failure is on the pending list, and nothing is
-signed off.
+The sequencer figures come from the runs of its own bench and flow (doc/sequencer.md). The model
+figures are the model against the transistor trim search at the same code. The noise row is missed
+after three recorded attempts (doc/design_notes.md, Noise) and stands in signoff/pending with its
+analysis: the noise factor is 6.4 against the 3.8 that the row needs, and the larger C and G that
+would meet it cost about 1.7 times the cell current, beyond the supply limit. The section-1 row of
+core.toml is judged with the bias and section 2's coupling cells as schematics and stays in pending
+until they are drawn. The planted layout fault that LVS no longer sees at an even count of grounded
+pairs is a listed miss. `make mc-long` (runs/mc_long.log) was run on the cells before section 1 was
+drawn and before the ladder change, and has not been rerun. Each configuration ends SIGNOFF OPEN or
+PASS when every failure is on the pending list, and nothing is signed off.
 
 ## Use
 
@@ -171,8 +170,14 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 | `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs, section 1 extracted) | 26.0 min wall for its rows |
 | `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench and two layout faults) | about 3 min |
 | `signoff run signoff/crossings.toml` (one cmfb_loop run) | 2 min |
-| `.ci/run` on 8 cores, from a fresh clone with an empty HOME | 30.8 min wall, 198 min of CPU |
+| `.ci/run` on 8 cores, from a fresh clone with an empty HOME (commit e81ca1c, before the model and the sequencer) | 30.8 min wall, 198 min of CPU |
 | `make mc-long` with 4 cores (400 runs), on a machine shared with other runs | about 37 min |
+| `signoff sim ... model` at one corner (block benches, trim search, model in Icarus) | 53 to 76 s on one core (commit 40d1fbe) |
+| the sequencer bench (cocotb, mostly the hold of 65535) and reset test | 3.6 min on one core |
+| `make flow` | 1.6 to 1.8 min on 2 cores |
+| `make testmode` | about 12 min on one core |
+| `make testmode-faults` (three runs) | about 30 min |
+| `make datasheet` with -j 2 | about 5 min |
 
 Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches,
 each of which searches all 16 trim codes before its own analysis. The extracted section 1 holds 760

@@ -70,12 +70,11 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 
 ## Electrical characteristics
 
-Every transistor figure below comes from the clean CI run of commit e81ca1c (`.ci/run` in a fresh
-clone, which runs `signoff run` on each configuration). In that run section 1 is simulated from its
-extracted layout (Magic, capacitance only) and section 2, the bias, the switches and the test mux from
-their schematics with estimated wire loads. We write "extracted" for that mix in the View column, and
-"schematic" where the bench holds no part of section 1. The filter chooses its trim code at every
-corner and mismatch sample, as production test would, and the figures are taken at that code.
+The transistor figures in the first part of the table come from the clean CI run of commit e81ca1c,
+made on the trim ladder of 18 fixed units. The ladder now has 16 fixed units, and the README's
+results table gives the figures of the present cells from make corners and make crossings (no
+mismatch). Section 1 is simulated from its extracted layout (Magic, capacitance only) and section 2,
+the bias, the switches and the test mux from their schematics with estimated wire loads.
 
 | Row | Limit | Typical | Worst | Where (worst) | View |
 |---|---|---|---|---|---|
@@ -94,15 +93,15 @@ corner and mismatch sample, as production test would, and the figures are taken 
 | Bias start-up, 1 us and 100 us ramps | at most 5 us | 1.93 us | 2.23 us | ss, 1 us ramp | schematic |
 | CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.6 dB | that crossing | extracted |
 | CMFB phase margin at the same crossing | at least 45 deg | | 57.1 deg | that crossing | extracted |
-| Model centre frequency against the transistors | within 3 % | not measured yet | not measured yet | | model |
-| Sequencer bench failures | 0 | not measured yet | not measured yet | | |
-| Unknown sequencer outputs after reset | 0 | not measured yet | not measured yet | | |
-| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | not measured yet | not measured yet | | |
-| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | not measured yet | not measured yet | | |
-| Routing and DRC violations of the sequencer | 0 | not measured yet | not measured yet | | |
-| Test mode, passband gain in the normal strobe | -4 to 1 dB | not measured yet | | | extracted |
-| Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | not measured yet | | | extracted |
-| Test mode, offset in the shorted-input strobe | at most 15 mV | not measured yet | | | extracted |
+| Model centre frequency against the transistors | within 3 % | 0.32 % | 0.52 % | ss (make model, commit 4c5e898) | model against extracted |
+| Sequencer bench failures | 0 | 0 | 0 | sequencer bench around the model | model |
+| Unknown sequencer outputs after reset | 0 | 0 | 0 | reset test, Icarus | RTL |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 13.599 ns (fast) | 8.337 ns | slow (make flow) | routed |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.776 ns (slow) | 0.105 ns | fast (make flow) | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | 0 | make flow | routed |
+| Test mode, passband gain in the normal strobe | -4 to 1 dB | -0.28 dB | | tt, code 9 (make testmode) | extracted |
+| Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | 0.005 dB | | tt, code 9 (make testmode) | extracted |
+| Test mode, offset in the shorted-input strobe, no mismatch | at most 15 mV | 0.00001 mV | | tt, code 9 (make testmode) | extracted |
 
 The longer mismatch run (`make mc-long`, runs/mc_long.log, 100 samples at tt and at ss, schematic
 with estimated wire loads, run before section 1 was drawn) gives a supply current of 654.8 uA mean and
