@@ -122,8 +122,8 @@ the image side. The passband sits at +2 MHz and the image at -2 MHz lies about 3
 
 ![Trim](pp_trim.png)
 
-Centre frequency at every trim code at the three corners, read from runs/corners.log (`make corners`,
-schematic with estimated wire loads, before section 1 was drawn). The grey band is the 1.90 to
+Centre frequency at every trim code at the three corners, read from runs/corners.log (`make corners`
+on the ladder of 16 fixed units, section 1 extracted, the other cells schematic). The grey band is the 1.90 to
 2.10 MHz window. Each corner has codes inside it: 9 at tt, 13 at ss and 2 at ff in that run.
 
 ![Image rejection](pp_image_rejection.png)
