@@ -10,8 +10,8 @@ array set parameter {
     rl 2.07  rw 0.69
     sw 20
     suw 0.42  sul 4  dtw 2  dtl 0.5  injw 4  injl 0.5
-    nn 4  np 7  sinkw 2.10
-    kick 1  mjw 0.5  mjl 8  mkw 1
+    nn 2  np 2  sinkw 2.10
+    kick 1  mjw 0.5  mjl 8  mkw 1  mkl 1
     nc 2  ncp 2  ra 13  rb 22  dl 61  dw 0.35  cw 10
 }
 foreach argument $argv {
@@ -156,7 +156,7 @@ if {$kick} {
     fet nfet_01v8 MJ 1800 1020 $mjw $mjl 1 kj vbn vss vss "small sink, so kj goes high well before vbp settles"
     fet pfet_01v8 MI1 2300 900 0.42 0.5 1 kg kj vdd vdd "inverter"
     fet nfet_01v8 MI2 2300 1020 0.42 0.5 1 kg kj vss vss "inverter"
-    fet nfet_01v8 MK 2300 1140 $mkw 0.5 1 vbp kg vss vss "pulls vbp down from vdd at power-up, then off"
+    fet nfet_01v8 MK 2300 1140 $mkw $mkl 1 vbp kg vss vss "pulls vbp down from vdd at power-up, then off"
 }
 
 # vcm

@@ -317,7 +317,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1300 20 0 0 {name=M5
 L=8
 W=16
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -331,12 +331,12 @@ C {lab_pin.sym} 1320 50 0 1 {name=l75 lab=vbn}
 C {lab_pin.sym} 1320 -10 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 1280 20 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 1320 20 0 1 {name=l78 lab=vdd}
-T {4 I_t} 1360 0 0 0 0.2 0.2 {}
+T {2 I_t} 1360 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 180 0 0 {name=M6
 L=4
 W=2
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -350,13 +350,13 @@ C {lab_pin.sym} 1320 150 0 1 {name=l79 lab=vbn}
 C {lab_pin.sym} 1320 210 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1280 180 0 0 {name=l81 lab=vbn}
 C {lab_pin.sym} 1320 180 0 1 {name=l82 lab=vss}
-T {tail device copies at 4 I_t, to charge the heavy tail gate load quickly} 1360 160 0 0 0.2 0.2 {}
+T {tail device copies at 2 I_t, to charge the heavy tail gate load quickly} 1360 160 0 0 0.2 0.2 {}
 T {vbp} 1700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M7
 L=4
 W=2.10
 nf=1
-mult=7
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -375,7 +375,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 20 0 0 {name=M8
 L=4
 W=8
 nf=1
-mult=7
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -468,7 +468,7 @@ C {lab_pin.sym} 2280 1020 0 0 {name=l105 lab=kj}
 C {lab_pin.sym} 2320 1020 0 1 {name=l106 lab=vss}
 T {inverter} 2360 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1140 0 0 {name=MK
-L=0.5
+L=1
 W=1
 nf=1
 mult=1
