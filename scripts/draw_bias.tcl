@@ -143,12 +143,12 @@ fet nfet_01v8 MS3 800 260 $injw $injl 1 nd su vss vss "pulls the PMOS gates down
 # vbn
 note 1200 -100 "vbn" 0.3
 fet pfet_01v8 M5 1300 20 $pw $pl $nn vbn nd vdd vdd "$nn I_t"
-fet nfet_01v8 M6 1300 180 2 4 $nn vbn vbn vss vss "tail device copies at $nn I_t, to charge the heavy tail gate load quickly"
+fet nfet_01v8 M6 1300 180 2 4 $nn vbn vbn vss vss "tail device copies at $nn I_t"
 
 # vbp
 note 1700 -100 "vbp" 0.3
 fet nfet_01v8 M7 1800 180 $sinkw 4 $np vbp vbn vss vss "W $sinkw against 2, so the loads carry 1.07 I_t with their drains at vcm"
-fet pfet_01v8 M8 1800 20 8 4 $np vbp vbp vdd vdd "load device copies, drive for about 40 pF of load gates"
+fet pfet_01v8 M8 1800 20 8 4 $np vbp vbp vdd vdd "load device copies for about 40 pF of load gates, slewed by the kick below"
 
 if {$kick} {
     note 1700 800 "vbp slew boost" 0.3
@@ -156,7 +156,7 @@ if {$kick} {
     fet nfet_01v8 MJ 1800 1020 $mjw $mjl 1 kj vbn vss vss "small sink, so kj goes high well before vbp settles"
     fet pfet_01v8 MI1 2300 900 0.42 0.5 1 kg kj vdd vdd "inverter"
     fet nfet_01v8 MI2 2300 1020 0.42 0.5 1 kg kj vss vss "inverter"
-    fet nfet_01v8 MK 2300 1140 $mkw $mkl 1 vbp kg vss vss "pulls vbp down from vdd at power-up, then off"
+    fet nfet_01v8 MK 2300 1140 $mkw $mkl 1 vbp kg vss vss "pulls vbp down at power-up, then off; L $mkl keeps its undershoot small for the 2 I_t copies"
 }
 
 # vcm

@@ -350,7 +350,7 @@ C {lab_pin.sym} 1320 150 0 1 {name=l79 lab=vbn}
 C {lab_pin.sym} 1320 210 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1280 180 0 0 {name=l81 lab=vbn}
 C {lab_pin.sym} 1320 180 0 1 {name=l82 lab=vss}
-T {tail device copies at 2 I_t, to charge the heavy tail gate load quickly} 1360 160 0 0 0.2 0.2 {}
+T {tail device copies at 2 I_t} 1360 160 0 0 0.2 0.2 {}
 T {vbp} 1700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M7
 L=4
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1820 50 0 1 {name=l87 lab=vbp}
 C {lab_pin.sym} 1820 -10 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 1780 20 0 0 {name=l89 lab=vbp}
 C {lab_pin.sym} 1820 20 0 1 {name=l90 lab=vdd}
-T {load device copies, drive for about 40 pF of load gates} 1860 0 0 0 0.2 0.2 {}
+T {load device copies for about 40 pF of load gates, slewed by the kick below} 1860 0 0 0 0.2 0.2 {}
 T {vbp slew boost} 1700 800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=MQ
 L=4
@@ -485,7 +485,7 @@ C {lab_pin.sym} 2320 1110 0 1 {name=l107 lab=vbp}
 C {lab_pin.sym} 2320 1170 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 2280 1140 0 0 {name=l109 lab=kg}
 C {lab_pin.sym} 2320 1140 0 1 {name=l110 lab=vss}
-T {pulls vbp down from vdd at power-up, then off} 2360 1120 0 0 0.2 0.2 {}
+T {pulls vbp down at power-up, then off; L 1 keeps its undershoot small for the 2 I_t copies} 2360 1120 0 0 0.2 0.2 {}
 T {vcm} 2200 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 20 0 0 {name=M9
 L=8
