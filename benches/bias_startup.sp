@@ -1,6 +1,12 @@
-pp_bias start-up from a supply ramp
+pp_bias start-up from a supply ramp, at trim codes 0 and 15
 .param tramp=1u
 .param tsettle=15u
+.param trim_code=0
+
+* filter loads: the tails on vbn and the PMOS loads on vbp
+.param tail_w=2 tail_l=4 tail_count=220
+.param load_w=8 load_l=4 load_count=210
+.csparam tail_count={tail_count} load_count={load_count}
 
 * separate supplies for the bias and for each load, one ramp for all
 * The dc value serves the operating point of the started state, the ramp the transient.
@@ -8,12 +14,24 @@ vbias vddb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vloadn vddn 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vloadp vddp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* code 9: trim0 and trim3 high
-xbias vddb 0 0 vddb vbn vbp vcm vddb 0 pp_bias
+* trim pins, logic levels that ramp with the supply
+vtrim0 trim0 0 dc {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
++ pwl(0 0 {tramp} {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))})
+vtrim1 trim1 0 dc {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
++ pwl(0 0 {tramp} {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))})
+vtrim2 trim2 0 dc {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
++ pwl(0 0 {tramp} {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))})
+vtrim3 trim3 0 dc {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
++ pwl(0 0 {tramp} {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))})
 
-* filter loads: 220 tails on vbn, 210 PMOS loads on vbp, vcm decoupling
-xtails vddn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=220 m=220
-xloads 0 vbp vddp vddp sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=210 m=210
+xbias trim0 trim1 trim2 trim3 vbn vbp vcm vddb 0 pp_bias
+
+xtails vddn vbn 0 0 sky130_fd_pr__nfet_01v8 L={tail_l} W={tail_w} nf=1 ad={0.29*tail_w} as={0.29*tail_w}
++ pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)} nrd={0.29/tail_w} nrs={0.29/tail_w} sa=0 sb=0 sd=0
++ mult={tail_count} m={tail_count}
+xloads 0 vbp vddp vddp sky130_fd_pr__pfet_01v8 L={load_l} W={load_w} nf=1 ad={0.29*load_w} as={0.29*load_w}
++ pd={2*(load_w+0.29)} ps={2*(load_w+0.29)} nrd={0.29/load_w} nrs={0.29/load_w} sa=0 sb=0 sd=0
++ mult={load_count} m={load_count}
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 
 * estimated wiring of the bias nets across the filter
@@ -28,48 +46,52 @@ cw_vcm vcm 0 0.2p
 * other solution than all nodes at 0 V
 .nodeset v(xbias.ng)=0.78 v(xbias.nd)=0.43 v(vbn)=0.76 v(vbp)=0.42 v(vcm)=1.19
 
+* results kept in the constant plot across both codes
 .control
-* the started state at this corner, kept in the constant plot for the start-up measurement
-let ref_in = 0
-let ref_ip = 0
-let ref_vbn = 0
-let ref_vbp = 0
-op
-let ref_in = i(vloadn)
-let ref_ip = i(vloadp)
-let ref_vbn = v(vbn)
-let ref_vbp = v(vbp)
-set startup_reference
-let ref_tail_ua = -ref_in/220*1e6
-echo "started_tail_ua = $&ref_tail_ua"
-echo "started_vbn_v = $&ref_vbn"
-echo "started_vbp_v = $&ref_vbp"
-
-* the design's tail current is a few uA at every corner; a reference near zero is the dead state
-if ref_tail_ua < 0.5
-  echo "Error: the operating point of the bias is not its started state"
-  quit 1
-end
-
+let startup_worst = -1
+let startup_codes = 0
+let startup_code_count = 2
 save time v(vddb) v(vbn) v(vbp) v(vcm) i(vbias) i(vloadn) i(vloadp)
-run
 .endc
-.include benches/lib/startup.ctl
+
+* The two code blocks below must stay alike.
 .control
-let ituu = -in_final/220*1e6
-let ipu = -ip_final/210*1e6
-let iddu = -idd_final*1e6
-let vbnf = v(vbn)[length(time)-1]
-let vbpf = v(vbp)[length(time)-1]
-let vcmf = v(vcm)[length(time)-1]
-echo "startup_us = $&startup"
-echo "startup_vbn_us = $&startn"
-echo "startup_vbp_us = $&startp"
-echo "vbn_v = $&vbnf"
-echo "vbp_v = $&vbpf"
-echo "vcm_v = $&vcmf"
-echo "it_load_ua = $&ituu"
-echo "ip_load_ua = $&ipu"
-echo "idd_bias_ua = $&iddu"
+set startup_code = 0
 .endc
+.include benches/lib/bias_startup_run.ctl
+.include benches/lib/startup.ctl
+.include benches/lib/startup_worst.ctl
+.control
+let tail_ua = -in_final/tail_count*1e6
+let load_ua = -ip_final/load_count*1e6
+let bias_ua = -idd_final*1e6
+let vcm_end = v(vcm)[length(time)-1]
+echo "vbn_v_code$startup_code = $&vbn_final"
+echo "vbp_v_code$startup_code = $&vbp_final"
+echo "vcm_v_code$startup_code = $&vcm_end"
+echo "tail_ua_code$startup_code = $&tail_ua"
+echo "load_ua_code$startup_code = $&load_ua"
+echo "idd_bias_ua_code$startup_code = $&bias_ua"
+.endc
+
+.control
+set startup_code = 15
+.endc
+.include benches/lib/bias_startup_run.ctl
+.include benches/lib/startup.ctl
+.include benches/lib/startup_worst.ctl
+.control
+let tail_ua = -in_final/tail_count*1e6
+let load_ua = -ip_final/load_count*1e6
+let bias_ua = -idd_final*1e6
+let vcm_end = v(vcm)[length(time)-1]
+echo "vbn_v_code$startup_code = $&vbn_final"
+echo "vbp_v_code$startup_code = $&vbp_final"
+echo "vcm_v_code$startup_code = $&vcm_end"
+echo "tail_ua_code$startup_code = $&tail_ua"
+echo "load_ua_code$startup_code = $&load_ua"
+echo "idd_bias_ua_code$startup_code = $&bias_ua"
+.endc
+
+.include benches/lib/startup_report.ctl
 .end

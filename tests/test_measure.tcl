@@ -432,6 +432,37 @@ test startup-8 {a deck that gives no started state fails} -body {
     list [expr {$code != 0}] [string match "*no started state given*" $output]
 } -result {1 1}
 
+test startup-9 {the worse of two codes is reported, code 0 slower} -body {
+    lassign [spice startup_codes.sp] code output
+    list $code [expr {abs([figure $output startup_us] - [startup_expected 1.0]) < 0.02}] \
+        [expr {abs([figure $output startup_us_code15] - [startup_expected 0.5]) < 0.02}]
+} -result {0 1 1}
+
+test startup-10 {the worse of two codes is reported, code 15 slower} -body {
+    lassign [spice startup_codes.sp {"tau_code0=1u tau_code15=0.5u" "tau_code0=0.5u tau_code15=1u"}] code output
+    list $code [expr {abs([figure $output startup_us] - [startup_expected 1.0]) < 0.02}] \
+        [expr {abs([figure $output startup_us_code0] - [startup_expected 0.5]) < 0.02}]
+} -result {0 1 1}
+
+test startup-11 {a code that never starts is the worse, at either code} -body {
+    lassign [spice startup_codes.sp {"step_code15=1" "step_code15=2u"}] code late
+    lassign [spice startup_codes.sp {"step_code0=1" "step_code0=2u"}] code early
+    list [figure $late startup_us] [figure $early startup_us]
+} -result {11.05 11.05}
+
+test startup-12 {a code without its start-up time fails} -body {
+    lassign [spice startup_codes.sp {"alterparam trim_code=15\nreset\nrun\n.endc\n.include benches/lib/startup.ctl"
+        "alterparam trim_code=15\nreset\nrun\n.endc"}] code output
+    list [expr {$code != 0}] [string match "*no start-up time at code 15*" $output] \
+        [regexp -line {^startup_us = } $output]
+} -result {1 1 0}
+
+test startup-13 {a deck that times one code of two fails} -body {
+    lassign [spice startup_codes.sp {".control\nset startup_code = 15\nalterparam trim_code=15\nreset\nrun\n.endc\n.include benches/lib/startup.ctl\n.include benches/lib/startup_worst.ctl" ""}] code output
+    list [expr {$code != 0}] [string match "*timed at 1 codes of 2*" $output] \
+        [regexp -line {^startup_us = } $output]
+} -result {1 1 0}
+
 proc noise_expected {} {
     set e2 [expr {4 * 1.380649e-23 * 300.15 * 1e3}]
     set a 0.5
