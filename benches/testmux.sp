@@ -6,6 +6,7 @@ vsel0 sel0 0 {vdd*(floor(sel_code/1) - 2*floor(sel_code/2))}
 vsel1 sel1 0 {vdd*(floor(sel_code/2) - 2*floor(sel_code/4))}
 
 * distinct levels on every input
+* sel 3 gives copies of vcm and vbn, which read a few mV low (about 6 and 2 mV at tt)
 vip out_i_p 0 1.30
 vin out_i_n 0 1.10
 vqp out_q_p 0 1.25

@@ -12,6 +12,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0'''
 
+# tail unit of the filter, as the vbn diode M6 of pp_bias; the vbn copy below must use the same device
+TAIL_W = 2
+TAIL_L = 4
+
 lines = []
 label_count = [0]
 
@@ -25,10 +29,13 @@ def text(words, x, y, size=0.2):
     lines.append(f'T {{{words}}} {x} {y} 0 0 {size} {size} {{}}')
 
 
-def device(kind, name, x, y, width, length, drain, gate, source, body):
+def device(kind, name, x, y, width, length, drain, gate, source, body, mult=1, note=''):
     model = 'nfet_01v8' if kind == 'n' else 'pfet_01v8'
+    geometry = KIT_GEOMETRY.replace('mult=1', f'mult={mult}')
     lines.append(f'C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={length}\nW={width}\n'
-                 f'{KIT_GEOMETRY}\nmodel={model}\nspiceprefix=X\n}}')
+                 f'{geometry}\nmodel={model}\nspiceprefix=X\n}}')
+    if note:
+        text(note, x + 60, y - 20)
     if kind == 'n':
         pins = [(x + 20, y - 30, drain), (x - 20, y, gate), (x + 20, y + 30, source), (x + 20, y, body)]
     else:
@@ -39,7 +46,7 @@ def device(kind, name, x, y, width, length, drain, gate, source, body):
 
 lines.append('v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}')
 text('analog test mux', 0, -300, 0.4)
-text('sel 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn', 0, -260, 0.25)
+text('sel 0 open, 1 outputs I, 2 outputs Q, 3 copies of vcm and vbn', 0, -260, 0.25)
 text('typed out by scripts/draw_testmux.py', 0, -235, 0.15)
 
 ports = [('ipin', 'sel0'), ('ipin', 'sel1'), ('iopin', 'out_i_p'), ('iopin', 'out_i_n'),
@@ -74,7 +81,7 @@ text('differential switches to the test pins', 0, 640, 0.3)
 text('pp_tgate: about 2.5 kOhm at tt, for DC and slow measurements into 2 pF', 0, 665)
 switches = [('XS1', 'out_i_p', 'atest_p', 'en1'), ('XS2', 'out_i_n', 'atest_n', 'en1'),
             ('XS3', 'out_q_p', 'atest_p', 'en2'), ('XS4', 'out_q_n', 'atest_n', 'en2'),
-            ('XS5', 'vcm', 'atest_p', 'en3'), ('XS6', 'vbn', 'atest_n', 'en3')]
+            ('XS5', 'vcm_copy', 'atest_p', 'en3'), ('XS6', 'vbn_copy', 'atest_n', 'en3')]
 for index, (name, a, b, enable) in enumerate(switches):
     x = 100 + 250 * index
     y = 780
@@ -85,6 +92,35 @@ for index, (name, a, b, enable) in enumerate(switches):
     label(x - 20, y + 60, f'{name.lower()}_en_b', 0)
     label(x, y - 60, 'vdd', 0)
     label(x + 20, y + 60, 'vss', 1)
+
+# copies of vcm and vbn for sel 3
+text('copies of vcm and vbn, on only at sel 3', 0, 900, 0.3)
+text('The pins never reach vcm or vbn. A tester pin of 100 pF, discharged or left at another level,', 0, 925)
+text('would otherwise share its charge with the vcm decoupling and the tail gates of the whole filter.', 0, 945)
+
+text('vbn copy: a tail unit at vbn mirrored into four tail units as a diode', 0, 990, 0.25)
+text('reads 1 to 3 mV below vbn (testmux bench, corners and crossings), mostly the 10 MOhm meter on 4 I_t', 0, 1015)
+device('n', 'MC1', 100, 1080, TAIL_W, TAIL_L, 'copy_sink', 'vbn', 'vss', 'vss',
+       note='tail unit, the only load of this cell on vbn')
+device('n', 'MC2', 100, 1220, 1, 0.15, 'copy_mirror', 'en3', 'copy_sink', 'vss',
+       note='enable, in the drain so it does not move the copied current')
+device('p', 'MC3', 500, 1080, 8, 4, 'copy_mirror', 'copy_mirror', 'vdd', 'vdd')
+device('p', 'MC4', 500, 1220, 8, 4, 'vbn_copy', 'copy_mirror', 'vdd', 'vdd', mult=4,
+       note='4 I_t, to charge the pin faster')
+device('n', 'MC5', 900, 1080, TAIL_W, TAIL_L, 'vbn_copy', 'vbn_copy', 'vss', 'vss', mult=4,
+       note='diode of tail units, so vbn_copy is the tail gate voltage at I_t')
+
+text('vcm copy: unity-gain follower, its tail from vbn', 0, 1320, 0.25)
+text('reads 4 to 9 mV below vcm (testmux bench), its finite loop gain and the meter', 0, 1345)
+device('n', 'MF1', 100, 1400, 8, 1, 'follow_mirror', 'vcm', 'follow_tail', 'vss',
+       note='wide pair, so its gate-source drop leaves the mirror side in saturation at ss, -40 C')
+device('n', 'MF2', 500, 1400, 8, 1, 'vcm_copy', 'vcm_copy', 'follow_tail', 'vss')
+device('p', 'MF3', 100, 1540, 16, 1, 'follow_mirror', 'follow_mirror', 'vdd', 'vdd',
+       note='short and wide for a small source-gate drop')
+device('p', 'MF4', 500, 1540, 16, 1, 'vcm_copy', 'follow_mirror', 'vdd', 'vdd')
+device('n', 'MF5', 900, 1400, 1, 0.15, 'follow_tail', 'en3', 'follow_sink', 'vss', note='enable')
+device('n', 'MF6', 900, 1540, TAIL_W, TAIL_L, 'follow_sink', 'vbn', 'vss', 'vss', mult=4,
+       note='4 I_t tail')
 
 symbol = '''v {xschem version=3.4.5 file_version=1.2}
 G {}

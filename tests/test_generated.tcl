@@ -25,5 +25,18 @@ test generated-3 {the bias generator refuses an unknown parameter} -body {
         [string match "*unknown argument*" $output]
 } -result {1 1}
 
+# W and L of a MOS instance in a committed schematic
+proc device_size {sheet name} {
+    if {![regexp "name=$name\nL=(\\S+)\nW=(\\S+)\n" [committed $sheet] -> length width]} {
+        error "no device $name in $sheet"
+    }
+    return [list $width $length]
+}
+
+test generated-4 {the vbn copy of the test mux uses the device of the vbn diode in pp_bias} -body {
+    set diode [device_size pp_bias.sch M6]
+    list [expr {[device_size pp_testmux.sch MC1] eq $diode}] [expr {[device_size pp_testmux.sch MC5] eq $diode}]
+} -result {1 1}
+
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }

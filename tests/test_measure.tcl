@@ -515,6 +515,57 @@ test filter-4 {a missing tone table fails} -body {
     post_figures filter.tcl $folder
 } -returnCodes error -match glob -result {*missing table*}
 
+# tone tables of benches/testpin.sp: input 20 mV at 2 MHz, output at the given gain and phase
+proc testpin_table {folder name gain phase_deg} {
+    lassign [cosine_samples 0.02 30 2e6 4] time input
+    lassign [cosine_samples [expr {0.02 * $gain}] [expr {30 + $phase_deg}] 2e6 4 0.001] time output
+    set text "time out_i in_i\n"
+    foreach t $time o $output i $input { append text "$t $o $i\n" }
+    write_file [file join $folder $name] $text
+}
+
+test testpin-1 {gain shift of sel 3 lower than sel 0} -body {
+    set folder [scratch]
+    testpin_table $folder tone_sel0.txt 0.9 -20
+    testpin_table $folder tone_sel3.txt 0.8 -35
+    set result [post_figures testpin.tcl $folder]
+    list [format %.3f [figure $result gain_sel0_db]] [format %.3f [figure $result gain_sel3_db]] \
+        [format %.4f [figure $result gain_shift_db]]
+} -result {-0.915 -1.938 1.0231}
+
+test testpin-2 {gain shift of sel 3 higher than sel 0} -body {
+    set folder [scratch]
+    testpin_table $folder tone_sel0.txt 0.8 -35
+    testpin_table $folder tone_sel3.txt 0.9 -20
+    format %.4f [figure [post_figures testpin.tcl $folder] gain_shift_db]
+} -result 1.0231
+
+test testpin-3 {half the output at sel 3 reads 6.02 dB} -body {
+    set folder [scratch]
+    testpin_table $folder tone_sel0.txt 1.0 0
+    testpin_table $folder tone_sel3.txt 0.5 0
+    format %.3f [figure [post_figures testpin.tcl $folder] gain_shift_db]
+} -result 6.021
+
+test testpin-4 {a missing sel 3 table fails} -body {
+    set folder [scratch]
+    testpin_table $folder tone_sel0.txt 1.0 0
+    post_figures testpin.tcl $folder
+} -returnCodes error -match glob -result {*missing table*}
+
+test testpin-5 {a garbled output sample fails} -body {
+    set folder [scratch]
+    testpin_table $folder tone_sel0.txt 1.0 0
+    testpin_table $folder tone_sel3.txt 1.0 0
+    set handle [open [file join $folder tone_sel3.txt]]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    lset lines 5 "[lindex [lindex $lines 5] 0] nan [lindex [lindex $lines 5] 2]"
+    write_file [file join $folder tone_sel3.txt] [join $lines \n]
+    post_figures testpin.tcl $folder
+} -returnCodes error -match glob -result {*not a number*}
+
 foreach folder [glob -nocomplain -directory [file join $root build tests] run*] { file delete -force $folder }
 cleanupTests
 file delete -force [file join $root build tests]

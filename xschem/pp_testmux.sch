@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {analog test mux} 0 -300 0 0 0.4 0.4 {}
-T {sel 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn} 0 -260 0 0 0.25 0.25 {}
+T {sel 0 open, 1 outputs I, 2 outputs Q, 3 copies of vcm and vbn} 0 -260 0 0 0.25 0.25 {}
 T {typed out by scripts/draw_testmux.py} 0 -235 0 0 0.15 0.15 {}
 C {ipin.sym} 40 -200 0 0 {name=p1 lab=sel0}
 C {ipin.sym} 40 -180 0 0 {name=p2 lab=sel1}
@@ -342,16 +342,229 @@ C {lab_pin.sym} 830 840 0 0 {name=l86 lab=xs4_en_b}
 C {lab_pin.sym} 850 720 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 870 840 0 1 {name=l88 lab=vss}
 C {pp_tgate.sym} 1100 780 0 0 {name=XS5}
-C {lab_pin.sym} 1040 780 0 0 {name=l89 lab=vcm}
+C {lab_pin.sym} 1040 780 0 0 {name=l89 lab=vcm_copy}
 C {lab_pin.sym} 1160 780 0 1 {name=l90 lab=atest_p}
 C {lab_pin.sym} 1100 840 0 0 {name=l91 lab=en3}
 C {lab_pin.sym} 1080 840 0 0 {name=l92 lab=xs5_en_b}
 C {lab_pin.sym} 1100 720 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1120 840 0 1 {name=l94 lab=vss}
 C {pp_tgate.sym} 1350 780 0 0 {name=XS6}
-C {lab_pin.sym} 1290 780 0 0 {name=l95 lab=vbn}
+C {lab_pin.sym} 1290 780 0 0 {name=l95 lab=vbn_copy}
 C {lab_pin.sym} 1410 780 0 1 {name=l96 lab=atest_n}
 C {lab_pin.sym} 1350 840 0 0 {name=l97 lab=en3}
 C {lab_pin.sym} 1330 840 0 0 {name=l98 lab=xs6_en_b}
 C {lab_pin.sym} 1350 720 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 1370 840 0 1 {name=l100 lab=vss}
+T {copies of vcm and vbn, on only at sel 3} 0 900 0 0 0.3 0.3 {}
+T {The pins never reach vcm or vbn. A tester pin of 100 pF, discharged or left at another level,} 0 925 0 0 0.2 0.2 {}
+T {would otherwise share its charge with the vcm decoupling and the tail gates of the whole filter.} 0 945 0 0 0.2 0.2 {}
+T {vbn copy: a tail unit at vbn mirrored into four tail units as a diode} 0 990 0 0 0.25 0.25 {}
+T {reads 1 to 3 mV below vbn (testmux bench, corners and crossings), mostly the 10 MOhm meter on 4 I_t} 0 1015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=MC1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {tail unit, the only load of this cell on vbn} 160 1060 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1050 0 1 {name=l101 lab=copy_sink}
+C {lab_pin.sym} 80 1080 0 0 {name=l102 lab=vbn}
+C {lab_pin.sym} 120 1110 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 120 1080 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1220 0 0 {name=MC2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {enable, in the drain so it does not move the copied current} 160 1200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1190 0 1 {name=l105 lab=copy_mirror}
+C {lab_pin.sym} 80 1220 0 0 {name=l106 lab=en3}
+C {lab_pin.sym} 120 1250 0 1 {name=l107 lab=copy_sink}
+C {lab_pin.sym} 120 1220 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1080 0 0 {name=MC3
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1110 0 1 {name=l109 lab=copy_mirror}
+C {lab_pin.sym} 480 1080 0 0 {name=l110 lab=copy_mirror}
+C {lab_pin.sym} 520 1050 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 520 1080 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1220 0 0 {name=MC4
+L=4
+W=8
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {4 I_t, to charge the pin faster} 560 1200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 1250 0 1 {name=l113 lab=vbn_copy}
+C {lab_pin.sym} 480 1220 0 0 {name=l114 lab=copy_mirror}
+C {lab_pin.sym} 520 1190 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 520 1220 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1080 0 0 {name=MC5
+L=4
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {diode of tail units, so vbn_copy is the tail gate voltage at I_t} 960 1060 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1050 0 1 {name=l117 lab=vbn_copy}
+C {lab_pin.sym} 880 1080 0 0 {name=l118 lab=vbn_copy}
+C {lab_pin.sym} 920 1110 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 920 1080 0 1 {name=l120 lab=vss}
+T {vcm copy: unity-gain follower, its tail from vbn} 0 1320 0 0 0.25 0.25 {}
+T {reads 4 to 9 mV below vcm (testmux bench), its finite loop gain and the meter} 0 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MF1
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {wide pair, so its gate-source drop leaves the mirror side in saturation at ss, -40 C} 160 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1370 0 1 {name=l121 lab=follow_mirror}
+C {lab_pin.sym} 80 1400 0 0 {name=l122 lab=vcm}
+C {lab_pin.sym} 120 1430 0 1 {name=l123 lab=follow_tail}
+C {lab_pin.sym} 120 1400 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MF2
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1370 0 1 {name=l125 lab=vcm_copy}
+C {lab_pin.sym} 480 1400 0 0 {name=l126 lab=vcm_copy}
+C {lab_pin.sym} 520 1430 0 1 {name=l127 lab=follow_tail}
+C {lab_pin.sym} 520 1400 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1540 0 0 {name=MF3
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {short and wide for a small source-gate drop} 160 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1570 0 1 {name=l129 lab=follow_mirror}
+C {lab_pin.sym} 80 1540 0 0 {name=l130 lab=follow_mirror}
+C {lab_pin.sym} 120 1510 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 120 1540 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1540 0 0 {name=MF4
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1570 0 1 {name=l133 lab=vcm_copy}
+C {lab_pin.sym} 480 1540 0 0 {name=l134 lab=follow_mirror}
+C {lab_pin.sym} 520 1510 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 520 1540 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MF5
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {enable} 960 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1370 0 1 {name=l137 lab=follow_tail}
+C {lab_pin.sym} 880 1400 0 0 {name=l138 lab=en3}
+C {lab_pin.sym} 920 1430 0 1 {name=l139 lab=follow_sink}
+C {lab_pin.sym} 920 1400 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=MF6
+L=4
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {4 I_t tail} 960 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1510 0 1 {name=l141 lab=follow_sink}
+C {lab_pin.sym} 880 1540 0 0 {name=l142 lab=vbn}
+C {lab_pin.sym} 920 1570 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 920 1540 0 1 {name=l144 lab=vss}

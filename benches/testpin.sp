@@ -1,0 +1,71 @@
+phonepolyphase testpin: passband gain with a tester on the test pins, sel 3 against sel 0
+.param trim_code=9 tone_amplitude=20m
+.param xcouple_off_level=0 inputs_short_level=0
+.param sel_level=0
+.include spice/pp_section1.spice
+.include spice/pp_section2.spice
+.include spice/pp_filter.spice
+
+xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm
++ trim0 trim1 trim2 trim3 xcouple_off inputs_short atest_sel0 atest_sel1 atest_p atest_n pp_filter
+
+.include benches/lib/filter_drive.sp
+
+* test pins: sel 0, or sel 3 from 100 ns on, with a tester's 100 pF and 10 MOhm meter on each pin
+* The pins start at 0 V, as a tester's discharged pins do, so selecting sel 3 meets them empty.
+vsel0 atest_sel0 0 pwl(0 0 100n 0 110n {vdd*sel_level})
+vsel1 atest_sel1 0 pwl(0 0 100n 0 110n {vdd*sel_level})
+ctester_p atest_p 0 100p
+ctester_n atest_n 0 100p
+rmeter_p atest_p 0 10meg
+rmeter_n atest_n 0 10meg
+
+* operating-point guesses, as in filter_fixture.sp
+.nodeset v(xdut.xcore.xbias.ng)=0.78 v(xdut.xcore.xbias.nd)=0.43 v(xdut.xcore.vbn)=0.76
++ v(xdut.xcore.vbp)=0.42 v(vcm)=1.19
+.nodeset v(xdut.xcore.n1_i_p)=1.19 v(xdut.xcore.n1_i_n)=1.19 v(xdut.xcore.n1_q_p)=1.19
++ v(xdut.xcore.n1_q_n)=1.19 v(out_i_p)=1.19 v(out_i_n)=1.19 v(out_q_p)=1.19 v(out_q_n)=1.19
+.nodeset v(xdut.cm_1i)=0.7 v(xdut.cm_1q)=0.7 v(xdut.cm_2i)=0.7 v(xdut.cm_2q)=0.7
+
+* +2 MHz, I = cos and Q = sin
+vsig_i_p src_i_p vcm dc 0 ac 0.5 sin(0 {tone_amplitude/2} 2meg 0 0 90)
+vsig_i_n src_i_n vcm dc 0 ac 0.5 180 sin(0 {tone_amplitude/2} 2meg 0 0 270)
+vsig_q_p src_q_p vcm dc 0 ac 0.5 -90 sin(0 {tone_amplitude/2} 2meg 0 0 0)
+vsig_q_n src_q_n vcm dc 0 ac 0.5 90 sin(0 {tone_amplitude/2} 2meg 0 0 180)
+
+.control
+let fc_target = 2e6
+let trim_print = 0
+let trim_strict = 0
+.endc
+.include benches/lib/trim_search.ctl
+
+* The same settling and window as the filter bench: 6 us after the start, four whole periods.
+.control
+set wr_singlescale
+set wr_vecnames
+save out_i_p out_i_n src_i_p src_i_n atest_p atest_n xdut.xcore.vbn
+
+alterparam sel_level=0
+reset
+tran 2n 8u 6u
+let out_i = v(out_i_p) - v(out_i_n)
+let in_i = v(src_i_p) - v(src_i_n)
+linearize out_i in_i
+wrdata tone_sel0.txt out_i in_i
+
+alterparam sel_level=1
+reset
+tran 2n 8u 6u
+let vbn_end = v(xdut.xcore.vbn)[length(time)-1]
+let atest_p_end = v(atest_p)[length(time)-1]
+let atest_n_end = v(atest_n)[length(time)-1]
+echo "vbn_sel3_v = $&vbn_end"
+echo "atest_p_sel3_v = $&atest_p_end"
+echo "atest_n_sel3_v = $&atest_n_end"
+let out_i = v(out_i_p) - v(out_i_n)
+let in_i = v(src_i_p) - v(src_i_n)
+linearize out_i in_i
+wrdata tone_sel3.txt out_i in_i
+.endc
+.end

@@ -23,7 +23,7 @@ frequency moves by about 5 % a code.
  in_q -[sw]--+-[Gin 6]-> (1Q) ... the same with I and Q exchanged and the sign of Gx changed ...+--> out_q
              +---------------------------------------------+   +-----------------------------+
  pp_bias (constant-gm, start-up, trim[3:0], vcm replica) -> vbn, vbp, vcm to every cell
- pp_testmux (atest_sel[1:0]) -> atest_p, atest_n: open, outputs I, outputs Q, vcm and vbn
+ pp_testmux (atest_sel[1:0]) -> atest_p, atest_n: open, outputs I, outputs Q, copies of vcm and vbn
 ```
 
 Each node carries a floating MIM capacitor between its two sides and a grounded part, and one pp_cmfb:
@@ -40,7 +40,7 @@ inputs on vcm when `inputs_short` is 1.
 | trim[3:0] | input | centre-frequency trim, static; code 15 is the highest frequency |
 | xcouple_off | input | 1: cross-coupling off, two real lowpass channels |
 | inputs_short | input | 1: the inputs leave the pins and go to vcm |
-| atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn |
+| atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 copies of vcm and vbn |
 | atest_p, atest_n | output | analog test pins, for DC and slow measurements |
 
 ## Layout

@@ -41,7 +41,7 @@ xcouple_off is 1.
 | trim[3:0] | input | centre-frequency trim, static, code 15 the highest frequency |
 | xcouple_off | input | 1: cross-coupling off, two real lowpass channels |
 | inputs_short | input | 1: the Gin inputs leave the pins and go to vcm |
-| atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 vcm and vbn |
+| atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 copies of vcm and vbn |
 | atest_p, atest_n | output | analog test pins for DC and slow measurements |
 
 pp_sequencer drives xcouple_off and inputs_short on chip.
