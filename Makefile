@@ -30,8 +30,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	@mkdir -p build/netlist $(HOME)/.xschem
 	tclsh scripts/netlist.tcl $* build/netlist
 
+# the filter's trim search runs all 16 codes here and in corners and crossings, for the trim curve
+SWEEP := --at trim_sweep=1
+
 sim-typ: netlist core
-	signoff sim $(CONFIG) filter --corner tt --samples 0
+	signoff sim $(CONFIG) filter --corner tt --samples 0 $(SWEEP)
 
 sim: netlist core
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: BENCH must be one of $(BENCHES)"; exit 1;; esac
@@ -41,7 +44,8 @@ sim: netlist core
 corners: netlist core
 	@mkdir -p runs
 	( for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 \
+	    sweep=; [ $$bench != filter ] || sweep="$(SWEEP)"; \
+	    signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 $$sweep \
 	      || echo "$$bench: FAILED"; \
 	  done ) 2>&1 | tee runs/corners.log
 
@@ -50,7 +54,8 @@ CROSSINGS := ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply,ss_hot_high
 crossings: netlist core
 	@mkdir -p runs
 	( for bench in filter im3 cmfb_loop testmux; do \
-	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 || echo "$$bench: FAILED"; \
+	    sweep=; [ $$bench != filter ] || sweep="$(SWEEP)"; \
+	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 $$sweep || echo "$$bench: FAILED"; \
 	  done; \
 	  signoff sim signoff/crossings.toml bias_startup --corner $(CROSSINGS) --at tramp=1u,100u -j 3 \
 	    || echo "bias_startup: FAILED" ) 2>&1 | tee runs/crossings.log

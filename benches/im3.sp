@@ -14,7 +14,7 @@ vtwo_q_n tone_q_n vcm dc 0 sin(0 {tone_amplitude/2} 2.1meg 0 0 180)
 
 .control
 let fc_target = 2e6
-let trim_print = 0
+let trim_sweep = 0
 let trim_strict = 1
 .endc
 .include benches/lib/trim_search.ctl

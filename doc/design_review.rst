@@ -49,9 +49,9 @@ by hand and with small decks of its own on the kit's devices, and did not run th
      - minor
      - Range narrowed: R(code) = (33 - code) r_s, a fixed 18 r_s and segments of 1, 2, 4 and 8 r_s,
        so the largest step is 1/18 (5.6 %).
-     - The ``filter`` bench prints fc at all 16 codes (``fc_mhz_codeN``) and ``fc_step_max_pct``
-       at every corner (4.9 % at tt, schematic), and the ``centre_frequency`` row holds at every
-       corner (1.954 MHz worst, ss).
+     - The ``filter`` bench with ``trim_sweep=1`` (``make sim-typ`` and ``make corners``) prints fc
+       at all 16 codes (``fc_mhz_codeN``) and ``fc_step_max_pct`` (4.9 % at tt, schematic), and the
+       ``centre_frequency`` row holds at every corner (1.954 MHz worst, ss).
    * - DR5
      - Under a constant-gm bias the overdrive scales with gm over mobility, so IM3 is worst at -40 C
        with low passives.

@@ -94,12 +94,14 @@ set yrange \[-70:5\]
 plot '$plots/response.dat' using 1:2 with lines lw 2 notitle"
 }
 
-# fc at every trim code from the filter lines of a corner run, a row a code
+# fc at every trim code from the filter lines of a corner run (make corners sweeps all codes), a row a code
 proc trim_rows {log} {
     set rows {}
     for {set code 0} {$code < 16} {incr code} { set row($code) $code }
     foreach corner {tt ss ff} {
-        if {![regexp -line "^filter $corner: (.*)\$" $log -> line]} { fail "no filter line at $corner" }
+        if {![regexp -line "^filter ${corner}(?: trim_sweep=1(?:\\.0)?)?: (.*)\$" $log -> line]} {
+            fail "no filter line at $corner"
+        }
         for {set code 0} {$code < 16} {incr code} {
             if {![regexp "fc_mhz_code$code=(\[^,\\s\]+)" $line -> fc] || ![string is double -strict $fc]} {
                 fail "no fc_mhz_code$code at $corner"

@@ -7,13 +7,13 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts datasheet.tcl]
 
 # a corner-run line of the filter bench with fc = base + step x code
-proc filter_line {corner base step {skip -1}} {
+proc filter_line {corner base step {skip -1} {label ""}} {
     set fields {}
     for {set code 0} {$code < 16} {incr code} {
         if {$code != $skip} { lappend fields "fc_mhz_code$code=[expr {$base + $step * $code}]" }
     }
     lappend fields trim_code=9 fc_mhz=2.0
-    return "filter $corner: [join $fields {, }]"
+    return "filter $corner$label: [join $fields {, }]"
 }
 
 test trim-1 {fc by code at tt, ss and ff, whatever the order of the lines} -body {
@@ -22,6 +22,16 @@ test trim-1 {fc by code at tt, ss and ff, whatever the order of the lines} -body
     set rows [trim_rows $log]
     list [llength $rows] [lmap value [lindex $rows 9] { format %.2f $value }]
 } -result {16 {9.00 1.95 1.74 2.80}}
+
+test trim-5 {the lines of a run with the full trim sweep, as make corners writes them} -body {
+    set log [join [list [filter_line tt 1.5 0.05 -1 " trim_sweep=1.0"] [filter_line ss 1.2 0.06 -1 " trim_sweep=1.0"] \
+        [filter_line ff 1.9 0.1 -1 " trim_sweep=1.0"]] \n]
+    lmap value [lindex [trim_rows $log] 2] { format %.2f $value }
+} -result {2.00 1.60 1.32 2.10}
+
+test trim-6 {a line of another parameter is not read as the filter line} -body {
+    trim_rows [join [list [filter_line tt 1.5 0.05 -1 " q_phase=180"] [filter_line ss 1.2 0.06] [filter_line ff 1.9 0.1]] \n]
+} -returnCodes error -match glob -result {*no filter line at tt*}
 
 test trim-2 {a missing code fails} -body {
     trim_rows [join [list [filter_line tt 1.5 0.05] [filter_line ss 1.2 0.06 7] [filter_line ff 1.9 0.1]] \n]

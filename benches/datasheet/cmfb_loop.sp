@@ -22,7 +22,7 @@ iinj2 0 cm_2i_in dc 0 ac 0
 
 .control
 let fc_target = 2e6
-let trim_print = 0
+let trim_sweep = 0
 let trim_strict = 1
 * made here, in the constant plot, so that they outlive the analyses below
 let ctl_1_v = 0

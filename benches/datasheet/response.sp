@@ -9,7 +9,7 @@ vsig_q_n src_q_n vcm dc 0 ac 0.5 90
 
 .control
 let fc_target = 2e6
-let trim_print = 0
+let trim_sweep = 0
 let trim_strict = 1
 .endc
 .include benches/lib/trim_search.ctl

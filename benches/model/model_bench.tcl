@@ -48,7 +48,7 @@ proc bench {} {
         "vsig_i_n src_i_n vcm dc 0 ac 0.5 180" \
         "vsig_q_p src_q_p vcm dc 0 ac 0.5 -90" \
         "vsig_q_n src_q_n vcm dc 0 ac 0.5 90" \
-        ".control" "let fc_target = 2e6" "let trim_print = 0" "let trim_strict = 0" ".endc" \
+        ".control" "let fc_target = 2e6" "let trim_sweep = 0" "let trim_strict = 0" ".endc" \
         ".include [file join $root benches lib trim_search.ctl]" ".end" ""] \n]]
     set code [model::figure $search trim_code]
     set fc_transistor [expr {[model::figure $search fc_mhz] * 1e6}]

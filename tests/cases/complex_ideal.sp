@@ -41,7 +41,7 @@ vout_qn out_q_n 0 0
 
 .control
 let fc_target = 2e6
-let trim_print = 0
+let trim_sweep = 0
 let trim_strict = 0
 .endc
 .include benches/lib/trim_search.ctl

@@ -8,7 +8,7 @@ cp out_i_p out_i_n {159.15p*cap_scale}
 vref out_i_n 0 0
 .control
 let fc_target = 2.1e6
-let trim_print = 1
+let trim_sweep = 1
 let trim_strict = 0
 .endc
 .include benches/lib/trim_search.ctl

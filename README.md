@@ -109,7 +109,11 @@ section 1 is drawn and extracted first):
     make sim-typ
 
 It prints the trim code that the bench chose, the centre frequency at every code, the image rejection,
-the passband gain and the supply current. Test everything, as CI does:
+the passband gain and the supply current. The full sweep of the 16 codes is the bench option
+`trim_sweep=1`, which `make sim-typ`, `make corners` and `make crossings` set for the trim curve. Every
+other run, and every mismatch sample in CI, takes the code by successive approximation on trim[3:0] as a
+tuning loop on chip would: four AC runs, or five when every trial lies above 2 MHz. Test everything, as
+CI does:
 
     make test
 
@@ -179,7 +183,9 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 | `make testmode-faults` (three runs) | about 30 min |
 | `make datasheet` with -j 2 | about 5 min |
 
-Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches,
-each of which searches all 16 trim codes before its own analysis. The extracted section 1 holds 760
+Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches.
+Taking the trim code by successive approximation (4 AC runs in place of 16) brought one filter run at
+tt from 184 s to 120 s on one core (`signoff sim ... filter --corner tt --samples 0 -j 1`, section 1
+extracted, same code and figures). The extracted section 1 holds 760
 transistors and about 1600 wiring capacitors, which makes the sign-off run about 1.4 times longer than
 on the schematic (18.4 min before section 1 was drawn).
