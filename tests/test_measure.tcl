@@ -19,7 +19,30 @@ proc scratch {} {
     set folder [file join [::tcltest::temporaryDirectory] run[clock microseconds]]
     file mkdir $folder
     file link -symbolic [file join $folder benches] [file join $::root benches]
+    file link -symbolic [file join $folder tests] [file join $::root tests]
     return $folder
+}
+
+proc read_case {name} {
+    set handle [open [file join $::root tests cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# every edit must find its text exactly once, so that a stale edit cannot pass unnoticed
+proc edit_text {text edits} {
+    foreach {from to} $edits {
+        set count 0
+        set start 0
+        while {[set index [string first $from $text $start]] >= 0} {
+            incr count
+            set start [expr {$index + 1}]
+        }
+        if {$count != 1} { error "edit '$from' found $count times" }
+        set text [string map [list $from $to] $text]
+    }
+    return $text
 }
 
 # ngspice on a test case from tests/cases, in a scratch folder; returns exit code and output
@@ -29,7 +52,7 @@ proc spice {case {edit {}}} {
     set handle [open $source]
     set deck [read $handle]
     close $handle
-    foreach {from to} $edit { set deck [string map [list $from $to] $deck] }
+    set deck [edit_text $deck $edit]
     write_file [file join $folder deck.sp] $deck
     set code [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} output options]
     if {$code} { set code [lindex [dict get $options -errorcode] end] }
@@ -473,8 +496,9 @@ test filter-2 {plus and minus runs swapped read as negative image rejection} -bo
 } -result 1
 
 test filter-3 {cross-coupling of the wrong sign has no passband at +2 MHz and fails the run} -body {
-    lassign [spice complex_ideal.sp {"gx_1i n1i 0" "gx_1i 0 n1i" "gx_1q 0 n1q" "gx_1q n1q 0"
-        "gx_2i n2i 0" "gx_2i 0 n2i" "gx_2q 0 n2q" "gx_2q n2q 0"}] code output
+    set core [edit_text [read_case complex_ideal_core.sp] {"gx_1i n1i 0" "gx_1i 0 n1i" "gx_1q 0 n1q" "gx_1q n1q 0"
+        "gx_2i n2i 0" "gx_2i 0 n2i" "gx_2q 0 n2q" "gx_2q n2q 0"}]
+    lassign [spice complex_ideal.sp [list ".include tests/cases/complex_ideal_core.sp" $core]] code output
     list [expr {$code != 0}] [regexp -line {^irr_db = } $output]
 } -result {1 0}
 

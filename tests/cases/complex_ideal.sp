@@ -1,43 +1,8 @@
-ideal complex gm-C bandpass through the filter bench's tone runs
-* The node equations of pp_filter with ideal transconductors: G = 20 uS scaled by the trim code,
-* Gin = 2 G, Gx = 17/3 G, C = sqrt(2) G / (2 pi 0.5 MHz). A 1 kOhm load on the supply draws 1.8 mA.
-.param trim_code=9 q_phase=0 tone_amplitude=20m vdd=1.8
-.param g={20u*(1 + 0.04*(trim_code - 9))} gx={17/3*g} gin={2*g} cnode=9.0032p
-
-vsupply vdd 0 {vdd}
-rsupply vdd 0 1k
-
-vsig_i_p src_i_p 0 dc 0 ac 0.5 sin(0 {tone_amplitude/2} 2meg 0 0 90)
-vsig_i_n src_i_n 0 dc 0 ac 0.5 180 sin(0 {tone_amplitude/2} 2meg 0 0 270)
-vsig_q_p src_q_p 0 dc 0 ac 0.5 -90 sin(0 {tone_amplitude/2} 2meg 0 0 {q_phase})
-vsig_q_n src_q_n 0 dc 0 ac 0.5 90 sin(0 {tone_amplitude/2} 2meg 0 0 {q_phase+180})
-
-gin_i 0 n1i src_i_p src_i_n {gin}
-gd_1i n1i 0 n1i 0 {g}
-gc_1i n1i 0 n2i 0 {g}
-gx_1i n1i 0 n1q 0 {gx}
-c1i n1i 0 {cnode}
-
-gin_q 0 n1q src_q_p src_q_n {gin}
-gd_1q n1q 0 n1q 0 {g}
-gc_1q n1q 0 n2q 0 {g}
-gx_1q 0 n1q n1i 0 {gx}
-c1q n1q 0 {cnode}
-
-g21_i 0 n2i n1i 0 {g}
-gd_2i n2i 0 n2i 0 {g}
-gx_2i n2i 0 n2q 0 {gx}
-c2i n2i 0 {cnode}
-
-g21_q 0 n2q n1q 0 {g}
-gd_2q n2q 0 n2q 0 {g}
-gx_2q 0 n2q n2i 0 {gx}
-c2q n2q 0 {cnode}
-
-eout_i out_i_p 0 n2i 0 1
-eout_q out_q_p 0 n2q 0 1
-vout_in out_i_n 0 0
-vout_qn out_q_n 0 0
+ideal complex gm-C bandpass through the filter bench's tone sources and tone runs
+.param trim_code=9 vdd=1.8 cubic=0
+.param tone_amplitude=20m tone_frequency=2meg second_tone=0 second_frequency=2meg q_phase=0
+.include tests/cases/complex_ideal_core.sp
+.include benches/lib/tone_sources.sp
 
 .control
 let fc_target = 2e6
