@@ -278,6 +278,30 @@ test im3-4 {the worse channel decides, Q worse} -body {
     format %.2f [figure [post_figures im3.tcl $folder] im3_dbc]
 } -result -40.00
 
+test im3-5 {a tone 6 dB under the other fails, the 1.9 MHz tone weaker} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder im3.txt] {
+        out_i {0.2 1.9e6 0.5 2.1e6 0.001 1.7e6 0.001 2.3e6}
+        out_q {0.5 1.9e6 0.5 2.1e6 0.001 1.7e6 0.001 2.3e6}}
+    post_figures im3.tcl $folder
+} -returnCodes error -match glob -result {*out_i tones of 0.2 and 0.5 V differ by more than 6 dB*}
+
+test im3-6 {a tone 6 dB under the other fails, the 2.1 MHz tone weaker} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder im3.txt] {
+        out_i {0.5 1.9e6 0.5 2.1e6 0.001 1.7e6 0.001 2.3e6}
+        out_q {0.5 1.9e6 0.2 2.1e6 0.001 1.7e6 0.001 2.3e6}}
+    post_figures im3.tcl $folder
+} -returnCodes error -match glob -result {*out_q tones of 0.5 and 0.2 V differ by more than 6 dB*}
+
+test im3-7 {tones 5 dB apart are measured over the weaker one} -body {
+    set folder [scratch]
+    synthetic_table [file join $folder im3.txt] {
+        out_i {0.5 1.9e6 0.2812 2.1e6 0.002812 1.7e6 0.001 2.3e6}
+        out_q {0.5 1.9e6 0.5 2.1e6 0.001 1.7e6 0.001 2.3e6}}
+    format %.2f [figure [post_figures im3.tcl $folder] im3_dbc]
+} -result -40.00
+
 # an offset run and its pin-step run; through gives the share of the 50 mV step at each output
 proc offset_tables {folder offset_i offset_q {through_i 0.0} {through_q 0.0}} {
     synthetic_table [file join $folder offset.txt] [list out_i [list $offset_i 0 0.01 2e6] \
