@@ -1,5 +1,6 @@
 phonepolyphase testpin: passband gain with a tester on the test pins, sel 3 against sel 0
-.param trim_code=9 tone_amplitude=20m
+.param trim_code=9
+.param tone_amplitude=20m tone_frequency=2meg second_tone=0 second_frequency=2meg q_phase=0
 .param xcouple_off_level=0 inputs_short_level=0
 .param sel_level=0
 .include spice/pp_section1.spice
@@ -27,15 +28,11 @@ rmeter_n atest_n 0 10meg
 + v(xdut.xcore.n1_q_n)=1.19 v(out_i_p)=1.19 v(out_i_n)=1.19 v(out_q_p)=1.19 v(out_q_n)=1.19
 .nodeset v(xdut.cm_1i)=0.7 v(xdut.cm_1q)=0.7 v(xdut.cm_2i)=0.7 v(xdut.cm_2q)=0.7
 
-* +2 MHz, I = cos and Q = sin
-vsig_i_p src_i_p vcm dc 0 ac 0.5 sin(0 {tone_amplitude/2} 2meg 0 0 90)
-vsig_i_n src_i_n vcm dc 0 ac 0.5 180 sin(0 {tone_amplitude/2} 2meg 0 0 270)
-vsig_q_p src_q_p vcm dc 0 ac 0.5 -90 sin(0 {tone_amplitude/2} 2meg 0 0 0)
-vsig_q_n src_q_n vcm dc 0 ac 0.5 90 sin(0 {tone_amplitude/2} 2meg 0 0 180)
+.include benches/lib/tone_sources.sp
 
 .control
 let fc_target = 2e6
-let trim_print = 0
+let trim_sweep = 0
 let trim_strict = 0
 .endc
 .include benches/lib/trim_search.ctl

@@ -122,6 +122,26 @@ test trim-sar-9 {a stale edit of the deck is refused} -body {
     search 0 {"let fc_target = 9.99e6" "let fc_target = 1.0e6"}
 } -returnCodes error -match glob -result {*found 0 times*}
 
+# ngspice reads an undefined vector in an if as false and says nothing, so a deck that misses one of
+# these lines would run the search in a mode it never asked for.
+test trim-sar-10 {every deck that includes the search defines fc_target, trim_sweep and trim_strict} -body {
+    set missing {}
+    set decks [concat [glob -directory [file join $root benches] *.sp] \
+        [glob -directory [file join $root benches datasheet] *.sp] [glob -directory [file join $root tests cases] *.sp]]
+    foreach deck [lsort $decks] {
+        set handle [open $deck]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^\.include benches/lib/trim_search\.ctl$} $text]} { continue }
+        foreach name {fc_target trim_sweep trim_strict} {
+            if {![regexp -line "^let $name = " $text]} {
+                lappend missing "[file tail [file dirname $deck]]/[file tail $deck]: $name"
+            }
+        }
+    }
+    set missing
+} -result {}
+
 foreach folder [glob -nocomplain -directory [file join $root build tests_trim] run*] { file delete -force $folder }
 cleanupTests
 file delete -force [file join $root build tests_trim]
