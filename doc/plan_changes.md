@@ -86,3 +86,78 @@ about 850 um2 a node.
 | 2 | The quoted phase margin came from 12 grounded units, not 11, and only tt was reported. | Built with 11 units and run at tt, ss and ff at both temperatures and at the crossing (table above). |
 | 3 | The noise equation left out gamma and body effect. | The formula is replaced by the single-unit deck and the filter's measured drop. |
 | 4 | Resistor area low, MIM growth high, folded segments change R. | One straight piece per resistor; area figures corrected. |
+
+## Bias copies, start-up codes and the test pin
+
+### Bias copies
+
+The vbn and vbp copies of pp_bias were sized for speed, at 4 I_t (M5, M6) and 7 I_t (M7, M8). Both
+now run at 2 I_t, which saves 7 I_t of supply current. The smaller vbp copy settles more slowly
+after the kick, and the kick device MK at L 0.5 pulled vbp below its final value, so MK is now L 1.
+The rest of pp_bias is unchanged.
+
+| Device | Before | Now |
+|---|---|---|
+| M5, M6 (vbn copy) | mult 4 | mult 2 |
+| M7, M8 (vbp copy) | mult 7 | mult 2 |
+| MK (vbp kick) | W 1, L 0.5 | W 1, L 1 |
+
+The filter bench at tt (run /tmp/c/idd_tt, section 1 extracted, the other cells schematic) reads a
+supply current of 657.2 uA, within the 662 uA that we aim for and the 750 uA row. The same run takes
+code 9 at 2.017 MHz, with a passband gain of -0.28 dB and image rejection of 35.7 dB.
+
+### Start-up at both ends of the trim range
+
+The trim code sets I_t, so the bias starts against the same load of tail and PMOS load gates with
+about three times less current at code 0 than at code 15. The bias_startup bench now starts the bias
+at codes 0 and 15 in one deck and reports the longer time as startup_us. The time is counted from
+the moment the supply reaches 95 % until the tail and load currents stay within 2 % of their final
+values, and the final state must be the started one. A run at 100 us ramps that reads 0 us was
+settled before the supply reached 95 %.
+
+| Corner | Ramp | Code 0 | Code 15 | startup_us | Run |
+|---|---|---|---|---|---|
+| ss | 1 us | 3.31 us | 2.33 us | 3.31 us | /tmp/c/bias_startup_ss |
+| ss | 100 us | 0 us | 0.32 us | 0.32 us | /tmp/c/bias_startup_ss |
+| tt | 1 us | 2.05 us | 2.36 us | 2.36 us | /tmp/c/bias_startup_tt |
+| tt | 100 us | 0 us | 0 us | 0 us | /tmp/c/bias_startup_tt |
+| ff | 1 us | 2.70 us | 2.28 us | 2.70 us | /tmp/c/bias_startup_ff |
+| ff | 100 us | 0 us | 0 us | 0 us | /tmp/c/bias_startup_ff |
+
+Every run is met against the 5 us row (pp_bias schematic, with the filter's 220 tail and 210 load
+gates as devices). The load current on vbp is the last to settle in each of the 1 us cases. The
+settled tail current is 1.15 and 3.00 uA at ss, 1.68 and 4.83 uA at tt and 2.40 and 7.74 uA at ff
+(codes 0 and 15), and the bias itself draws 11 to 77 uA over the same range. No run fell back on a
+transient operating point.
+
+### Copies of vbn and vcm on the test pins
+
+At atest_sel = 3 the test mux used to switch vcm and vbn straight to atest_p and atest_n. A tester
+pin is a large capacitor that starts at 0 V or at some other level, and connecting it shares its
+charge with the vcm decoupling and with every tail gate. pp_testmux now drives the pins from a copy
+of each: a diode of four tail units fed at 4 I_t for vbn, and a unity-gain follower with a 4 I_t
+tail for vcm. The copies load vbn with the gates of five tail units (one in the vbn copy, four in
+the follower's tail) and vcm with one gate of the follower.
+
+The testpin bench runs the trim search, then two transients with 100 pF and 10 MOhm on each test
+pin, the pins discharged at the start. One holds atest_sel at 0, the other steps it to 3 at 100 ns,
+and both read the +2 MHz gain from I input to I output over 6 to 8 us. testpin_gain_shift is the
+difference between them.
+
+| Design | Gain at sel 0 | Gain at sel 3 | Gain shift | Run |
+|---|---|---|---|---|
+| With the copies | -0.284 dB | -0.284 dB | 0.0000007 dB | /tmp/c/testpin_tt |
+| Commit c730f20, vcm and vbn switched to the pins | -0.284 dB | -54.2 dB | 53.9 dB | /tmp/c/testpin_old_tt |
+
+Both runs are at tt, code 9, with section 1 extracted and the other cells schematic. The row (at
+most 0.1 dB) is met with the copies and missed without them (53.9 dB), because the discharged pin
+pulls the vcm line down to 0.45 V (read on atest_p). The run of c730f20 was made in a scratch
+checkout of that commit with only the bench files of this change copied in (benches/testpin.sp,
+benches/post/testpin.tcl and benches/lib/filter_drive.sp, tone_sources.sp and trim_search.ctl) and
+the testpin bench and row added to its configuration.
+
+With the copies, vbn reads 0.761 V at the end of the sel 3 run, against 0.732 V in c730f20. The pins
+themselves charge slowly into 100 pF: at 8 us atest_p reads 0.846 V and atest_n 0.725 V, well short
+of vcm and vbn. The copies read 1 to 3 mV (vbn) and 4 to 9 mV (vcm) low once settled (testmux
+bench), so a tester must wait for the pins before it reads them. The settling time into 100 pF was
+not simulated.
