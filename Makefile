@@ -19,11 +19,11 @@ endif
 
 SHELL := /bin/bash
 
-.PHONY: list-configs layout all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
+.PHONY: list-configs layout wiring all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/pp_section1_wired.spice
 
 # xschem needs a ~/.xschem folder, which an empty HOME lacks
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
@@ -107,10 +107,20 @@ mc-long: netlist core
 	  --out build/mc_long > build/mc_long.txt 2>&1
 	tclsh scripts/mc_long.tcl build/mc_long/spec $(MC_SAMPLES) runs/mc_long.log
 
+# section 1's schematic view with the wiring of its drawing, which the decks include; make wiring
+# rewrites the committed loads from the present extraction
+build/netlist/pp_section1_wired.spice: spice/pp_section1.spice spice/pp_section1_wiring.spice scripts/section1_wiring.tcl
+	@mkdir -p build/netlist
+	tclsh scripts/section1_wiring.tcl insert spice/pp_section1_wiring.spice spice/pp_section1.spice $@
+
+wiring: core
+	tclsh scripts/section1_wiring.tcl loads build/extracted/pp_section1.spice spice/pp_section1.spice \
+	  spice/pp_section1_wiring.spice
+
 # pp_section1 drawn by Magic from the cell netlists; the script exits non-zero on any error or on
 # Magic DRC errors, and the picture in doc/ is taken from the GDS it wrote
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: netlist
+layout: $(NETLISTS)
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_section1.tcl < /dev/null
 	test -s build/layout/pp_section1.gds

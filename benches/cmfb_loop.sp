@@ -1,6 +1,6 @@
 phonepolyphase cmfb_loop: CMFB loops of section 1 and section 2 by double injection in the filter
 .param trim_code=9 xcouple_off_level=0 inputs_short_level=0
-.include spice/pp_section1.spice
+.include build/netlist/pp_section1_wired.spice
 .include spice/pp_section2.spice
 .include spice/pp_filter.spice
 

@@ -1,6 +1,6 @@
 phonepolyphase section1: complex pole of node 1 alone, biased by pp_bias
 .param trim_code=9
-.include spice/pp_section1.spice
+.include build/netlist/pp_section1_wired.spice
 
 vsupply vdd 0 {vdd}
 vtrim0 trim0 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}

@@ -6,7 +6,7 @@ phonepolyphase testmode: pp_sequencer steps the filter through its tester modes
 * no trim search, because ngspice hangs when a d_cosim instance meets a reset between analyses.
 .param tone_amplitude=20m hold_cycles=200
 .csparam hold_cycles={hold_cycles}
-.include spice/pp_section1.spice
+.include build/netlist/pp_section1_wired.spice
 .include spice/pp_section2.spice
 .include spice/pp_filter.spice
 

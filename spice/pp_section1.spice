@@ -50,6 +50,9 @@ xcmfb_q n1_q_p n1_q_n vcm vbn cm_q_out cm_q_in vdd vss pp_cmfb units=29
 * (extracted). Floating units moved to the grounded part at the same differential capacitance
 * (6 + 6 + 20 / 2 against 9 + 9 + 11 / 2 less the wiring) lower the loop's unity-gain frequency and
 * keep fc at 2.00 MHz at code 9 and tt.
+* This view holds no wiring, because LVS compares it with the drawing. The decks include
+* build/netlist/pp_section1_wired.spice, which make netlist writes from this file and the loads of
+* spice/pp_section1_wiring.spice (make wiring, from the extraction).
 xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=6 m=6
 xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=6 m=6
 xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=20 m=20

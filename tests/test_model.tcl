@@ -277,8 +277,8 @@ test node-bench-known {node bench on stand-in sections of known capacitance} -bo
 } -result {6.015 10.000 4.015 3.120 {5.015e-12 3.120e-12}}
 
 test includes-netlist {an include whose cells the netlist defines is dropped, others made absolute} -body {
-    set text [model::resolve_includes ".include spice/pp_section1.spice\n.include spice/pp_section2.spice" {pp_section1 pp_gm}]
-    list [string match "* .include spice/pp_section1.spice: supplied by*" $text] \
+    set text [model::resolve_includes ".include build/netlist/pp_section1_wired.spice\n.include spice/pp_section2.spice" {pp_section1 pp_gm}]
+    list [string match "* .include build/netlist/pp_section1_wired.spice: supplied by*" $text] \
         [string match "*.include [file join $::root spice pp_section2.spice]*" $text]
 } -result {1 1}
 

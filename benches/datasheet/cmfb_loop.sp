@@ -1,6 +1,6 @@
 phonepolyphase datasheet: CMFB loop gain and phase of sections 1 and 2 by double injection
 .param trim_code=9 xcouple_off_level=0 inputs_short_level=0
-.include spice/pp_section1.spice
+.include build/netlist/pp_section1_wired.spice
 .include spice/pp_section2.spice
 .include spice/pp_filter.spice
 

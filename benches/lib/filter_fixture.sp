@@ -1,6 +1,6 @@
 * pp_filter in its bench fixture. The including deck drives src_i_p, src_i_n, src_q_p and src_q_n
 * with sources referenced to the vcm pin.
-.include spice/pp_section1.spice
+.include build/netlist/pp_section1_wired.spice
 .include spice/pp_section2.spice
 .include spice/pp_filter.spice
 

@@ -50,8 +50,23 @@ drawn by one Magic Tcl script, layout/pp_section1.tcl, from the device sizes of 
 (`make core`). The gm units stand in an I row and a Q row, mirror images about the capacitor array,
 which interleaves the MIM units of 1I and 1Q in common centroid inside a ring of dummies. Every row
 that holds section 1 simulates its extracted netlist; section 2, the bias and the test mux are
-simulated from their schematics with estimated wire loads. doc/layout.md has the floorplan and the
-extracted figures.
+simulated from their schematics with estimated wire loads. A schematic run of section 1 (the noise
+breakdown, and the design runs of breakdown/schematic.toml) takes the section's wiring from its
+drawing: `make wiring` sums the extracted wiring capacitors into spice/pp_section1_wiring.spice, a
+generated file that make netlist places inside pp_section1 in build/netlist/pp_section1_wired.spice,
+the copy that the decks include. Capacitors inside the cells (ladder taps, the CMFB amplifier's own
+nodes) are left out. The table compares the two views in runs of `signoff sim` on the same cells.
+
+| Figure | Schematic with wiring | Extracted |
+|---|---|---|
+| Pole of node 1, tt, code 9 (section1) | 2.012 MHz, 0.699 MHz wide | 2.014 MHz, 0.744 MHz wide |
+| Output noise, ss, 85 C, code 14 (noise) | 192.8 uVrms | 195.9 uVrms |
+| CMFB loop gain, ss, 85 C (cmfb_loop) | 31.9 dB | 31.9 dB |
+| CMFB phase margin of node 1, ss, 85 C (cmfb_loop) | 62.7 deg | 57.3 deg |
+
+The phase margin is the one figure that the schematic reads high, because the CMFB amplifier's inner
+nodes carry wiring that a view at the section's level cannot reach. doc/layout.md has the floorplan
+and the extracted figures.
 
 ![pp_section1](doc/pp_section1.png)
 
@@ -130,7 +145,8 @@ trim codes at the cold and hot crossings). Other targets:
 | `make sim BENCH=noise CORNER=ss` | one bench at one corner |
 | `make corners` | every bench at every corner, kept in runs/corners.log |
 | `make crossings` | every bench at the crossings of the ranges, kept in runs/crossings.log |
-| `make noise-breakdown CORNER=ss TEMP=85` | the output noise power by device group and by section (schematic, section 1 without its wiring) |
+| `make noise-breakdown CORNER=ss TEMP=85` | the output noise power by device group and by section (schematic, section 1 with its drawn wiring) |
+| `make wiring` | draws and extracts section 1 and rewrites spice/pp_section1_wiring.spice from the extraction; commit the file with the layout change |
 | `make mc-long MC_SAMPLES=100 MC_CORES=3` | filter and offset over 100 mismatch samples at tt and ss, kept in runs/mc_long.log |
 | `make model` | block benches at tt, ss and ff (unit gm and output conductance at every code, node capacitance, unit offset and cubic term), one parameter file a corner in build/model, and the model's centre frequency against the transistors (doc/model.md) |
 | `make model-records` | the model's long records from the typical parameters: IM3 against tone level, image rejection against Gx mismatch, a two-tone spectrum, kept in runs/model.log |
