@@ -24,11 +24,9 @@ xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm
 + v(xdut.xcore.n1_q_n)=1.19 v(out_i_p)=1.19 v(out_i_n)=1.19 v(out_q_p)=1.19 v(out_q_n)=1.19
 .nodeset v(xdut.cm_1i)=0.7 v(xdut.cm_1q)=0.7 v(xdut.cm_2i)=0.7 v(xdut.cm_2q)=0.7
 
-* +2 MHz tone, I = cos and Q = sin
-vsig_i_p src_i_p vcm dc 0 sin(0 {tone_amplitude/2} 2meg 0 0 90)
-vsig_i_n src_i_n vcm dc 0 sin(0 {tone_amplitude/2} 2meg 0 0 270)
-vsig_q_p src_q_p vcm dc 0 sin(0 {tone_amplitude/2} 2meg 0 0 0)
-vsig_q_n src_q_n vcm dc 0 sin(0 {tone_amplitude/2} 2meg 0 0 180)
+* one +2 MHz tone
+.param tone_frequency=2meg second_tone=0 second_frequency=1meg q_phase=0
+.include benches/lib/tone_sources.sp
 
 * tester: 50 MHz clock, reset, one start pulse between rising edges
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)

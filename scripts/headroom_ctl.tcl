@@ -88,12 +88,22 @@ set measure [open [file join $outdir headroom_measure.ctl] w]
 puts $measure "* written by scripts/headroom_ctl.tcl"
 puts $measure ".control"
 puts $measure "let headroom_least = 10"
+puts $measure "let headroom_missing = 0"
 foreach probe $probes {
+    # A probe missing from the run leaves the let undone, so the 1e9 that it keeps marks it missing.
+    puts $measure "let headroom_device = 1e9"
     puts $measure "let headroom_device = vecmin(abs($probe\[vds\]) - $probe\[vdsat\])"
+    puts $measure "if headroom_device > 1e8"
+    puts $measure "  let headroom_missing = headroom_missing + 1"
+    puts $measure "end"
     puts $measure "if headroom_device < headroom_least"
     puts $measure "  let headroom_least = headroom_device"
     puts $measure "end"
 }
+puts $measure "if headroom_missing > 0"
+puts $measure "  echo \"headroom: \$&headroom_missing of [llength $probes] probes are missing from the run\""
+puts $measure "  quit 1"
+puts $measure "end"
 puts $measure "let sat_margin_mv = 1000 * headroom_least"
 puts $measure "echo \"sat_margin_mv = \$&sat_margin_mv\""
 puts $measure ".endc"

@@ -94,12 +94,15 @@ test margin-5 {a device out of saturation reads negative} -body {
     margin_run [dict create $second {{0.15 0.12 0.18} 0.17}]
 } -result {0 -50 0}
 
-# Listed miss: ngspice prints an error for the missing probe but goes on, exits 0 and prints the margin
-# of the probes that are left. Only signoff's rule that any ngspice error voids a run catches it; the
-# measure itself should refuse.
-test margin-6 {listed miss: a probe missing from the run gives an error line, exit 0 and a margin of the rest} -body {
+# ngspice only prints an error for a vector that is not in the run and goes on, so the measure counts
+# the probes it could not read and quits with status 1
+test margin-6 {a probe missing from the run fails the measure, with no margin of the rest} -body {
     margin_run [dict create $first {{0.3 0.3 0.3} 0.25}] [list $first]
-} -result {0 400 1}
+} -result {1 none 1}
+
+test margin-7 {a probe missing at the end of the list fails too} -body {
+    margin_run {} [list $last]
+} -result {1 none 1}
 
 foreach folder [glob -nocomplain -directory [file join $root build tests_margin] run*] { file delete -force $folder }
 cleanupTests
