@@ -3,7 +3,7 @@ phonepolyphase testpin: passband gain with a tester on the test pins, sel 3 agai
 .param tone_amplitude=20m tone_frequency=2meg second_tone=0 second_frequency=2meg q_phase=0
 .param xcouple_off_level=0 inputs_short_level=0
 .param sel_level=0
-.include spice/pp_section1.spice
+.include build/netlist/pp_section1_wired.spice
 .include spice/pp_section2.spice
 .include spice/pp_filter.spice
 
