@@ -511,3 +511,34 @@ the noise. Attempt 3 meets IM3, noise, headroom, fc and image rejection, but the
 ss_cold_low are within 0.12 and 0.08 dB of their limits, and the supply current no longer leaves room
 for mismatch, because the trim at tt now falls between codes 9 and 10. Every attempt costs about 42
 to 45 uA at tt, which is most of the room below 750 uA.
+
+## Bench repairs of the second review
+
+- The IM3 bench's own stimulus had no known answer, so a tone amplitude of 35 mV read -49.4 dBc
+  against -36.8 at ss and nothing failed. The tone sources now sit in benches/lib/tone_sources.sp, and
+  im3-known-1 runs an ideal complex filter with a known cubic through them and post/im3.tcl.
+- ngspice has no `pi` in a .param expression, so the ideal filter of the known-answer case typed its
+  constants out. `--at` only reaches a deck through a {param}, and the control language cannot read a
+  .param, so the known-answer deck reads its tone level back from a resistor's value.
+- A 5 ns time step read IM3 0.03 dB low against the hand figure; the known-answer case runs at the
+  bench's own step.
+- A second tone swapped to -f read only 0.12 dB under the answer, which a tolerance would have hidden.
+  post/im3.tcl now refuses tones of unequal level, and im3-known-3 plants the swap.
+- Test edits made with `string map` went silently unapplied when the pattern had drifted. Every such
+  edit in the tests must now match exactly once, or the test fails (trim-sar-9).
+- In Tcl, `$corner(` reads as an array element. The names are written `${corner}`.
+- A run deck of signoff replayed under plain ngspice ran on several threads, because the deck's own
+  `set num_threads=1` came after the first analysis. Replays set the thread count first.
+- The headroom measure printed an error for a probe missing from the run and went on, exit 0, with the
+  least margin of the probes that were left (test margin-6 recorded it as a listed miss). It now counts
+  the probes that it could not read and quits with status 1, and margin-6 and margin-7 expect that.
+- After the trim search moved to successive approximation, the testpin deck still set `trim_print`,
+  which the search no longer reads, and left `trim_sweep` undefined, which ngspice takes as false.
+  trim-sar-10 now requires every deck that includes the search to define fc_target, trim_sweep and
+  trim_strict.
+- signoff/core.toml did not include spice/ngspice_m_fix.spice, which every other configuration does.
+  Its schematic run of the section1 bench (`--schematic`) then read no pole at all (the -3 dB search
+  found nothing), because the units of the fixed-width res_high_po simulated as one. With the include
+  the same run reads 2.199 MHz and the extracted run 2.013 MHz (2.014 before).
+- Section 1's schematic view carried no wiring. At tt, code 9 its pole read 2.199 MHz against 2.013
+  extracted. `make wiring` now takes the loads from the extraction (README, "Layout").
