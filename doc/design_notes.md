@@ -527,8 +527,9 @@ to 45 uA at tt, which is most of the room below 750 uA.
 - Test edits made with `string map` went silently unapplied when the pattern had drifted. Every such
   edit in the tests must now match exactly once, or the test fails (trim-sar-9).
 - In Tcl, `$corner(` reads as an array element. The names are written `${corner}`.
-- A run deck of signoff replayed under plain ngspice ran on several threads, because the deck's own
-  `set num_threads=1` came after the first analysis. Replays set the thread count first.
+- A run deck of signoff replayed under plain ngspice used more than one thread, because signoff sets
+  the thread count in the .spiceinit that it writes in its run folder (spice/.spiceinit), not in the
+  deck. Replays run with that .spiceinit.
 - The headroom measure printed an error for a probe missing from the run and went on, exit 0, with the
   least margin of the probes that were left (test margin-6 recorded it as a listed miss). It now counts
   the probes that it could not read and quits with status 1, and margin-6 and margin-7 expect that.
