@@ -13,7 +13,7 @@ xmscale vss vss vss sky130_fd_pr__res_high_po W=1 L=1 mult=1 m=1
 
 * bias diodes of the interface devices
 ibn vdd vbn dc {it}
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 ibp vbp vss dc {1.07*it}
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -51,7 +51,7 @@ set supply = "$&vsupply"
 let gm_pair_us = 1e6 * @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 set gm_pair = "$&gm_pair_us"
 echo "gm_pair_us = $gm_pair"
-let switch_ron_ohm = 1 / @m.xdut.xm7.msky130_fd_pr__nfet_01v8[gds]
+let switch_ron_ohm = 1 / @m.xdut.xmpt0.msky130_fd_pr__nfet_01v8[gds]
 echo "switch_ron_ohm = $&switch_ron_ohm"
 
 ac lin 1 10k 10k
@@ -83,6 +83,52 @@ echo "gm_code15_us = $&gm_code15_us"
 alter vt1 dc = 0
 alter vt2 dc = 0
 
+* headroom at the operating point, codes 0 and 15
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+op
+let drop = 1000 * (v(xdut.sp) - v(xdut.tail))
+let pair = 1000 * (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let tail = 1000 * (@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_vds = 1000 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]
+let tail_vdsat = 1000 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let load = 1000 * (@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_ua = 1e6 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id]
+echo "code0_drop_mv = $&drop"
+echo "code0_pair_margin_mv = $&pair"
+echo "code0_tail_margin_mv = $&tail"
+echo "code0_tail_vds_mv = $&tail_vds"
+echo "code0_tail_vdsat_mv = $&tail_vdsat"
+echo "code0_load_margin_mv = $&load"
+echo "code0_tail_ua = $&tail_ua"
+alter vt0 dc = $supply
+alter vt1 dc = $supply
+alter vt2 dc = $supply
+alter vt3 dc = $supply
+op
+let drop = 1000 * (v(xdut.sp) - v(xdut.tail))
+let pair = 1000 * (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let tail = 1000 * (@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_vds = 1000 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]
+let tail_vdsat = 1000 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let load = 1000 * (@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_ua = 1e6 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id]
+echo "code15_drop_mv = $&drop"
+echo "code15_pair_margin_mv = $&pair"
+echo "code15_tail_margin_mv = $&tail"
+echo "code15_tail_vds_mv = $&tail_vds"
+echo "code15_tail_vdsat_mv = $&tail_vdsat"
+echo "code15_load_margin_mv = $&load"
+echo "code15_tail_ua = $&tail_ua"
+let switch_ron_code15_ohm = 1 / @m.xdut.xmpt0.msky130_fd_pr__nfet_01v8[gds]
+echo "switch_ron_code15_ohm = $&switch_ron_code15_ohm"
+alter vt0 dc = $supply
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = $supply
+
 * output conductance, inputs quiet
 alter vip1 ac = 0
 alter vin1 ac = 0
@@ -93,21 +139,17 @@ let gout_unit_us = -1e6 * real((i(vop) - i(von)) / 2)
 echo "gout_unit_us = $&gout_unit_us"
 
 * two tones, 10 us window after 2 us
-save i(vop) i(von) @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save i(vop) i(von) @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 12u 0 2n
 let m1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let m3 = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m4 = @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let least = vecmin(m1)
 if vecmin(m2) < least
   let least = vecmin(m2)
 end
 if vecmin(m3) < least
   let least = vecmin(m3)
-end
-if vecmin(m4) < least
-  let least = vecmin(m4)
 end
 let sat_margin_mv = 1000 * least
 echo "sat_margin_mv = $&sat_margin_mv"

@@ -69,7 +69,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 # netlists
 # Continuation lines are joined and quoted expressions dropped, then W, L, nf and mult are read
-# by name. A mult of 'units' is one device a unit; a W or L may be an expression of units.
+# by name. A mult of 'units' is one device a unit, '2*units' two; a W or L may be an expression of units.
 proc read_subckts {file} {
     set handle [open $file]
     set text [read $handle]
@@ -126,8 +126,8 @@ proc read_subckts {file} {
         }
         if {[regexp {\smult=(\d+)} $line -> value]} {
             dict set device mult $value
-        } elseif {[regexp {\smult='units'} $line]} {
-            dict set device mult units
+        } elseif {[regexp {\smult='((?:\d+\*)?units)'} $line -> value]} {
+            dict set device mult $value
         }
         set devices [dict get $cells $name devices]
         lappend devices $device
@@ -326,13 +326,13 @@ proc draw_strip {name entries} {
 
 # the devices of one cell as drawn
 # Copies of a transistor and neighbours of equal size, gate and bulk that share a source or drain
-# become the fingers of one device (the two loads of pp_gm, its two tails, the CMFB sinks).
+# become the fingers of one device (the two loads of pp_gm, its two tail units, the CMFB sinks).
 proc cell_entries {cell units} {
     global cells
     set entries {}
     foreach device [dict get $cells $cell devices] {
         set count [dict get $device mult]
-        if {$count eq "units"} { set count $units }
+        if {[string match *units $count]} { set count [expr [string map [list units $units] $count]] }
         foreach field {w l} {
             set size [expr [string map [list units $units] [dict get $device $field]]]
             dict set device $field [format %.3f $size]

@@ -10,8 +10,8 @@ array set parameter {
     rl 2.07  rw 0.69
     sw 20
     suw 0.42  sul 4  dtw 2  dtl 0.5  injw 4  injl 0.5
-    nn 4  np 7  sinkw 2.10
-    kick 1  mjw 0.5  mjl 8  mkw 1
+    nn 4  np 7  sinkw 4.20
+    kick 1  mjw 0.5  mjl 1  mkw 1
     nc 2  ncp 2  ra 13  rb 22  dl 61  dw 0.35  cw 10
 }
 foreach argument $argv {
@@ -143,11 +143,11 @@ fet nfet_01v8 MS3 800 260 $injw $injl 1 nd su vss vss "pulls the PMOS gates down
 # vbn
 note 1200 -100 "vbn" 0.3
 fet pfet_01v8 M5 1300 20 $pw $pl $nn vbn nd vdd vdd "$nn I_t"
-fet nfet_01v8 M6 1300 180 2 4 $nn vbn vbn vss vss "tail device copies at $nn I_t, to charge the heavy tail gate load quickly"
+fet nfet_01v8 M6 1300 180 $tail_w $tail_l $nn vbn vbn vss vss "tail device copies at $nn I_t, to charge the heavy tail gate load quickly"
 
 # vbp
 note 1700 -100 "vbp" 0.3
-fet nfet_01v8 M7 1800 180 $sinkw 4 $np vbp vbn vss vss "W $sinkw against 2, so the loads carry 1.07 I_t with their drains at vcm"
+fet nfet_01v8 M7 1800 180 $sinkw $tail_l $np vbp vbn vss vss "W $sinkw against $tail_w, so the loads carry 1.07 I_t with their drains at vcm"
 fet pfet_01v8 M8 1800 20 8 4 $np vbp vbp vdd vdd "load device copies, drive for about 40 pF of load gates"
 
 if {$kick} {
@@ -164,7 +164,7 @@ note 2200 -100 "vcm" 0.3
 fet pfet_01v8 M9 2300 20 $pw $pl $ncp vcm nd vdd vdd "$ncp I_t, a small part of it goes to the divider"
 fet nfet_01v8 M10 2300 180 1 2 $nc vcm vcm vs vss "pair replica, source at the tail voltage of the cells"
 fet nfet_01v8 M11 2300 340 2 4 $nc vs vg vss vss \
-    "tail replica with its gate on the divider, so vcm = vgs(I_t) / [format %.3f [expr {double($rb) / ($ra + $rb)}]]"
+    "vcm reference with its gate on the divider, so vcm = vgs(I_t) / [format %.3f [expr {double($rb) / ($ra + $rb)}]]"
 chain RA 2600 180 $dw $dl $ra vcm vg a 1 \
     "$ra units: vcm about 70 mV below 15 units, which the loads need at ss, 85 C, code 15"
 chain RB 2600 340 $dw $dl $rb vg vss b 1 "$rb of [expr {$ra + $rb}] units"

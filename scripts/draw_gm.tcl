@@ -89,38 +89,45 @@ fet nfet M1 100 300 1.25 2.5 outn inp sp vss
 fet nfet M2 400 300 1.25 2.5 outp inn sn vss
 note 160 270 "interface pair, W/L of the bias core at 1.6 times its area: less flicker noise and output conductance. Longer pairs raise the passband gain and IM3 cold. inp drives outn, so the cell is positive"
 
-title 0 400 "split tails"
-fet nfet M3 100 480 2 4 sp vbn vss vss
-fet nfet M4 400 480 2 4 sn vbn vss vss
-note 160 450 "interface tail, I_t at vbn. One per side leaves the ladder to set the degeneration"
+title 0 400 "common tail"
+puts [kit_mos nfet_01v8 M3 100 480 $tail_w $tail_l "\"'2*units'\""]
+label 120 450 tail 1
+label 80 480 vbn 0
+label 120 510 vss 1
+label 120 480 vss 1
+note 160 450 "2 I_t at vbn, two tail units a cell unit. Its noise is common mode and leaves the differential output. W/L 4 puts Vdsat near 0.1 V at ss, 85 C, which pays for the drop across a half-ladder"
 
-# ladder: half the fixed part, the segments, the other half
-set half [expr {$fixed_units / 2}]
+# two half-ladders from the pair sources to the tail: half the fixed part, then the
+# segments at half weight, largest first, so the switches sit at the low end next to the tail
 set total [expr {$fixed_units}]
 foreach units $segment_units { incr total $units }
-set pieces [list $half {*}$segment_units $half]
-set nodes [list sp]
-for {set k 1} {$k < [llength $pieces]} {incr k} {
-    lappend nodes t[string index abcdefghijklmnopqrstuvwxyz [expr {$k - 1}]]
-}
-lappend nodes sn
+set half_fixed [expr {$fixed_units / 2}]
+set switch_w 16
 
-title 700 -40 "degeneration ladder, R = ($total - code) r_s, r_s = [expr {$r_s / 1000.0}] k"
+title 700 -40 "half-ladders, R = ($total - code) r_s between sp and sn, r_s = [expr {$r_s / 1000.0}] k"
 set y 60
-set index 0
-foreach units $pieces {
-    res R[expr {$index + 1}] 760 $y $units [lindex $nodes $index] [lindex $nodes [expr {$index + 1}]]
-    note 800 [expr {$y == 60 ? 20 : $y}] [expr {$index == 0 ? "$units r_s, half the fixed part on each side" : "$units r_s"}]
-    incr index
+foreach side {p n} {
+    set top s$side
+    res R${side}F 760 $y $half_fixed $top ${side}[llength $segment_units]
+    note 800 [expr {$y - 20}] "$half_fixed r_s, half the fixed part"
     incr y 100
+    for {set k [expr {[llength $segment_units] - 1}]} {$k >= 0} {incr k -1} {
+        set units [lindex $segment_units $k]
+        set upper ${side}[expr {$k + 1}]
+        set lower [expr {$k == 0 ? "tail" : "${side}$k"}]
+        if {$units == 1} {
+            # half of r_s as two whole pieces in parallel, the bias's own unit piece
+            res R${side}${k}a 760 $y 1 $upper $lower
+            res R${side}${k}b 860 $y 1 $upper $lower
+            note 900 [expr {$y - 20}] "r_s / 2, two pieces of r_s in parallel"
+        } else {
+            res R${side}$k 760 $y [expr {$units / 2}] $upper $lower
+            note 800 [expr {$y - 20}] "[expr {$units / 2}] r_s"
+        }
+        fet nfet M${side}T$k 1200 $y $switch_w 0.15 $upper trim$k $lower vss
+        incr y 100
+    }
 }
 note 700 [expr {$y + 60}] "L = (n r_s - $head_ohm) / $per_um_ohm um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads"
-note 700 [expr {$y + 100}] "r_s = [expr {$r_s / 1000.0}] k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 1.00, G = 5.27 uS)"
-
-title 1100 -40 "trim switches, trim_k high shorts 2^k r_s"
-set y 160
-for {set k 0} {$k < [llength $segment_units]} {incr k} {
-    fet nfet M[expr {$k + 7}] 1200 $y 8 0.15 [lindex $nodes [expr {$k + 1}]] trim$k [lindex $nodes [expr {$k + 2}]] vss
-    incr y 100
-}
-note 1260 300 "Gate at vdd with the ladder near 0.3 V gives 106 ohm at ss, -40 C, 1.71 V, low R (gm_unit run, schematic), 3.4 % of r_s"
+note 700 [expr {$y + 100}] "r_s = [expr {$r_s / 1000.0}] k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 0.97, G = 5.25 uS)"
+note 1260 [expr {$y + 60}] "The two switches of a bit are in series across the ladder, so each is W $switch_w. Next to the tail the gate at vdd gives 45 ohm at ss, -40 C, 1.71 V (gm_unit run, schematic), the pair 2.3 % of r_s"

@@ -43,9 +43,10 @@ proc gm_instances {path} {
 set kit_nfet msky130_fd_pr__nfet_01v8
 set probes {}
 
-# section 1 is simulated from its layout: the pair and tail devices are found in the extracted
-# netlist by the source nets of their unit (x<instance>_sp, _sn), whichever way round Magic wrote
-# drain and source
+# section 1 is simulated from its layout: the pair devices are found in the extracted netlist by
+# the source nets of their unit (x<instance>_sp, _sn) and the tail devices by the unit's tail net
+# (x<instance>_tail) with the gate on vbn, because the bit-0 trim switches touch the tail net too.
+# Magic may write drain and source either way round.
 set nfets {}
 foreach line [read_joined $extracted] {
     if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8(\s|$)} $line -> name drain gate source]} {
@@ -55,22 +56,25 @@ foreach line [read_joined $extracted] {
 foreach {instance units} [gm_instances [file join $spice_dir pp_section1.spice]] {
     set found 0
     set unit_sources [list ${instance}_sp ${instance}_sn]
+    set unit_tail ${instance}_tail
     foreach {name drain gate source} $nfets {
-        if {$drain in $unit_sources || $source in $unit_sources} {
+        set pair [expr {$drain in $unit_sources || $source in $unit_sources}]
+        set tail [expr {($drain eq $unit_tail || $source eq $unit_tail) && [string match *vbn $gate]}]
+        if {$pair || $tail} {
             lappend probes "@m.xdut.xcore.xsection1.$name.$kit_nfet"
             incr found
         }
     }
-    # two pair and two tail devices a unit
+    # two pair devices and two tail devices a unit
     if {$found != 4 * $units} {
         puts stderr "headroom_ctl: $found pair and tail devices of $instance in $extracted, expected [expr {4 * $units}]"
         exit 1
     }
 }
 
-# section 2 is simulated from the schematic: pair (xm1, xm2) and tails (xm3, xm4) of pp_gm
+# section 2 is simulated from the schematic: pair (xm1, xm2) and common tail (xm3) of pp_gm
 foreach {instance units} [gm_instances [file join $spice_dir pp_section2.spice]] {
-    foreach device {xm1 xm2 xm3 xm4} {
+    foreach device {xm1 xm2 xm3} {
         lappend probes "@m.xdut.xcore.xsection2.$instance.$device.$kit_nfet"
     }
 }

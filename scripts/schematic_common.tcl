@@ -5,6 +5,10 @@
 set trim_fixed 16
 set trim_segments {1 2 4 8}
 
+# tail unit at I_t on vbn, for pp_gm and pp_bias; the hand-drawn tails of pp_cmfb use the same size
+set tail_w 4
+set tail_l 1
+
 # a kit MOS symbol with the junction areas and perimeters that the kit's own symbols write
 proc kit_mos {model name x y w l mult} {
     return "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name

@@ -67,10 +67,11 @@ test table-3 {a device that matches no group goes to other, not out of the total
         [noise_breakdown::section rsrc_ip]
 } -result {other other outside}
 
-test table-4 {trim switch xm10 is not taken for pair xm1} -body {
-    list [noise_breakdown::group m.xdut.xcore.xsection1.xgx_i.xm10.msky130_fd_pr__nfet_01v8] \
+test table-4 {trim switches of both half-ladders are not taken for pair xm1} -body {
+    list [noise_breakdown::group m.xdut.xcore.xsection1.xgx_i.xmpt0.msky130_fd_pr__nfet_01v8] \
+        [noise_breakdown::group m.xdut.xcore.xsection1.xgx_i.xmnt3.msky130_fd_pr__nfet_01v8] \
         [noise_breakdown::group m.xdut.xcore.xsection1.xgx_i.xm1.msky130_fd_pr__nfet_01v8]
-} -result {switches pairs}
+} -result {switches switches pairs}
 
 test table-5 {doubling one device's noise moves its share by the known amount} -body {
     # load 2 uV to 4 uV: 16 of 37 units

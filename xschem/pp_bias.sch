@@ -333,8 +333,8 @@ C {lab_pin.sym} 1280 20 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 1320 20 0 1 {name=l78 lab=vdd}
 T {4 I_t} 1360 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 180 0 0 {name=M6
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,8 +353,8 @@ C {lab_pin.sym} 1320 180 0 1 {name=l82 lab=vss}
 T {tail device copies at 4 I_t, to charge the heavy tail gate load quickly} 1360 160 0 0 0.2 0.2 {}
 T {vbp} 1700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M7
-L=4
-W=2.10
+L=1
+W=4.20
 nf=1
 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,7 +370,7 @@ C {lab_pin.sym} 1820 150 0 1 {name=l83 lab=vbp}
 C {lab_pin.sym} 1820 210 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1780 180 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1820 180 0 1 {name=l86 lab=vss}
-T {W 2.10 against 2, so the loads carry 1.07 I_t with their drains at vcm} 1860 160 0 0 0.2 0.2 {}
+T {W 4.20 against 4, so the loads carry 1.07 I_t with their drains at vcm} 1860 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 20 0 0 {name=M8
 L=4
 W=8
@@ -411,7 +411,7 @@ C {lab_pin.sym} 1780 900 0 0 {name=l93 lab=vbp}
 C {lab_pin.sym} 1820 900 0 1 {name=l94 lab=vdd}
 T {load copy, conducts only once vbp is near its final value} 1860 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1020 0 0 {name=MJ
-L=8
+L=1
 W=0.5
 nf=1
 mult=1
@@ -543,7 +543,7 @@ C {lab_pin.sym} 2320 310 0 1 {name=l119 lab=vs}
 C {lab_pin.sym} 2320 370 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 2280 340 0 0 {name=l121 lab=vg}
 C {lab_pin.sym} 2320 340 0 1 {name=l122 lab=vss}
-T {tail replica with its gate on the divider, so vcm = vgs(I_t) / 0.629} 2360 320 0 0 0.2 0.2 {}
+T {vcm reference with its gate on the divider, so vcm = vgs(I_t) / 0.629} 2360 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2600 180 0 0 {name=RA[12:0]
 L=61
 model=res_high_po_0p35

@@ -93,8 +93,8 @@ pairs drain to vdd, only the vcm side is folded} 100 80 0 0 0.2 0.2 {}
 
 T {tails} 0 320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M1
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,8 +111,8 @@ C {lab_pin.sym} 180 400 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 220 400 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 220 430 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M2
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,8 +132,8 @@ T {one tail device each, I_t per pair} 260 460 0 0 0.2 0.2 {}
 
 T {fold into the control diode} 900 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M7
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

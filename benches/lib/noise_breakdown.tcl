@@ -10,10 +10,9 @@ namespace eval noise_breakdown {
         {*.xcmfb_*.xr*}             cmfb_sinks
         {*.xg*.xm[56].*}            loads
         {*.xg*.xm[12].*}            pairs
-        {*.xg*.xm[34].*}            tails
+        {*.xg*.xm3.*}               tails
         {*.xg*.xr*}                 degeneration
-        {*.xg*.xm[789].*}           switches
-        {*.xg*.xm10.*}              switches
+        {*.xg*.xm[pn]t[0-3].*}      switches
         {*.xshunt_*}                switches
         {*.xseries_*}               switches
         {*.xtestmux.*}              switches
