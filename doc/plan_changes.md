@@ -230,10 +230,15 @@ The loop gain at ss, 85 C with section 1 extracted misses the 30 dB row, against
 tails at the same crossing. Section 1 extracted also needs code 15 there (the schematic needs 14, and the split-tail cells
 took 14), which leaves no spare code above it where the trim_spare_hot_high row allows 14. The cell
 carrying about 6 % less than 2 I_t probably accounts for most of the shift. Both are open, and the
-plan must change before it is built. The likely cause is the low output
-resistance of the L 1 tail at 0.24 V of Vds, which lowers both the node's common-mode resistance and
-the cell current. A tail of W 8, L 2 keeps W/L 4 and Vdsat, doubles the tail area and has not been
-simulated.
+plan must change before it is built.
+
+The loop gain is read at 1 kHz and the extraction is of capacitance only, so the 2.9 dB between the
+schematic and the extracted run most likely comes from the code (15 against 14) and the larger I_t
+that goes with it, not from the wiring. One trial with every tail unit at W 8, L 2 (same W/L, pp_gm
+M3, pp_bias M6, M7 at W 8.40 and MJ at W 1, L 2, pp_cmfb M1, M2, M7; edited copies of the netlists, no
+layout) reads 31.09 dB and 63.2 deg at ss, 85 C, code 14, ctl 0.733 V (cmfb_loop, schematic), against
+30.56 dB with L 1. It gains 0.5 dB and doubles the tail area, so the longer tail alone does not
+restore the margin. Its extracted run and its noise were not made.
 
 ### Area
 
