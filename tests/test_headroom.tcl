@@ -20,7 +20,7 @@ proc saved {} {
     return [regexp -all -inline {@m\.\S+?\.msky130_fd_pr__nfet_01v8(?=\[vds\])} $text]
 }
 
-test headroom-1 {every pair and tail of section 1, either way round, and the section 2 cells} -body {
+test headroom-1 {every pair and common tail device of section 1, either way round, no trim switch on the tail net, and the section 2 cells} -body {
     lassign [generate [file join $cases extracted.spice]] status output
     set probes [saved]
     list $status [llength $probes] \
@@ -28,8 +28,9 @@ test headroom-1 {every pair and tail of section 1, either way round, and the sec
         [lsearch -exact $probes @m.xdut.xcore.xsection1.x5.msky130_fd_pr__nfet_01v8] \
         [lsearch -exact $probes @m.xdut.xcore.xsection1.x12.msky130_fd_pr__nfet_01v8] \
         [lsearch -exact $probes @m.xdut.xcore.xsection1.x8.msky130_fd_pr__nfet_01v8] \
-        [lsearch -exact $probes @m.xdut.xcore.xsection2.xgc.xm4.msky130_fd_pr__nfet_01v8]
-} -result {0 16 12 5 11 -1 15}
+        [lsearch -exact $probes @m.xdut.xcore.xsection1.x15.msky130_fd_pr__nfet_01v8] \
+        [lsearch -exact $probes @m.xdut.xcore.xsection2.xgc.xm3.msky130_fd_pr__nfet_01v8]
+} -result {0 15 12 5 11 -1 -1 14}
 
 test headroom-2 {the measure takes the magnitude of Vds, so a swapped device is not read negative} -body {
     generate [file join $cases extracted.spice]
@@ -38,7 +39,7 @@ test headroom-2 {the measure takes the magnitude of Vds, so a swapped device is 
     close $handle
     list [regexp -all {vecmin\(abs\(@m\.\S+\[vds\]\) - @m\.\S+\[vdsat\]\)} $text] \
         [string match {*sat_margin_mv = 1000 \* headroom_least*} $text]
-} -result {16 1}
+} -result {15 1}
 
 test headroom-3 {a unit missing from the extraction fails} -body {
     set handle [open [file join $cases extracted.spice]]

@@ -119,9 +119,9 @@ C {lab_pin.sym} 120 510 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 480 0 1 {name=l20 lab=vss}
 T {2 I_t at vbn, two tail units a cell unit. Its noise is common mode and leaves the differential output. W/L 4 puts Vdsat near 0.1 V at ss, 85 C, which pays for the drop across a half-ladder} 160 450 0 0 0.2 0.2 {}
 
-T {half-ladders, R = (31 - code) r_s between sp and sn, r_s = 3.856 k} 700 -40 0 0 0.3 0.3 {}
+T {half-ladders, R = (30 - code) r_s between sp and sn, r_s = 3.856 k} 700 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 60 0 0 {name=RpF
-L=64.38
+L=60.29
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1180 460 0 0 {name=l52 lab=trim0}
 C {lab_pin.sym} 1220 490 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 1220 460 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 560 0 0 {name=RnF
-L=64.38
+L=60.29
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
