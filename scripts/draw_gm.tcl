@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] schematic_common.tcl]
 
 # trim pattern, in units of r_s
 set r_s 3856
-set fixed_units $trim_fixed
+# One unit less than the bias's fixed part, so that R falls further at the top codes than at the
+# bottom ones and ss, 85 C trims to code 14 while ss, -40 C with low passives keeps code 1.
+set fixed_units [expr {$trim_fixed - 1}]
 set segment_units $trim_segments
 
 # res_high_po_0p69 at tt, 27 C: R = head + per_um L (two lengths, schematic)
@@ -101,7 +103,7 @@ note 160 450 "2 I_t at vbn, two tail units a cell unit. Its noise is common mode
 # segments at half weight, largest first, so the switches sit at the low end next to the tail
 set total [expr {$fixed_units}]
 foreach units $segment_units { incr total $units }
-set half_fixed [expr {$fixed_units / 2}]
+set half_fixed [expr {$fixed_units / 2.0}]
 set switch_w 16
 
 title 700 -40 "half-ladders, R = ($total - code) r_s between sp and sn, r_s = [expr {$r_s / 1000.0}] k"

@@ -128,7 +128,7 @@ mult="'units'"}
 C {lab_pin.sym} 760 30 0 1 {name=l21 lab=sp}
 C {lab_pin.sym} 760 90 0 1 {name=l22 lab=p4}
 C {lab_pin.sym} 740 60 0 0 {name=l23 lab=vss}
-T {8 r_s, half the fixed part} 800 40 0 0 0.2 0.2 {}
+T {7.5 r_s, half the fixed part} 800 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 160 0 0 {name=Rp3
 L=31.63
 model=res_high_po_0p69
@@ -253,7 +253,7 @@ mult="'units'"}
 C {lab_pin.sym} 760 530 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 760 590 0 1 {name=l56 lab=n4}
 C {lab_pin.sym} 740 560 0 0 {name=l57 lab=vss}
-T {8 r_s, half the fixed part} 800 540 0 0 0.2 0.2 {}
+T {7.5 r_s, half the fixed part} 800 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 660 0 0 {name=Rn3
 L=31.63
 model=res_high_po_0p69

@@ -92,10 +92,10 @@ about 850 um2 a node.
 With one tail a side, each tail's noise current reaches the differential output through T/(1+T),
 and at ss, 85 C the tails made 22.8 % of the output noise power (attempt 3, schematic, code 15). We
 replace the two tails by one common tail at the midpoint of a centre-tapped ladder. Its noise is then
-common mode and leaves the differential output. The pairs, loads, capacitors, r_s and the trim code
-are unchanged, and the ladder between the pair sources is still R = (31 - code) r_s, so G at every
-code stays where it was. The price is headroom, because the tail now sits below half the ladder and
-carries 2 I_t.
+common mode and leaves the differential output. The pairs, loads, capacitors and r_s are unchanged.
+The fixed part of the ladder between the pair sources is one unit shorter (15 r_s instead of 16), so
+R = (30 - code) r_s, for the reason given under "Loop and trim code" below. The price is headroom,
+because the tail now sits below half the ladder and carries 2 I_t.
 
 ### The changed block
 
@@ -104,12 +104,12 @@ Every device of pp_gm is placed `units` times (mult = units) unless the table sa
 | Device | Before | Changed |
 |---|---|---|
 | tail | M3 on sp, M4 on sn, W 2, L 4, I_t each at vbn | M3, W 4, L 1, mult = 2 units, drain on net tail, 2 I_t at vbn |
-| ladder | one string sp to sn: 8, 1, 2, 4, 8, 8 r_s | two half-ladders, sp to tail and sn to tail |
+| ladder | one string sp to sn: 8, 1, 2, 4, 8, 8 r_s | two half-ladders, sp to tail and sn to tail, 15 fixed r_s in all |
 | trim switches | M7 to M10, one a bit, W 8, L 0.15, across 1, 2, 4, 8 r_s | MpT0 to MpT3 and MnT0 to MnT3, one a bit in each half, W 16, L 0.15 |
 | pairs M1, M2 | W 1.25, L 2.5 | unchanged |
 | loads M5, M6 | W 8, L 4, 1.07 I_t at vbp | unchanged |
 
-Each half-ladder runs from its pair source downwards through 8 r_s (half the fixed part), then the
+Each half-ladder runs from its pair source downwards through 7.5 r_s (half the fixed part), then the
 segments at half weight: 4 r_s, 2 r_s, 1 r_s and r_s / 2. The r_s / 2 piece is two pieces of 1 r_s
 in parallel, so no piece is shorter than the unit. The switch of bit k in each half shorts that half's
 piece of weight 2^k / 2 r_s, gate on trim k, body on vss. The switches sit at the low end next to the
@@ -119,12 +119,12 @@ across the ladder, which is why each is twice the old width. One switch reads 45
 
 | Piece (res_high_po_0p69, r_s = 3.856 kOhm) | Count a half | L |
 |---|---|---|
-| 8 r_s | 1 | 64.38 um |
+| 7.5 r_s | 1 | 60.29 um |
 | 4 r_s | 1 | 31.63 um |
 | 2 r_s | 1 | 15.26 um |
 | 1 r_s | 3 (one as bit 1, two in parallel as bit 0) | 7.07 um |
 
-L = (n r_s - 525.7 ohm) / 470.98 ohm/um as before. The resistor body of a unit is 264.96 um against
+L = (n r_s - 525.7 ohm) / 470.98 ohm/um as before. The resistor body of a unit is 256.78 um against
 247.10 um with the single string. A unit holds 2 pair and 2 load devices, one tail device of two
 units, 12 resistor pieces and 8 switches.
 
@@ -156,7 +156,9 @@ The noise bench at ss, 85 C, 1.71 V, high passives:
 | section 1 extracted | 15 | 2.0147 MHz | -2.21 dB | 178.4 |
 | split tails, section 1 extracted (present cells) | 14 | | | 195.9 |
 
-Both runs are inside the build's aim of 185 uVrms, and the 150 uVrms row stays out of reach.
+These runs were made before the change of the fixed part (see "Loop and trim code"). With 15 fixed
+r_s and section 1 extracted the bench trims to code 14 (fc 1.978 MHz) and reads 171.6 uVrms. All of
+them are inside the build's aim of 185 uVrms, and the 150 uVrms row stays out of reach.
 
 `make noise-breakdown` (ss, 85 C, schematic, code 14) against attempt 3 with split tails (schematic,
 code 15):
@@ -199,9 +201,9 @@ deck with the code fixed, schematic, ss, 85 C, 1.71 V, 17-unit cell of section 1
 | 14 | 4.14 uA | 149 mV | 238 mV | 128 mV | 635 mV | 165 mV | 0.758 V |
 | 15 | 4.61 uA | 156 mV | 239 mV | 124 mV | 640 mV | 126 mV | 0.767 V |
 
-The headroom row (im3 bench, least Vds - Vdsat of every pair and tail over the two-tone run, section 1
-extracted) reads 120.5 mV at ss, 85 C (code 15) and 210.1 mV at ss, -40 C (code 14), against 63.4 and
-171.9 mV with split tails. IM3 reads -41.1 dBc at ss, 85 C and -38.3 dBc at ss, -40 C in the same runs,
+Before the change of the fixed part, the headroom row (im3 bench, least Vds - Vdsat of every pair
+and tail over the two-tone run, section 1 extracted) read 120.5 mV at ss, 85 C (code 15) and 210.1 mV at ss, -40 C (code 14), against 63.4 and
+171.9 mV with split tails. IM3 read -41.1 dBc at ss, 85 C and -38.3 dBc at ss, -40 C in the same runs,
 against -48.4 and -37.4 dBc.
 
 A tail unit carries 0.94 of its diode's current in the filter (1.884 I_t a cell unit at ss, 85 C),
@@ -216,9 +218,10 @@ ctl reads 0.755 V at ss, 85 C (code 14, schematic), 0.763 V at ss, 85 C with sec
 The sinks run at 1.2 times their nominal current, inside the reach of about 2 measured with split
 tails. The cmfb_unit bench still models the node with split tails and has not been rerun.
 
-### Loop
+### Loop and trim code
 
-cmfb_loop, lower of the two nodes:
+Before the change of the fixed part, cmfb_loop read (lower of the two nodes, 1.71 V, high passives at
+85 C):
 
 | Run | Code | Loop gain | Phase margin |
 |---|---|---|---|
@@ -226,25 +229,86 @@ cmfb_loop, lower of the two nodes:
 | ss, 85 C, schematic | 14 | 30.56 dB | 66.3 deg |
 | ss, 85 C, section 1 extracted | 15 | 27.63 dB | 54.5 deg |
 
-The loop gain at ss, 85 C with section 1 extracted misses the 30 dB row, against 31.9 dB with split
-tails at the same crossing. Section 1 extracted also needs code 15 there (the schematic needs 14, and the split-tail cells
-took 14), which leaves no spare code above it where the trim_spare_hot_high row allows 14. The cell
-carrying about 6 % less than 2 I_t probably accounts for most of the shift. Both are open, and the
-plan must change before it is built.
+We opened the node 2 loop at 1 kHz (ctl_in held through a large capacitor, ctl_out fed through a large
+inductor) in a copy of the cmfb_loop deck at ss, 85 C, schematic, with the code fixed. At code 14 the
+loop gain of 30.56 dB is the amplifier's gain of 4.64 from node common mode to ctl, times 93.4 uS of
+sink transconductance, times a node common-mode impedance of 77.9 kOhm (both sides driven together,
+so 156 kOhm a side). The pair drains (about 185 MOhm a unit) and the cascoded sinks are negligible. Of
+the 6.42 uS a side, the loads take 4.69 uS and the common tails the other 1.73 uS. The tail of a unit
+reads gds 2.17 uS at 7.8 uA (Vds 0.239 V, Vdsat 0.111 V), so the damping cells, whose inputs are the
+node itself, draw a common-mode current through their tails. The cross-coupling cells do the same from
+node Q, which follows node I by 6 %. With every tail replaced by an ideal source of the same current
+(the operating point moves by 0.02 mV) the impedance rises to 106.6 kOhm, exactly the loads, and the
+loop gain to 33.3 dB. So the short tail costs 2.7 dB, which the split tails at L 4 did not.
 
-The loop gain is read at 1 kHz and the extraction is of capacitance only, so the 2.9 dB between the
-schematic and the extracted run most likely comes from the code (15 against 14) and the larger I_t
-that goes with it, not from the wiring. One trial with every tail unit at W 8, L 2 (same W/L, pp_gm
-M3, pp_bias M6, M7 at W 8.40 and MJ at W 1, L 2, pp_cmfb M1, M2, M7; edited copies of the netlists, no
-layout) reads 31.09 dB and 63.2 deg at ss, 85 C, code 14, ctl 0.733 V (cmfb_loop, schematic), against
-30.56 dB with L 1. It gains 0.5 dB and doubles the tail area, so the longer tail alone does not
-restore the margin. Its extracted run and its noise were not made.
+Code 15 costs another 2.9 dB, in the schematic as well, so the extracted 27.63 dB comes from the code
+and not from the wiring. I_t rises from 4.14 to 4.61 uA, vcm follows from 1.296 to 1.324 V, the loads'
+Vsd falls from 0.408 to 0.381 V and their gds rises by 70 %, and the node impedance falls to 50.4 kOhm.
+
+Wider or longer tails help little, because Vds - Vdsat stays near 0.13 V (schematic, code 14, every
+copy on vbn scaled alike):
+
+| Tail unit | Tail gds, 17 units | Loop gain |
+|---|---|---|
+| W 4, L 1 | 36.6 uS | 30.56 dB |
+| W 8, L 1 | 29.8 uS | 31.00 dB |
+| W 8, L 2 | 30.1 uS | 31.09 dB |
+| W 16, L 2 | 27.3 uS | 31.18 dB |
+
+The extracted section 1 needed code 15 because its centre frequency at code 14 was 1.916 MHz against
+2.003 MHz in the schematic (-4.3 %, against -3.85 % with split tails). Removing the extracted wire
+capacitance of node 1 from the netlist brings 1.979 MHz, and removing that of the ladder nets (sp, sn,
+tail and the nodes between pieces) 1.931 MHz. Node 1 carries 880 to 970 fF of wiring a side against
+775 to 866 fF before, because the unit is 87 um wide instead of 64.4 um, and the section 1 schematic has
+no wire load at all. The other part is the tail current. A tail unit carries 0.94 of its diode's
+current, so the pairs run at 0.942 I_t and the schematic's fc at code 14 is 1.8 % below that of the
+split tails (2.039 MHz). Restoring the pair current (tail W 4.25, pp_bias M7 W 4.37) raises fc at code
+14 by 1.2 % at ss, 85 C and at code 1 by 1.6 % at ss, -40 C, low passives, but it leaves the sinks
+almost nothing to carry (ctl 0.62 V, CM error -18 mV at code 14 with W 4.25 alone).
+
+The search takes code 14 at ss, 85 C only when fc at code 14 is at least 1.949 MHz (the midpoint to
+code 15 at a 5.3 % step), and code 1 at ss, -40 C, low passives only while fc at code 1 is at most
+2.030 MHz (a 3.0 % step to code 0). Before the fix the extracted section read 1.916 and 1.985 MHz, so a
+shift of fc by the same factor at both ends had to lie between +1.7 and +2.3 %. We shortened the fixed
+part of the ladder instead, from 16 to 15 r_s (the 8 r_s piece of each half becomes 7.5 r_s, L 60.29
+um). It lowers R by one r_s at every code, which is 5.9 % at code 14 but only 3.3 % at code 1, so it
+lifts the hot end more than the cold end. scripts/draw_gm.tcl takes one unit less than trim_fixed in
+scripts/schematic_common.tcl, and the bias keeps its 16 fixed units, so I_t at a given code,
+the op point and hence the loop gain at that code are unchanged. A larger amplifier gain was tried too
+(pp_cmfb RD at L 146.18 um, 1.25 times the resistance): 32.38 dB, but the phase margin of node 1 with
+section 1 extracted fell to 44.6 deg, below the 45 deg row, so it was not taken.
+
+After the fix, section 1 extracted (make core, DRC and LVS clean), the other cells schematic:
+
+| Bench | Corner | Code | fc | Figure |
+|---|---|---|---|---|
+| cmfb_loop | ss, 85 C, 1.71 V, high passives | 14 | 1.978 MHz | 30.67 dB, 55.9 deg (node 1: 30.95 dB) |
+| cmfb_loop | ss, -40 C, 1.71 V, low passives | 1 | 2.022 MHz | 39.20 dB, 56.1 deg |
+| cmfb_loop | tt, -40 C | 8 | 1.998 MHz | 40.03 dB, 63.2 deg |
+| cmfb_loop | ff, -40 C, 1.89 V, low passives | 1 | 2.014 MHz | 40.61 dB, 65.6 deg |
+| cmfb_loop | ff, 85 C, 1.71 V, low passives | 3 | 2.029 MHz | 36.81 dB, 58.6 deg |
+| noise | ss, 85 C | 14 | 1.978 MHz | 171.6 uVrms, gain_plus -1.32 dB |
+| im3 | ss, 85 C | 14 | 1.978 MHz | -45.3 dBc, headroom 131.5 mV |
+| im3 | ss, -40 C | 13 | 2.000 MHz | -36.1 dBc, headroom 214.9 mV |
+| im3 | ss, -40 C, 1.71 V, low passives | 1 | 2.022 MHz | -32.2 dBc, headroom 208.3 mV |
+| im3 | ff, -40 C | 1 | 2.014 MHz | -33.0 dBc, headroom 196.3 mV |
+| im3 | ff, 85 C | 2 | 1.977 MHz | -45.4 dBc, headroom 122.3 mV |
+
+The crossing rows are from signoff/crossings.toml and the others from signoff/phonepolyphase.toml, one
+bench at one corner a run. Every row they judge is met, including both spare-code rows (codes 14 and
+1), but two have little margin. The loop gain at ss, 85 C is 0.67 dB above its 30 dB row. IM3 at ss,
+-40 C, low passives is 0.22 dB inside the -32 dBc row, against -32.83 dBc with split tails
+(runs/crossings.log) and -38.3 dBc at ss, -40 C before this change. The likely cause is that the
+chosen code now has one r_s less of degeneration at the same I_t. The tail unit itself is unchanged,
+so the loop's 2.7 dB loss to the tails is still there. Larger Vds on the tail (a lower pair Vgs) or a
+node that does not carry the damping cells' common-mode current would recover it, and neither has
+been tried. ctl reads 0.751 V at ss, 85 C, code 14.
 
 ### Area
 
 A unit's tail gate area falls from 16 to 8 um2, the switch gate area rises from 4.8 to 19.2 um2 and the
-resistor body grows by 17.9 um. The present layout generator draws the gm unit (24 devices) in 87.0 um
-x 70.5 um against 64.4 um x 73.8 um, and section 1 in 2888.4 um x 443.2 um. LVS of section 1 passes
+resistor body grows by 9.7 um. The present layout generator draws the gm unit (24 devices) in 87.0 um
+x 66.5 um against 64.4 um x 73.8 um, and section 1 in 2888.4 um x 443.2 um. LVS of section 1 passes
 (make core).
 
 ### Supply current
@@ -259,11 +323,15 @@ gm_unit feeds the cell from a diode of one tail unit and prints the headroom fig
 scripts/headroom_ctl.tcl takes the pairs of section 1 by the unit's sp and sn nets and the tail by
 the unit's tail net with its gate on vbn, because the bit-0 switches touch the tail net too; in
 section 2 it probes M1, M2 and M3. The noise breakdown groups M3 as the tail and MpT0 to MnT3 as
-switches. The layout script reads a mult of 2 units. The headroom probe tests (headroom-1,
-headroom-2) still describe split tails and fail until their case is redrawn.
+switches. The layout script reads a mult of 2 units. The made-up extraction of the headroom probe
+tests (tests/cases/headroom) has common tails of two and four devices on each unit's tail net and a
+bit-0 switch there that must not be probed, and section 2 is probed at M1, M2 and M3. test_headroom.tcl
+and test_headroom_margin.tcl pass.
 
 ### Not run yet
 
-The noise bench, noise breakdown and cmfb_loop at tt and ff, the filter bench at ss, the offset
-bench, the crossings, the filter's figures with section 1 extracted, bias_startup, the model, mismatch samples of any bench, the tail share under
-mismatch, and the cmfb_unit bench on a common-tail node. Only the runs named above were made.
+With 15 fixed r_s: the filter bench at any corner (supply current, image rejection, gain and the
+largest fc step), the offset bench, the noise breakdown, the crossings runs of the filter, testmux and
+bias_startup, the model, mismatch samples of any bench, the tail share under mismatch, and the
+cmfb_unit bench on a common-tail node. The gm_unit and operating-point tables under "Headroom" are
+from the ladder of 16 fixed r_s. Only the runs named above were made.
