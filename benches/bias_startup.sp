@@ -4,7 +4,7 @@ pp_bias start-up from a supply ramp, at trim codes 0 and 15
 .param trim_code=0
 
 * filter loads: the tails on vbn and the PMOS loads on vbp
-.param tail_w=2 tail_l=4 tail_count=220
+.param tail_w=4 tail_l=1 tail_count=220
 .param load_w=8 load_l=4 load_count=210
 .csparam tail_count={tail_count} load_count={load_count}
 

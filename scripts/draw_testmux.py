@@ -13,8 +13,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0'''
 
 # tail unit of the filter, as the vbn diode M6 of pp_bias; the vbn copy below must use the same device
-TAIL_W = 2
-TAIL_L = 4
+TAIL_W = 4
+TAIL_L = 1
 
 lines = []
 label_count = [0]

@@ -361,8 +361,8 @@ T {would otherwise share its charge with the vcm decoupling and the tail gates o
 T {vbn copy: a tail unit at vbn mirrored into four tail units as a diode} 0 990 0 0 0.25 0.25 {}
 T {reads 1 to 3 mV below vbn (testmux bench, corners and crossings), mostly the 10 MOhm meter on 4 I_t} 0 1015 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=MC1
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,8 +436,8 @@ C {lab_pin.sym} 480 1220 0 0 {name=l114 lab=copy_mirror}
 C {lab_pin.sym} 520 1190 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 520 1220 0 1 {name=l116 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1080 0 0 {name=MC5
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -550,8 +550,8 @@ C {lab_pin.sym} 880 1400 0 0 {name=l138 lab=en3}
 C {lab_pin.sym} 920 1430 0 1 {name=l139 lab=follow_sink}
 C {lab_pin.sym} 920 1400 0 1 {name=l140 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=MF6
-L=4
-W=2
+L=1
+W=4
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
