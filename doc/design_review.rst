@@ -9,6 +9,13 @@ Rows R3.7 to R3.10 come from the review of the changed CMFB (degenerated sinks, 
 held before it was built. The review read only the specification and the changed plan, worked the cases
 by hand and with small decks of its own on the kit's devices, and did not run the full CMFB loops.
 
+Rows R4.1 to R4.5, R4.11 and R4.12 are the circuit and bench faults of the second review, which read
+the built project at commit f5b1697. R4.6 to R4.10 and R4.13 concern the drawing of the core and the
+long mismatch record, and stay open until the core is redrawn. Rows R5.1 to R5.6 come from the review
+of the common tail in pp_gm, held before it was built by a reviewer who read only the specification
+and the changed plan. It worked the cases on one gm unit in decks of its own (schematic, ideal bias,
+vcm and CMFB), with I_t taken from a fit to two of the plan's readings, and did not run the filter.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -190,3 +197,162 @@ by hand and with small decks of its own on the kit's devices, and did not run th
      - minor
      - One straight piece for each CMFB resistor; area figures corrected in doc/plan_changes.md.
      - The drawn section 1 (``make core``), LVS against the schematic.
+   * - R4.1
+     - Split tails put 22.8 % of the output noise power at ss, 85 C into the tails, as much as the
+       pairs, because tail noise reaches the output through T/(1+T), about 0.5.
+     - major
+     - One NMOS tail at the midpoint of a symmetric ladder, two half-ladders each with its own trim
+       switches and half the DC current (noise attempt 4, reviewed first as R5.1 to R5.6). The fixed
+       part of the ladder went from 16 to 15 r_s, so ss, 85 C trims to code 14 with a spare code.
+     - noise at ss, 85 C, section 1 extracted: 171.6 uVrms at code 14 against 195.9 with split tails.
+       ``make noise-breakdown``: tails 0.00 % against 22.8 %. Headroom (im3 bench, section 1
+       extracted) 131.5 mV at ss, 85 C and 214.9 mV at ss, -40 C. The crossings of
+       signoff/crossings.toml. Recorded in doc/design_notes.md, "Attempt 4: one common tail".
+   * - R4.2
+     - The noise row's pending text said that 150 uVrms needs 1.7 times the cell current and called its
+       figure schematic, while CI runs it with section 1 extracted.
+     - minor
+     - The text is written from attempt 4's run with section 1 extracted: 171.6 uVrms, 1.31 times the
+       cells' current needed, near 840 uA at tt. The locked row carries out_of_reach.
+     - signoff/pending, read against the noise run of signoff/phonepolyphase.toml at ss, 85 C.
+   * - R4.3
+     - The bias copies M8/M7 (m = 7, 19.9 uA) and M5/M6 (4 I_t, 10.9 uA) spent 31 of 677 uA on
+       settling speed while start-up took 1.28 to 2.20 us against 5 us.
+     - minor
+     - Both copies at 2 I_t. The vbp kick device goes from L 0.5 to L 1, so the smaller copies settle
+       without undershoot.
+     - idd at tt 657.2 uA (filter bench, section 1 extracted). bias_startup at ss, tt and ff, worst of
+       codes 0 and 15: 3.31, 2.36 and 2.70 us (schematic). doc/plan_changes.md names the runs.
+   * - R4.4
+     - spice/pp_section1.spice carried no wiring, so every schematic run of section 1 left out about
+       0.5 pF of differential wiring a node. The pole of node 1 at tt, code 9 read 2.199 MHz on the
+       schematic against 2.013 MHz extracted (section1 bench).
+     - minor
+     - ``make wiring`` sums the extraction's wiring capacitors of section 1 into the generated
+       spice/pp_section1_wiring.spice, and make netlist places them inside pp_section1 in
+       build/netlist/pp_section1_wired.spice, which the decks include. The LVS view stays without
+       them. Capacitors inside the cells are left out.
+     - Tests wiring-1 to wiring-10 (known split of kept, moved and left-out capacitors, bad input,
+       committed file equal to the generator's output). The schematic with wiring against the
+       extraction, common-tail cells: pole 2.010 against 2.011 MHz (tt, code 9), noise at ss, 85 C
+       169.4 against 171.6 uVrms, CMFB loop gain 30.67 dB both, phase margin of node 1 66.1 against
+       55.5 deg. The phase margin still reads high on the schematic, because the CMFB amplifier's own
+       nodes carry wiring that a view at the section's level cannot reach (README, "Layout").
+   * - R4.5
+     - atest_sel = 3 put vbn itself, the gates of about 220 tails, on a pin, where a tester's 100 pF
+       would put a pole near 140 kHz on the whole filter's bias.
+     - minor
+     - At sel 3 the pins carry copies: a tail device from vbn into a diode, and a copy of vcm. The lines
+       never reach the pins.
+     - Row ``testpin_gain_shift`` (testpin bench, 100 pF and 10 MOhm on each pin): 0.0000007 dB at tt
+       against 0.1 dB. The same bench on the cells of c730f20 reads 53.9 dB, because the pin pulls vcm
+       to 0.45 V. Tests testpin-1 to testpin-5 and generated-4. The settling of the pins into 100 pF was
+       not simulated.
+   * - R4.6
+     - Section 1 covers 990,300 um2 against about 40,000 um2 of devices and MIM plates, and its 2.2 mm
+       straps add about 0.5 pF a node.
+     - major
+     - Open: a compact section of at most 150,000 um2 and 200 fF of node wiring a side, drawn with the
+       next redraw of the core. The common-tail unit is 87.0 um wide, so the present section is 2888 um
+       long.
+     - lvs area figure and pex wiring figure of core.toml, once redrawn.
+   * - R4.7
+     - The grounded MIM groups are paired gp with gn through the centre, so their centroids sit off the
+       array centre, and the planted fault mim_grounded_pair is the correct pairing.
+     - major
+     - Open: each group paired with itself, a centroid row read from the extraction, and a real layout
+       slip as the fault. The fault stands as a listed miss in signoff/pending.
+     - centroid row of the section's configuration; LVS.
+   * - R4.8
+     - layout/pp_section1.tcl is a generator (parser, track allocator, slot assigner), not a script
+       for this core.
+     - major
+     - Open: a short script that places the unit, the CMFB and the array explicitly.
+     - read at review, once redrawn.
+   * - R4.9
+     - Every column and strap bank puts p first, so n carries 11 to 12 % more wiring.
+     - minor
+     - Open: line order mirrored in alternate columns and banks, with the redraw.
+     - p and n within 2 %, I and Q within 1 % (pex).
+   * - R4.10
+     - doc/layout.md describes an older array.
+     - minor
+     - Open: written from the run of the redrawn script.
+     - read at review.
+   * - R4.11
+     - No test ran the IM3 bench's own stimulus, so a tone amplitude of 35 mV read -49.4 dBc against
+       -36.8 and passed every test. The filter bench's tone sources were retyped in the test cases.
+     - major
+     - The tone sources are in benches/lib/tone_sources.sp, which filter.sp, im3.sp, testmode.sp,
+       testpin.sp and the test cases include. A second tone swapped to -f is refused by post/im3.tcl.
+     - im3-known-1 (an ideal complex filter and a known cubic through the bench's own stimulus and
+       post/im3.tcl, against the product level computed in the test), im3-known-2 (35 mV reads 12 dB
+       under it), im3-known-3 and im3-known-4, im3-post-1 to im3-post-3 (missing, garbled and empty
+       tables fail), margin-1 to margin-7 (sat_margin_mv on a typed table, a missing probe fails).
+   * - R4.12
+     - bias_startup tied the trim to code 9, while the filter runs at 13 at ss and 2 at ff: at ff code 2
+       took 1.98 us against 1.50 reported, at ss code 0 took 2.77 us.
+     - minor
+     - The code is a bench parameter. The bench times codes 0 and 15 at every corner, and the row takes
+       the worse.
+     - Row ``bias_startup``; tests startup-9 to startup-13 (the worse of two codes in either order, a
+       code that never starts, a missing code).
+   * - R4.13
+     - runs/mc_long.log predates section 1's drawing and the ladder of 16 units.
+     - minor
+     - Open: rerun on the final cells with the drawn blocks extracted. It has not been rerun on the
+       common-tail cell either.
+     - runs/mc_long.log.
+   * - R5.1
+     - CMFB loop gain of the common-tail cell at ss, 85 C, 1.71 V, high passives with section 1
+       extracted: 27.63 dB against 30 at code 15. The L 1 tail unit carries 0.94 of its diode current,
+       G falls 1.4 %, the trim steps to code 15, and there I_t and vcm rise and the load margin falls
+       from 140 to 99 mV (review decks), which costs the node impedance.
+     - major
+     - The fixed part of the ladder is 15 r_s instead of 16, so that corner trims to code 14 again.
+       The tails' own 2.7 dB of loop gain (against ideal tails) is not recovered.
+     - cmfb_loop at ss, 85 C, high passives (crossings.toml), section 1 extracted: 30.67 dB, 55.9 deg
+       at code 14. The load margin is not printed beside the loop gain, as the review asked.
+   * - R5.2
+     - The CMFB sinks take the difference of the load and pair currents, 0.07 I_t nominal. With L 1 on
+       the tail and on the vbp copy M7 both currents depend on Vds, and the review decks put the sink
+       current near 2 times nominal at ff, 85 C, 1.89 V, code 1, at the reach that was measured with
+       split tails.
+     - major
+     - Open. M7 stays on the tail unit (L 1), so the loads keep tracking the tails. cmfb_loop at every
+       corner and crossing prints ctl, which stays inside the amplifier's output range in those runs
+       (0.751 V at ss, 85 C, code 14). The cmfb_unit bench, which measures the reach, still models a
+       split-tail node and was not rerun.
+     - cmfb_loop at every corner and at the crossings. Open until cmfb_unit is redrawn for a common-tail
+       node and run at ff and ss, 85 C, 1.89 V, codes 0, 1 and 15.
+   * - R5.3
+     - Pair and tail saturation at 1.71 V: the least tail margin is 114 mV at ss, 85 C, high passives,
+       code 15 (review decks), and the drop across a half-ladder is largest at code 15 in the filter
+       but at code 0 on the gm_unit bench, which holds I_t fixed.
+     - minor
+     - The headroom row takes I_t from pp_bias in the filter, at the chosen code. The probe tests
+       headroom-1 and headroom-2 describe the common tail.
+     - Row ``headroom`` at ss, -40 C and 85 C (131.5 and 214.9 mV, section 1 extracted);
+       test_headroom.tcl. Codes 0 and 15 are not forced in the filter run.
+   * - R5.4
+     - Each half-ladder now carries DC current, so one open trim switch gives an offset of I (R_p - R_n):
+       11.8 mV (bit 0) to 96.6 mV (bit 3) at ss, 85 C, code 15 (review decks). The random part from the
+       resistors is about 0.28 mV, against about 1.7 mV from the two split tails.
+     - note
+     - Both halves take the same four trim lines in the netlist and in the layout. The mismatch runs
+       of the offset bench hold the row.
+     - offset with mismatch samples in CI; LVS of section 1 ties the halves' switches to their lines.
+       A planted fault of one half's bit on the wrong line is not built.
+   * - R5.5
+     - IM3 of the common-tail cell at the ss, -40 C, low-passives crossing could neither be shown to
+       fail nor to pass from one unit; the margin there was 0.83 dB.
+     - minor
+     - None beyond the ladder change of R5.1.
+     - im3 at that crossing, section 1 extracted: -32.2 dBc at code 1, 0.22 dB inside the row; ff,
+       -40 C: -33.0 dBc.
+   * - R5.6
+     - The bias loop and start-up with the L 1 copies were not run by the review.
+     - note
+     - Copies at 2 I_t on the tail unit, the kick sink MJ at L 1.
+     - bias_startup at ss, tt and ff, codes 0 and 15: worst 3.95 us at ss against 5 us (schematic).
+       The crossings of bias_startup run in ``make crossings`` only.

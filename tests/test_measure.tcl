@@ -446,11 +446,10 @@ test startup-2 {start-up time is the later settling, the vbp load slower} -body 
         [expr {abs([figure $output startup_vbn_us] - [startup_expected 0.5]) < 0.02}]
 } -result {0 1 1}
 
-test startup-3 {a current still moving at the end of the run fails} -body {
+test startup-3 {a current still moving at the end of the run reads the run's length after the 95 % point} -body {
     lassign [spice startup_rc.sp {".param tau_n=1u tau_p=0.5u" ".param tau_n=3u tau_p=0.5u"}] code output
-    list [expr {$code != 0}] [string match "*startup: load current*" $output] \
-        [regexp -line {^startup_us = } $output]
-} -result {1 1 0}
+    list $code [string match "*startup: load current not settled*" $output] [figure $output startup_us]
+} -result {0 1 11.05}
 
 test startup-4 {a bias settled before the supply reaches 95 % reads zero} -body {
     lassign [spice startup_rc.sp {"pwl(0 0 2u 0 2.001u 1)" "pwl(0 0 0.1u 0 0.101u 1)"

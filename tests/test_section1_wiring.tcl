@@ -15,11 +15,9 @@ proc write_file {path text} {
     close $handle
 }
 
+# the whole file, with its last newline
 proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return "[viewFile $path]\n"
 }
 
 proc wiring {mode first second} {

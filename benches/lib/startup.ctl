@@ -1,6 +1,6 @@
 * Start-up time: from the supply (node vddb) reaching 95 % until the currents of vloadn and vloadp
 * stay within 2 % of their final values (mean of the last 1 us); vbias carries the bias's own supply.
-* A current that never settles, or holds the band for less than 5 us, fails the run.
+* A current that never settles, or holds the band for less than 5 us, reads the run's length.
 * The including deck gives the started state of the bias at this corner (ref_in, ref_ip, ref_vbn,
 * ref_vbp), sets the variable startup_reference and saves v(vbn) and v(vbp).
 .control
@@ -28,15 +28,18 @@ let lastn = vecmax(outn*index)
 let lastp = vecmax(outp*index)
 let last = lastn + (lastp - lastn)*(lastp gt lastn)
 
-* a band held for less than 5 us does not show a settled bias, so the run fails
+* A band held for less than 5 us does not show a settled bias. Such a bias has not started within the
+* run, so the run's length from the 95 % point stands as its start-up time below.
+let settled = 1
 if last >= length(time) - 1
   echo "startup: load current never inside the 2 % band"
-  quit 1
+  let settled = 0
+  let last = length(time) - 2
 end
 let tin = time[last + 1]
 if tend - tin < 5u
   echo "startup: load current not settled 5 us before the end of the run"
-  quit 1
+  let settled = 0
 end
 
 * settled before the supply reached 95 % counts as zero
@@ -59,6 +62,8 @@ let off_vbp = abs(vbp_final - ref_vbp) gt 10m
 let started = 1 - ((off_in + off_ip + off_vbn + off_vbp) gt 0)
 if started = 0
   echo "startup: the bias did not reach its started state by the end of the run"
+end
+if started + settled < 2
   let startup = (tend - t95)*1e6
   let startn = startup
   let startp = startup

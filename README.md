@@ -6,9 +6,10 @@ of the mixers and passes only the positive-frequency channel, so the image at -2
 the filter. A second-order Butterworth lowpass (0.5 MHz) is built from two lossy gm-C integrators per
 channel, and cross-coupled transconductors between I and Q shift it to +2 MHz.
 
-Every transconductor is a whole number of one unit cell, pp_gm, a source-degenerated NMOS pair with split
-tails and PMOS current-source loads. A 4-bit trim shorts the same pattern of res_high_po segments in the
-constant-gm bias resistor and in every cell's degeneration ladder, so gm Rs stays fixed while the centre
+Every transconductor is a whole number of one unit cell, pp_gm, a source-degenerated NMOS pair with PMOS
+current-source loads. One NMOS tail sits at the midpoint of a symmetric degeneration ladder, so its noise
+and mismatch stay common mode. A 4-bit trim shorts the same pattern of res_high_po segments in the
+constant-gm bias resistor and in both half-ladders of every cell, so gm Rs stays fixed while the centre
 frequency moves by about 5 % a code.
 
 ## Block diagram
@@ -59,13 +60,14 @@ nodes) are left out. The table compares the two views in runs of `signoff sim` o
 
 | Figure | Schematic with wiring | Extracted |
 |---|---|---|
-| Pole of node 1, tt, code 9 (section1) | 2.012 MHz, 0.699 MHz wide | 2.014 MHz, 0.744 MHz wide |
-| Output noise, ss, 85 C, code 14 (noise) | 192.8 uVrms | 195.9 uVrms |
-| CMFB loop gain, ss, 85 C (cmfb_loop) | 31.9 dB | 31.9 dB |
-| CMFB phase margin of node 1, ss, 85 C (cmfb_loop) | 62.7 deg | 57.3 deg |
+| Pole of node 1, tt, code 9 (section1) | 2.010 MHz, 0.691 MHz wide | 2.011 MHz, 0.731 MHz wide |
+| Output noise, ss, 85 C, code 14 (noise) | 169.4 uVrms | 171.6 uVrms |
+| CMFB loop gain, ss, 85 C, code 14 (cmfb_loop) | 30.67 dB | 30.67 dB |
+| CMFB phase margin of node 1, ss, 85 C (cmfb_loop) | 66.1 deg | 55.5 deg |
 
-The phase margin is the one figure that the schematic reads high, because the CMFB amplifier's inner
-nodes carry wiring that a view at the section's level cannot reach. doc/layout.md has the floorplan
+The phase margin is the one figure that the schematic reads high, by 10.6 degrees, because the CMFB
+amplifier's inner nodes carry wiring that a view at the section's level cannot reach. Without the
+wiring the schematic's pole read 2.199 MHz against 2.013 MHz extracted (split-tail cells). doc/layout.md has the floorplan
 and the extracted figures.
 
 ![pp_section1](doc/pp_section1.png)

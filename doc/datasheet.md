@@ -23,7 +23,8 @@ sequencer steps the filter through three tester modes.
  pp_sequencer (clk, rst_n, start, hold_cycles) -> xcouple_off, inputs_short, strobe, busy, error
 ```
 
-The numbers are unit cells of pp_gm, a source-degenerated NMOS pair with PMOS current-source loads.
+The numbers are unit cells of pp_gm, a source-degenerated NMOS pair with PMOS current-source loads and
+one common tail at the midpoint of its degeneration ladder.
 Each node has a floating MIM capacitor, a grounded part and its own CMFB amplifier. The trim shorts the
 same res_high_po segments in the bias resistor and in every cell's degeneration, so the centre
 frequency moves by about 5 % a code while gm Rs stays fixed. The switches marked sw (pp_tgate) put the
@@ -64,7 +65,7 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 | Temperature | -40 to 85 C |
 | Input common mode | vcm (1.19 V at tt) |
 | Source impedance of the mixers | 2 kOhm a pin |
-| Load | 0.2 pF on each output pin, 2 pF on each test pin |
+| Load | 0.2 pF on each output pin, up to 100 pF and 10 MOhm on each test pin |
 | Input level | 20 mV peak differential on each channel for image rejection, 70 mV a tone for IM3 |
 | Process corners | tt (1.8 V, 27 C), ss (1.71 V, -40 C, high R and C), ff (1.89 V, 85 C, low R and C) |
 
@@ -186,10 +187,12 @@ normal gain instead of -74 dB. Each of these runs is refused.
 
 ![pp_section1](pp_section1.png)
 
-Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, switches and capacitors) is drawn and
-measures 2242.6 um x 441.6 um (990 300 um2). It passes Magic's full DRC, the kit's KLayout deck and
-netgen LVS. Section 2, the bias and the test mux are not drawn yet. doc/layout.md describes the
-floorplan.
+Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, switches and capacitors) is drawn on the
+common-tail cell and measures 2888.4 um x 443.2 um (1 280 046 um2, the lvs area figure of the CI run
+of signoff/core.toml). It passes Magic's full DRC, the kit's KLayout deck and netgen LVS. The gm unit
+is 87.0 um wide, against 64.4 um with split tails, so the rows are longer than before. Section 2, the
+bias and the test mux are not drawn yet. doc/layout.md describes the floorplan of the split-tail
+drawing, whose arrangement the present one keeps.
 
 ## Limitations
 

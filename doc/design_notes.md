@@ -244,6 +244,50 @@ The row stays in signoff/pending. With F = (195.3 / 77)^2 = 6.4, meeting 150 uVr
 C and G about 1.7 times larger. The remaining noise is in the loads, pairs, tails and ladder, whose
 gm/I is fixed by the 1.71 V headroom at ss, 85 C, and 1.7 times the cell current (about 950 uA for
 the cells at tt) is beyond the specification's 750 uA.
+### Attempt 4: one common tail
+
+With one tail under each source, each tail's noise current reached the output through T/(1+T),
+about 0.5, and the tails carried 22.8 % of the output noise power at ss, 85 C, as much as the pairs.
+Attempt 4 puts one NMOS tail at the midpoint of a symmetric ladder, with two half-ladders that each
+carry half the DC current and their own trim switches, so tail noise and tail mismatch stay common
+mode (doc/plan_changes.md, "One common tail in pp_gm"). The change was reviewed before it was built
+(doc/design_review.rst, R5.1 to R5.6).
+
+`make noise-breakdown` at ss, 85 C before (attempt 3, split tails, schematic without wiring, code 15)
+and after (common tail, schematic with the drawn wiring of section 1, code 14):
+
+| Group (% of output noise power) | Attempt 3 | Attempt 4 |
+|---|---|---|
+| loads | 35.9 | 45.39 |
+| pairs | 23.4 | 30.52 |
+| tails | 22.8 | 0.00 |
+| degeneration | 9.4 | 12.16 |
+| CMFB sinks | 4.8 | 7.30 |
+| switches | 3.5 | 4.38 |
+| output noise | 118.4 uVrms | 105.03 uVrms |
+| input-referred | 195.3 uVrms | 169.39 uVrms |
+
+The noise bench reads 171.6 uVrms at ss, 85 C, code 14, with section 1 extracted (`signoff sim
+signoff/phonepolyphase.toml noise --corner ss --at temp=85`), against 195.9 with split tails. The
+row stays out of reach: the noise left falls as 1/gm at a fixed gm/I, so 150 uVrms needs
+(171.6/150)^2 = 1.31 times the cells' current, near 840 uA at tt against 750 uA.
+
+The first build failed two rows with section 1 extracted. The CMFB loop gain at ss, 85 C, high
+passives read 27.63 dB against 30, and the trim needed code 15 there, which left no spare code. Two
+causes stacked. The L 1 tail unit runs at Vds 0.24 V against 0.65 V on its diode and carries 0.94 of
+the diode current, so the pairs lost 6 % of their current and fc at code 14 fell 1.8 % below the split
+tails' (2.003 against 2.039 MHz, schematic). The extracted wiring took another 4.3 % (1.916 MHz), and the
+trim moved to code 15, where I_t is 11 % higher, vcm 28 mV higher and the loads' output conductance 70 %
+higher, which costs 2.9 dB of loop gain. The tails' own output conductance costs a further 2.7 dB
+against ideal tails, because the damping cells draw common-mode current through them. Wider or longer
+tails gained 0.4 to 0.6 dB, a CMFB amplifier of 1.25 times the gain gained 1.8 dB but took node 1's
+phase margin to 44.6 deg, and restoring the pair current with a wider tail left the sinks almost
+nothing to carry (CM error -18 mV). None was kept. The fix shortens the fixed part of the ladder from
+16 to 15 r_s, which lowers R by 5.9 % at code 14 and 3.3 % at code 1 and so lifts the hot end of the
+trim more than the cold end. ss, 85 C then trims to code 14 (fc 1.978 MHz) with 30.67 dB of loop gain,
+and ss, -40 C, low passives to code 1. IM3 at that cold crossing reads -32.2 dBc, 0.22 dB inside the
+row, against -32.83 with split tails, because the chosen code carries one r_s less degeneration.
+
 ## Layout of section 1
 
 - The first GDS of the gm unit extracted its ladder as res_generic_po, and LVS failed. Magic had lost
