@@ -74,49 +74,52 @@ and the extracted figures.
 
 ## Results
 
-The trim ladder moved from 18 to 16 fixed units (every unit 1.071 times longer) after the last clean
-CI run (commit e81ca1c), so that every crossing keeps a spare trim code. The figures below come from
-runs made on the present cells with section 1 extracted (Magic, capacitance only) and section 2, the
-bias, the switches and the test mux as xschem netlists with estimated wire loads. "corners" is
-`make corners` (runs/corners.log, no mismatch), "crossings" `make crossings` (runs/crossings.log),
-"model" `make model` (doc/model.md), "testmode" `make testmode` (runs/testmode.log). The rows with
-mismatch samples were last judged in the CI run of e81ca1c on the old ladder, and their figures are
-given from that run, marked e81ca1c. The whole of CI was started on commit 0691f56, and its figures
-are not in this table.
+The figures below come from the whole CI run on a clean clone of commit 25e8734, which holds the
+present cells (one common tail in pp_gm, the ladder with 15 fixed units, bias copies at 2 I_t). Section
+1 is simulated from its extraction (Magic, capacitance only), and section 2, the bias, the switches
+and the test mux from their xschem netlists with estimated wire loads. That run passed every row
+below, and failed the planted fault startup_injector_off, whose dead bias voided one start-up run
+instead of failing the row. The bench was mended in the next commit and the whole CI was run again
+on it (the run-time table gives its verdict). "crossings" is signoff/crossings.toml in the same CI
+run, and "testmode" `make testmode` (runs/testmode.log, on the split-tail cells).
 
 | Row | Limit | Worst | Where | Typical (tt) | Run |
 |---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.57 dB | ff | 35.73 dB | corners |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.9 dB | ss, sample 9 | | e81ca1c |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.52 dB, -0.03 dB | ff, ss | -0.28 dB | corners |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.978 MHz | ss (code 13) | 2.017 MHz (code 9) | corners |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.7 mV | ff, sample 11 | | e81ca1c |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 195.9 uVrms (missed) | ss, 85 C (code 14) | | corners |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -37.0 dBc | ss | -42.7 dBc | corners |
-| Headroom of pairs and tails | at least 0 mV | 64.1 mV | ss, 85 C | | corners |
-| Supply current | at most 750 uA | 676.9 uA | tt | 676.9 uA | corners |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.047 dB | tt, sample 5 | | e81ca1c |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 40.1 dB | ff | 41.2 dB | corners |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.2 deg | tt | 60.2 deg | corners |
-| Model centre frequency against the transistors | within 3 % | 0.52 % | ss | 0.32 % | model |
-| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | sequencer bench (model, tt) |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | make flow |
-| Routing and DRC violations of the sequencer | 0 | 0 | | | make flow |
-| IM3 at ss, -40 C, 1.71 V, low passives (crossings.toml) | at most -32 dBc | -32.83 dBc (code 1) | that crossing | | crossings |
-| Spare trim code at the cold and hot crossings (crossings.toml) | codes 1 to 14 | 1 and 14 | ss cold low, ss hot high | | crossings |
-| CMFB loop gain and phase margin at ss, 85 C, high passives (crossings.toml) | 30 dB, 45 deg | 31.9 dB, 57.3 deg | that crossing | | crossings |
+| Image rejection, no mismatch | at least 28 dB | | | 35.75 dB | CI 25e8734 |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.06 dB | ss, sample 2 | | CI 25e8734 |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.37 dB, +0.09 dB | lowest and highest (ss highest) | | CI 25e8734 |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.028 MHz | tt (1.977 MHz lowest) | 2.028 MHz (code 9) | CI 25e8734 |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.77 mV | ff, sample 10 | | CI 25e8734 |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.6 uVrms (missed) | ss, 85 C (code 14) | | `signoff sim` noise, ss, 85 C |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -36.10 dBc | ss | | CI 25e8734 |
+| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI 25e8734 |
+| Supply current | at most 750 uA | 657.5 uA | tt | 657.5 uA | CI 25e8734 |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.083 dB | tt, sample 5 | | CI 25e8734 |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.26 dB | ff | | CI 25e8734 |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 55.35 deg | ss | | CI 25e8734 |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI 25e8734 (schematic) |
+| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000007 dB | ff | | CI 25e8734 |
+| Model centre frequency against the transistors | within 3 % | 0.59 % | ss | | CI 25e8734 |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 25e8734 (model, tt) |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 25e8734 (flow) |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 25e8734 (flow) |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -32.25 dBc (code 1) | that crossing | | crossings |
+| Spare trim code at the cold and hot crossings | codes 1 to 14 | 1 and 14 | ss cold low, ss hot high | | crossings |
+| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 30.67 dB, 55.48 deg | that crossing | | crossings |
 | Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.28 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode |
 
-The sequencer figures come from the runs of its own bench and flow (doc/sequencer.md). The model
-figures are the model against the transistor trim search at the same code. The noise row is missed
-after three recorded attempts (doc/design_notes.md, Noise) and stands in signoff/pending with its
-analysis: the noise factor is 6.4 against the 3.8 that the row needs, and the larger C and G that
-would meet it cost about 1.7 times the cell current, beyond the supply limit. The section-1 row of
-core.toml is judged with the bias and section 2's coupling cells as schematics and stays in pending
-until they are drawn. The planted layout fault that LVS no longer sees at an even count of grounded
-pairs is a listed miss. `make mc-long` (runs/mc_long.log) was run on the cells before section 1 was
-drawn and before the ladder change, and has not been rerun. Each configuration ends SIGNOFF OPEN or
-PASS when every failure is on the pending list, and nothing is signed off.
+The noise figure is that of the noise bench in `signoff sim signoff/phonepolyphase.toml noise --corner
+ss --at temp=85`, because in CI the row ends in an error: signoff reads each out_of_reach entry of
+the locked row as a file, and the lock holds the records as text (signoff/pending). The row is missed
+after four recorded attempts (doc/design_notes.md, Noise), and meeting it would take about 1.31 times
+the cells' current, near 840 uA at tt against 750 uA. Two rows keep little margin: the CMFB loop gain
+at ss, 85 C, high passives (0.67 dB) and IM3 at ss, -40 C, low passives (0.25 dB). The section-1 row
+of core.toml (pole 1.64 to 2.52 MHz) is judged with the bias and section 2's coupling cells as
+schematics and stays in pending until they are drawn. The planted layout fault that LVS no longer
+sees at an even count of grounded pairs is a listed miss. `make mc-long` (runs/mc_long.log) was run
+on the cells before section 1 was drawn and has not been rerun. `make crossings` (runs/crossings.log)
+and `make corners` (runs/corners.log) were last run on the split-tail cells. Each configuration ends
+SIGNOFF OPEN or PASS when every failure is on the pending list, and nothing is signed off.
 
 ## Use
 
@@ -189,21 +192,24 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 
 | Run | Time |
 |---|---|
-| `signoff run signoff/phonepolyphase.toml` on 8 cores (130 ngspice runs, section 1 extracted) | 26.0 min wall for its rows |
-| `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench and two layout faults) | about 3 min |
-| `signoff run signoff/crossings.toml` (one cmfb_loop run) | 2 min |
-| `.ci/run` on 8 cores, from a fresh clone with an empty HOME (commit e81ca1c, before the model and the sequencer) | 30.8 min wall, 198 min of CPU |
-| `make mc-long` with 4 cores (400 runs), on a machine shared with other runs | about 37 min |
-| `signoff sim ... model` at one corner (block benches, trim search, model in Icarus) | 53 to 76 s on one core (commit 40d1fbe) |
+| `.ci/run` on 8 cores, from a fresh clone with an empty HOME (commit 25e8734) | 77.9 min wall, 482 min of CPU |
+| `signoff run signoff/phonepolyphase.toml`, its rows (about 140 ngspice runs, section 1 extracted), in that run | 61 min |
+| its three planted faults, in that run | 4 min |
+| `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench and two layout faults), in that run | about 8 min |
+| `signoff run signoff/crossings.toml` (its rows), in that run | 4.7 min |
+| one filter run at tt, alone on one core (`signoff sim ... filter --corner tt --samples 0`) | 218 s |
+| the same run inside CI, with seven others beside it | 361 s |
+| `make mc-long` with 4 cores (400 runs), on the split-tail cells and a shared machine | about 37 min |
 | the sequencer bench (cocotb, mostly the hold of 65535) and reset test | 3.6 min on one core |
 | `make flow` | 1.6 to 1.8 min on 2 cores |
-| `make testmode` | about 12 min on one core |
+| `make testmode` (split-tail cells) | about 12 min on one core |
 | `make testmode-faults` (three runs) | about 30 min |
 | `make datasheet` with -j 2 | about 5 min |
 
-Most of the time goes to the 16 mismatch samples at three corners of the filter and offset benches.
-Taking the trim code by successive approximation (4 AC runs in place of 16) brought one filter run at
-tt from 184 s to 120 s on one core (`signoff sim ... filter --corner tt --samples 0 -j 1`, section 1
-extracted, same code and figures). The extracted section 1 holds 760
-transistors and about 1600 wiring capacitors, which makes the sign-off run about 1.4 times longer than
-on the schematic (18.4 min before section 1 was drawn).
+CI misses its aim of 30 minutes by a factor of 2.6. Most of the time goes to the 16 mismatch samples
+at three corners of the filter and offset benches. The common-tail cell has two sets of trim switches,
+so the extracted section 1 now holds 1172 transistors and 2301 wiring capacitors (760 and about 1600
+before), and one filter run at tt takes 218 s on one core against 120 s on the split-tail cells. With
+eight runs at once each takes 1.7 times longer again, and every run holds about 1.1 GB. The trim
+search by successive approximation (4 AC runs in place of 16) is already in every bench. The compact
+redraw of section 1, with shorter straps, is the next step that lowers both figures.

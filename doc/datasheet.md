@@ -71,35 +71,36 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 
 ## Electrical characteristics
 
-The transistor figures in the first part of the table come from the clean CI run of commit e81ca1c,
-made on the trim ladder of 18 fixed units. The ladder now has 16 fixed units, and the README's
-results table gives the figures of the present cells from make corners and make crossings (no
-mismatch). Section 1 is simulated from its extracted layout (Magic, capacitance only) and section 2,
-the bias, the switches and the test mux from their schematics with estimated wire loads.
+The transistor figures come from the whole CI run on a clean clone of commit 25e8734, on the present
+cells (one common tail in pp_gm). Section 1 is simulated from its extracted layout (Magic,
+capacitance only) and section 2, the bias, the switches and the test mux from their schematics with
+estimated wire loads. The test-mode rows come from `make testmode` on the split-tail cells.
 
 | Row | Limit | Typical | Worst | Where (worst) | View |
 |---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.9 dB | 35.9 dB | tt | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 35.0 dB | 34.9 dB | ss, sample 9 | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.26 dB | -0.50 dB, -0.05 dB | ff (lowest), ss (highest) | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.982 MHz (code 9) | 1.982 MHz | tt | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 5.7 mV | ff, sample 11 | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 196 uVrms, missed | ss, 85 C, code 15 | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -42.1 dBc | -37.4 dBc | ss | extracted |
-| Headroom of pairs and tails | at least 0 mV | | 63 mV | ss, 85 C | extracted |
-| Supply current | at most 750 uA | 656 uA | 656 uA | tt | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.047 dB | tt, sample 5 | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 41.4 dB | 40.1 dB | ff | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 60.5 deg | 60.0 deg | ss | extracted |
-| Bias start-up, 1 us and 100 us ramps | at most 5 us | 1.93 us | 2.23 us | ss, 1 us ramp | schematic |
-| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.6 dB | that crossing | extracted |
-| CMFB phase margin at the same crossing | at least 45 deg | | 57.1 deg | that crossing | extracted |
-| Model centre frequency against the transistors | within 3 % | 0.32 % | 0.52 % | ss (make model, commit 4c5e898) | model against extracted |
+| Image rejection, no mismatch | at least 28 dB | 35.75 dB | | tt | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 34.06 dB | ss, sample 2 | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.22 dB | -0.37 dB, +0.09 dB | lowest, ss (highest) | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.028 MHz (code 9) | 2.028 MHz | tt | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 5.77 mV | ff, sample 10 | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 171.6 uVrms, missed | ss, 85 C, code 14 (`signoff sim`) | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | | -36.10 dBc | ss | extracted |
+| Headroom of pairs and tails | at least 0 mV | | 131.5 mV | ss, 85 C | extracted |
+| Supply current | at most 750 uA | 657.5 uA | 657.5 uA | tt | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.083 dB | tt, sample 5 | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | | 38.26 dB | ff | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | | 55.35 deg | ss | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | | 3.95 us | ss, 1 us ramp | schematic |
+| Passband gain shift, test pins at sel 3 with 100 pF | at most 0.1 dB | | 0.000007 dB | ff | extracted |
+| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 30.67 dB | that crossing | extracted |
+| CMFB phase margin at the same crossing | at least 45 deg | | 55.48 deg | that crossing | extracted |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -32.25 dBc | that crossing, code 1 | extracted |
+| Model centre frequency against the transistors | within 3 % | | 0.59 % | ss | model against extracted |
 | Sequencer bench failures | 0 | 0 | 0 | sequencer bench around the model | model |
 | Unknown sequencer outputs after reset | 0 | 0 | 0 | reset test, Icarus | RTL |
-| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 13.599 ns (fast) | 8.337 ns | slow (make flow) | routed |
-| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.776 ns (slow) | 0.105 ns | fast (make flow) | routed |
-| Routing and DRC violations of the sequencer | 0 | 0 | 0 | make flow | routed |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.337 ns | slow | routed |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.105 ns | fast | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | 0 | flow | routed |
 | Test mode, passband gain in the normal strobe | -4 to 1 dB | -0.28 dB | | tt, code 9 (make testmode) | extracted |
 | Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | 0.005 dB | | tt, code 9 (make testmode) | extracted |
 | Test mode, offset in the shorted-input strobe, no mismatch | at most 15 mV | 0.00001 mV | | tt, code 9 (make testmode) | extracted |
@@ -113,7 +114,9 @@ with estimated wire loads, run before section 1 was drawn) gives a supply curren
 
 Every curve is made by `make datasheet` (scripts/datasheet.tcl), which runs the benches of
 benches/datasheet/datasheet.toml at tt and the noise breakdown at ss, 85 C into build/datasheet, or
-reads a recorded run. The title of each plot names its run and view.
+reads a recorded run. The title of each plot names its run and view. The plots below were last made
+on the split-tail cells, before the common tail, and have not been remade on the present cells, so
+their figures differ from the table above (noise 198 against 171.6 uVrms, for example).
 
 ![Response](pp_response.png)
 
@@ -196,9 +199,10 @@ drawing, whose arrangement the present one keeps.
 
 ## Limitations
 
-- The noise row is missed: 196 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
-  would need about 1.7 times the cell current, beyond the supply limit.
-- At the crossings of the ranges (runs/crossings.log) the trim has no code to spare at ss, -40 C with
-  low passives and at ss, 85 C with high passives, and IM3 at ss, -40 C with low passives reads
-  -31.97 dBc against -32 dBc.
+- The noise row is missed: 171.6 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
+  would need about 1.31 times the cells' current, near 840 uA at tt, beyond the supply limit.
+- Two rows keep little margin at the crossings of the ranges: the CMFB loop gain at ss, 85 C with
+  high passives (30.67 dB against 30) and IM3 at ss, -40 C with low passives (-32.25 dBc against -32).
+- The test pins settle slowly into a tester's 100 pF. Their settling time was not simulated, so a
+  tester must wait for the pins before it reads them.
 - There is no I/Q or offset trim.
