@@ -587,3 +587,21 @@ to 45 uA at tt, which is most of the room below 750 uA.
   the same run reads 2.199 MHz and the extracted run 2.013 MHz (2.014 before).
 - Section 1's schematic view carried no wiring. At tt, code 9 its pole read 2.199 MHz against 2.013
   extracted. `make wiring` now takes the loads from the extraction (README, "Layout").
+
+## CI on the common-tail cells
+
+- The whole CI run of commit 25e8734 failed the planted fault startup_injector_off. With the injector
+  gate on vss the bias at ff, 1 us ramp, no longer sits still in its dead state (vbn 0.156 V, vbp
+  1.824 V at the end of the run), so its load currents never held the 2 % band for 5 us and the bench
+  quit with status 1. signoff takes a run that gives no value as an error, not as a row that went from
+  pass to fail. A load current that never settles now reads the run's length from the 95 % point as
+  its start-up time, like a bias that settles somewhere other than its started state, so the row
+  fails on its figure (startup-3).
+- The same run took 77.9 minutes on 8 cores against the aim of 30 (README, "Run time"). The
+  common-tail cell doubled the trim switches, so section 1's extraction grew from 760 to 1172
+  transistors, and a filter run at tt from 120 to 218 s on one core. Eight runs at once slow each by a
+  further 1.7 times.
+- The noise row ends in an error in every run of signoff/phonepolyphase.toml: signoff reads each
+  out_of_reach entry of the locked row as a file ("there is no file attempt 1, ..."), while the lock
+  holds the three records as text. The row stays in signoff/pending with a reason that starts with
+  "tool:", and the noise bench's own figure (171.6 uVrms) stands in.
