@@ -405,8 +405,10 @@ and test_headroom_margin.tcl pass.
 
 ### Not run yet
 
-With 15 fixed r_s: the filter bench at any corner (supply current, image rejection, gain and the
-largest fc step), the offset bench, the noise breakdown, the crossings runs of the filter, testmux and
-bias_startup, the model, mismatch samples of any bench, the tail share under mismatch, and the
-cmfb_unit bench on a common-tail node. The gm_unit and operating-point tables under "Headroom" are
-from the ladder of 16 fixed r_s. Only the runs named above were made.
+The CI run of commit 25e8734 ran the filter, offset, lowpass, im3, noise, cmfb_loop, bias_startup,
+testpin and model benches at their corners, with the mismatch samples of the locked rows, on the
+ladder of 15 fixed r_s (README, "Results"), and `make noise-breakdown` was run on it (169.4 uVrms,
+schematic with the drawn wiring). Not run with 15 fixed r_s: `make crossings` (the crossings of the
+filter, testmux and bias_startup benches), `make corners` with the full trim sweep (the largest fc
+step), the tail share under mismatch, `make mc-long` and the cmfb_unit bench on a common-tail node. The
+gm_unit and operating-point tables under "Headroom" are from the ladder of 16 fixed r_s.
