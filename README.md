@@ -79,8 +79,10 @@ present cells (one common tail in pp_gm, the ladder with 15 fixed units, bias co
 1 is simulated from its extraction (Magic, capacitance only), and section 2, the bias, the switches
 and the test mux from their xschem netlists with estimated wire loads. That run passed every row
 below, and failed the planted fault startup_injector_off, whose dead bias voided one start-up run
-instead of failing the row. The bench was mended in the next commit and the whole CI was run again
-on it (the run-time table gives its verdict). "crossings" is signoff/crossings.toml in the same CI
+instead of failing the row. The bench was mended in commit 0ade0ec. On a clean clone of it, the
+fault's own run in `signoff run signoff/phonepolyphase.toml --only faults` read 15.05 to 20 us at every
+corner, a failing row, and that run was stopped before its other faults. A whole CI run of 0ade0ec
+was started and had not finished when these figures were written. "crossings" is signoff/crossings.toml in the same CI
 run, and "testmode" `make testmode` (runs/testmode.log, on the split-tail cells).
 
 | Row | Limit | Worst | Where | Typical (tt) | Run |
