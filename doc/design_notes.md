@@ -596,7 +596,8 @@ to 45 uA at tt, which is most of the room below 750 uA.
   quit with status 1. signoff takes a run that gives no value as an error, not as a row that went from
   pass to fail. A load current that never settles now reads the run's length from the 95 % point as
   its start-up time, like a bias that settles somewhere other than its started state, so the row
-  fails on its figure (startup-3).
+  fails on its figure (startup-3). On a clean clone of the mended commit the fault's run read 15.05
+  to 20 us at every corner.
 - The same run took 77.9 minutes on 8 cores against the aim of 30 (README, "Run time"). The
   common-tail cell doubled the trim switches, so section 1's extraction grew from 760 to 1172
   transistors, and a filter run at tt from 120 to 218 s on one core. Eight runs at once slow each by a
