@@ -451,6 +451,13 @@ test startup-3 {a current still moving at the end of the run reads the run's len
     list $code [string match "*startup: load current not settled*" $output] [figure $output startup_us]
 } -result {0 1 11.05}
 
+test startup-14 {a current still ramping at the end, never inside its band, reads the run's length without a stray index} -body {
+    lassign [spice startup_rc.sp {"pwl(0 0 2u 0 2.001u 1)" "pwl(0 0 12u 1.2)"
+        ".param tau_n=1u tau_p=0.5u" ".param tau_n=0.01u tau_p=0.01u"}] code output
+    list $code [string match "*never inside the 2 % band*" $output] [figure $output startup_us] \
+        [string match "*limit*should be*" $output]
+} -result {0 1 11.05 0}
+
 test startup-4 {a bias settled before the supply reaches 95 % reads zero} -body {
     lassign [spice startup_rc.sp {"pwl(0 0 2u 0 2.001u 1)" "pwl(0 0 0.1u 0 0.101u 1)"
         ".param tau_n=1u tau_p=0.5u" ".param tau_n=0.1u tau_p=0.1u"}] code output

@@ -7,7 +7,7 @@ vbias vddb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vloadn vddn 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vloadp vddp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xbias vddb 0 0 vddb vbn vbp vcm vddb 0 pp_bias
-xtails vddn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=220 m=220
+xtails vddn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=220 m=220
 xloads 0 vbp vddp vddp sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=210 m=210
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 cw_vbn vbn 0 0.5p

@@ -34,8 +34,13 @@ let settled = 1
 if last >= length(time) - 1
   echo "startup: load current never inside the 2 % band"
   let settled = 0
-  let last = length(time) - 2
 end
+
+* the sample after each last one outside the band, held inside the run
+let final = length(time) - 2
+let lastn = lastn - (lastn - final)*(lastn gt final)
+let lastp = lastp - (lastp - final)*(lastp gt final)
+let last = last - (last - final)*(last gt final)
 let tin = time[last + 1]
 if tend - tin < 5u
   echo "startup: load current not settled 5 us before the end of the run"
