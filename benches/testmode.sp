@@ -17,12 +17,7 @@ xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm
 * here, because the sequencer drives the filter's mode pins.
 .include benches/lib/filter_pins.sp
 
-* operating-point guesses, as in filter_fixture.sp
-.nodeset v(xdut.xcore.xbias.ng)=0.78 v(xdut.xcore.xbias.nd)=0.43 v(xdut.xcore.vbn)=0.76
-+ v(xdut.xcore.vbp)=0.42 v(vcm)=1.19
-.nodeset v(xdut.xcore.n1_i_p)=1.19 v(xdut.xcore.n1_i_n)=1.19 v(xdut.xcore.n1_q_p)=1.19
-+ v(xdut.xcore.n1_q_n)=1.19 v(out_i_p)=1.19 v(out_i_n)=1.19 v(out_q_p)=1.19 v(out_q_n)=1.19
-.nodeset v(xdut.cm_1i)=0.7 v(xdut.cm_1q)=0.7 v(xdut.cm_2i)=0.7 v(xdut.cm_2q)=0.7
+.include benches/lib/filter_nodesets.sp
 
 * one +2 MHz tone
 .param tone_frequency=2meg second_tone=0 second_frequency=1meg q_phase=0

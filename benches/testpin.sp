@@ -21,12 +21,7 @@ ctester_n atest_n 0 100p
 rmeter_p atest_p 0 10meg
 rmeter_n atest_n 0 10meg
 
-* operating-point guesses, as in filter_fixture.sp
-.nodeset v(xdut.xcore.xbias.ng)=0.78 v(xdut.xcore.xbias.nd)=0.43 v(xdut.xcore.vbn)=0.76
-+ v(xdut.xcore.vbp)=0.42 v(vcm)=1.19
-.nodeset v(xdut.xcore.n1_i_p)=1.19 v(xdut.xcore.n1_i_n)=1.19 v(xdut.xcore.n1_q_p)=1.19
-+ v(xdut.xcore.n1_q_n)=1.19 v(out_i_p)=1.19 v(out_i_n)=1.19 v(out_q_p)=1.19 v(out_q_n)=1.19
-.nodeset v(xdut.cm_1i)=0.7 v(xdut.cm_1q)=0.7 v(xdut.cm_2i)=0.7 v(xdut.cm_2q)=0.7
+.include benches/lib/filter_nodesets.sp
 
 .include benches/lib/tone_sources.sp
 

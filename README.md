@@ -85,30 +85,30 @@ corner, a failing row, and that run was stopped before its other faults. A whole
 was started and had not finished when these figures were written. "crossings" is signoff/crossings.toml in the same CI
 run, and "testmode" `make testmode` (runs/testmode.log, on the split-tail cells).
 
-| Row | Limit | Worst | Where | Typical (tt) | Run |
-|---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | | | 35.75 dB | CI 25e8734 |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.06 dB | ss, sample 2 | | CI 25e8734 |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.37 dB, +0.09 dB | lowest and highest (ss highest) | | CI 25e8734 |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.028 MHz | tt (1.977 MHz lowest) | 2.028 MHz (code 9) | CI 25e8734 |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.77 mV | ff, sample 10 | | CI 25e8734 |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.6 uVrms (missed) | ss, 85 C (code 14) | | `signoff sim` noise, ss, 85 C |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -36.10 dBc | ss | | CI 25e8734 |
-| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI 25e8734 |
-| Supply current | at most 750 uA | 657.5 uA | tt | 657.5 uA | CI 25e8734 |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.083 dB | tt, sample 5 | | CI 25e8734 |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.26 dB | ff | | CI 25e8734 |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 55.35 deg | ss | | CI 25e8734 |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI 25e8734 (schematic) |
-| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000007 dB | ff | | CI 25e8734 |
-| Model centre frequency against the transistors | within 3 % | 0.59 % | ss | | CI 25e8734 |
-| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 25e8734 (model, tt) |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 25e8734 (flow) |
-| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 25e8734 (flow) |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -32.25 dBc (code 1) | that crossing | | crossings |
-| Spare trim code at the cold and hot crossings | codes 1 to 14 | 1 and 14 | ss cold low, ss hot high | | crossings |
-| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 30.67 dB, 55.48 deg | that crossing | | crossings |
-| Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.28 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode |
+| Row | Limit | Worst | Where | Typical (tt) | Run | View |
+|---|---|---|---|---|---|---|
+| Image rejection, no mismatch | at least 28 dB | | | 35.75 dB | CI 25e8734 | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.06 dB | ss, sample 2 | | CI 25e8734 | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.37 dB, +0.09 dB | lowest and highest (ss highest) | | CI 25e8734 | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.028 MHz | tt (1.977 MHz lowest) | 2.028 MHz (code 9) | CI 25e8734 | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.77 mV | ff, sample 10 | | CI 25e8734 | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.6 uVrms (missed) | ss, 85 C (code 14) | | `signoff sim` noise, ss, 85 C | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -36.10 dBc | ss | | CI 25e8734 | extracted |
+| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI 25e8734 | extracted |
+| Supply current | at most 750 uA | 657.5 uA | tt | 657.5 uA | CI 25e8734 | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.083 dB | tt, sample 5 | | CI 25e8734 | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.26 dB | ff | | CI 25e8734 | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 55.35 deg | ss | | CI 25e8734 | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI 25e8734 | schematic |
+| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000007 dB | ff | | CI 25e8734 | extracted |
+| Model centre frequency against the transistors | within 3 % | 0.59 % | ss | | CI 25e8734 | model against extracted |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 25e8734 (model, tt) | model and RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 25e8734 (flow) | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 25e8734 (flow) | routed |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -32.25 dBc (code 1) | that crossing | | crossings | extracted |
+| Spare trim code at the cold and hot crossings | codes 1 to 14 | 1 and 14 | ss cold low, ss hot high | | crossings | extracted |
+| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 30.67 dB, 55.48 deg | that crossing | | crossings | extracted |
+| Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.28 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode | extracted |
 
 The noise figure is that of the noise bench in `signoff sim signoff/phonepolyphase.toml noise --corner
 ss --at temp=85`, because in CI the row ends in an error: signoff reads each out_of_reach entry of
@@ -120,8 +120,12 @@ of core.toml (pole 1.64 to 2.52 MHz) is judged with the bias and section 2's cou
 schematics and stays in pending until they are drawn. The planted layout fault that LVS no longer
 sees at an even count of grounded pairs is a listed miss. `make mc-long` (runs/mc_long.log) was run
 on the cells before section 1 was drawn and has not been rerun. `make crossings` (runs/crossings.log)
-and `make corners` (runs/corners.log) were last run on the split-tail cells. Each configuration ends
-SIGNOFF OPEN or PASS when every failure is on the pending list, and nothing is signed off.
+and `make corners` (runs/corners.log) were last run on the split-tail cells. In the CI run of 25e8734 signoff
+noted that some runs of the filter, offset and lowpass benches reached their operating point only by
+ngspice's transient fallback, so a node there may float or sit unsettled. Which runs, and whether the
+nodesets of benches/lib/filter_nodesets.sp still fit the common-tail cell, has not been examined yet.
+Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and nothing is
+signed off.
 
 ## Use
 

@@ -606,3 +606,7 @@ to 45 uA at tt, which is most of the room below 750 uA.
   out_of_reach entry of the locked row as a file ("there is no file attempt 1, ..."), while the lock
   holds the three records as text. The row stays in signoff/pending with a reason that starts with
   "tool:", and the noise bench's own figure (171.6 uVrms) stands in.
+- In the same run signoff noted that some runs of the filter, offset and lowpass benches reached their
+  operating point only through ngspice's transient fallback. The nodesets (benches/lib/
+  filter_nodesets.sp) were taken at ss, -40 C, code 7 on the split-tail cell, and the common tail moved
+  the tail and ladder nodes. The cause has not been confirmed and no fix is in yet.
