@@ -602,10 +602,11 @@ to 45 uA at tt, which is most of the room below 750 uA.
   common-tail cell doubled the trim switches, so section 1's extraction grew from 760 to 1172
   transistors, and a filter run at tt from 120 to 218 s on one core. Eight runs at once slow each by a
   further 1.7 times.
-- The noise row ends in an error in every run of signoff/phonepolyphase.toml: signoff reads each
-  out_of_reach entry of the locked row as a file ("there is no file attempt 1, ..."), while the lock
-  holds the three records as text. The row stays in signoff/pending with a reason that starts with
-  "tool:", and the noise bench's own figure (171.6 uVrms) stands in.
+- The noise row ended in an error in every run of signoff/phonepolyphase.toml, because the locked row held
+  its out_of_reach records as text while signoff reads each entry as the path of a record file. The pending
+  row blamed the tool, but the lock was at fault. The lock now names doc/noise/attempt1.md to attempt4.md,
+  one record an attempt with its change, run, figure and breakdown, and the pending row gives the row's own
+  reason: unmet and out of reach at 171.6 uVrms.
 - In the same run signoff noted that some runs of the filter, offset and lowpass benches reached their
   operating point only through ngspice's transient fallback. The nodesets (benches/lib/
   filter_nodesets.sp) were taken at ss, -40 C, code 7 on the split-tail cell, and the common tail moved
