@@ -538,23 +538,58 @@ test noise-2 {a missing noise table fails} -body {
 
 
 
-test filter-1 {ideal complex filter: image rejection, gain, supply current and centre frequency} -body {
+# |H| of I under +f drive (f < 0 for -f) of tests/cases/complex_ideal_core.sp at code 9. With
+# z = v_I + j v_Q the node equations give z2 = G Gin / (D^2 + G^2) z_in, D = G + j (2 pi f C - Gx).
+proc ideal_gain {frequency} {
+    set g 20e-6
+    set gin [expr {2 * $g}]
+    set gx [expr {17.0 / 3 * $g}]
+    set x [expr {2 * acos(-1) * $frequency * 9.0032e-12 - $gx}]
+    return [expr {$g * $gin / hypot(2 * $g * $g - $x * $x, 2 * $g * $x)}]
+}
+
+set ideal_irr_db [expr {20 * log10([ideal_gain 2e6] / [ideal_gain -2e6])}]
+set ideal_gain_db [expr {20 * log10([ideal_gain 2e6])}]
+
+# the AC runs' phases of Q exchanged, so that the +f run drives -f and the -f run +f
+proc ac_runs_swapped {} {
+    set handle [open [file join $::root benches lib ac_runs.ctl]]
+    set text [read $handle]
+    close $handle
+    return [edit_text $text {
+        "alter @vsig_q_p\[acphase\] = 90\nalter @vsig_q_n\[acphase\] = -90" "SECOND_RUN"
+        "alter @vsig_q_p\[acphase\] = -90\nalter @vsig_q_n\[acphase\] = 90"
+        "alter @vsig_q_p\[acphase\] = 90\nalter @vsig_q_n\[acphase\] = -90"
+        "SECOND_RUN" "alter @vsig_q_p\[acphase\] = -90\nalter @vsig_q_n\[acphase\] = 90"}]
+}
+
+# an AC table of one point: each channel a magnitude and a phase in degrees
+proc ac_table {path frequency channels} {
+    set header " frequency"
+    set row [format " %.9e" $frequency]
+    foreach {name magnitude phase} $channels {
+        append header " ${name}_re ${name}_im"
+        set radians [expr {$phase * acos(-1) / 180}]
+        append row [format " %.9e %.9e" [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+    }
+    write_file $path "$header\n$row\n"
+}
+
+test filter-1 {ideal complex filter by AC: image rejection, gain, supply current and centre frequency} -body {
     lassign [spice complex_ideal.sp] code output folder
     set result [post_figures filter.tcl $folder]
     list $code [figure $output trim_code] \
         [expr {abs([figure $output fc_mhz] - 2.00347) < 1e-3}] \
-        [expr {abs([figure $result irr_db] - 36.140) < 0.05}] \
-        [expr {abs([figure $result gain_db]) < 0.01}] \
+        [expr {abs([figure $result irr_db] - $ideal_irr_db) < 1e-3}] \
+        [expr {abs([figure $result gain_db] - $ideal_gain_db) < 1e-3}] \
         [expr {abs([figure $result idd_ua] - 1800) < 0.5}]
 } -result {0 9 1 1 1 1}
 
-test filter-2 {plus and minus runs swapped read as negative image rejection} -body {
-    lassign [spice complex_ideal.sp] code output folder
-    file rename [file join $folder tone_plus.txt] [file join $folder swap.txt]
-    file rename [file join $folder tone_minus.txt] [file join $folder tone_plus.txt]
-    file rename [file join $folder swap.txt] [file join $folder tone_minus.txt]
-    expr {abs([figure [post_figures filter.tcl $folder] irr_db] + 36.140) < 0.05}
-} -result 1
+test filter-2 {the Q phase of the AC runs swapped reads the image as the signal} -body {
+    lassign [spice complex_ideal.sp [list ".include benches/lib/ac_runs.ctl" [ac_runs_swapped]]] code output folder
+    set irr [figure [post_figures filter.tcl $folder] irr_db]
+    list $code [expr {abs($irr + $ideal_irr_db) < 1e-3}]
+} -result {0 1}
 
 test filter-3 {cross-coupling of the wrong sign has no passband at +2 MHz and fails the run} -body {
     set core [edit_text [read_case complex_ideal_core.sp] {"gx_1i n1i 0" "gx_1i 0 n1i" "gx_1q 0 n1q" "gx_1q n1q 0"
@@ -563,11 +598,109 @@ test filter-3 {cross-coupling of the wrong sign has no passband at +2 MHz and fa
     list [expr {$code != 0}] [regexp -line {^irr_db = } $output]
 } -result {1 0}
 
-test filter-4 {a missing tone table fails} -body {
+test filter-4 {twice the input transconductance reads 6.02 dB more gain, half the supply load half the current} -body {
+    set core [edit_text [read_case complex_ideal_core.sp] {"gin={2*g}" "gin={4*g}" "rsupply vdd 0 1k" "rsupply vdd 0 2k"}]
+    lassign [spice complex_ideal.sp [list ".include tests/cases/complex_ideal_core.sp" $core]] code output folder
+    set result [post_figures filter.tcl $folder]
+    list $code [format %.3f [expr {[figure $result gain_db] - $ideal_gain_db}]] \
+        [expr {abs([figure $result irr_db] - $ideal_irr_db) < 1e-3}] [format %.1f [figure $result idd_ua]]
+} -result {0 6.021 1 900.0}
+
+test filter-5 {a missing AC table fails} -body {
     lassign [spice complex_ideal.sp] code output folder
-    file delete [file join $folder tone_minus.txt]
+    file delete [file join $folder ac_minus.txt]
     post_figures filter.tcl $folder
-} -returnCodes error -match glob -result {*missing table*}
+} -returnCodes error -match glob -result {*missing table*ac_minus.txt*}
+
+test filter-6 {a garbled AC table fails} -body {
+    lassign [spice complex_ideal.sp] code output folder
+    write_file [file join $folder ac_plus.txt] \
+        " frequency out_i_re out_i_im out_q_re out_q_im in_i_re in_i_im\n 2.0e6 0.9 0.1 0.1 -0.9 1.0 0.0x\n"
+    post_figures filter.tcl $folder
+} -returnCodes error -match glob -result {*not a number*}
+
+test filter-7 {a missing supply-current table fails} -body {
+    lassign [spice complex_ideal.sp] code output folder
+    file delete [file join $folder idd.txt]
+    post_figures filter.tcl $folder
+} -returnCodes error -match glob -result {*missing table*idd.txt*}
+
+proc ac_figures {plus minus {frequency 2e6}} {
+    set folder [scratch]
+    ac_table [file join $folder plus.txt] 2e6 $plus
+    ac_table [file join $folder minus.txt] $frequency $minus
+    return [measure::ac_figures [measure::read_table [file join $folder plus.txt]] \
+        [measure::read_table [file join $folder minus.txt]] 2e6]
+}
+
+test ac-1 {AC image rejection is the lower of I and Q, Q worse, and the gain is that of I} -body {
+    set figures [ac_figures {out_i 0.9 10 out_q 0.8 -80 in_i 1.0 0} {out_i 0.009 50 out_q 0.016 -40 in_i 1.0 0}]
+    list [format %.3f [dict get $figures irr_db]] [format %.3f [dict get $figures gain_db]]
+} -result {33.979 -0.915}
+
+test ac-2 {AC image rejection is the lower of I and Q, I worse} -body {
+    set figures [ac_figures {out_i 0.8 10 out_q 0.9 -80 in_i 0.5 0} {out_i 0.016 50 out_q 0.009 -40 in_i 0.5 0}]
+    list [format %.3f [dict get $figures irr_db]] [format %.3f [dict get $figures gain_db]]
+} -result {33.979 4.082}
+
+test ac-3 {the magnitude takes the imaginary part too} -body {
+    set figures [ac_figures {out_i 1.0 90 out_q 1.0 0 in_i 1.0 -90} {out_i 0.01 -90 out_q 0.01 180 in_i 1.0 90}]
+    list [format %.3f [dict get $figures irr_db]] [format %.3f [dict get $figures gain_db]]
+} -result {40.000 0.000}
+
+test ac-4 {an AC run at another frequency fails} -body {
+    ac_figures {out_i 0.9 0 out_q 0.9 -90 in_i 1.0 0} {out_i 0.01 0 out_q 0.01 90 in_i 1.0 0} 2.1e6
+} -returnCodes error -match glob -result {*minus run is at 2.1*e+06 Hz, not 2e6 Hz*}
+
+test ac-5 {an AC table of two points fails} -body {
+    set folder [scratch]
+    set path [file join $folder plus.txt]
+    write_file $path " frequency out_i_re out_i_im out_q_re out_q_im in_i_re in_i_im\n\
+        2e6 1 0 0 -1 1 0\n 2.1e6 1 0 0 -1 1 0\n"
+    set table [measure::read_table $path]
+    measure::ac_figures $table $table 2e6
+} -returnCodes error -match glob -result {*2 AC points in the plus run*}
+
+test ac-6 {an AC table without the imaginary part of Q fails} -body {
+    set folder [scratch]
+    set path [file join $folder plus.txt]
+    write_file $path " frequency out_i_re out_i_im out_q_re in_i_re in_i_im\n 2e6 1 0 0 1 0\n"
+    set table [measure::read_table $path]
+    measure::ac_figures $table $table 2e6
+} -returnCodes error -match glob -result {*no column 'out_q_im'*}
+
+test tone-bench-1 {ideal complex filter: tones and AC agree with the hand figure} -body {
+    lassign [spice complex_ideal_tone.sp] code output folder
+    set result [post_figures filter_tone.tcl $folder]
+    list $code [figure $output trim_code] \
+        [expr {abs([figure $result irr_tone_db] - $ideal_irr_db) < 0.01}] \
+        [expr {abs([figure $result irr_ac_db] - $ideal_irr_db) < 1e-3}] \
+        [expr {[figure $result irr_method_diff_db] < 0.01}] \
+        [expr {abs([figure $result gain_tone_db] - $ideal_gain_db) < 0.01}] \
+        [expr {abs([figure $result gain_ac_db] - $ideal_gain_db) < 1e-3}]
+} -result {0 9 1 1 1 1 1}
+
+test tone-bench-2 {plus and minus tone runs swapped read as negative image rejection, 72 dB from AC} -body {
+    lassign [spice complex_ideal_tone.sp] code output folder
+    file rename [file join $folder tone_plus.txt] [file join $folder swap.txt]
+    file rename [file join $folder tone_minus.txt] [file join $folder tone_plus.txt]
+    file rename [file join $folder swap.txt] [file join $folder tone_minus.txt]
+    set result [post_figures filter_tone.tcl $folder]
+    list [expr {abs([figure $result irr_tone_db] + $ideal_irr_db) < 0.01}] \
+        [expr {abs([figure $result irr_method_diff_db] - 2 * $ideal_irr_db) < 0.01}]
+} -result {1 1}
+
+test tone-bench-3 {a missing tone table fails} -body {
+    lassign [spice complex_ideal_tone.sp] code output folder
+    file delete [file join $folder tone_minus.txt]
+    post_figures filter_tone.tcl $folder
+} -returnCodes error -match glob -result {*missing table*tone_minus.txt*}
+
+test tone-bench-4 {a missing AC table fails the tone bench too} -body {
+    lassign [spice complex_ideal_tone.sp] code output folder
+    file delete [file join $folder ac_plus.txt]
+    post_figures filter_tone.tcl $folder
+} -returnCodes error -match glob -result {*missing table*ac_plus.txt*}
 
 # tone tables of benches/testpin.sp: input 20 mV at 2 MHz, output at the given gain and phase
 proc testpin_table {folder name gain phase_deg} {

@@ -90,6 +90,45 @@ proc measure::image_rejection_db {plus_i plus_q minus_i minus_q} {
     return [expr {min([db [expr {$plus_i / $minus_i}]], [db [expr {$plus_q / $minus_q}]])}]
 }
 
+# image rejection and gain from the +f and -f tables of the tone runs: time, out_i, out_q and in_i
+proc measure::tone_figures {plus minus frequency} {
+    foreach run {plus minus} {
+        set table [set $run]
+        set time [column $table time]
+        foreach channel {out_i out_q in_i} {
+            set amplitude($run,$channel) [amplitude $time [column $table $channel] $frequency]
+        }
+    }
+    return [run_figures amplitude]
+}
+
+# the same from the +f and -f tables of the AC runs: one point at frequency, real and imaginary parts
+proc measure::ac_figures {plus minus frequency} {
+    foreach run {plus minus} {
+        set table [set $run]
+        set points [column $table frequency]
+        if {[llength $points] != 1} { fail "[llength $points] AC points in the $run run, one expected" }
+        if {abs([lindex $points 0] / double($frequency) - 1) > 1e-9} {
+            fail "the $run run is at [lindex $points 0] Hz, not $frequency Hz"
+        }
+        foreach channel {out_i out_q in_i} {
+            set amplitude($run,$channel) [expr {hypot([lindex [column $table ${channel}_re] 0], \
+                [lindex [column $table ${channel}_im] 0])}]
+        }
+    }
+    return [run_figures amplitude]
+}
+
+# gain is out_i over the differential source voltage ahead of the source resistors, +f run
+proc measure::run_figures {name} {
+    upvar 1 $name amplitude
+    if {$amplitude(plus,in_i) <= 0} { fail "no input in the +f run" }
+    return [dict create \
+        irr_db [image_rejection_db $amplitude(plus,out_i) $amplitude(plus,out_q) \
+            $amplitude(minus,out_i) $amplitude(minus,out_q)] \
+        gain_db [db [expr {$amplitude(plus,out_i) / $amplitude(plus,in_i)}]]]
+}
+
 proc measure::worst_abs {args} {
     if {![llength $args]} { fail "worst of nothing" }
     set worst 0.0
