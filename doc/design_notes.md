@@ -610,3 +610,85 @@ to 45 uA at tt, which is most of the room below 750 uA.
   operating point only through ngspice's transient fallback. The nodesets (benches/lib/
   filter_nodesets.sp) were taken at ss, -40 C, code 7 on the split-tail cell, and the common tail moved
   the tail and ladder nodes. The cause has not been confirmed and no fix is in yet.
+
+## Image rejection by AC
+
+The filter bench now takes image rejection and passband gain from two small-signal AC runs at 2 MHz
+at the code of the trim search (benches/lib/ac_runs.ctl). I is driven at 0 degrees and Q at -90 for
++2 MHz, then Q is moved to +90 for -2 MHz with `alter @vsig_q_p[acphase]` and its n twin, no reset
+needed. Image rejection is the lower of the I and Q ratios of +2 over -2 MHz, and the gain is |out_i|
+over the source voltage ahead of the 2 kOhm resistors in the +2 MHz run, as the tone method took them.
+The supply current comes from a transient with the tones at zero (benches/lib/idd_run.ctl), the mean
+from 1 to 2 us at a 20 ns step. The transient with 20 mV tones stays in its own bench, filter_tone,
+which runs the AC pair at the same code and prints both figures and their difference. Its row holds the
+difference to 0.1 dB at tt, ss and ff without mismatch.
+
+The known answer of the AC method is the ideal complex filter of tests/cases/complex_ideal_core.sp,
+whose node equations give 36.1398 dB at code 9. The AC runs read 36.1398 and the tone runs 36.1424 at
+their 5 ns step (filter-1, tone-bench-1 in tests/test_measure.tcl).
+
+### Two methods on the transistors
+
+All figures below come from section 1 extracted and the other cells as schematics, no mismatch.
+
+| Run (commit) | Corner | Code | irr_db | gain_db | idd_ua | ngspice |
+|---|---|---|---|---|---|---|
+| tones, 2 ns, settled 6 us, `signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` (9d1d687) | tt | 9 | 35.7491 | -0.2169 | 657.455 | 240 s |
+| AC, `signoff sim signoff/phonepolyphase.toml filter --corner tt,ss --samples 0 -j 2` (a267963) | tt | 9 | 35.7484 | -0.2165 | 657.453 | 79 s |
+| the same run | ss | 13 | 36.198 | 0.0922 | 562.12 | 152 s |
+
+The ngspice times are the spans of each run folder's files on a machine shared with other runs, so
+they move by tens of percent from run to run. Most of what is left is operating points: every AC and
+every transient solves its own, and each took 1193 Newton iterations of gmin stepping at tt. The alter
+saves the reset, not the second operating point (the AC pair read 1193 and 2386 iterations in
+`rusage totiter`).
+
+filter_tone at its 5 ns step, settled 4 us (`signoff sim signoff/phonepolyphase.toml filter_tone --corner
+tt,ss,ff --samples 0 -j 2`, commit a267963, section 1 extracted):
+
+| Corner | Code | irr_tone_db | irr_ac_db | irr_method_diff_db | gain_tone_db | gain_ac_db | ngspice |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 35.7520 | 35.7484 | 0.0036 | -0.2166 | -0.2165 | 154 s |
+| ss | 13 | 36.2022 | 36.1980 | 0.0042 | 0.0926 | 0.0922 | 177 s |
+| ff | 2 | 35.7840 | 35.7812 | 0.0028 | -0.3735 | -0.3731 | 129 s |
+
+No run of either bench fell back to a transient operating point.
+
+### Step and settling of the transients
+
+A replay of the tt run deck above (build/sim/base_tt, plain ngspice with its .spiceinit, code 9) ran
+each tone transient from 0 to 8 us at three steps and read four periods from each settling time.
+
+| Step | settled 2 us | 3 us | 4 us | 5 us | 6 us |
+|---|---|---|---|---|---|
+| 2 ns | 35.7322 | 35.7456 | 35.7495 | 35.7491 | 35.7491 |
+| 5 ns | 35.7339 | 35.7481 | 35.7520 | 35.7516 | 35.7515 |
+| 10 ns | 35.7396 | 35.7573 | 35.7606 | 35.7602 | 35.7602 |
+
+Settling needs 4 us, and a 5 ns step reads 0.0024 dB high. Note that 5 ns settled 3 us lands within
+0.001 dB of 2 ns settled 6 us only because the two errors cancel. filter_tone runs at 5 ns, settled
+4 us (0.003 dB above the reference, against a row of 0.1 dB), in 1200 points a run in place of 4000.
+
+The supply current with the tones at zero read 657.4532 uA over every window from 0.5 to 8 us, at
+10 ns and at 20 ns steps, and the tone runs' mean was 657.455 uA. The settled operating point is flat
+from the start, so 2 us at 20 ns is enough, and a short transient keeps the check against a false
+operating point.
+
+### KLU
+
+The same replay with `.options klu`, both runs at once (AC pair, one tone transient at 5 ns, the idd
+transient), read the AC magnitudes within 1e-10 and the tone amplitudes within 5e-6 relative
+(0.00004 dB), and idd equal. It took 98 s against 173 s, but that is mostly the operating points: KLU
+took 2392 iterations for each AC operating point against 1193, and the sparse solver's transient
+operating point went on to source stepping. Per Newton iteration KLU was about twice as fast. KLU stays
+out of these decks until the fixture sets it with its operating point.
+
+### Failures met
+
+- wrdata writes a complex vector as two columns under one name, which the table reader refuses. The
+  AC runs write the real and imaginary parts as vectors of their own (out_i_re, out_i_im).
+- The first baseline run failed its post: signoff copies the deck when the run starts but runs the
+  post script from the tree when it ends, and the post had been changed in between. The baseline's
+  figures were read with the post script of its own commit. Do not edit a post while its bench runs.
+- In a control-language `foreach`, `wrdata cmp_$step.txt` substituted the variable `step.txt`, so
+  every table of the loop went to one file. The replay unrolled the loop.
