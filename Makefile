@@ -19,7 +19,7 @@ endif
 
 SHELL := /bin/bash
 
-.PHONY: list-configs layout wiring all netlist sim sim-typ corners crossings noise-breakdown test unit signoff core model testmode mc-long clean
+.PHONY: list-configs layout wiring all netlist sim sim-typ corners crossings noise-breakdown nodesets test unit signoff core model testmode mc-long clean
 
 all: netlist
 
@@ -72,6 +72,13 @@ noise-breakdown: netlist
 	  || { echo "make noise-breakdown: TEMP must lie from -40 to 85 C"; exit 1; }
 	signoff sim breakdown/noise_breakdown.toml noise_breakdown $(BREAKDOWN_AT) --schematic --out build/sim/noise_breakdown
 	@cat build/sim/noise_breakdown/spec/noise_breakdown/*/breakdown.txt
+
+# operating-point guesses of the filter benches, to rerun after a cell or layout change
+NODESET_CORNERS := $(shell sed -n 's/^name = "\(tt_.*\)"/\1/p' benches/op/nodesets.toml)
+nodesets: netlist core
+	signoff sim benches/op/nodesets.toml nodesets --corner $(subst $(space),$(comma),$(NODESET_CORNERS)) -j 3 \
+	  --out build/sim/nodesets
+	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets benches/lib/filter_nodesets.sp
 
 unit: netlist
 	tclsh tests/all.tcl

@@ -1,0 +1,184 @@
+#!/usr/bin/env tclsh
+# Writes benches/lib/filter_nodesets.sp from operating points of the filter fixture.
+#
+# benches/op/nodesets.sp prints every node of the fixture at trim codes 0, 8 and 15 and in both test
+# modes, at typical process over the supply and temperature corners of benches/op/nodesets.toml. Each
+# node is fitted by least squares as a + b (vdd - 1.8) + c t + d t^2 + e k + f k^2 + g x + h s, with t
+# the temperature less 27 C, k the trim code less 7.5, x and s the levels of xcouple_off and
+# inputs_short, and written as a .nodeset expression of the deck's parameters, so that Newton starts
+# near the solution at every corner, code and mode without gmin or source stepping.
+#
+#   tclsh scripts/nodesets.tcl RUN_FOLDER OUTPUT
+
+namespace eval nodesets {
+    # nodes that a source holds, or a resistor's own inner node, need no guess
+    variable held {vdd trim0 trim1 trim2 trim3 src_i_p src_i_n src_q_p src_q_n atest_sel0 atest_sel1
+        inputs_short xcouple_off}
+}
+
+proc nodesets::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# one operating point as a dict: vdd, temperature, code, xcouple, short and nodes (name to volts)
+proc nodesets::read_point {path} {
+    set nodes [dict create]
+    set temperature ""
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        if {[regexp {^temperature = (\S+)$} $line -> temperature]} { continue }
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path: unreadable line '$line'"
+        }
+        if {[string first # $name] >= 0} { continue }
+        dict set nodes $name $value
+    }
+    if {![string is double -strict $temperature]} { error "$path: no temperature" }
+    foreach name {vdd trim0 trim1 trim2 trim3 xcouple_off inputs_short} {
+        if {![dict exists $nodes $name]} { error "$path: no node $name" }
+    }
+    set vdd [dict get $nodes vdd]
+    if {$vdd < 1.0} { error "$path: vdd is $vdd V" }
+    set code 0
+    foreach bit {0 1 2 3} {
+        if {[dict get $nodes trim$bit] > $vdd / 2} { incr code [expr {1 << $bit}] }
+    }
+    set xcouple [expr {[dict get $nodes xcouple_off] > $vdd / 2}]
+    set short [expr {[dict get $nodes inputs_short] > $vdd / 2}]
+    return [dict create vdd $vdd temperature $temperature code $code xcouple $xcouple short $short \
+        nodes $nodes]
+}
+
+proc nodesets::points_of {folder} {
+    set paths [lsort [glob -nocomplain -directory $folder -- */op_point*.txt]]
+    if {[llength $paths] == 0} { error "no op_point*.txt under $folder" }
+    return [lmap path $paths { read_point $path }]
+}
+
+proc nodesets::basis {point} {
+    set t [expr {[dict get $point temperature] - 27.0}]
+    set k [expr {[dict get $point code] - 7.5}]
+    return [list 1.0 [expr {[dict get $point vdd] - 1.8}] $t [expr {$t * $t}] $k [expr {$k * $k}] \
+        [dict get $point xcouple] [dict get $point short]]
+}
+
+# least squares by the normal equations, Gauss-Jordan with partial pivoting
+proc nodesets::solve {rows values} {
+    set size [llength [lindex $rows 0]]
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach row $rows { set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}] }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows value $values { set sum [expr {$sum + [lindex $row $i] * $value}] }
+        lappend line $sum
+        lappend matrix $line
+    }
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set i $col} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $col]) > abs([lindex $matrix $pivot $col])} { set pivot $i }
+        }
+        set scale [lindex $matrix $pivot $col]
+        if {abs($scale) < 1e-9 * max(1.0, abs([lindex $matrix 0 0]))} {
+            error "the operating points do not fix term $col of the fit"
+        }
+        set swap [lindex $matrix $col]
+        lset matrix $col [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        lset matrix $col [lmap x [lindex $matrix $col] { expr {$x / $scale} }]
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $col} { continue }
+            set factor [lindex $matrix $i $col]
+            lset matrix $i [lmap x [lindex $matrix $i] y [lindex $matrix $col] { expr {$x - $factor * $y} }]
+        }
+    }
+    return [lmap line $matrix { lindex $line end }]
+}
+
+# node name to coefficients {a b c d e}, for every node present in all points
+proc nodesets::fit {points} {
+    variable held
+    set rows [lmap point $points { basis $point }]
+    set names [dict keys [dict get [lindex $points 0] nodes]]
+    set result [dict create]
+    foreach name [lsort $names] {
+        if {$name in $held || [regexp {\.x[0-9]+\.rb$} $name] || [string match xres_m_fix.* $name]} { continue }
+        set values {}
+        foreach point $points {
+            if {![dict exists $point nodes $name]} { error "node $name is missing from a point" }
+            lappend values [dict get $point nodes $name]
+        }
+        dict set result $name [solve $rows $values]
+    }
+    return $result
+}
+
+proc nodesets::expression {coefficients} {
+    lassign $coefficients a b c d e f g h
+    return [format [join {
+        %.4f %+.4f*(vdd-1.8) %+.3e*(nodeset_temp-27) %+.3e*(nodeset_temp-27)**2
+        %+.3e*(trim_code-7.5) %+.3e*(trim_code-7.5)**2 %+.4f*xcouple_off_level %+.4f*inputs_short_level
+    } ""] $a $b $c $d $e $f $g $h]
+}
+
+proc nodesets::worst_residual {points fit} {
+    set worst 0.0
+    foreach point $points {
+        set row [basis $point]
+        dict for {name coefficients} $fit {
+            set guess 0.0
+            foreach x $row k $coefficients { set guess [expr {$guess + $x * $k}] }
+            set worst [expr {max($worst, abs($guess - [dict get $point nodes $name]))}]
+        }
+    }
+    return $worst
+}
+
+proc nodesets::write {path fit points} {
+    set residual [worst_residual $points $fit]
+    set lines [list \
+        "* Generated by scripts/nodesets.tcl (make nodesets) from [llength $points] operating points; do not edit." \
+        "* Nodesets of pp_filter as xdut, fitted on vdd, temperature, trim code and test mode; worst fit error [format %.1f [expr {$residual * 1e3}]] mV." \
+        ".param nodeset_temp=27" \
+        "" \
+        "* The control language alone can read the temperature. Its new value takes effect at the next reset." \
+        "* The transient fallback is deselected, so an operating point that gmin and source stepping miss" \
+        "* fails the run rather than leaving a loop in a state that the circuit never reaches." \
+        ".control" \
+        "alterparam nodeset_temp=\$temp" \
+        "optran 1 1 1 0 10u 0" \
+        ".endc" \
+        ""]
+    dict for {name coefficients} $fit {
+        lappend lines ".nodeset v($name)=\{[expression $coefficients]\}"
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return [dict size $fit]
+}
+
+proc nodesets::main {argv} {
+    if {[llength $argv] != 2} { error "usage: tclsh scripts/nodesets.tcl RUN_FOLDER OUTPUT" }
+    lassign $argv folder output
+    set points [points_of $folder]
+    set fit [fit $points]
+    set count [write $output $fit $points]
+    puts "nodesets: $count nodes from [llength $points] operating points into $output"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {nodesets::main $argv} message]} {
+        puts stderr "nodesets: $message"
+        exit 1
+    }
+}
