@@ -10,3 +10,7 @@ xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm
 .include benches/lib/filter_pins.sp
 
 .include benches/lib/filter_nodesets.sp
+
+* KLU for the AC and transient runs; the .noise decks set klu=0 after this include, because KLU
+* breaks .noise
+.options klu
