@@ -20,7 +20,7 @@ set wr_vecnames
 alterparam inputs_short_level=1
 reset
 save out_i_p out_i_n out_q_p out_q_n in_i_p in_i_n in_q_p in_q_n
-tran 5n 5u 4u
+tran 10n 5u 4u
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)
 let pins_i = v(in_i_p) - v(in_i_n)
@@ -33,7 +33,7 @@ destroy
 alterparam pin_step=50m
 reset
 save out_i_p out_i_n out_q_p out_q_n in_i_p in_i_n in_q_p in_q_n
-tran 5n 5u 4u
+tran 10n 5u 4u
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)
 let pins_i = v(in_i_p) - v(in_i_n)

@@ -610,3 +610,149 @@ to 45 uA at tt, which is most of the room below 750 uA.
   operating point only through ngspice's transient fallback. The nodesets (benches/lib/
   filter_nodesets.sp) were taken at ss, -40 C, code 7 on the split-tail cell, and the common tail moved
   the tail and ladder nodes. The cause has not been confirmed and no fix is in yet.
+
+## Operating point of the filter benches
+
+Every whole-filter bench now starts Newton from a nodeset on every node of the filter, and its
+operating points converge by plain Newton, with no gmin or source stepping, at every corner, crossing,
+trim code and test mode that we tried, with mismatch too. An operating point that would still need
+ngspice's transient fallback now fails its run.
+
+### Baseline
+
+The logs of the last CI run were not kept, so these runs at commit 9d1d687 stand for them. The counts
+are operating points, and how many of them started each rung of ngspice's ladder
+(`tclsh scripts/op_count.tcl FOLDER`). Section 1 was extracted, the other cells schematic.
+
+| Run at 9d1d687 | Points | Dynamic gmin | True gmin | Source | Transient | Wall time |
+|---|---|---|---|---|---|---|
+| offset, ss, 4 samples, `-j 3` (op_base_offset_ss) | 24 | 24 | 13 | 13 | 13 | 9 min 45 s |
+| filter, tt, ss, ff, no mismatch, `-j 2` (op_base_filter) | 18 | 18 | 5 | 1 | 0 | 10 min 45 s |
+| lowpass, tt, ss, ff, no mismatch, `-j 3` (op_base_lowpass) | 18 | 18 | 4 | 0 | 0 | 3 min 6 s |
+
+Every point stepped gmin. In the offset runs at ss every source stepping failed and ended in the
+transient fallback (2, 6, 2 and 3 of the 6 points of the four samples).
+
+### Causes
+
+- The old benches/lib/filter_nodesets.sp set 17 nodes to values of the split-tail cell. The other
+  nodes (tails, ladder taps, CMFB folds and pbias, the test mux) started where the first Newton
+  iterations left them, and from there Newton did not converge within its 100 iterations.
+- Dynamic gmin stepping clears the node voltages before its first step, so nodesets only ever help the
+  plain Newton rung. A start that is almost right is worth nothing once Newton fails.
+- Nodesets from the converged point at tt, 1.8 V, 27 C, code 8 (369 nodes) converged directly at ff,
+  85 C, but not at ss, -40 C, where vbp and the CMFB pbias lie 150 to 160 mV lower and the test mux
+  follower nodes 290 mV. Raising itl1 to 500 did not help. The same nodesets taken at tt, 1.71 V,
+  -40 C converged directly at ss, -40 C, and at codes 0 and 15. Supply and temperature move the nodes
+  more than process does, and a deck knows the first two.
+- With cross-coupling off the test switches flip their logic nodes and move the Gx inputs to vcm. A
+  start taken in normal mode stepped gmin at ss, -40 C (lowpass bench), so the mode enters the fit.
+
+### Nodesets
+
+`make nodesets` runs benches/op/nodesets.sp with benches/op/nodesets.toml (typical process, 1.71 and
+1.89 V at -40 and 85 C, and 1.8 V at 27 C) with section 1 extracted. Each run writes every node at
+codes 0, 8 and 15 in normal mode and at code 8 with xcouple_off and with inputs_short. scripts/nodesets.tcl
+fits each node by least squares as
+
+    a + b (vdd - 1.8) + c t + d t^2 + e k + f k^2 + g xcouple_off_level + h inputs_short_level
+
+with t the temperature less 27 C and k the trim code less 7.5, and writes
+benches/lib/filter_nodesets.sp. Nodes held by a source and the inner nodes of the kit resistors get no
+nodeset. The largest fit error is 72 mV, on the switch logic nodes; the analog nodes fit within
+58 mV. Rerun `make nodesets` after any change to a cell or to the layout of section 1, because the
+extracted net names of section 1 are in the file.
+
+A .param expression cannot read the temperature. The file holds `.param nodeset_temp=27` and a control
+line `alterparam nodeset_temp=$temp`, which takes effect at the next `reset`. Every bench that includes
+the file resets before its first analysis (the trim search does), except testmode.sp, which cannot
+reset and so starts from the 27 C fit. The same control block deselects the transient fallback
+(`optran 1 1 1 0 10u 0`). An operating point that stepping cannot reach then ends with "Error: The
+operating point could not be simulated successfully", which voids the run. The `optran` setting stays
+across `reset`.
+
+Changing the trim code with `alter` on the trim sources without `reset` was not pursued. ngspice
+starts each operating point in its junction-initialisation mode, which ignores the last solution, so
+only the nodesets carry a start from one analysis to the next.
+
+Direct checks with plain ngspice on a copy of the offset deck (section 1 extracted, one `op` each):
+
+| Process, vdd, temperature, passives | Code, mode, mismatch seed | Stepping | Time |
+|---|---|---|---|
+| ss, 1.71 V, -40 C, high | 8, normal, none | none | 11.0 s |
+| ss, 1.71 V, -40 C, high | 13, normal, seed 3 | none | 9.1 s |
+| ss, 1.71 V, -40 C, high | 13, xcouple_off, seed 2 | none | 8.8 s |
+| ss, 1.71 V, -40 C, high | 13, inputs_short, seed 4 | none | 7.1 s |
+| ff, 1.89 V, 85 C, low | 4, normal, none | none | 9.0 s |
+| ff, 1.89 V, 85 C, low | 2, xcouple_off, seed 3 | none | 7.8 s |
+| ss, 1.71 V, -40 C, low (ss_cold_low) | 0, normal, seed 5 | none | 9.7 s |
+| ss, 1.71 V, 85 C, high (ss_hot_high) | 15, normal, seed 6 | none | 9.0 s |
+| ff, 1.71 V, 85 C, low (ff_hot_low_supply) | 8, normal, seed 7 | none | 9.8 s |
+| ff, 1.89 V, -40 C, low (ff_cold) | 3, normal, seed 8 | none | 11.6 s |
+
+The same point took 15 to 42 s with gmin stepping before.
+
+### Final runs
+
+At commit 4b0e988, section 1 extracted, with the counts of `scripts/op_count.tcl`:
+
+| Run | Points | Stepped | Transient | Wall time | Worst figure (baseline) |
+|---|---|---|---|---|---|
+| offset, tt, ss, ff, 4 samples, with lowpass, `-j 3` (op_final_ol) | 144 | 0 | 0 | 6 min 26 s for 24 runs | offset 5.115 mV at ff sample 3; ss 3.8186 mV (3.8185) |
+| lowpass, same run | | | | | gain match 0.0968 dB at ss sample 2 |
+| filter, tt, ss, ff, no mismatch, `-j 2` (op_final_filter) | 18 | 0 | 0 | 7 min 17 s | irr 35.749, 36.2, 35.782 dB (same); gain at tt -0.21687 dB (-0.21692) |
+
+The filter runs took the same trim codes (9, 13, 2) and read the same centre frequency, image
+rejection and supply current as the baseline to the printed digits (657.45 against 657.46 uA at tt).
+These runs hold the offset bench's old 5 ns step.
+
+### KLU
+
+The fixture sets `.options klu`. noise.sp and noise_breakdown.sp set `klu=0` after their include, and
+the later option wins (checked in a two-line deck). A replay of the offset run at ss, sample 3 took
+56.3 s with KLU and 60.6 s with the sparse solver, with offset_i_mv 1.79015 and offset_q_mv -3.81855
+in both (replays of the op_final_ol deck, plain ngspice, two other runs beside it).
+
+### Transient steps
+
+The offset bench's two transients start at the exact operating point, inputs shorted, with the pin
+step already in the DC sources, so they only hold it. Replays of its run at ss, sample 3 (op_final_ol
+deck, KLU, plain ngspice, one or two other runs beside it):
+
+| `tran` | offset_i_mv | offset_q_mv | short_through_pct | Time |
+|---|---|---|---|---|
+| 2.5 ns, 5 us, mean of 4 to 5 us | 1.79015 | -3.81855 | 4.4e-10 | 82.7 s |
+| 5 ns, 5 us (before) | 1.79015 | -3.81855 | 9.9e-10 | 56.3 s |
+| 10 ns, 5 us (kept) | 1.79015 | -3.81855 | 1.4e-10 | 36.2 s |
+| 5 ns, 3 us, mean of 2 to 3 us | 1.79015 | -3.81855 | 8.1e-10 | 39.9 s |
+
+Step and length leave the offset unchanged to six digits, and the share of the step that gets through
+stays at numerical noise, far below the post's limit of 0.5 %. The bench now runs `tran 10n 5u 4u`.
+We kept the 5 us length, so that a run whose start was not settled would still show it in the last
+microsecond.
+
+The offset bench with the 10 ns step at ss, 4 samples (op_final_offset_t10n, `-j 3`) took 2 min 47 s
+against 9 min 45 s at 9d1d687, with 24 points by plain Newton and the same worst offset, 3.8186 mV at
+sample 3.
+
+The start-up bench ran at ss, -40 C, 1.71 V (pp_bias schematic, plain ngspice replays, no mismatch):
+
+| `.tran` step | startup_us, 1 us ramp | Time | startup_us, 100 us ramp | Time |
+|---|---|---|---|---|
+| 1 ns | 3.96871 | 5.1 s | 1.54728 | 33.4 s |
+| 2 ns (kept) | 3.95398 | 3.1 s | 1.54856 | 19.6 s |
+| 4 ns | 3.93969 | 2.3 s | 1.55104 | 11.0 s |
+
+The figure moves by 15 to 30 ns per halving of the step, under 1 % of the limit of 5 us, and the time
+roughly doubles with each halving. We keep 2 ns. Note that ngspice caps its internal step at the
+`.tran` step, so the bench's `maxstep=20n` never binds: 10, 20 and 40 ns gave the same figures to six
+digits.
+
+### Open
+
+- cmfb_loop.sp and datasheet/cmfb_loop.sp instance pp_filter_core as xdut and have no nodesets; their
+  operating points were not counted.
+- noise_breakdown runs section 1 from its schematic, whose inner net names differ from the extracted
+  ones, so ngspice warns about each extracted name and those nodes start without a guess. It was not
+  run.
+- testmode.sp (about 12 minutes) was not run with the new file.
