@@ -702,6 +702,13 @@ At commit 4b0e988, section 1 extracted, with the counts of `scripts/op_count.tcl
 | lowpass, same run | | | | | gain match 0.0968 dB at ss sample 2 |
 | filter, tt, ss, ff, no mismatch, `-j 2` (op_final_filter) | 18 | 0 | 0 | 7 min 17 s | irr 35.749, 36.2, 35.782 dB (same); gain at tt -0.21687 dB (-0.21692) |
 
+The noise bench at ss, 85 C (op_check_noise, commit 90cf266) reached its 6 points by plain Newton
+on the sparse solver and read 171.61 uVrms at code 14, as before.
+
+The im3 bench at ss, -40 C and 85 C and the testpin bench at ss (op_check_im3_testpin, commit 90cf266,
+no mismatch) reached all 21 points by plain Newton: IM3 -36.101 dBc, headroom 131.46 mV at 85 C, test
+pin gain shift 2.5e-6 dB. No baseline of these two was run.
+
 The filter runs took the same trim codes (9, 13, 2) and read the same centre frequency, image
 rejection and supply current as the baseline to the printed digits (657.45 against 657.46 uA at tt).
 These runs hold the offset bench's old 5 ns step.
