@@ -78,7 +78,8 @@ NODESET_CORNERS := $(shell sed -n 's/^name = "\(tt_.*\)"/\1/p' benches/op/nodese
 nodesets: netlist core
 	signoff sim benches/op/nodesets.toml nodesets --corner $(subst $(space),$(comma),$(NODESET_CORNERS)) -j 3 \
 	  --out build/sim/nodesets
-	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets benches/lib/filter_nodesets.sp
+	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets benches/lib/filter_nodesets.sp \
+	  benches/lib/core_nodesets.sp
 
 unit: netlist
 	tclsh tests/all.tcl

@@ -8,6 +8,7 @@ xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm
 + trim0 trim1 trim2 trim3 xcouple_off inputs_short atest_sel0 atest_sel1 atest_p atest_n
 + cm_1i_out cm_1i_in cm_1q cm_1q cm_2i_out cm_2i_in cm_2q cm_2q pp_filter_core
 .include benches/lib/filter_pins.sp
+.include benches/lib/core_nodesets.sp
 
 vsig_i_p src_i_p vcm dc 0 ac 0.5
 vsig_i_n src_i_n vcm dc 0 ac 0.5 180
