@@ -1,5 +1,5 @@
-# Known answer of sat_margin_mv: the measure that scripts/headroom_ctl.tcl writes for the im3 bench, run
-# in ngspice on a typed table of Vds and Vdsat for every probe it names
+# Known answers of sat_margin_mv and load_margin_mv: the measure that scripts/headroom_ctl.tcl writes for
+# the im3 bench, run in ngspice on a typed table of Vds and Vdsat for every probe it names
 
 package require tcltest
 namespace import ::tcltest::*
@@ -28,9 +28,26 @@ if {[catch {exec tclsh [file join $root scripts headroom_ctl.tcl] $generated \
         [file join $root tests cases headroom extracted.spice] [file join $root tests cases headroom] 2>@1} message]} {
     error "headroom_ctl failed: $message"
 }
-set probes [regexp -all -inline {@m\.\S+?\.msky130_fd_pr__nfet_01v8(?=\[vds\])} \
+set probes [regexp -all -inline {@m\.\S+?\.msky130_fd_pr__[np]fet_01v8(?=\[vds\])} \
     [read_file [file join $generated headroom_save.ctl]]]
-if {[llength $probes] < 2} { error "headroom_ctl named [llength $probes] probes" }
+
+# pairs and tails, then loads and sinks, as the measure takes them
+set pair_probes {}
+set load_probes {}
+set group pair_probes
+foreach line [split [read_file [file join $generated headroom_measure.ctl]] \n] {
+    if {[regexp {^let headroom_device = vecmin\(abs\((@m\.\S+?)\[vds\]\)} $line -> probe]} {
+        lappend $group $probe
+    } elseif {[string match "let sat_margin_mv = *" $line]} {
+        set group load_probes
+    }
+}
+if {[llength $pair_probes] < 2 || [llength $load_probes] < 2} {
+    error "headroom_ctl named [llength $pair_probes] pair and [llength $load_probes] load probes"
+}
+if {[llength $probes] != [llength $pair_probes] + [llength $load_probes]} {
+    error "headroom_ctl saved [llength $probes] probes and measured [llength $pair_probes] + [llength $load_probes]"
+}
 
 # A transient table of three points: every probe at Vds 0.5 V and Vdsat 0.1 V (400 mV of margin),
 # except those in special, each with its own Vds points and Vdsat. Probes in missing are left out.
@@ -65,44 +82,90 @@ proc margin_run {special {missing {}}} {
     set code [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} output options]
     if {$code} { set code [lindex [dict get $options -errorcode] end] }
     set margin none
+    set load_margin none
     regexp -line {^sat_margin_mv = (\S+)$} $output -> margin
-    return [list $code $margin [regexp -line {^Error} $output]]
+    regexp -line {^load_margin_mv = (\S+)$} $output -> load_margin
+    return [list $code $margin $load_margin [regexp -line {^Error} $output]]
 }
 
-set first [lindex $probes 0]
-set second [lindex $probes 1]
-set last [lindex $probes end]
+set first [lindex $pair_probes 0]
+set second [lindex $pair_probes 1]
+set last [lindex $pair_probes end]
 
 # least of |Vds| - Vdsat: 0.4 - 0.2, 0.29 - 0.2 and 0.35 - 0.2 V give 90 mV at the second point
 test margin-1 {the least margin of the first probe, its Vds negative at the worst point} -body {
     margin_run [dict create $first {{0.4 -0.29 0.35} 0.2}]
-} -result {0 90 0}
+} -result {0 90 400 0}
 
 test margin-2 {the least margin of the last probe} -body {
     margin_run [dict create $last {{0.4 -0.29 0.35} 0.2}]
-} -result {0 90 0}
+} -result {0 90 400 0}
 
 test margin-3 {two close margins, the first probe worse} -body {
     margin_run [dict create $first {{0.3 0.3 0.3} 0.21} $last {{0.3 0.3 0.3} 0.205}]
-} -result {0 90 0}
+} -result {0 90 400 0}
 
 test margin-4 {two close margins, the last probe worse} -body {
     margin_run [dict create $first {{0.3 0.3 0.3} 0.205} $last {{0.3 0.3 0.3} 0.21}]
-} -result {0 90 0}
+} -result {0 90 400 0}
 
 test margin-5 {a device out of saturation reads negative} -body {
     margin_run [dict create $second {{0.15 0.12 0.18} 0.17}]
-} -result {0 -50 0}
+} -result {0 -50 400 0}
 
 # ngspice only prints an error for a vector that is not in the run and goes on, so the measure counts
 # the probes it could not read and quits with status 1
 test margin-6 {a probe missing from the run fails the measure, with no margin of the rest} -body {
     margin_run [dict create $first {{0.3 0.3 0.3} 0.25}] [list $first]
-} -result {1 none 1}
+} -result {1 none none 1}
 
 test margin-7 {a probe missing at the end of the list fails too} -body {
-    margin_run {} [list $last]
-} -result {1 none 1}
+    margin_run {} [list [lindex $probes end]]
+} -result {1 none none 1}
+
+# loads and sinks: the first extracted PMOS load of section 1, the last section 1 sink before the
+# section 2 devices, and the last probe (a section 2 sink)
+set load [lsearch -inline -glob $load_probes *xsection1.*pfet*]
+set sink [lindex [lsearch -all -inline -glob $load_probes *xsection1.*nfet*] end]
+set sink2 [lindex $load_probes end]
+set load2 [lsearch -inline -glob $load_probes *xsection2.*pfet*]
+
+# ngspice gives a PMOS in saturation positive Vds and Vdsat: 0.5 - 0.18, 0.3 - 0.18 and 0.4 - 0.18 V
+test margin-8 {a PMOS load in ngspice's polarity} -body {
+    margin_run [dict create $load {{0.5 0.3 0.4} 0.18}]
+} -result {0 400 120 0}
+
+# with drain and source swapped, or in the other polarity, Vds and Vdsat are negative: a measure that
+# took Vdsat with its sign would read 0.25 + 0.15 V here
+test margin-9 {a PMOS load with Vds and Vdsat negative} -body {
+    margin_run [dict create $load {{-0.5 -0.25 -0.4} -0.15}]
+} -result {0 400 100 0}
+
+test margin-10 {a load and a sink, the load worse} -body {
+    margin_run [dict create $load {{0.3 0.3 0.3} 0.21} $sink {{0.3 0.3 0.3} 0.205}]
+} -result {0 400 90 0}
+
+test margin-11 {a load and a sink, the sink worse} -body {
+    margin_run [dict create $load {{0.3 0.3 0.3} 0.205} $sink {{0.3 0.3 0.3} 0.21}]
+} -result {0 400 90 0}
+
+test margin-12 {the section 2 load and sink, each worse in turn} -body {
+    list [margin_run [dict create $load2 {{-0.3 -0.3 -0.3} -0.23} $sink2 {{0.3 0.3 0.3} 0.24}]] \
+        [margin_run [dict create $load2 {{-0.3 -0.3 -0.3} -0.24} $sink2 {{0.3 0.3 0.3} 0.23}]]
+} -result {{0 400 60 0} {0 400 60 0}}
+
+test margin-13 {a pair and a load keep to their own figures, in both orders} -body {
+    list [margin_run [dict create $last {{0.3 0.3 0.3} 0.15} $load {{0.3 0.3 0.3} 0.24}]] \
+        [margin_run [dict create $last {{0.3 0.3 0.3} 0.24} $load {{0.3 0.3 0.3} 0.15}]]
+} -result {{0 150 60 0} {0 60 150 0}}
+
+test margin-14 {a sink out of saturation reads negative} -body {
+    margin_run [dict create $sink {{0.15 0.12 0.18} 0.17}]
+} -result {0 400 -50 0}
+
+test margin-15 {a load missing from the run fails the measure} -body {
+    margin_run {} [list $load]
+} -result {1 none none 1}
 
 foreach folder [glob -nocomplain -directory [file join $root build tests_margin] run*] { file delete -force $folder }
 cleanupTests
