@@ -610,3 +610,108 @@ to 45 uA at tt, which is most of the room below 750 uA.
   operating point only through ngspice's transient fallback. The nodesets (benches/lib/
   filter_nodesets.sp) were taken at ss, -40 C, code 7 on the split-tail cell, and the common tail moved
   the tail and ladder nodes. The cause has not been confirmed and no fix is in yet.
+
+## Headroom of the loads and sinks
+
+The headroom row read only the pairs and tails of the gm cells, while the PMOS loads sit at the nodes
+with the least Vsg to spare. The im3 bench now prints a second figure, load_margin_mv, the least
+|Vds| - |Vdsat| over the two-tone run of the PMOS loads of every pp_gm and of the CMFB sinks and
+their cascodes (M14 to M17 of pp_cmfb) in both sections. `make core` writes the probes with the
+others (scripts/headroom_ctl.tcl). In section 1 the loads are found in the extracted netlist as the
+PMOS devices with the gate on vbp between vdd and an output net of a pp_gm instance, counted by net,
+and the sinks and cascodes as the NMOS devices on the instance's sink_p and sink_n nets. Section 2 is
+probed by its schematic names. ngspice reports a PMOS Vds and Vdsat in its own polarity (positive in
+saturation, Vds negative when the extraction swaps drain and source), so both are taken as
+magnitudes. A plain ngspice deck with one pfet_01v8 at tt showed both cases. Known-answer tests
+headroom-5 to headroom-8 and margin-8 to margin-15 cover the search and the measure.
+
+The runs below are at commit 2db7d29, whose cells are those of 9d1d687, with section 1 extracted and
+the other blocks as schematics:
+
+| Run | Corner | Code | sat_margin_mv | load_margin_mv | im3_dbc |
+|---|---|---|---|---|---|
+| `signoff sim signoff/phonepolyphase.toml im3 --corner ss --at temp=-40,85` | ss, -40 C | 13 | 214.76 | 243.06 | -36.10 |
+| same run | ss, 85 C | 14 | 131.46 | 93.36 | -45.51 |
+| `signoff sim signoff/crossings.toml im3 --corner ss_hot_high,ss_cold_low` | ss_hot_high | 14 | 131.46 | 93.36 | -45.51 |
+| same run | ss_cold_low | 1 | 208.19 | 229.60 | -32.25 |
+
+ss at 85 C and ss_hot_high are the same conditions (ss, 1.71 V, high passives) and read the same.
+The loads and sinks hold 93 mV there under the two 70 mV tones, against 131 mV for the pairs and
+tails, so the new figure is the tighter one hot. Cold they keep more than the pairs. The figure does
+not say which device sets it; the 127 mV that the loads showed at code 13 on the schematic and the
+90 mV estimate for code 14 with section 1 extracted agree with a load setting it. The project row
+load_headroom holds it at 0 mV or more at ss, -40 C and 85 C, and load_headroom_crossings at
+ss_hot_high and ss_cold_low. tt_cold, ff_cold and ff_hot_low_supply were not run on this figure.
+
+## Crossing margins
+
+Two crossing rows hold little margin: IM3 at ss_cold_low and the CMFB loop gain at ss_hot_high. We
+aimed at 1 dB on each (-33 dBc and 31 dB). No cell was changed. The runs on the present cells
+(commit 2db7d29, section 1 extracted) read:
+
+| Figure | Run | Value | Row |
+|---|---|---|---|
+| im3_dbc, code 1, fc 2.0215 MHz | `signoff sim signoff/crossings.toml im3 --corner ss_cold_low` | -32.25 dBc | at most -32 |
+| loop_gain_db, node 1 / node 2 | `signoff sim signoff/crossings.toml cmfb_loop --corner ss_hot_high` | 30.95 / 30.67 dB | at least 30 |
+| phase_margin_deg, node 1 / node 2 | same run | 55.5 / 65.5 deg | at least 45 |
+| cm_error_mv, node 1 / node 2 | same run | 5.03 / 5.11 mV | |
+| load_margin_mv, sat_margin_mv at ss_hot_high | im3 runs above | 93.4, 131.5 mV | at least 0 |
+
+The two targets pull in opposite directions, which is why every earlier attempt that helped one cost
+the other or the noise row. IM3 at the cold crossing improves with pair overdrive and degeneration
+(T), and both are paid for in cell current at fixed gm, because the constant-gm bias fixes gm and
+the trim fixes fc. The loop gain at the hot crossing falls with the nodes' common-mode conductance,
+which the loads' output conductance sets, and that rises with the same current. The records give the
+sizes of these moves:
+- More degeneration at the same G ("IM3 at the cold crossing: attempts", attempt 2) bought 2.7 dB of
+  IM3 for about 8 % more current at every code, 4 % more input-referred noise at ss, 85 C, and
+  0.54 dB less passband gain there. The loop gain of that attempt was not recorded, but the same
+  current raises the loads' output conductance at code 14. Scaled by a quarter for the 0.75 dB that
+  we need, it would cost about 13 uA at tt and 1 % of noise (about 1.7 uVrms), and it moves the
+  loop gain the wrong way (an estimate from the records, not simulated).
+- A pair of lower W/L (attempt 1 there) missed the noise and took 26 mV of pair headroom at ss, 85 C.
+  Longer pairs (attempt 3) lowered the noise but cost 2.6 dB of IM3 cold.
+- A lower vcm helps the loads hot and costs IM3 cold (run a3e, -30.77 dBc); a higher vcm does the
+  reverse. With 93 mV of load margin at code 14 there is room for a few tens of mV of vcm, but
+  every 10 mV of vcm taken from the loads raises their output conductance at the corner where the
+  loop gain is short.
+- The loop gain at the hot crossing is limited by node 2 (section 2, 23 CMFB units, schematic), with
+  node 1 only 0.28 dB above it. The amplifier gain and the sink transconductance per unit belong to
+  pp_cmfb, a hand-drawn cell outside the generators, and the number of sinks of section 1 is drawn.
+  Longer or wider tails gained 0.4 to 0.6 dB in attempt 4 ("Attempt 4: one common tail"), but the
+  tail size is shared with the hand-drawn tails of pp_cmfb and with the bias copies, and the longer
+  tail moves the pair current share and with it the trim codes. The cold crossing holds its spare
+  code by about half a code (fc 2.0215 MHz at code 1), so a few percent more pair current would put
+  it at code 0 and fail trim_spare_cold_low.
+
+One move changes sizes in the generators alone and, by the records, helps the loop gain without
+costing the load margin: loads of W 10, L 5 with the bias copies M8 and MQ of pp_bias at the same
+size keep W/L and Vdsat and lower the loads' output conductance by about a fifth. On the cells of
+attempt 2 it read -34.53 against -34.73 dBc at ss_cold_low and 201.6 against 204.2 uVrms (run a3),
+so it costs about 0.2 dB of IM3 cold, which the IM3 row cannot spare today. It also grows section 1
+by the loads' area, and with it the wiring capacitance and fc. It has not been run on the present
+cells. Our conclusion is that neither 1 dB margin can be reached by sizes in the generators without
+giving up some of the other row, the noise row or a spare trim code, and that the next step needs a
+change of pp_cmfb (more amplifier gain with its phase margin, 55.5 deg at node 1) or of the load
+bias, both of which need a review first.
+
+### Steps of the im3 transient
+
+The im3 bench settles 6 us and then reads IM3 over 10 us, whole periods of both tones and both
+products, with a 5 ns step. We compared it with a finer step, a coarser one and a longer settle at
+ss_cold_low, the crossing where the IM3 row is tightest. Each was a copy of benches/im3.sp with only
+its tran line changed, run with `signoff sim` on a scratch configuration at commit 2db7d29 (section 1
+extracted). The time is ngspice's own and includes the operating point and five AC runs of the trim
+search. Each run had a different neighbour on the machine (the longer settle only the unit tests), so
+the times compare only roughly.
+
+| Step, end, start of the window | im3_dbc | Against 5 ns | load_margin_mv | ngspice time |
+|---|---|---|---|---|
+| 2.5 ns, 16 us, 6 us | -32.248 | -0.002 dB | 229.60 | 261 s |
+| 5 ns, 16 us, 6 us (the bench) | -32.246 | | 229.60 | 231 s |
+| 10 ns, 16 us, 6 us | -32.236 | +0.010 dB | 229.61 | 160 s |
+| 5 ns, 22 us, 12 us | -32.246 | 0.000 dB | 229.60 | 225 s |
+
+The figure has settled by 6 us and the step moves it by 0.01 dB at most, against a row with 0.25 dB
+to spare. The 10 ns step would save some of the run, but its error, small as it is, reads the IM3
+lower, on the side that flatters the row, so we keep 5 ns, 6 us and 16 us.
