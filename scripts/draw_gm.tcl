@@ -4,10 +4,11 @@
 source [file join [file dirname [info script]] schematic_common.tcl]
 
 # trim pattern, in units of r_s
-set r_s 3856
-# One unit less than the bias's fixed part, so that R falls further at the top codes than at the
-# bottom ones and ss, 85 C trims to code 14 while ss, -40 C with low passives keeps code 1.
-set fixed_units [expr {$trim_fixed - 1}]
+set r_s 4407
+# Three units less than the bias's fixed part, with r_s raised so that code 14 keeps the R of 15
+# units of 3.856 k and ss, 85 C still trims there. The low codes that the cold corners pick then
+# carry more degeneration than the bias ratio alone would give, which IM3 at ss, -40 C needs.
+set fixed_units [expr {$trim_fixed - 3}]
 set segment_units $trim_segments
 
 # res_high_po_0p69 at tt, 27 C: R = head + per_um L (two lengths, schematic)
@@ -131,5 +132,5 @@ foreach side {p n} {
     }
 }
 note 700 [expr {$y + 60}] "L = (n r_s - $head_ohm) / $per_um_ohm um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads"
-note 700 [expr {$y + 100}] "r_s = [expr {$r_s / 1000.0}] k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 0.97, G = 5.25 uS)"
+note 700 [expr {$y + 100}] "$fixed_units fixed units of r_s = [expr {$r_s / 1000.0}] k: code 14 has the R of 15 units of 3.856 k, code 1 has 6.4 % more. 15 units of 3.856 k gave gm Rs 0.97 at code 9 (gm_unit at tt, schematic)"
 note 1260 [expr {$y + 60}] "The two switches of a bit are in series across the ladder, so each is W $switch_w. Next to the tail the gate at vdd gives 45 ohm at ss, -40 C, 1.71 V (gm_unit run, schematic), the pair 2.3 % of r_s"

@@ -226,8 +226,8 @@ C {lab_pin.sym} 1120 370 0 1 {name=l41 lab=ctl_out}
 C {lab_pin.sym} 1080 400 0 0 {name=l42 lab=ctl_out}
 C {lab_pin.sym} 1120 400 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 430 0 1 {name=l44 lab=deg_d}
-T {four sink devices: each side mirrors it units:4,
-0.07 units I_t at balance; the diode keeps
+T {four sink devices: each side mirrors it 1.1 units:4,
+about 0.07 units I_t at balance; the diode keeps
 the control node low impedance} 1160 380 0 0 0.2 0.2 {}
 
 T {cascode bias} 1500 20 0 0 0.3 0.3 {}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 2560 270 0 1 {name=l72 lab=deg_n}
 C {lab_pin.sym} 2560 330 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 2540 300 0 0 {name=l74 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2560 440 0 0 {name=RD
-L=116.72
+L=128.50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -379,7 +379,8 @@ C {lab_pin.sym} 2560 410 0 1 {name=l75 lab=deg_d}
 C {lab_pin.sym} 2560 470 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 2540 440 0 0 {name=l77 lab=vss}
 T {one res_high_po_0p69 a side under all its sinks: 222 kOhm / units,
-and 222 kOhm / 4 under the diode, so the mirror stays units:4.
+and 1.1 times 222 kOhm / 4 under the diode (61.0 kOhm), which
+raises the mirror to 1.1 units:4 and the loop gain by 0.7 dB.
 About 40 mV at tt: the sinks' noise power falls to about a third,
 and the loop still reaches twice the nominal sink current.
 One straight piece each, because every extra segment adds

@@ -119,18 +119,18 @@ C {lab_pin.sym} 120 510 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 480 0 1 {name=l20 lab=vss}
 T {2 I_t at vbn, two tail units a cell unit. Its noise is common mode and leaves the differential output. W/L 4 puts Vdsat near 0.1 V at ss, 85 C, which pays for the drop across a half-ladder} 160 450 0 0 0.2 0.2 {}
 
-T {half-ladders, R = (30 - code) r_s between sp and sn, r_s = 3.856 k} 700 -40 0 0 0.3 0.3 {}
+T {half-ladders, R = (28 - code) r_s between sp and sn, r_s = 4.407 k} 700 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 60 0 0 {name=RpF
-L=60.29
+L=59.70
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
 C {lab_pin.sym} 760 30 0 1 {name=l21 lab=sp}
 C {lab_pin.sym} 760 90 0 1 {name=l22 lab=p4}
 C {lab_pin.sym} 740 60 0 0 {name=l23 lab=vss}
-T {7.5 r_s, half the fixed part} 800 40 0 0 0.2 0.2 {}
+T {6.5 r_s, half the fixed part} 800 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 160 0 0 {name=Rp3
-L=31.63
+L=36.31
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1180 160 0 0 {name=l28 lab=trim3}
 C {lab_pin.sym} 1220 190 0 1 {name=l29 lab=p3}
 C {lab_pin.sym} 1220 160 0 1 {name=l30 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 260 0 0 {name=Rp2
-L=15.26
+L=17.60
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1180 260 0 0 {name=l35 lab=trim2}
 C {lab_pin.sym} 1220 290 0 1 {name=l36 lab=p2}
 C {lab_pin.sym} 1220 260 0 1 {name=l37 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 360 0 0 {name=Rp1
-L=7.07
+L=8.24
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 1180 360 0 0 {name=l42 lab=trim1}
 C {lab_pin.sym} 1220 390 0 1 {name=l43 lab=p1}
 C {lab_pin.sym} 1220 360 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 460 0 0 {name=Rp0a
-L=7.07
+L=8.24
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 760 430 0 1 {name=l45 lab=p1}
 C {lab_pin.sym} 760 490 0 1 {name=l46 lab=tail}
 C {lab_pin.sym} 740 460 0 0 {name=l47 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 860 460 0 0 {name=Rp0b
-L=7.07
+L=8.24
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -246,16 +246,16 @@ C {lab_pin.sym} 1180 460 0 0 {name=l52 lab=trim0}
 C {lab_pin.sym} 1220 490 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 1220 460 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 560 0 0 {name=RnF
-L=60.29
+L=59.70
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
 C {lab_pin.sym} 760 530 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 760 590 0 1 {name=l56 lab=n4}
 C {lab_pin.sym} 740 560 0 0 {name=l57 lab=vss}
-T {7.5 r_s, half the fixed part} 800 540 0 0 0.2 0.2 {}
+T {6.5 r_s, half the fixed part} 800 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 660 0 0 {name=Rn3
-L=31.63
+L=36.31
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1180 660 0 0 {name=l62 lab=trim3}
 C {lab_pin.sym} 1220 690 0 1 {name=l63 lab=n3}
 C {lab_pin.sym} 1220 660 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 760 0 0 {name=Rn2
-L=15.26
+L=17.60
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1180 760 0 0 {name=l69 lab=trim2}
 C {lab_pin.sym} 1220 790 0 1 {name=l70 lab=n2}
 C {lab_pin.sym} 1220 760 0 1 {name=l71 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 860 0 0 {name=Rn1
-L=7.07
+L=8.24
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 1180 860 0 0 {name=l76 lab=trim1}
 C {lab_pin.sym} 1220 890 0 1 {name=l77 lab=n1}
 C {lab_pin.sym} 1220 860 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 760 960 0 0 {name=Rn0a
-L=7.07
+L=8.24
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 760 930 0 1 {name=l79 lab=n1}
 C {lab_pin.sym} 760 990 0 1 {name=l80 lab=tail}
 C {lab_pin.sym} 740 960 0 0 {name=l81 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 860 960 0 0 {name=Rn0b
-L=7.07
+L=8.24
 model=res_high_po_0p69
 spiceprefix=X
 mult="'units'"}
@@ -371,5 +371,5 @@ C {lab_pin.sym} 1180 960 0 0 {name=l86 lab=trim0}
 C {lab_pin.sym} 1220 990 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 1220 960 0 1 {name=l88 lab=vss}
 T {L = (n r_s - 525.7) / 470.98 um for res_high_po_0p69, fitted from two lengths at tt, 27 C (schematic). Each piece absorbs its own heads} 700 1120 0 0 0.2 0.2 {}
-T {r_s = 3.856 k puts gm Rs near 1 at code 9 (gm_unit at tt, schematic: 0.97, G = 5.25 uS)} 700 1160 0 0 0.2 0.2 {}
+T {13 fixed units of r_s = 4.407 k: code 14 has the R of 15 units of 3.856 k, code 1 has 6.4 % more. 15 units of 3.856 k gave gm Rs 0.97 at code 9 (gm_unit at tt, schematic)} 700 1160 0 0 0.2 0.2 {}
 T {The two switches of a bit are in series across the ladder, so each is W 16. Next to the tail the gate at vdd gives 45 ohm at ss, -40 C, 1.71 V (gm_unit run, schematic), the pair 2.3 % of r_s} 1260 1120 0 0 0.2 0.2 {}
