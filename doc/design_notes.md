@@ -646,8 +646,8 @@ ss_hot_high and ss_cold_low. tt_cold, ff_cold and ff_hot_low_supply were not run
 ## Crossing margins
 
 Two crossing rows hold little margin: IM3 at ss_cold_low and the CMFB loop gain at ss_hot_high. We
-aimed at 1 dB on each (-33 dBc and 31 dB). No cell was changed. The runs on the present cells
-(commit 2db7d29, section 1 extracted) read:
+aimed at 1 dB on each (-33 dBc, and 31 dB at both nodes). Before the attempt below, the runs on the
+cells of commit 2db7d29 (section 1 extracted) read:
 
 | Figure | Run | Value | Row |
 |---|---|---|---|
@@ -690,10 +690,75 @@ size keep W/L and Vdsat and lower the loads' output conductance by about a fifth
 attempt 2 it read -34.53 against -34.73 dBc at ss_cold_low and 201.6 against 204.2 uVrms (run a3),
 so it costs about 0.2 dB of IM3 cold, which the IM3 row cannot spare today. It also grows section 1
 by the loads' area, and with it the wiring capacitance and fc. It has not been run on the present
-cells. Our conclusion is that neither 1 dB margin can be reached by sizes in the generators without
-giving up some of the other row, the noise row or a spare trim code, and that the next step needs a
-change of pp_cmfb (more amplifier gain with its phase margin, 55.5 deg at node 1) or of the load
-bias, both of which need a review first.
+cells. From the records alone we concluded that neither 1 dB margin could be reached by sizes in the
+generators without giving up some of the other row, the noise row or a spare trim code, and that the
+next step needed a change of pp_cmfb (more amplifier gain with its phase margin, 55.5 deg at node 1)
+or of the load bias. The attempt below shows that this was too pessimistic. The amplifier's gain is
+set by the value of its diode resistor, an existing device, and the records never tried moving
+degeneration from the hot end of the trim range to the cold end, which costs the hot crossing
+nothing.
+
+### Attempt 1: a longer ladder at the low codes and a larger diode resistor
+
+The attempt changes the values of three kinds of existing devices and leaves every device and net in
+place.
+
+| Cell | Device | Before | Attempt 1 |
+|---|---|---|---|
+| pp_gm (scripts/draw_gm.tcl) | ladder fixed part, r_s | 15 r_s, 3.856 kOhm | 13 r_s, 4.407 kOhm |
+| pp_gm | R between sp and sn at code 1 / 14 | 111.8 / 61.7 kOhm | 119.0 / 61.7 kOhm |
+| pp_cmfb (hand-drawn) | RD, the control diode's degeneration | L 116.72 um, 55.5 kOhm | L 128.50 um, 61.0 kOhm |
+
+The ladder reads R = (28 - code) r_s in place of (30 - code) r_s. At code 14 it keeps exactly the
+resistance that it had, so the hot crossing keeps its trim code, its currents and its operating
+point. The bias keeps its 16 fixed units, so gm at a given code does not move, and at code 1 the cells
+get 6.4 % more degeneration at the same current. T at code 0 is now 9.7 % above T at code 14, against
+2.8 % before, so the cold corners get the larger T. The lower G moves fc at code 1 down by about 3 %,
+and the cold crossing now trims to code 2, with about 3 % more pair current, which helps IM3 further.
+
+RD sets the mirror from the control diode to the sinks, so 1.1 times RD gives 1.1 times the
+amplifier's gain. Attempt 4 ("Attempt 4: one common tail") took 1.25 times, gained 1.7 dB and left
+node 1 at 44.6 deg, so we took a step of about a third of that in dB. The sink current at balance
+rises with the mirror, so the CM error moves a little. IM3 is differential and does not see the CMFB.
+
+Every run below is `signoff sim` on the uncommitted trial on commit 13879f8, after `make netlist
+core` (section 1 redrawn with 0 Magic DRC errors, LVS and extraction by `signoff extract`), with
+section 1 extracted and the other cells as schematics. The trial's cell netlists and extracted
+section 1 are byte for byte those of commit 55be100, which adds only the schematics' text notes and
+the regenerated wiring of the schematic view. The figures before are from the runs of commit 2db7d29
+(above and in "Headroom of the loads and sinks"), from the noise run in README.md and from CI of
+commit 25e8734, whose cells are the same.
+
+| Figure | Run | Before | Attempt 1 | Row |
+|---|---|---|---|---|
+| im3_dbc (code, fc) | `signoff sim signoff/crossings.toml im3 --corner ss_cold_low` | -32.25 dBc (1, 2.0215 MHz) | -33.72 dBc (2, 2.0223 MHz) | at most -32 |
+| sat_margin_mv, load_margin_mv | same run | 208.19, 229.60 mV | 203.79, 236.14 mV | at least 0 |
+| loop_gain_db, node 1 / node 2 | `signoff sim signoff/crossings.toml cmfb_loop --corner ss_hot_high` | 30.95 / 30.67 dB | 31.72 / 31.40 dB | at least 30 |
+| phase_margin_deg, node 1 / node 2 | same run | 55.5 / 65.5 deg | 50.8 / 62.1 deg | at least 45 |
+| cm_error_mv, node 1 / node 2 | same run | 5.03 / 5.11 mV | 3.09 / 3.19 mV | |
+| trim_code, fc_mhz | same run | 14, 1.9782 | 14, 1.9781 | codes 1 to 14 |
+| sat_margin_mv, load_margin_mv | `signoff sim signoff/crossings.toml im3 --corner ss_hot_high` | 131.46, 93.36 mV | 131.46, 95.78 mV | at least 0 |
+| noise_uvrms (code) | `signoff sim signoff/phonepolyphase.toml noise --corner ss --at temp=85` | 171.6 uVrms (14) | 171.49 uVrms (14) | at most 150, out of reach |
+| trim_code, fc_mhz | `signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` | 9, 2.028 (CI) | 9, 1.9903 | 1.90 to 2.10 MHz |
+| irr_db, idd_ua | same run | 35.75 dB, 657.5 uA (CI) | 35.857 dB, 657.27 uA | at least 28 dB, at most 750 uA |
+| gain_db | same run | | -0.257 dB | -4 to +1 dB |
+| im3_dbc (code), ss, -40 C | `signoff sim signoff/phonepolyphase.toml im3 --corner ss --at temp=-40,85` | -36.10 dBc (13) | -35.95 dBc (13) | at most -32 |
+| sat_margin_mv, load_margin_mv, ss, -40 C | same run | 214.76, 243.06 mV | 213.18, 244.43 mV | at least 0 |
+| im3_dbc (code), ss, 85 C | same run | -45.51 dBc (14) | -45.86 dBc (14) | at most -32 |
+| sat_margin_mv, load_margin_mv, ss, 85 C | same run | 131.46, 93.36 mV | 131.46, 95.78 mV | at least 0 |
+| loop_gain_db, lower node | `signoff sim signoff/phonepolyphase.toml cmfb_loop --corner ss,ff` | 38.26 dB at ff (CI, worst corner) | 38.96 dB (ss, code 13), 38.50 dB (ff, code 3) | at least 30 |
+| phase_margin_deg, lower node | same run | 55.35 deg at ss (CI, worst corner) | 50.76 deg (ss), 56.96 deg (ff) | at least 45 |
+
+Both aims are met, with 0.72 dB of IM3 beyond the aim and 0.40 dB of loop gain, and every row run
+above still holds, so the change is kept. IM3 cold gained 1.47 dB, part of it from the move to code 2.
+The loop gain at the hot crossing rose by 0.77 and 0.73 dB for 4.7 and 3.4 deg of phase margin, and
+node 1 at ss now holds the least phase margin of the corners run (50.76 deg). The noise at ss, 85 C
+and the supply current at tt did not move, since code 14 and the tt code are unchanged. IM3 at ss,
+-40 C lost 0.15 dB, probably because fc at code 13 moved from 2.000 to 1.991 MHz. The centre
+frequency at tt is now 0.5 % under 2.00 MHz where it was 1.4 % over, so mismatch can move a sample
+to code 10, at about 30 uA more (an estimate). Not run on these cells: the mismatch runs (image
+rejection, offset, gain match), the other crossings (tt_cold, ff_cold, ff_hot_low_supply), start-up,
+the testpin and lowpass benches, the noise breakdown and the model.
 
 ### Steps of the im3 transient
 
