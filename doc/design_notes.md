@@ -756,9 +756,25 @@ node 1 at ss now holds the least phase margin of the corners run (50.76 deg). Th
 and the supply current at tt did not move, since code 14 and the tt code are unchanged. IM3 at ss,
 -40 C lost 0.15 dB, probably because fc at code 13 moved from 2.000 to 1.991 MHz. The centre
 frequency at tt is now 0.5 % under 2.00 MHz where it was 1.4 % over, so mismatch can move a sample
-to code 10, at about 30 uA more (an estimate). Not run on these cells: the mismatch runs (image
-rejection, offset, gain match), the other crossings (tt_cold, ff_cold, ff_hot_low_supply), start-up,
-the testpin and lowpass benches, the noise breakdown and the model.
+to code 10, at about 30 uA more (an estimate).
+
+Because the RD step costs phase margin at every corner, we also ran the loop at the other crossings,
+and IM3 at the two cold ones, on commit a22e8ec (the cells of 55be100, section 1 extracted, the
+other cells schematic):
+
+| Crossing | cmfb_loop: code, lower loop gain, lower phase margin | im3: code, im3_dbc, sat_margin_mv, load_margin_mv |
+|---|---|---|
+| ss_cold_low | 2, 39.55 dB, 50.61 deg | (above) |
+| tt_cold | 8, 40.52 dB, 58.50 deg | 8, -34.51 dBc, 202.42 mV, 214.77 mV |
+| ff_cold | 2, 41.05 dB, 60.43 deg | 2, -34.16 dBc, 191.10 mV, 177.87 mV |
+| ff_hot_low_supply | 3, 37.16 dB, 54.37 deg | not run |
+
+The runs were `signoff sim signoff/crossings.toml cmfb_loop --corner
+ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply -j 2` and `signoff sim signoff/crossings.toml im3
+--corner ff_cold,tt_cold -j 2`. The least phase margin of all the runs is 50.61 deg at ss_cold_low.
+tt_cold trims to 1.956 MHz at code 8, 2.2 % under 2.00 MHz. Not run on these cells: the mismatch
+runs (image rejection, offset, gain match), the filter bench at the crossings, start-up, the testpin,
+testmux and lowpass benches, the noise breakdown and the model.
 
 ### Steps of the im3 transient
 
