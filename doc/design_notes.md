@@ -846,3 +846,189 @@ digits.
   ones, so ngspice warns about each extracted name and those nodes start without a guess. It was not
   run.
 - testmode.sp (about 12 minutes) was not run with the new file.
+
+## Headroom of the loads and sinks
+
+The headroom row read only the pairs and tails of the gm cells, while the PMOS loads sit at the nodes
+with the least Vsg to spare. The im3 bench now prints a second figure, load_margin_mv, the least
+|Vds| - |Vdsat| over the two-tone run of the PMOS loads of every pp_gm and of the CMFB sinks and
+their cascodes (M14 to M17 of pp_cmfb) in both sections. `make core` writes the probes with the
+others (scripts/headroom_ctl.tcl). In section 1 the loads are found in the extracted netlist as the
+PMOS devices with the gate on vbp between vdd and an output net of a pp_gm instance, counted by net,
+and the sinks and cascodes as the NMOS devices on the instance's sink_p and sink_n nets. Section 2 is
+probed by its schematic names. ngspice reports a PMOS Vds and Vdsat in its own polarity (positive in
+saturation, Vds negative when the extraction swaps drain and source), so both are taken as
+magnitudes. A plain ngspice deck with one pfet_01v8 at tt showed both cases. Known-answer tests
+headroom-5 to headroom-8 and margin-8 to margin-15 cover the search and the measure.
+
+The runs below are at commit 2db7d29, whose cells are those of 9d1d687, with section 1 extracted and
+the other blocks as schematics:
+
+| Run | Corner | Code | sat_margin_mv | load_margin_mv | im3_dbc |
+|---|---|---|---|---|---|
+| `signoff sim signoff/phonepolyphase.toml im3 --corner ss --at temp=-40,85` | ss, -40 C | 13 | 214.76 | 243.06 | -36.10 |
+| same run | ss, 85 C | 14 | 131.46 | 93.36 | -45.51 |
+| `signoff sim signoff/crossings.toml im3 --corner ss_hot_high,ss_cold_low` | ss_hot_high | 14 | 131.46 | 93.36 | -45.51 |
+| same run | ss_cold_low | 1 | 208.19 | 229.60 | -32.25 |
+
+ss at 85 C and ss_hot_high are the same conditions (ss, 1.71 V, high passives) and read the same.
+The loads and sinks hold 93 mV there under the two 70 mV tones, against 131 mV for the pairs and
+tails, so the new figure is the tighter one hot. Cold they keep more than the pairs. The figure does
+not say which device sets it; the 127 mV that the loads showed at code 13 on the schematic and the
+90 mV estimate for code 14 with section 1 extracted agree with a load setting it. The project row
+load_headroom holds it at 0 mV or more at ss, -40 C and 85 C, and load_headroom_crossings at
+ss_hot_high and ss_cold_low. tt_cold, ff_cold and ff_hot_low_supply were not run on this figure.
+
+## Crossing margins
+
+Two crossing rows hold little margin: IM3 at ss_cold_low and the CMFB loop gain at ss_hot_high. We
+aimed at 1 dB on each (-33 dBc, and 31 dB at both nodes). Before the attempt below, the runs on the
+cells of commit 2db7d29 (section 1 extracted) read:
+
+| Figure | Run | Value | Row |
+|---|---|---|---|
+| im3_dbc, code 1, fc 2.0215 MHz | `signoff sim signoff/crossings.toml im3 --corner ss_cold_low` | -32.25 dBc | at most -32 |
+| loop_gain_db, node 1 / node 2 | `signoff sim signoff/crossings.toml cmfb_loop --corner ss_hot_high` | 30.95 / 30.67 dB | at least 30 |
+| phase_margin_deg, node 1 / node 2 | same run | 55.5 / 65.5 deg | at least 45 |
+| cm_error_mv, node 1 / node 2 | same run | 5.03 / 5.11 mV | |
+| load_margin_mv, sat_margin_mv at ss_hot_high | im3 runs above | 93.4, 131.5 mV | at least 0 |
+
+The two targets pull in opposite directions, which is why every earlier attempt that helped one cost
+the other or the noise row. IM3 at the cold crossing improves with pair overdrive and degeneration
+(T), and both are paid for in cell current at fixed gm, because the constant-gm bias fixes gm and
+the trim fixes fc. The loop gain at the hot crossing falls with the nodes' common-mode conductance,
+which the loads' output conductance sets, and that rises with the same current. The records give the
+sizes of these moves:
+- More degeneration at the same G ("IM3 at the cold crossing: attempts", attempt 2) bought 2.7 dB of
+  IM3 for about 8 % more current at every code, 4 % more input-referred noise at ss, 85 C, and
+  0.54 dB less passband gain there. The loop gain of that attempt was not recorded, but the same
+  current raises the loads' output conductance at code 14. Scaled by a quarter for the 0.75 dB that
+  we need, it would cost about 13 uA at tt and 1 % of noise (about 1.7 uVrms), and it moves the
+  loop gain the wrong way (an estimate from the records, not simulated).
+- A pair of lower W/L (attempt 1 there) missed the noise and took 26 mV of pair headroom at ss, 85 C.
+  Longer pairs (attempt 3) lowered the noise but cost 2.6 dB of IM3 cold.
+- A lower vcm helps the loads hot and costs IM3 cold (run a3e, -30.77 dBc); a higher vcm does the
+  reverse. With 93 mV of load margin at code 14 there is room for a few tens of mV of vcm, but
+  every 10 mV of vcm taken from the loads raises their output conductance at the corner where the
+  loop gain is short.
+- The loop gain at the hot crossing is limited by node 2 (section 2, 23 CMFB units, schematic), with
+  node 1 only 0.28 dB above it. The amplifier gain and the sink transconductance per unit belong to
+  pp_cmfb, a hand-drawn cell outside the generators, and the number of sinks of section 1 is drawn.
+  Longer or wider tails gained 0.4 to 0.6 dB in attempt 4 ("Attempt 4: one common tail"), but the
+  tail size is shared with the hand-drawn tails of pp_cmfb and with the bias copies, and the longer
+  tail moves the pair current share and with it the trim codes. The cold crossing holds its spare
+  code by about half a code (fc 2.0215 MHz at code 1), so a few percent more pair current would put
+  it at code 0 and fail trim_spare_cold_low.
+
+One move changes sizes in the generators alone and, by the records, helps the loop gain without
+costing the load margin: loads of W 10, L 5 with the bias copies M8 and MQ of pp_bias at the same
+size keep W/L and Vdsat and lower the loads' output conductance by about a fifth. On the cells of
+attempt 2 it read -34.53 against -34.73 dBc at ss_cold_low and 201.6 against 204.2 uVrms (run a3),
+so it costs about 0.2 dB of IM3 cold, which the IM3 row cannot spare today. It also grows section 1
+by the loads' area, and with it the wiring capacitance and fc. It has not been run on the present
+cells. From the records alone we concluded that neither 1 dB margin could be reached by sizes in the
+generators without giving up some of the other row, the noise row or a spare trim code, and that the
+next step needed a change of pp_cmfb (more amplifier gain with its phase margin, 55.5 deg at node 1)
+or of the load bias. The attempt below shows that this was too pessimistic. The amplifier's gain is
+set by the value of its diode resistor, an existing device, and the records never tried moving
+degeneration from the hot end of the trim range to the cold end, which costs the hot crossing
+nothing.
+
+### Attempt 1: a longer ladder at the low codes and a larger diode resistor
+
+The attempt changes the values of three kinds of existing devices and leaves every device and net in
+place.
+
+| Cell | Device | Before | Attempt 1 |
+|---|---|---|---|
+| pp_gm (scripts/draw_gm.tcl) | ladder fixed part, r_s | 15 r_s, 3.856 kOhm | 13 r_s, 4.407 kOhm |
+| pp_gm | R between sp and sn at code 1 / 14 | 111.8 / 61.7 kOhm | 119.0 / 61.7 kOhm |
+| pp_cmfb (hand-drawn) | RD, the control diode's degeneration | L 116.72 um, 55.5 kOhm | L 128.50 um, 61.0 kOhm |
+
+The ladder reads R = (28 - code) r_s in place of (30 - code) r_s. At code 14 it keeps exactly the
+resistance that it had, so the hot crossing keeps its trim code, its currents and its operating
+point. The bias keeps its 16 fixed units, so gm at a given code does not move, and at code 1 the cells
+get 6.4 % more degeneration at the same current. T at code 0 is now 9.7 % above T at code 14, against
+2.8 % before, so the cold corners get the larger T. The lower G moves fc at code 1 down by about 3 %,
+and the cold crossing now trims to code 2, with about 3 % more pair current, which helps IM3 further.
+
+RD sets the mirror from the control diode to the sinks, so 1.1 times RD gives 1.1 times the
+amplifier's gain. Attempt 4 ("Attempt 4: one common tail") took 1.25 times, gained 1.7 dB and left
+node 1 at 44.6 deg, so we took a step of about a third of that in dB. The sink current at balance
+rises with the mirror, so the CM error moves a little. IM3 is differential and does not see the CMFB.
+
+Every run below is `signoff sim` on the uncommitted trial on commit 13879f8, after `make netlist
+core` (section 1 redrawn with 0 Magic DRC errors, LVS and extraction by `signoff extract`), with
+section 1 extracted and the other cells as schematics. The trial's cell netlists and extracted
+section 1 are byte for byte those of commit 55be100, which adds only the schematics' text notes and
+the regenerated wiring of the schematic view. The figures before are from the runs of commit 2db7d29
+(above and in "Headroom of the loads and sinks"), from the noise run in README.md and from CI of
+commit 25e8734, whose cells are the same.
+
+| Figure | Run | Before | Attempt 1 | Row |
+|---|---|---|---|---|
+| im3_dbc (code, fc) | `signoff sim signoff/crossings.toml im3 --corner ss_cold_low` | -32.25 dBc (1, 2.0215 MHz) | -33.72 dBc (2, 2.0223 MHz) | at most -32 |
+| sat_margin_mv, load_margin_mv | same run | 208.19, 229.60 mV | 203.79, 236.14 mV | at least 0 |
+| loop_gain_db, node 1 / node 2 | `signoff sim signoff/crossings.toml cmfb_loop --corner ss_hot_high` | 30.95 / 30.67 dB | 31.72 / 31.40 dB | at least 30 |
+| phase_margin_deg, node 1 / node 2 | same run | 55.5 / 65.5 deg | 50.8 / 62.1 deg | at least 45 |
+| cm_error_mv, node 1 / node 2 | same run | 5.03 / 5.11 mV | 3.09 / 3.19 mV | |
+| trim_code, fc_mhz | same run | 14, 1.9782 | 14, 1.9781 | codes 1 to 14 |
+| sat_margin_mv, load_margin_mv | `signoff sim signoff/crossings.toml im3 --corner ss_hot_high` | 131.46, 93.36 mV | 131.46, 95.78 mV | at least 0 |
+| noise_uvrms (code) | `signoff sim signoff/phonepolyphase.toml noise --corner ss --at temp=85` | 171.6 uVrms (14) | 171.49 uVrms (14) | at most 150, out of reach |
+| trim_code, fc_mhz | `signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` | 9, 2.028 (CI) | 9, 1.9903 | 1.90 to 2.10 MHz |
+| irr_db, idd_ua | same run | 35.75 dB, 657.5 uA (CI) | 35.857 dB, 657.27 uA | at least 28 dB, at most 750 uA |
+| gain_db | same run | | -0.257 dB | -4 to +1 dB |
+| im3_dbc (code), ss, -40 C | `signoff sim signoff/phonepolyphase.toml im3 --corner ss --at temp=-40,85` | -36.10 dBc (13) | -35.95 dBc (13) | at most -32 |
+| sat_margin_mv, load_margin_mv, ss, -40 C | same run | 214.76, 243.06 mV | 213.18, 244.43 mV | at least 0 |
+| im3_dbc (code), ss, 85 C | same run | -45.51 dBc (14) | -45.86 dBc (14) | at most -32 |
+| sat_margin_mv, load_margin_mv, ss, 85 C | same run | 131.46, 93.36 mV | 131.46, 95.78 mV | at least 0 |
+| loop_gain_db, lower node | `signoff sim signoff/phonepolyphase.toml cmfb_loop --corner ss,ff` | 38.26 dB at ff (CI, worst corner) | 38.96 dB (ss, code 13), 38.50 dB (ff, code 3) | at least 30 |
+| phase_margin_deg, lower node | same run | 55.35 deg at ss (CI, worst corner) | 50.76 deg (ss), 56.96 deg (ff) | at least 45 |
+
+Both aims are met, with 0.72 dB of IM3 beyond the aim and 0.40 dB of loop gain, and every row run
+above still holds, so the change is kept. IM3 cold gained 1.47 dB, part of it from the move to code 2.
+The loop gain at the hot crossing rose by 0.77 and 0.73 dB for 4.7 and 3.4 deg of phase margin, and
+node 1 at ss now holds the least phase margin of the corners run (50.76 deg). The noise at ss, 85 C
+and the supply current at tt did not move, since code 14 and the tt code are unchanged. IM3 at ss,
+-40 C lost 0.15 dB, probably because fc at code 13 moved from 2.000 to 1.991 MHz. The centre
+frequency at tt is now 0.5 % under 2.00 MHz where it was 1.4 % over, so mismatch can move a sample
+to code 10, at about 30 uA more (an estimate).
+
+Because the RD step costs phase margin at every corner, we also ran the loop at the other crossings,
+and IM3 at the two cold ones, on commit a22e8ec (the cells of 55be100, section 1 extracted, the
+other cells schematic):
+
+| Crossing | cmfb_loop: code, lower loop gain, lower phase margin | im3: code, im3_dbc, sat_margin_mv, load_margin_mv |
+|---|---|---|
+| ss_cold_low | 2, 39.55 dB, 50.61 deg | (above) |
+| tt_cold | 8, 40.52 dB, 58.50 deg | 8, -34.51 dBc, 202.42 mV, 214.77 mV |
+| ff_cold | 2, 41.05 dB, 60.43 deg | 2, -34.16 dBc, 191.10 mV, 177.87 mV |
+| ff_hot_low_supply | 3, 37.16 dB, 54.37 deg | not run |
+
+The runs were `signoff sim signoff/crossings.toml cmfb_loop --corner
+ss_cold_low,tt_cold,ff_cold,ff_hot_low_supply -j 2` and `signoff sim signoff/crossings.toml im3
+--corner ff_cold,tt_cold -j 2`. The least phase margin of all the runs is 50.61 deg at ss_cold_low.
+tt_cold trims to 1.956 MHz at code 8, 2.2 % under 2.00 MHz. Not run on these cells: the mismatch
+runs (image rejection, offset, gain match), the filter bench at the crossings, start-up, the testpin,
+testmux and lowpass benches, the noise breakdown and the model.
+
+### Steps of the im3 transient
+
+The im3 bench settles 6 us and then reads IM3 over 10 us, whole periods of both tones and both
+products, with a 5 ns step. We compared it with a finer step, a coarser one and a longer settle at
+ss_cold_low, the crossing where the IM3 row is tightest. Each was a copy of benches/im3.sp with only
+its tran line changed, run with `signoff sim` on a scratch configuration at commit 2db7d29 (section 1
+extracted). The time is ngspice's own and includes the operating point and five AC runs of the trim
+search. Each run had a different neighbour on the machine (the longer settle only the unit tests), so
+the times compare only roughly.
+
+| Step, end, start of the window | im3_dbc | Against 5 ns | load_margin_mv | ngspice time |
+|---|---|---|---|---|
+| 2.5 ns, 16 us, 6 us | -32.248 | -0.002 dB | 229.60 | 261 s |
+| 5 ns, 16 us, 6 us (the bench) | -32.246 | | 229.60 | 231 s |
+| 10 ns, 16 us, 6 us | -32.236 | +0.010 dB | 229.61 | 160 s |
+| 5 ns, 22 us, 12 us | -32.246 | 0.000 dB | 229.60 | 225 s |
+
+The figure has settled by 6 us and the step moves it by 0.01 dB at most, against a row with 0.25 dB
+to spare. The 10 ns step would save some of the run, but its error, small as it is, reads the IM3
+lower, on the side that flatters the row, so we keep 5 ns, 6 us and 16 us.
