@@ -33,8 +33,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 # the filter's trim search runs all 16 codes here and in corners and crossings, for the trim curve
 SWEEP := --at trim_sweep=1
 
-sim-typ: netlist core
-	signoff sim $(CONFIG) filter --corner tt --samples 0 $(SWEEP)
+# signoff sim extracts section 1 itself, so the drawing is enough here; filter_tone runs the
+# specification's tones beside the AC figures of the filter bench
+sim-typ: netlist layout
+	signoff sim $(CONFIG) filter filter_tone --corner tt --samples 0 -j 2 $(SWEEP)
 
 sim: netlist core
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: BENCH must be one of $(BENCHES)"; exit 1;; esac
@@ -93,6 +95,12 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 list-configs:
 	@echo $(CONFIGS)
 
+# Runs at once in make test: one a core, and at most one for each 2.5 GB of memory. A run with section 1
+# extracted peaks near 1.1 GB, and one with all three blocks of the core extracted is estimated at 2.2 GB.
+MEMORY_GB := $(shell awk '/^MemTotal/ {print int($$2 / 1048576)}' /proc/meminfo)
+JOBS ?= $(shell cores=$$(nproc); runs=$$(( $(MEMORY_GB) * 2 / 5 )); [ $$runs -ge 1 ] || runs=1; \
+  echo $$(( cores < runs ? cores : runs )))
+
 # the CI command: each configuration's log goes to build/ci, and any FAIL fails the target
 test: netlist core
 	tclsh tests/all.tcl
@@ -102,7 +110,7 @@ test: netlist core
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "--- signoff run $$config"; \
-	    signoff run $$config 2>&1 | tee build/ci/$$name.log; \
+	    signoff run -j $(JOBS) $$config 2>&1 | tee build/ci/$$name.log; \
 	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 

@@ -16,6 +16,10 @@ of the common tail in pp_gm, held before it was built by a reviewer who read onl
 and the changed plan. It worked the cases on one gm unit in decks of its own (schematic, ideal bias,
 vcm and CMFB), with I_t taken from a fit to two of the plan's readings, and did not run the filter.
 
+Rows R6.1 to R6.5 are the faults of the third review, which read and ran the common-tail filter at
+commit 9d1d687 (schematic and extracted runs at one corner, no mismatch, the filter bench's replayed
+decks, and a fresh clone run as a new user would).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -356,3 +360,58 @@ vcm and CMFB), with I_t taken from a fit to two of the plan's readings, and did 
      - Copies at 2 I_t on the tail unit, the kick sink MJ at L 1.
      - bias_startup at ss, tt and ff, codes 0 and 15: worst 3.95 us at ss against 5 us (schematic).
        The crossings of bias_startup run in ``make crossings`` only.
+   * - R6.1
+     - CI took 77.9 min on 8 cores with one of three blocks extracted; one filter run at tt was 231 to
+       250 s of ngspice, 80 % of it in two 8 us tone transients at a 2 ns step, and every run held
+       1.1 GB, so three extracted blocks would pass the 120-minute CI limit.
+     - major
+     - The filter bench takes image rejection and gain from two AC runs at 2 MHz at the chosen code (Q
+       at -90 and +90 degrees) and the supply current from a 2 us transient without tones. The tones
+       stay in the bench filter_tone at tt, ss and ff without mismatch, with the row
+       image_rejection_methods on the two methods' difference (at most 0.1 dB). KLU in the fixture for
+       AC and transient runs, never for .noise. Runs: 35.7484 dB by AC against 35.7491 by tones at tt,
+       79 s of ngspice against 240 s (commit ad98b6f, section 1 extracted).
+     - Tests filter-1 to filter-7, ac-1 to ac-6 and tone-bench-1 to tone-bench-4 (test_measure.tcl);
+       row image_rejection_methods (0.0036, 0.0042 and 0.0028 dB at tt, ss and ff, commit a267963);
+       the run-time table of the README from the CI run.
+   * - R6.2
+     - Every operating point of the filter benches converged only by gmin stepping, and the offset
+       bench at ss fell back on a transient operating point in most of its mismatch runs.
+     - major
+     - Nodesets of all 369 nodes of the filter, fitted on vdd, temperature, trim code and test mode from
+       25 operating points (``make nodesets``, scripts/nodesets.tcl), and the same for pp_filter_core
+       in the CMFB loop benches. The transient fallback is switched off (``optran``), so a point that
+       would need it fails the run. The project's last CI logs were not kept. A baseline run of the
+       offset bench at ss with 4 samples (commit 9d1d687) stepped gmin at all 24 points and fell back
+       at 13.
+     - scripts/op_count.tcl with test_op_count.tcl; test_nodesets.tcl. Runs at commit 4b0e988: filter
+       (no mismatch), offset and lowpass (4 samples) at tt, ss and ff, 162 operating points, none
+       stepped; cmfb_loop at tt, ss, ff and two crossings (commit bd17ed6), 46 points, none stepped.
+   * - R6.3
+     - The locked noise row held its out_of_reach records as text, while signoff reads them as files,
+       so the row ended in an error and the pending row blamed the tool.
+     - minor
+     - The lock names doc/noise/attempt1.md to attempt4.md, one record an attempt with its change, run,
+       figure and breakdown. The pending row gives the row's own reason.
+     - The noise row in ``signoff run signoff/phonepolyphase.toml``.
+   * - R6.4
+     - The headroom row read only the pairs and tails, while the PMOS loads have the least margin at ss,
+       85 C, 1.71 V, high passives.
+     - minor
+     - The im3 bench prints load_margin_mv, the least abs(Vds) - abs(Vdsat) of the PMOS loads and of
+       the CMFB sinks and their cascodes of both sections, beside sat_margin_mv. Rows load_headroom (ss
+       at -40 and 85 C) and load_headroom_crossings (ss_hot_high and ss_cold_low). It read 93.4 mV at
+       ss, 85 C, code 14, against the review's estimate of about 90 (commit 2db7d29, section 1
+       extracted).
+     - Tests headroom-5 to headroom-8 and margin-8 to margin-15; the two rows.
+   * - R6.5
+     - IM3 at ss, -40 C, low passives read -32.25 dBc against -32, and the CMFB loop gain at ss, 85 C,
+       high passives 30.67 dB against 30.
+     - minor
+     - The fixed part of the pp_gm ladder is 13 units of 4.407 kOhm in place of 15 of 3.856 kOhm, the
+       same resistance at code 14 and 6.4 % more at code 1, so the cold corners get more degeneration;
+       the pp_cmfb diode resistor is 1.1 times larger, for 1.1 times the amplifier gain. IM3 at the
+       cold crossing -33.72 dBc (code 2), loop gain at the hot crossing 31.72 and 31.40 dB with 50.8 and
+       62.1 deg (commit 55be100, section 1 extracted). Noise 171.49 uVrms, supply current 657.3 uA.
+     - Rows im3_cold_low, cmfb_loop_gain_hot_high and cmfb_phase_margin_hot_high of crossings.toml in CI;
+       design notes, "Crossing margins".

@@ -30,6 +30,23 @@ test bench-1 {an unknown bench stops make sim} -body {
     list $code [string match "*BENCH must be one of*filter*" $output]
 } -result {1 1}
 
+test typ-1 {make sim-typ runs the AC filter bench with its 16-code sweep and the tone bench at tt, from the drawing} -body {
+    lassign [make_output -n sim-typ] code output
+    list $code [string match "*signoff sim signoff/phonepolyphase.toml filter filter_tone --corner tt --samples 0 -j 2 --at trim_sweep=1*" $output] \
+        [string match "*signoff extract*" $output]
+} -result {0 1 0}
+
+test jobs-1 {make test hands its run count to signoff, and a given JOBS wins} -body {
+    lassign [make_output -n test JOBS=3] code output
+    list $code [regexp -- {signoff run -j 3 } $output]
+} -result {0 1}
+
+test jobs-2 {the run count is a whole number from 1 to the core count} -body {
+    lassign [make_output -n test] code output
+    regexp -- {signoff run -j (\d+) } $output -> jobs
+    expr {$jobs >= 1 && $jobs <= [exec nproc]}
+} -result 1
+
 test mc-1 {make mc-long takes its sample count and cores from make variables} -body {
     lassign [make_output -n mc-long MC_SAMPLES=4 MC_CORES=2] code output
     list $code [string match "*filter offset --corner tt,ss --samples 4 -j 2*" $output] \
