@@ -38,8 +38,13 @@ SWEEP := --at trim_sweep=1
 sim-typ: netlist layout
 	signoff sim $(CONFIG) filter filter_tone --corner tt --samples 0 -j 2 $(SWEEP)
 
+# a wrong bench stops make before anything is built
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+ifeq ($(filter $(BENCH),$(BENCHES)),)
+$(error make sim: BENCH must be one of $(BENCHES))
+endif
+endif
 sim: netlist core
-	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: BENCH must be one of $(BENCHES)"; exit 1;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench at every corner, with the temperatures and ramps that its rows name, no mismatch
