@@ -34,7 +34,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 SWEEP := --at trim_sweep=1
 
 # signoff sim extracts section 1 itself, so the drawing is enough here; filter_tone runs the
-# specification's tones beside the AC figures of the filter bench
+# specification's tones beside the AC figures of the filter bench, and both sweep the 16 codes
 sim-typ: netlist layout
 	signoff sim $(CONFIG) filter filter_tone --corner tt --samples 0 -j 2 $(SWEEP)
 
@@ -85,8 +85,8 @@ NODESET_CORNERS := $(shell sed -n 's/^name = "\(tt_.*\)"/\1/p' benches/op/nodese
 nodesets: netlist core
 	signoff sim benches/op/nodesets.toml nodesets --corner $(subst $(space),$(comma),$(NODESET_CORNERS)) -j 3 \
 	  --out build/sim/nodesets
-	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets benches/lib/filter_nodesets.sp \
-	  benches/lib/core_nodesets.sp
+	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets spice/pp_section1.spice \
+	  benches/lib/filter_nodesets.sp benches/lib/core_nodesets.sp
 
 unit: netlist
 	tclsh tests/all.tcl

@@ -6,9 +6,12 @@ phonepolyphase filter: image rejection by 20 mV tones against the AC method, at 
 
 .include benches/lib/tone_sources.sp
 
+* trim_sweep = 1 runs all 16 trim codes, as in benches/filter.sp, read back from this resistor
+rtrim_sweep trim_sweep_flag 0 {1 + trim_sweep}
+
 .control
 let fc_target = 2e6
-let trim_sweep = 0
+let trim_sweep = @rtrim_sweep[resistance] - 1
 let trim_strict = 0
 .endc
 .include benches/lib/trim_search.ctl

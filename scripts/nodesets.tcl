@@ -8,7 +8,7 @@
 # inputs_short, and written as a .nodeset expression of the deck's parameters, so that Newton starts
 # near the solution at every corner, code and mode without gmin or source stepping.
 #
-#   tclsh scripts/nodesets.tcl RUN_FOLDER FILTER_OUTPUT CORE_OUTPUT
+#   tclsh scripts/nodesets.tcl RUN_FOLDER SECTION1_SCHEMATIC FILTER_OUTPUT CORE_OUTPUT
 
 namespace eval nodesets {
     # nodes that a source holds, or a resistor's own inner node, need no guess
@@ -59,6 +59,37 @@ proc nodesets::points_of {folder} {
     return [lmap path $paths { read_point $path }]
 }
 
+# net names of subcircuit pp_section1 in a SPICE view of it
+proc nodesets::section_nets {path} {
+    set text [string map [list "\n+" " "] [read_text $path]]
+    if {![regexp -nocase -line {^\.subckt\s+pp_section1\s+(.*)$} $text -> ports]} {
+        error "$path holds no subcircuit pp_section1"
+    }
+    set nets [string tolower $ports]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+pp_section1\s} $line]} { set inside 1; continue }
+        if {!$inside} { continue }
+        if {[regexp -nocase {^\.ends} $line]} { break }
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] in {* .}} { continue }
+
+        # an instance's nets stand before its subcircuit name, a device's in its first places
+        set terminals {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} { break }
+            lappend terminals $word
+        }
+        switch -- [string tolower [string index [lindex $words 0] 0]] {
+            x { set terminals [lrange $terminals 0 end-1] }
+            m { set terminals [lrange $terminals 0 3] }
+            default { set terminals [lrange $terminals 0 1] }
+        }
+        lappend nets {*}[string tolower $terminals]
+    }
+    return [lsort -unique $nets]
+}
+
 proc nodesets::basis {point} {
     set t [expr {[dict get $point temperature] - 27.0}]
     set k [expr {[dict get $point code] - 7.5}]
@@ -104,14 +135,18 @@ proc nodesets::solve {rows values} {
     return [lmap line $matrix { lindex $line end }]
 }
 
-# node name to coefficients {a b c d e}, for every node present in all points
-proc nodesets::fit {points} {
+# node name to coefficients {a b c d e}, for every node present in all points. Inside section 1 only
+# the nets that its schematic view names too are kept: ngspice ignores a nodeset on a missing node
+# with a plain value, but one whose value comes from a {} expression stops the run with a syntax
+# error, and the decks run section 1 extracted in sign-off and as its schematic in design runs.
+proc nodesets::fit {points {section_nets {}}} {
     variable held
     set rows [lmap point $points { basis $point }]
     set names [dict keys [dict get [lindex $points 0] nodes]]
     set result [dict create]
     foreach name [lsort $names] {
         if {$name in $held || [regexp {\.x[0-9]+\.rb$} $name] || [string match xres_m_fix.* $name]} { continue }
+        if {[regexp {^xdut\.xcore\.xsection1\.(.+)$} $name -> net] && $net ni $section_nets} { continue }
         set values {}
         foreach point $points {
             if {![dict exists $point nodes $name]} { error "node $name is missing from a point" }
@@ -182,10 +217,12 @@ proc nodesets::write {path fit points {view filter}} {
 }
 
 proc nodesets::main {argv} {
-    if {[llength $argv] != 3} { error "usage: tclsh scripts/nodesets.tcl RUN_FOLDER FILTER_OUTPUT CORE_OUTPUT" }
-    lassign $argv folder output core_output
+    if {[llength $argv] != 4} {
+        error "usage: tclsh scripts/nodesets.tcl RUN_FOLDER SECTION1_SCHEMATIC FILTER_OUTPUT CORE_OUTPUT"
+    }
+    lassign $argv folder schematic output core_output
     set points [points_of $folder]
-    set fit [fit $points]
+    set fit [fit $points [section_nets $schematic]]
     set count [write $output $fit $points]
     write $core_output $fit $points core
     puts "nodesets: $count nodes from [llength $points] operating points into $output and $core_output"

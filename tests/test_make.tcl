@@ -94,7 +94,7 @@ test nodesets-1 {make nodesets runs the fixture at the corners of benches/op/nod
     lassign [make_output -n nodesets] code output
     list $code \
         [string match "*nodesets.toml nodesets --corner tt_1v71_cold,tt_1v89_cold,tt_1v80_room,tt_1v71_hot,tt_1v89_hot*" $output] \
-        [string match "*scripts/nodesets.tcl build/sim/nodesets/spec/nodesets benches/lib/filter_nodesets.sp*benches/lib/core_nodesets.sp*" $output]
+        [string match "*scripts/nodesets.tcl build/sim/nodesets/spec/nodesets spice/pp_section1.spice*benches/lib/filter_nodesets.sp benches/lib/core_nodesets.sp*" $output]
 } -result {0 1 1}
 
 cleanupTests

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts nodesets.tcl]
+set section [file join $root tests cases nodesets pp_section1.spice]
 source $script
 
 ::tcltest::configure -tmpdir [file join $root build tests_nodesets]
@@ -78,6 +79,23 @@ test fit-2 {held nodes, resistor inner nodes and branch currents get no nodeset}
     lsort [dict keys [nodesets::fit [nodesets::points_of [make_points [file join [temporaryDirectory] points]]]]]
 } -result {out_test vbn_test}
 
+test section-1 {the nets of pp_section1 are its ports and the nets of its lines, up to .ends} -body {
+    nodesets::section_nets $section
+} -result {gin_i_n gin_i_p in_i_n in_i_p keep_i n1_i_n n1_i_p series_b trim0 vdd vss}
+
+test section-2 {a file with no pp_section1 fails} -body {
+    set path [file join [temporaryDirectory] no_section.spice]
+    write_file $path ".subckt other a b\nr1 a b 1k\n.ends\n"
+    catch {nodesets::section_nets $path} message
+    set message
+} -match glob -result {*holds no subcircuit pp_section1*}
+
+test section-3 {inside section 1 a net of the schematic view is kept and a net of the extraction alone is left out} -body {
+    set folder [make_points [file join [temporaryDirectory] section] {{1.71 -40} {1.89 -40} {1.8 27} {1.71 85} {1.89 85}} \
+        {"xdut.xcore.xsection1.gin_i_p = 1.1" "xdut.xcore.xsection1.xgin_sp = 0.4" "xdut.xcore.xsection2.xgin_sp = 0.4"}]
+    lsort [dict keys [nodesets::fit [nodesets::points_of $folder] [nodesets::section_nets $section]]]
+} -result {out_test vbn_test xdut.xcore.xsection1.gin_i_p xdut.xcore.xsection2.xgin_sp}
+
 test fit-3 {the trim code is read from the trim pins} -body {
     lmap point [nodesets::points_of [make_points [file join [temporaryDirectory] points]]] { dict get $point code }
 } -result [lrepeat 5 0 8 15 8 8]
@@ -91,7 +109,7 @@ test fit-4 {the test modes are read from their pins} -body {
 test write-1 {ngspice evaluates the written expressions to the known value at the run's temperature} -body {
     set folder [temporaryDirectory]
     set output [file join $folder nodesets.sp]
-    exec tclsh $script [make_points [file join $folder points]] $output [file join $folder core_nodesets.sp]
+    exec tclsh $script [make_points [file join $folder points]] $section $output [file join $folder core_nodesets.sp]
     # .ic in place of .nodeset, so that a transient with uic shows the guesses at time 0
     write_file [file join $folder initial.sp] [string map {.nodeset .ic} [read_file $output]]
     write_file [file join $folder deck.sp] [join {
@@ -144,13 +162,13 @@ test write-2 {the written file names its generator on its first line} -body {
 test fail-1 {a folder with no operating points fails} -body {
     set empty [file join [temporaryDirectory] empty]
     file mkdir $empty
-    catch {exec tclsh $script $empty [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $empty $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*no op_point*.txt under*}
 
 test fail-2 {a garbled line fails} -body {
     set folder [make_points [file join [temporaryDirectory] garbled] {{1.71 -40} {1.89 -40} {1.8 27} {1.71 85} {1.89 85}} {"out_test = 1.2.3"}]
-    catch {exec tclsh $script $folder [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $folder $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*unreadable line*}
 
@@ -158,13 +176,13 @@ test fail-3 {a point with no temperature fails} -body {
     set folder [make_points [file join [temporaryDirectory] notemp]]
     set path [lindex [glob -directory $folder */op_point0.txt] 0]
     write_file $path [string map {temperature vanished} [read_file $path]]
-    catch {exec tclsh $script $folder [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $folder $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*no temperature*}
 
 test fail-4 {points at one temperature do not fix the temperature terms, which fails} -body {
     set folder [make_points [file join [temporaryDirectory] onetemp] {{1.71 27} {1.89 27} {1.8 27}}]
-    catch {exec tclsh $script $folder [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $folder $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*do not fix term*}
 

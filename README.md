@@ -74,72 +74,82 @@ and the extracted figures.
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit 25e8734, which holds the
-present cells (one common tail in pp_gm, the ladder with 15 fixed units, bias copies at 2 I_t). Section
-1 is simulated from its extraction (Magic, capacitance only), and section 2, the bias, the switches
-and the test mux from their xschem netlists with estimated wire loads. That run passed every row
-below, and failed the planted fault startup_injector_off, whose dead bias voided one start-up run
-instead of failing the row. The bench was mended in commit 0ade0ec. On a clean clone of it, the
-fault's own run in `signoff run signoff/phonepolyphase.toml --only faults` read 15.05 to 20 us at every
-corner, a failing row, and that run was stopped before its other faults. A whole CI run of 0ade0ec
-was started and had not finished when these figures were written. "crossings" is signoff/crossings.toml in the same CI
-run, and "testmode" `make testmode` (runs/testmode.log, on the split-tail cells).
+The figures below come from the whole CI run on a clean clone of commit fee344d with an empty HOME
+(`.ci/run`, 26.8 minutes on 8 cores). Section 1 is simulated from its extraction (Magic, capacitance
+only), and section 2, the bias, the switches and the test mux from their xschem netlists with
+estimated wire loads. signoff prints "met on the schematic" for these rows because those cells have
+no layout yet. The run passed every row below but the noise row, which is unmet and out of reach, and
+the three planted faults of signoff/phonepolyphase.toml each failed its row, as they must.
+"crossings" is signoff/crossings.toml in the same CI run, and "testmode" `make testmode`
+(runs/testmode.log, on the split-tail cells, not rerun since).
 
 | Row | Limit | Worst | Where | Typical (tt) | Run | View |
 |---|---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | | | 35.75 dB | CI 25e8734 | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.06 dB | ss, sample 2 | | CI 25e8734 | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.37 dB, +0.09 dB | lowest and highest (ss highest) | | CI 25e8734 | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.028 MHz | tt (1.977 MHz lowest) | 2.028 MHz (code 9) | CI 25e8734 | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 5.77 mV | ff, sample 10 | | CI 25e8734 | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.6 uVrms (missed) | ss, 85 C (code 14) | | `signoff sim` noise, ss, 85 C | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -36.10 dBc | ss | | CI 25e8734 | extracted |
-| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI 25e8734 | extracted |
-| Supply current | at most 750 uA | 657.5 uA | tt | 657.5 uA | CI 25e8734 | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.083 dB | tt, sample 5 | | CI 25e8734 | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.26 dB | ff | | CI 25e8734 | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 55.35 deg | ss | | CI 25e8734 | extracted |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI 25e8734 | schematic |
-| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000007 dB | ff | | CI 25e8734 | extracted |
-| Model centre frequency against the transistors | within 3 % | 0.59 % | ss | | CI 25e8734 | model against extracted |
-| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 25e8734 (model, tt) | model and RTL |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 25e8734 (flow) | routed |
-| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 25e8734 (flow) | routed |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -32.25 dBc (code 1) | that crossing | | crossings | extracted |
-| Spare trim code at the cold and hot crossings | codes 1 to 14 | 1 and 14 | ss cold low, ss hot high | | crossings | extracted |
-| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 30.67 dB, 55.48 deg | that crossing | | crossings | extracted |
+| Image rejection, no mismatch | at least 28 dB | | | 35.86 dB (code 9) | CI fee344d | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 33.91 dB | ss, sample 2 | | CI fee344d | extracted |
+| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0042 dB | ss | 35.859 against 35.856 dB | CI fee344d | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.42 dB, +0.09 dB | ff (lowest), ss (highest) | -0.26 dB | CI fee344d | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.975 MHz | ff (code 3) | 1.990 MHz (code 9) | CI fee344d | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 6.44 mV | ff, sample 10 | | CI fee344d | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.49 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI fee344d | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.95 dBc | ss | | CI fee344d | extracted |
+| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI fee344d | extracted |
+| Headroom of the loads and CMFB sinks | at least 0 mV | 95.8 mV | ss, 85 C | | CI fee344d | extracted |
+| Supply current | at most 750 uA | 657.3 uA | tt | 657.3 uA | CI fee344d | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.114 dB | tt, sample 9 | | CI fee344d | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.50 dB | ff | | CI fee344d | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 50.76 deg | ss | | CI fee344d | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI fee344d | schematic |
+| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000008 dB | ff | | CI fee344d | extracted |
+| Model centre frequency against the transistors | within 3 % | 0.57 % | ss | | CI fee344d | model against extracted |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI fee344d (model, tt) | model and RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI fee344d (flow) | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | CI fee344d (flow) | routed |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -33.72 dBc (code 2) | that crossing | | crossings | extracted |
+| Spare trim code at the cold and hot crossings | codes 1 to 14 | 2 and 14 | ss cold low, ss hot high | | crossings | extracted |
+| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.40 dB, 50.77 deg | that crossing | | crossings | extracted |
+| Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | 95.8 mV | ss hot high | | crossings | extracted |
 | Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.28 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode | extracted |
 
-The noise figure is that of the noise bench in `signoff sim signoff/phonepolyphase.toml noise --corner
-ss --at temp=85`, because in CI the row ends in an error: signoff reads each out_of_reach entry of
-the locked row as a file, and the lock holds the records as text (signoff/pending). The row is missed
-after four recorded attempts (doc/design_notes.md, Noise), and meeting it would take about 1.31 times
-the cells' current, near 840 uA at tt against 750 uA. Two rows keep little margin: the CMFB loop gain
-at ss, 85 C, high passives (0.67 dB) and IM3 at ss, -40 C, low passives (0.25 dB). The section-1 row
-of core.toml (pole 1.64 to 2.52 MHz) is judged with the bias and section 2's coupling cells as
-schematics and stays in pending until they are drawn. The planted layout fault that LVS no longer
-sees at an even count of grounded pairs is a listed miss. `make mc-long` (runs/mc_long.log) was run
-on the cells before section 1 was drawn and has not been rerun. `make crossings` (runs/crossings.log)
-and `make corners` (runs/corners.log) were last run on the split-tail cells. In the CI run of 25e8734 signoff
-noted that some runs of the filter, offset and lowpass benches reached their operating point only by
-ngspice's transient fallback, so a node there may float or sit unsettled. Which runs, and whether the
-nodesets of benches/lib/filter_nodesets.sp still fit the common-tail cell, has not been examined yet.
-Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and nothing is
-signed off.
+The noise row is unmet after four recorded attempts (doc/noise/attempt1.md to attempt4.md), and
+meeting it would take about 1.31 times the cells' current, near 840 uA at tt against 750 uA, so it is
+printed as out of reach with its best figure. The crossing rows keep at least 1.4 dB of margin since
+the fixed part of the degeneration ladder went to 13 longer units and the CMFB amplifier's gain rose
+1.1 times (doc/design_notes.md, Crossing margins). The section-1 row of core.toml (pole 1.61 to 2.47
+MHz) is judged with the bias and section 2's coupling cells as schematics and stays in pending until
+they are drawn. The planted layout fault that LVS no longer sees at an even count of grounded pairs is
+a listed miss. In the CI run every one of the 865 operating points of signoff/phonepolyphase.toml and
+the 19 of crossings.toml converged by plain Newton from the nodesets, with no gmin or source stepping
+and no transient fallback (scripts/op_count.tcl on the run logs). The section-1 bench of core.toml,
+which has no nodesets, still reached its 6 operating points by gmin stepping. `make mc-long`
+(runs/mc_long.log) was run on the cells before section 1 was drawn and has not been rerun, and `make
+crossings` (runs/crossings.log) and `make corners` (runs/corners.log) were last run on the split-tail
+cells. Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and
+nothing is signed off.
 
 ## Use
 
-Set up and run the filter at the typical corner (the netlists are made from the xschem cells and
-section 1 is drawn and extracted first):
+Set up and run the filter at the typical corner (the netlists are made from the xschem cells, and
+section 1 is drawn and then extracted by signoff):
 
     make sim-typ
 
-It prints the trim code that the bench chose, the centre frequency at every code, the image rejection,
-the passband gain and the supply current. The full sweep of the 16 codes is the bench option
-`trim_sweep=1`, which `make sim-typ`, `make corners` and `make crossings` set for the trim curve. Every
-other run, and every mismatch sample in CI, takes the code by successive approximation on trim[3:0] as a
-tuning loop on chip would: four AC runs, or five when every trial lies above 2 MHz. Test everything, as
-CI does:
+It runs two benches at tt. The filter bench chooses the trim code and prints it with the centre
+frequency at every code, and then takes the image rejection and the passband gain from two AC runs at
+2 MHz at that code (I at 0 degrees, Q at -90 for +2 MHz and at +90 for -2 MHz) and the supply current
+from a 2 us transient without tones. The bench filter_tone runs the specification's 20 mV peak I/Q tones
+at +2 and -2 MHz at the same code and prints both methods' image rejection and their difference.
+
+The full sweep of the 16 codes is the bench option `trim_sweep=1`, which `make sim-typ`, `make corners`
+and `make crossings` set for the trim curve. Every other run, and every mismatch sample in CI, takes the
+code by successive approximation on trim[3:0] as a tuning loop on chip would: four AC runs, or five when
+every trial lies above 2 MHz.
+
+Every whole-filter bench starts ngspice's Newton iteration from nodesets of every node, written by
+`make nodesets` as fits on vdd, temperature, trim code and test mode (benches/lib/filter_nodesets.sp,
+and core_nodesets.sp for the CMFB loop benches). The transient fallback of ngspice's operating point is
+switched off, so a run whose operating point would need it fails. Rerun `make nodesets` after any change
+to a cell or to the layout. Test everything, as CI does:
 
     make test
 
@@ -147,8 +157,10 @@ CI does:
 targets' checks) and then `signoff run` on every configuration in signoff/: phonepolyphase.toml (the
 whole filter at the corners with section 1 extracted, the model against the transistors, and the
 sequencer's bench, reset test and flow), core.toml (section 1 drawn: DRC, LVS, extraction and its own
-bench) and crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with high passives, and IM3 and the spare
-trim codes at the cold and hot crossings). Other targets:
+bench) and crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with high passives, and IM3, the load
+headroom and the spare trim codes at the cold and hot crossings). signoff runs as many simulations at
+once as there are cores, but no more than one for each 2.5 GB of memory, because a run with all three
+blocks of the core extracted is estimated at 2.2 GB; `make test JOBS=4` sets the count. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -158,6 +170,7 @@ trim codes at the cold and hot crossings). Other targets:
 | `make crossings` | every bench at the crossings of the ranges, kept in runs/crossings.log |
 | `make noise-breakdown CORNER=ss TEMP=85` | the output noise power by device group and by section (schematic, section 1 with its drawn wiring) |
 | `make wiring` | draws and extracts section 1 and rewrites spice/pp_section1_wiring.spice from the extraction; commit the file with the layout change |
+| `make nodesets` | operating points of the filter at 25 settings of supply, temperature, code and mode, fitted into benches/lib/filter_nodesets.sp and core_nodesets.sp; commit both with the cell or layout change |
 | `make mc-long MC_SAMPLES=100 MC_CORES=3` | filter and offset over 100 mismatch samples at tt and ss, kept in runs/mc_long.log |
 | `make model` | block benches at tt, ss and ff (unit gm and output conductance at every code, node capacitance, unit offset and cubic term), one parameter file a corner in build/model, and the model's centre frequency against the transistors (doc/model.md) |
 | `make model-records` | the model's long records from the typical parameters: IM3 against tone level, image rejection against Gx mismatch, a two-tone spectrum, kept in runs/model.log |
