@@ -56,16 +56,19 @@ breakdown, and the design runs of breakdown/schematic.toml) takes the section's 
 drawing: `make wiring` sums the extracted wiring capacitors into spice/pp_section1_wiring.spice, a
 generated file that make netlist places inside pp_section1 in build/netlist/pp_section1_wired.spice,
 the copy that the decks include. Capacitors inside the cells (ladder taps, the CMFB amplifier's own
-nodes) are left out. The table compares the two views in runs of `signoff sim` on the same cells.
+nodes) are left out. The table compares the two views on the same cells: the schematic view in runs
+of `signoff sim breakdown/schematic.toml` at commit 4ea09f1, the extracted one in the CI run of
+commit 4ea09f1 (core.toml for the pole, crossings.toml at ss_hot_high for the CMFB loop, which is the
+same ss, 85 C, 1.71 V with high passives).
 
 | Figure | Schematic with wiring | Extracted |
 |---|---|---|
-| Pole of node 1, tt, code 9 (section1) | 2.010 MHz, 0.691 MHz wide | 2.011 MHz, 0.731 MHz wide |
-| Output noise, ss, 85 C, code 14 (noise) | 169.4 uVrms | 171.6 uVrms |
-| CMFB loop gain, ss, 85 C, code 14 (cmfb_loop) | 30.67 dB | 30.67 dB |
-| CMFB phase margin of node 1, ss, 85 C (cmfb_loop) | 66.1 deg | 55.5 deg |
+| Pole of node 1, tt, code 9 (section1) | 1.974 MHz, 0.682 MHz wide | 1.974 MHz, 0.723 MHz wide |
+| Input-referred noise, ss, 85 C, code 14 (noise) | 169.26 uVrms | 171.49 uVrms |
+| CMFB loop gain of nodes 1 and 2, ss, 85 C, code 14 (cmfb_loop) | 31.70 dB, 31.40 dB | 31.72 dB, 31.40 dB |
+| CMFB phase margin of node 1, ss, 85 C (cmfb_loop) | 62.2 deg | 50.8 deg |
 
-The phase margin is the one figure that the schematic reads high, by 10.6 degrees, because the CMFB
+The phase margin is the one figure that the schematic reads high, by 11.5 degrees, because the CMFB
 amplifier's inner nodes carry wiring that a view at the section's level cannot reach. Without the
 wiring the schematic's pole read 2.199 MHz against 2.013 MHz extracted (split-tail cells). doc/layout.md has the floorplan
 and the extracted figures.
@@ -74,8 +77,9 @@ and the extracted figures.
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit fee344d with an empty HOME
-(`.ci/run`, 26.8 minutes on 8 cores). Section 1 is simulated from its extraction (Magic, capacitance
+The figures below come from the whole CI run on a clean clone of commit 4ea09f1 with an empty HOME
+(`.ci/run`, 26.5 minutes on 8 cores). The run of fee344d before it, with nodesets also on the
+extracted inner nets of section 1, read the same figures to the printed digits. Section 1 is simulated from its extraction (Magic, capacitance
 only), and section 2, the bias, the switches and the test mux from their xschem netlists with
 estimated wire loads. signoff prints "met on the schematic" for these rows because those cells have
 no layout yet. The run passed every row below but the noise row, which is unmet and out of reach, and
@@ -85,26 +89,26 @@ the three planted faults of signoff/phonepolyphase.toml each failed its row, as 
 
 | Row | Limit | Worst | Where | Typical (tt) | Run | View |
 |---|---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | | | 35.86 dB (code 9) | CI fee344d | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 33.91 dB | ss, sample 2 | | CI fee344d | extracted |
-| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0042 dB | ss | 35.859 against 35.856 dB | CI fee344d | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.42 dB, +0.09 dB | ff (lowest), ss (highest) | -0.26 dB | CI fee344d | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.975 MHz | ff (code 3) | 1.990 MHz (code 9) | CI fee344d | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 6.44 mV | ff, sample 10 | | CI fee344d | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.49 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI fee344d | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.95 dBc | ss | | CI fee344d | extracted |
-| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI fee344d | extracted |
-| Headroom of the loads and CMFB sinks | at least 0 mV | 95.8 mV | ss, 85 C | | CI fee344d | extracted |
-| Supply current | at most 750 uA | 657.3 uA | tt | 657.3 uA | CI fee344d | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.114 dB | tt, sample 9 | | CI fee344d | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.50 dB | ff | | CI fee344d | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 50.76 deg | ss | | CI fee344d | extracted |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI fee344d | schematic |
-| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000008 dB | ff | | CI fee344d | extracted |
-| Model centre frequency against the transistors | within 3 % | 0.57 % | ss | | CI fee344d | model against extracted |
-| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI fee344d (model, tt) | model and RTL |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI fee344d (flow) | routed |
-| Routing and DRC violations of the sequencer | 0 | 0 | | | CI fee344d (flow) | routed |
+| Image rejection, no mismatch | at least 28 dB | | | 35.86 dB (code 9) | CI 4ea09f1 | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 33.91 dB | ss, sample 2 | | CI 4ea09f1 | extracted |
+| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0042 dB | ss | 35.859 against 35.856 dB | CI 4ea09f1 | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.42 dB, +0.09 dB | ff (lowest), ss (highest) | -0.26 dB | CI 4ea09f1 | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.975 MHz | ff (code 3) | 1.990 MHz (code 9) | CI 4ea09f1 | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 6.44 mV | ff, sample 10 | | CI 4ea09f1 | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.49 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI 4ea09f1 | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.95 dBc | ss | | CI 4ea09f1 | extracted |
+| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI 4ea09f1 | extracted |
+| Headroom of the loads and CMFB sinks | at least 0 mV | 95.8 mV | ss, 85 C | | CI 4ea09f1 | extracted |
+| Supply current | at most 750 uA | 657.3 uA | tt | 657.3 uA | CI 4ea09f1 | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.114 dB | tt, sample 9 | | CI 4ea09f1 | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.50 dB | ff | | CI 4ea09f1 | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 50.76 deg | ss | | CI 4ea09f1 | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI 4ea09f1 | schematic |
+| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000008 dB | ff | | CI 4ea09f1 | extracted |
+| Model centre frequency against the transistors | within 3 % | 0.57 % | ss | | CI 4ea09f1 | model against extracted |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 4ea09f1 (model, tt) | model and RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 4ea09f1 (flow) | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 4ea09f1 (flow) | routed |
 | IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -33.72 dBc (code 2) | that crossing | | crossings | extracted |
 | Spare trim code at the cold and hot crossings | codes 1 to 14 | 2 and 14 | ss cold low, ss hot high | | crossings | extracted |
 | CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.40 dB, 50.77 deg | that crossing | | crossings | extracted |
@@ -209,26 +213,54 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 
 ## Run time
 
+The whole CI run of commit 4ea09f1 (`.ci/run` on 8 cores from a fresh clone with an empty HOME,
+section 1 extracted) took 26.5 minutes, against 77.9 minutes for commit 25e8734. Two changes brought it
+down. The filter bench takes image rejection and gain from AC in place of two 8 us tone transients at a
+2 ns step, and every operating point starts from nodesets and converges by plain Newton, where each
+used to step gmin and some the sources. The times of single runs below are those inside that CI run,
+with up to eight runs at once, from each run folder's first file to its log's last line.
+
+| Part of the CI run | Time |
+|---|---|
+| venv, netlists, drawing and extraction of section 1 | 2.4 min |
+| the project's tests (321) | 0.9 min |
+| `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench, two layout faults) | 4.0 min |
+| `signoff run signoff/crossings.toml` (6 rows at two crossings) | 2.7 min |
+| `signoff run signoff/phonepolyphase.toml`: its rows, then three planted faults | 16.9 min (12.9 and 4.0) |
+
+| Bench in signoff/phonepolyphase.toml | Runs | Mean run | Longest run |
+|---|---|---|---|
+| filter (4 AC runs of the trim search, 2 AC runs at 2 MHz, 2 us transient) | 51 | 21 s | 25 s |
+| offset (4 AC runs, two 5 us transients at 10 ns) | 48 | 32 s | 37 s |
+| lowpass | 16 | 26 s | 30 s |
+| filter_tone (two 8 us tone transients at 5 ns beside the AC pair) | 3 | 78 s | 81 s |
+| im3 (16 us two-tone transient at 5 ns) | 5 | 96 s | 101 s |
+| testpin | 3 | 164 s | 178 s |
+| cmfb_loop | 3 | 34 s | 36 s |
+| noise (.noise, sparse solver) | 1 | 28 s | 28 s |
+| bias_startup (pp_bias alone) | 6 | 10 s | 19 s |
+| model (block benches, trim search, model run) | 3 | 49 s | 53 s |
+| sequencer (cocotb bench, reset test) | 1 | 232 s | |
+| sequencer_flow (OpenROAD) | 1 | 99 s | |
+
+Other runs:
+
 | Run | Time |
 |---|---|
-| `.ci/run` on 8 cores, from a fresh clone with an empty HOME (commit 25e8734) | 77.9 min wall, 482 min of CPU |
-| `signoff run signoff/phonepolyphase.toml`, its rows (about 140 ngspice runs, section 1 extracted), in that run | 61 min |
-| its three planted faults, in that run | 4 min |
-| `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench and two layout faults), in that run | about 8 min |
-| `signoff run signoff/crossings.toml` (its rows), in that run | 4.7 min |
-| one filter run at tt, alone on one core (`signoff sim ... filter --corner tt --samples 0`) | 218 s |
-| the same run inside CI, with seven others beside it | 361 s |
+| `make sim-typ` from a fresh clone with an empty HOME (commit 4ea09f1): netlists and drawing 0.2 min, extraction 1.5 min, then the filter bench (1.1 min) beside filter_tone (1.9 min, its tone transients), each with the 16-code sweep | 3.6 min (9.0 min before) |
+| one filter run at tt alone on one core (`signoff sim ... filter --corner tt --samples 0`, commit ad98b6f) | 79 s of ngspice (240 s with the tone transients) |
+| `make nodesets` (25 operating points with -j 3, after `make core`) | 4.0 min |
 | `make mc-long` with 4 cores (400 runs), on the split-tail cells and a shared machine | about 37 min |
 | the sequencer bench (cocotb, mostly the hold of 65535) and reset test | 3.6 min on one core |
 | `make flow` | 1.6 to 1.8 min on 2 cores |
 | `make testmode` (split-tail cells) | about 12 min on one core |
 | `make testmode-faults` (three runs) | about 30 min |
-| `make datasheet` with -j 2 | about 5 min |
 
-CI misses its aim of 30 minutes by a factor of 2.6. Most of the time goes to the 16 mismatch samples
-at three corners of the filter and offset benches. The common-tail cell has two sets of trim switches,
-so the extracted section 1 now holds 1172 transistors and 2301 wiring capacitors (760 and about 1600
-before), and one filter run at tt takes 218 s on one core against 120 s on the split-tail cells. With
-eight runs at once each takes 1.7 times longer again, and every run holds about 1.1 GB. The trim
-search by successive approximation (4 AC runs in place of 16) is already in every bench. The compact
-redraw of section 1, with shorter straps, is the next step that lowers both figures.
+A run with section 1 extracted holds about 1.2 GB at its peak (the largest resident size of any
+ngspice process in the CI run, sampled every 5 s), and 24 MB of it is the device models. Memory grows
+with the device count, so a run with the three blocks of the core extracted is estimated at 2.2 GB.
+`make test` therefore runs no more simulations at once than the cores, nor more than one for each
+2.5 GB of memory: eight on this machine, which would hold about 18 GB with three extracted blocks
+against its 23 GB. The sweeps with mismatch (the filter, offset and lowpass benches, 115 of the 140
+runs) take most of the CI time. Drawing section 2 and the bias will add their extraction to every
+run, and the aim of 30 minutes leaves about 3.5 minutes for that.

@@ -71,31 +71,35 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 
 ## Electrical characteristics
 
-The transistor figures come from the whole CI run on a clean clone of commit 25e8734, on the present
-cells (one common tail in pp_gm). Section 1 is simulated from its extracted layout (Magic,
-capacitance only) and section 2, the bias, the switches and the test mux from their schematics with
-estimated wire loads. The test-mode rows come from `make testmode` on the split-tail cells.
+The transistor figures come from the whole CI run on a clean clone of commit 4ea09f1. Section 1 is
+simulated from its extracted layout (Magic, capacitance only) and section 2, the bias, the switches and
+the test mux from their schematics with estimated wire loads. Image rejection and gain come from AC runs
+at 2 MHz at the chosen code; the bench filter_tone checks them against the 20 mV tones at tt, ss and ff.
+The test-mode rows come from `make testmode` on the split-tail cells.
 
 | Row | Limit | Typical | Worst | Where (worst) | View |
 |---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.75 dB | | tt | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 34.06 dB | ss, sample 2 | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.22 dB | -0.37 dB, +0.09 dB | lowest, ss (highest) | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.028 MHz (code 9) | 2.028 MHz | tt | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 5.77 mV | ff, sample 10 | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 171.6 uVrms, missed | ss, 85 C, code 14 (`signoff sim`) | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | | -36.10 dBc | ss | extracted |
+| Image rejection, no mismatch | at least 28 dB | 35.86 dB | | tt | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 33.91 dB | ss, sample 2 | extracted |
+| Image rejection, tones against AC, no mismatch | at most 0.1 dB apart | 0.003 dB | 0.004 dB | ss | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.26 dB | -0.42 dB, +0.09 dB | ff (lowest), ss (highest) | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.990 MHz (code 9) | 1.975 MHz | ff, code 3 | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 6.44 mV | ff, sample 10 | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 171.49 uVrms, unmet | ss, 85 C, code 14 | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | | -35.95 dBc | ss | extracted |
 | Headroom of pairs and tails | at least 0 mV | | 131.5 mV | ss, 85 C | extracted |
-| Supply current | at most 750 uA | 657.5 uA | 657.5 uA | tt | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.083 dB | tt, sample 5 | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | | 38.26 dB | ff | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | | 55.35 deg | ss | extracted |
+| Headroom of the loads and CMFB sinks | at least 0 mV | | 95.8 mV | ss, 85 C | extracted |
+| Supply current | at most 750 uA | 657.3 uA | 657.3 uA | tt | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.114 dB | tt, sample 9 | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | | 38.50 dB | ff | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | | 50.76 deg | ss | extracted |
 | Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | | 3.95 us | ss, 1 us ramp | schematic |
-| Passband gain shift, test pins at sel 3 with 100 pF | at most 0.1 dB | | 0.000007 dB | ff | extracted |
-| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 30.67 dB | that crossing | extracted |
-| CMFB phase margin at the same crossing | at least 45 deg | | 55.48 deg | that crossing | extracted |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -32.25 dBc | that crossing, code 1 | extracted |
-| Model centre frequency against the transistors | within 3 % | | 0.59 % | ss | model against extracted |
+| Passband gain shift, test pins at sel 3 with 100 pF | at most 0.1 dB | | 0.000008 dB | ff | extracted |
+| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.40 dB | that crossing, code 14 | extracted |
+| CMFB phase margin at the same crossing | at least 45 deg | | 50.77 deg | that crossing | extracted |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -33.72 dBc | that crossing, code 2 | extracted |
+| Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | | 95.8 mV | ss, 85 C, high passives | extracted |
+| Model centre frequency against the transistors | within 3 % | | 0.57 % | ss | model against extracted |
 | Sequencer bench failures | 0 | 0 | 0 | sequencer bench around the model | model |
 | Unknown sequencer outputs after reset | 0 | 0 | 0 | reset test, Icarus | RTL |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.337 ns | slow | routed |
@@ -191,18 +195,16 @@ normal gain instead of -74 dB. Each of these runs is refused.
 ![pp_section1](pp_section1.png)
 
 Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, switches and capacitors) is drawn on the
-common-tail cell and measures 2888.4 um x 443.2 um (1 280 046 um2, the lvs area figure of the CI run
-of signoff/core.toml). It passes Magic's full DRC, the kit's KLayout deck and netgen LVS. The gm unit
+common-tail cell and measures 2888.4 um x 466.7 um (1 348 097 um2, the lvs area figure of the CI run
+of signoff/core.toml at commit 4ea09f1). It passes Magic's full DRC, the kit's KLayout deck and netgen LVS. The gm unit
 is 87.0 um wide, against 64.4 um with split tails, so the rows are longer than before. Section 2, the
 bias and the test mux are not drawn yet. doc/layout.md describes the floorplan of the split-tail
 drawing, whose arrangement the present one keeps.
 
 ## Limitations
 
-- The noise row is missed: 171.6 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
+- The noise row is unmet: 171.49 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
   would need about 1.31 times the cells' current, near 840 uA at tt, beyond the supply limit.
-- Two rows keep little margin at the crossings of the ranges: the CMFB loop gain at ss, 85 C with
-  high passives (30.67 dB against 30) and IM3 at ss, -40 C with low passives (-32.25 dBc against -32).
 - The test pins settle slowly into a tester's 100 pF. Their settling time was not simulated, so a
   tester must wait for the pins before it reads them.
 - There is no I/Q or offset trim.

@@ -744,7 +744,7 @@ with t the temperature less 27 C and k the trim code less 7.5, and writes
 benches/lib/filter_nodesets.sp. Nodes held by a source and the inner nodes of the kit resistors get no
 nodeset. The largest fit error is 72 mV, on the switch logic nodes; the analog nodes fit within
 58 mV. Rerun `make nodesets` after any change to a cell or to the layout of section 1, because the
-extracted net names of section 1 are in the file.
+fits hold the operating point of the cells as they were run.
 
 A .param expression cannot read the temperature. The file holds `.param nodeset_temp=27` and a control
 line `alterparam nodeset_temp=$temp`, which takes effect at the next `reset`. Every bench that includes
@@ -838,14 +838,32 @@ roughly doubles with each halving. We keep 2 ns. Note that ngspice caps its inte
 `.tran` step, so the bench's `maxstep=20n` never binds: 10, 20 and 40 ns gave the same figures to six
 digits.
 
-### Open
+### CMFB loop benches, new cells and schematic views
 
-- cmfb_loop.sp and datasheet/cmfb_loop.sp instance pp_filter_core as xdut and have no nodesets; their
-  operating points were not counted.
-- noise_breakdown runs section 1 from its schematic, whose inner net names differ from the extracted
-  ones, so ngspice warns about each extracted name and those nodes start without a guess. It was not
-  run.
-- testmode.sp (about 12 minutes) was not run with the new file.
+- cmfb_loop.sp and datasheet/cmfb_loop.sp place pp_filter_core as xdut and break the I-channel CMFB
+  lines open, so the filter's nodesets name nodes that they do not have. scripts/nodesets.tcl now
+  writes benches/lib/core_nodesets.sp beside the filter's file, with the same fits under the core's
+  names and both sides of each broken line at the closed line's value. cmfb_loop at tt, ss and ff and
+  at ss_hot_high and ss_cold_low then reached its 46 points by plain Newton (commit bd17ed6).
+- The crossing-margin change of the cells (see Crossing margins) moved every node, so `make
+  nodesets` was rerun on the new cells (commit 0bf0f74). filter, offset and lowpass at ss and ff with
+  2 samples reached their 90 points by plain Newton.
+- The first CI run with the new nodesets (commit fee344d) passed, but every schematic run of a filter
+  bench (breakdown/schematic.toml, make noise-breakdown, the datasheet's decks) stopped with
+  ".nodeset syntax error". ngspice 45 warns about a nodeset on a node that does not exist and skips
+  it, but only when the value is a plain number. A value from a {} expression comes back padded with
+  spaces, and the parser then reads the number as the next node name. The extracted net names inside
+  section 1 (the tails, ladder taps and source nodes of the units, the CMFB amplifiers' inner nodes)
+  do not exist in its schematic view. The generator now keeps a node of section 1 only if the
+  schematic view (spice/pp_section1.spice) names it too, which drops 108 of the 369 nodes, and the
+  same nodes of section 2, which is schematic in both views, keep theirs. Without those 108 nodesets
+  filter, offset and lowpass at tt, ss and ff with 2 samples (126 points) and cmfb_loop and im3 at
+  ss_hot_high and ss_cold_low (28 points) still converged by plain Newton, and the schematic runs of
+  noise and cmfb_loop at ss, 85 C and of section1 at tt run again (commit 4ea09f1).
+- The section1 bench of signoff/core.toml places pp_section1 alone and has no nodesets. In the CI runs
+  of fee344d and 4ea09f1 its 6 operating points still stepped gmin (6 dynamic, 2 of them true gmin), with no
+  transient fallback.
+- testmode.sp (about 12 minutes, outside CI) has not been run with the new nodesets.
 
 ## Headroom of the loads and sinks
 
@@ -1032,3 +1050,27 @@ the times compare only roughly.
 The figure has settled by 6 us and the step moves it by 0.01 dB at most, against a row with 0.25 dB
 to spare. The 10 ns step would save some of the run, but its error, small as it is, reads the IM3
 lower, on the side that flatters the row, so we keep 5 ns, 6 us and 16 us.
+
+## CI on the AC and nodeset benches
+
+The whole CI run of commit 4ea09f1 took 26.5 minutes on 8 cores against 77.9 for 25e8734 (README, "Run
+time"), and every row held but the noise row, which is unmet and out of reach. These failures were met
+on the way.
+
+- `make sim-typ` ran the filter and filter_tone benches in one `signoff sim` call with `--at
+  trim_sweep=1`, and signoff refused it: a parameter set by `--at` must appear in every bench's deck, and
+  filter_tone set its sweep flag in the control block only. filter_tone now reads trim_sweep back from a
+  resistor as the filter bench does, so both sweep the 16 codes in one call.
+- The make test bench-1 (`make sim BENCH=nobench`) built the netlists and redrew and extracted section 1
+  before the recipe refused the bench, about 90 s a run. Run beside a `signoff sim`, it deleted
+  build/layout under it, and that run failed with "there is no file build/layout/pp_section1.gds". The
+  Makefile now refuses an unknown bench before it builds anything. Targets that depend on `core` still
+  redraw section 1 each time, so two of them must not run at once in one tree.
+- The crossing-margin change moved the trim curve. At tt the 16-code sweep of `make sim-typ` reads
+  1.414 MHz at code 0 to 2.754 MHz at code 15, and the largest step between neighbouring codes is
+  6.28 %, between codes 14 and 15, where the plan's budget is 6 % (5.76 % on the ladder of 16 fixed
+  units). The shorter fixed part makes each switched segment a larger share of R. A 6.28 % step leaves
+  the centre frequency at most 3.1 % from 2.00 MHz after the trim search, inside the specification's
+  5 %, and the 133 trim searches of the CI run, mismatch samples included, ended between 1.962 and
+  2.038 MHz, within 1.9 %. The steps at the other
+  corners and crossings were not swept.
