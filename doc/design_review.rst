@@ -372,8 +372,10 @@ decks, and a fresh clone run as a new user would).
        AC and transient runs, never for .noise. Runs: 35.7484 dB by AC against 35.7491 by tones at tt,
        79 s of ngspice against 240 s (commit ad98b6f, section 1 extracted).
      - Tests filter-1 to filter-7, ac-1 to ac-6 and tone-bench-1 to tone-bench-4 (test_measure.tcl);
-       row image_rejection_methods (0.0036, 0.0042 and 0.0028 dB at tt, ss and ff, commit a267963);
-       the run-time table of the README from the CI run.
+       row image_rejection_methods (0.0032, 0.0042 and 0.0028 dB at tt, ss and ff in the CI run of
+       4ea09f1). That CI run took 26.5 min on 8 cores with section 1 extracted, and its bench-by-bench
+       times and the peak memory of a run (about 1.2 GB) are in the README's run-time section.
+       ``make sim-typ`` from a fresh clone took 3.6 min against the aim of 3.
    * - R6.2
      - Every operating point of the filter benches converged only by gmin stepping, and the offset
        bench at ss fell back on a transient operating point in most of its mismatch runs.
@@ -387,13 +389,17 @@ decks, and a fresh clone run as a new user would).
      - scripts/op_count.tcl with test_op_count.tcl; test_nodesets.tcl. Runs at commit 4b0e988: filter
        (no mismatch), offset and lowpass (4 samples) at tt, ss and ff, 162 operating points, none
        stepped; cmfb_loop at tt, ss, ff and two crossings (commit bd17ed6), 46 points, none stepped.
+       CI run of 4ea09f1: all 865 operating points of signoff/phonepolyphase.toml (16 samples a corner)
+       and the 19 of crossings.toml by plain Newton. The section-1 bench of core.toml, which has no
+       nodesets, still steps gmin at its 6 points.
    * - R6.3
      - The locked noise row held its out_of_reach records as text, while signoff reads them as files,
        so the row ended in an error and the pending row blamed the tool.
      - minor
      - The lock names doc/noise/attempt1.md to attempt4.md, one record an attempt with its change, run,
        figure and breakdown. The pending row gives the row's own reason.
-     - The noise row in ``signoff run signoff/phonepolyphase.toml``.
+     - The noise row in the CI run of 4ea09f1: 171.49 uVrms, printed as unmet and recorded out of reach
+       with the four records.
    * - R6.4
      - The headroom row read only the pairs and tails, while the PMOS loads have the least margin at ss,
        85 C, 1.71 V, high passives.
@@ -413,5 +419,7 @@ decks, and a fresh clone run as a new user would).
        the pp_cmfb diode resistor is 1.1 times larger, for 1.1 times the amplifier gain. IM3 at the
        cold crossing -33.72 dBc (code 2), loop gain at the hot crossing 31.72 and 31.40 dB with 50.8 and
        62.1 deg (commit 55be100, section 1 extracted). Noise 171.49 uVrms, supply current 657.3 uA.
-     - Rows im3_cold_low, cmfb_loop_gain_hot_high and cmfb_phase_margin_hot_high of crossings.toml in CI;
-       design notes, "Crossing margins".
+     - Rows im3_cold_low, cmfb_loop_gain_hot_high and cmfb_phase_margin_hot_high of crossings.toml in the
+       CI run of 4ea09f1 (-33.72 dBc, 31.40 dB, 50.77 deg); design notes, "Crossing margins". The
+       largest trim step at tt grew to 6.28 % against the plan's 6 % (design notes, "CI on the AC and
+       nodeset benches").
