@@ -117,7 +117,7 @@ proc plot_trim {} {
     global plots
     set rows [trim_rows [read_file runs/corners.log]]
     columns $plots/trim.dat "code fc_tt fc_ss fc_ff (MHz)" $rows
-    gnuplot pp_trim "set title 'Centre frequency by trim code, runs/corners.log (section 1 extracted, ladder of 16 fixed units)'
+    gnuplot pp_trim "set title 'Centre frequency by trim code, runs/corners.log (section 1 extracted, ladder of 13 fixed units)'
 set xlabel 'trim code'
 set ylabel 'centre frequency (MHz)'
 set xrange \[-0.5:15.5\]
