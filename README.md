@@ -85,7 +85,7 @@ estimated wire loads. signoff prints "met on the schematic" for these rows becau
 no layout yet. The run passed every row below but the noise row, which is unmet and out of reach, and
 the three planted faults of signoff/phonepolyphase.toml each failed its row, as they must.
 "crossings" is signoff/crossings.toml in the same CI run, and "testmode" `make testmode`
-(runs/testmode.log, on the split-tail cells, not rerun since).
+(runs/testmode.log, on the cells of 4ea09f1, run after it).
 
 | Row | Limit | Worst | Where | Typical (tt) | Run | View |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ the three planted faults of signoff/phonepolyphase.toml each failed its row, as 
 | Spare trim code at the cold and hot crossings | codes 1 to 14 | 2 and 14 | ss cold low, ss hot high | | crossings | extracted |
 | CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.40 dB, 50.77 deg | that crossing | | crossings | extracted |
 | Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | 95.8 mV | ss hot high | | crossings | extracted |
-| Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.28 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode | extracted |
+| Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.26 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode | extracted |
 
 The noise row is unmet after four recorded attempts (doc/noise/attempt1.md to attempt4.md), and
 meeting it would take about 1.31 times the cells' current, near 840 uA at tt against 750 uA, so it is
@@ -253,7 +253,7 @@ Other runs:
 | `make mc-long` with 4 cores (400 runs), on the split-tail cells and a shared machine | about 37 min |
 | the sequencer bench (cocotb, mostly the hold of 65535) and reset test | 3.6 min on one core |
 | `make flow` | 1.6 to 1.8 min on 2 cores |
-| `make testmode` (split-tail cells) | about 12 min on one core |
+| `make testmode` (cells of 4ea09f1, two other simulations beside it) | 15.7 min of ngspice, its operating point by plain Newton |
 | `make testmode-faults` (three runs) | about 30 min |
 
 A run with section 1 extracted holds about 1.2 GB at its peak (the largest resident size of any

@@ -75,7 +75,7 @@ The transistor figures come from the whole CI run on a clean clone of commit 4ea
 simulated from its extracted layout (Magic, capacitance only) and section 2, the bias, the switches and
 the test mux from their schematics with estimated wire loads. Image rejection and gain come from AC runs
 at 2 MHz at the chosen code; the bench filter_tone checks them against the 20 mV tones at tt, ss and ff.
-The test-mode rows come from `make testmode` on the split-tail cells.
+The test-mode rows come from `make testmode` on the same cells, run after the CI run.
 
 | Row | Limit | Typical | Worst | Where (worst) | View |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The test-mode rows come from `make testmode` on the split-tail cells.
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.337 ns | slow | routed |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.105 ns | fast | routed |
 | Routing and DRC violations of the sequencer | 0 | 0 | 0 | flow | routed |
-| Test mode, passband gain in the normal strobe | -4 to 1 dB | -0.28 dB | | tt, code 9 (make testmode) | extracted |
+| Test mode, passband gain in the normal strobe | -4 to 1 dB | -0.26 dB | | tt, code 9 (make testmode) | extracted |
 | Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | 0.005 dB | | tt, code 9 (make testmode) | extracted |
 | Test mode, offset in the shorted-input strobe, no mismatch | at most 15 mV | 0.00001 mV | | tt, code 9 (make testmode) | extracted |
 
@@ -118,9 +118,9 @@ with estimated wire loads, run before section 1 was drawn) gives a supply curren
 
 Every curve is made by `make datasheet` (scripts/datasheet.tcl), which runs the benches of
 benches/datasheet/datasheet.toml at tt and the noise breakdown at ss, 85 C into build/datasheet, or
-reads a recorded run. The title of each plot names its run and view. The plots below were last made
-on the split-tail cells, before the common tail, and have not been remade on the present cells, so
-their figures differ from the table above (noise 198 against 171.6 uVrms, for example).
+reads a recorded run. The title of each plot names its run and view. The plots below were made on the
+cells of commit 4ea09f1, after its CI run, except the image-rejection plot, whose long mismatch run
+predates the drawing of section 1.
 
 ![Response](pp_response.png)
 
@@ -131,8 +131,9 @@ the image side. The passband sits at +2 MHz and the image at -2 MHz lies about 3
 ![Trim](pp_trim.png)
 
 Centre frequency at every trim code at the three corners, read from runs/corners.log (`make corners`
-on the ladder of 16 fixed units, section 1 extracted, the other cells schematic). The grey band is the 1.90 to
-2.10 MHz window. Each corner has codes inside it: 9 at tt, 13 at ss and 2 at ff in that run.
+on the ladder of 13 fixed units, section 1 extracted, the other cells schematic). The grey band is the
+1.90 to 2.10 MHz window. Each corner has codes inside it: 9 at tt, 13 at ss and 3 at ff in that run.
+The largest step between neighbouring codes is 6.28 % at tt, 6.36 % at ss and 6.05 % at ff.
 
 ![Image rejection](pp_image_rejection.png)
 
@@ -142,11 +143,12 @@ Image rejection over the 100 mismatch samples a corner of runs/mc_long.log (sche
 ![Noise](pp_noise.png)
 ![Noise breakdown](pp_noise_breakdown.png)
 
-Input-referred noise density at ss, 85 C on the schematic (section 1 without its wiring), as
+Input-referred noise density at ss, 85 C on the schematic (section 1 with its drawn wiring), as
 sqrt(2) times the output noise of I over the passband gain. That is the noise which, put on I and Q
 independently, gives the same output noise. The breakdown splits the output noise power of I by device group.
-In that run the input-referred total is 198 uVrms, and section 1 gives 40 % of the output noise power
-and section 2 60 %. The loads, tails and pairs together give about 82 %.
+In that run the input-referred total is 169.26 uVrms (171.49 with section 1 extracted in the CI run),
+and section 1 gives 40 % of the output noise power and section 2 60 %. The loads give 45 %, the pairs
+31 %, the degeneration 12 % and the CMFB sinks 7 %, and the common tails nothing.
 
 ![Two-tone](pp_two_tone.png)
 

@@ -863,7 +863,8 @@ digits.
 - The section1 bench of signoff/core.toml places pp_section1 alone and has no nodesets. In the CI runs
   of fee344d and 4ea09f1 its 6 operating points still stepped gmin (6 dynamic, 2 of them true gmin), with no
   transient fallback.
-- testmode.sp (about 12 minutes, outside CI) has not been run with the new nodesets.
+- testmode.sp cannot reset, so it starts from the 27 C fit. `make testmode` on the cells of 4ea09f1
+  reached its operating point by plain Newton (runs/testmode.log).
 
 ## Headroom of the loads and sinks
 
@@ -1072,5 +1073,12 @@ on the way.
   units). The shorter fixed part makes each switched segment a larger share of R. A 6.28 % step leaves
   the centre frequency at most 3.1 % from 2.00 MHz after the trim search, inside the specification's
   5 %, and the 133 trim searches of the CI run, mismatch samples included, ended between 1.962 and
-  2.038 MHz, within 1.9 %. The steps at the other
-  corners and crossings were not swept.
+  2.038 MHz, within 1.9 %. `make corners` afterwards read 6.28, 6.36 and 6.05 % at tt, ss and ff
+  (runs/corners.log).
+- The test-mode bench runs its three strobe windows in one transient at a 2 ns step. A copy at 5 ns
+  (build/scratch, `signoff sim` at tt, cells of 4ea09f1, run beside `make testmode`) read the passband
+  gain 0.0006 dB lower, the lowpass gains within 0.001 dB, the I/Q match 0.00005 dB higher and the
+  offset the same, with the settling figure at 0.0009 against 0.0004 dB. It took 869 s against 940 s,
+  most likely because the sequencer's 50 MHz clock edges, not the step, set most of the time points
+  (not examined further). The bench
+  keeps 2 ns.
