@@ -126,9 +126,12 @@ a listed miss. In the CI run every one of the 865 operating points of signoff/ph
 the 19 of crossings.toml converged by plain Newton from the nodesets, with no gmin or source stepping
 and no transient fallback (scripts/op_count.tcl on the run logs). The section-1 bench of core.toml,
 which has no nodesets, still reached its 6 operating points by gmin stepping. `make mc-long`
-(runs/mc_long.log) was run on the cells before section 1 was drawn and has not been rerun, and `make
-crossings` (runs/crossings.log) and `make corners` (runs/corners.log) were last run on the split-tail
-cells. Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and
+(runs/mc_long.log) was run on the cells before section 1 was drawn and has not been rerun. `make
+corners` (runs/corners.log) and `make crossings` (runs/crossings.log) were rerun on the cells of
+4ea09f1 after the CI run. There the nodesets, which are fitted at typical process, leave some points
+outside the rows of CI to gmin and source stepping: the 16-code sweep at ff, -40 C, 1.89 V above code
+8, and a few points of the im3, cmfb_loop and filter benches at the cold crossings ff_cold and
+tt_cold. None fell back on a transient (doc/design_notes.md, "CI on the AC and nodeset benches"). Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and
 nothing is signed off.
 
 ## Use
@@ -250,6 +253,9 @@ Other runs:
 | `make sim-typ` from a fresh clone with an empty HOME (commit 4ea09f1): netlists and drawing 0.2 min, extraction 1.5 min, then the filter bench (1.1 min) beside filter_tone (1.9 min, its tone transients), each with the 16-code sweep | 3.6 min (9.0 min before) |
 | one filter run at tt alone on one core (`signoff sim ... filter --corner tt --samples 0`, commit ad98b6f) | 79 s of ngspice (240 s with the tone transients) |
 | `make nodesets` (25 operating points with -j 3, after `make core`) | 4.0 min |
+| `make corners` (8 benches at tt, ss and ff, -j 3 each, beside other runs) | 25 min |
+| `make crossings` (5 benches at 5 crossings, -j 3 each; the filter sweep at ff_cold alone 24 min) | 39 min |
+| `make datasheet` (-j 2, with `make core`) | 5 min |
 | `make mc-long` with 4 cores (400 runs), on the split-tail cells and a shared machine | about 37 min |
 | the sequencer bench (cocotb, mostly the hold of 65535) and reset test | 3.6 min on one core |
 | `make flow` | 1.6 to 1.8 min on 2 cores |

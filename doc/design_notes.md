@@ -1074,7 +1074,9 @@ on the way.
   the centre frequency at most 3.1 % from 2.00 MHz after the trim search, inside the specification's
   5 %, and the 133 trim searches of the CI run, mismatch samples included, ended between 1.962 and
   2.038 MHz, within 1.9 %. `make corners` afterwards read 6.28, 6.36 and 6.05 % at tt, ss and ff
-  (runs/corners.log).
+  (runs/corners.log), and `make crossings` 6.16 to 6.51 % at the cold crossings and 5.38 and 5.89 % at
+  the hot ones (runs/crossings.log). The worst, 6.51 % at ff_cold, still leaves the trimmed centre
+  frequency within 3.3 %.
 - The test-mode bench runs its three strobe windows in one transient at a 2 ns step. A copy at 5 ns
   (build/scratch, `signoff sim` at tt, cells of 4ea09f1, run beside `make testmode`) read the passband
   gain 0.0006 dB lower, the lowpass gains within 0.001 dB, the I/Q match 0.00005 dB higher and the
@@ -1082,3 +1084,17 @@ on the way.
   most likely because the sequencer's 50 MHz clock edges, not the step, set most of the time points
   (not examined further). The bench
   keeps 2 ns.
+- The nodesets are fitted at typical process, because a deck knows its supply and temperature but not
+  its process. `make corners` and `make crossings` on the cells of 4ea09f1 showed where that is not
+  enough. The 16-code sweep of the filter bench at ff_cold (ff, 1.89 V, -40 C, low passives) stepped
+  gmin at 11 of its 14 operating points and the sources at 5, all at the codes from 9 up, where fc lies
+  between 2.4 and 3.4 MHz, and that run took 24 minutes. At ff_cold the im3 and cmfb_loop benches
+  stepped gmin and the sources at 2 of their points too, at tt_cold the filter, im3 and cmfb_loop
+  benches stepped gmin at 2 or 3 points each, the sweep at ss one point, and the im3 bench at ff,
+  -40 C (a condition of `make corners`, not of any row) 2 of 5 with source stepping. None fell back
+  on a transient, and the other filter-bench runs of the two targets converged by plain Newton. The
+  testmux and bias_startup benches have no nodesets and stepped gmin at a few points of the cold
+  crossings. The rows of CI (every bench at tt, ss and ff with their
+  mismatch samples, and the crossings ss_hot_high and ss_cold_low) step at none. Fitting a process
+  term would need the deck to know its process, which signoff does not give it; adding ff and ss
+  points at -40 C to the fit is the next thing to try.
