@@ -391,7 +391,9 @@ decks, and a fresh clone run as a new user would).
        stepped; cmfb_loop at tt, ss, ff and two crossings (commit bd17ed6), 46 points, none stepped.
        CI run of 4ea09f1: all 865 operating points of signoff/phonepolyphase.toml (16 samples a corner)
        and the 19 of crossings.toml by plain Newton. The section-1 bench of core.toml, which has no
-       nodesets, still steps gmin at its 6 points.
+       nodesets, still steps gmin at its 6 points. Open: the nodesets are fitted at typical process,
+       and ``make crossings`` still stepped gmin (and at ff_cold the sources) at some points of the
+       filter, im3 and cmfb_loop benches at ff_cold and tt_cold, with no transient fallback.
    * - R6.3
      - The locked noise row held its out_of_reach records as text, while signoff reads them as files,
        so the row ended in an error and the pending row blamed the tool.
