@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes benches/lib/filter_nodesets.sp from operating points of the filter fixture.
+# Writes benches/lib/filter_nodesets.sp and core_nodesets.sp from operating points of the filter fixture.
 #
 # benches/op/nodesets.sp prints every node of the fixture at trim codes 0, 8 and 15 and in both test
 # modes, at typical process over the supply and temperature corners of benches/op/nodesets.toml. Each
@@ -135,7 +135,7 @@ proc nodesets::solve {rows values} {
     return [lmap line $matrix { lindex $line end }]
 }
 
-# node name to coefficients {a b c d e}, for every node present in all points. Inside section 1 only
+# node name to coefficients {a b c d e f g h}, for every node present in all points. Inside section 1 only
 # the nets that its schematic view names too are kept: ngspice ignores a nodeset on a missing node
 # with a plain value, but one whose value comes from a {} expression stops the run with a syntax
 # error, and the decks run section 1 extracted in sign-off and as its schematic in design runs.
