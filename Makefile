@@ -23,7 +23,9 @@ SHELL := /bin/bash
 
 all: netlist
 
-netlist: $(NETLISTS) build/netlist/pp_section1_wired.spice
+SECTIONS := pp_section1 pp_section2
+DRAWN := $(SECTIONS) pp_bias
+netlist: $(NETLISTS) $(SECTIONS:%=build/netlist/%_wired.spice)
 
 # xschem needs a ~/.xschem folder, which an empty HOME lacks
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
@@ -85,7 +87,8 @@ NODESET_CORNERS := $(shell sed -n 's/^name = "\(tt_.*\)"/\1/p' benches/op/nodese
 nodesets: netlist core
 	signoff sim benches/op/nodesets.toml nodesets --corner $(subst $(space),$(comma),$(NODESET_CORNERS)) -j 3 \
 	  --out build/sim/nodesets
-	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets spice/pp_section1.spice \
+	tclsh scripts/nodesets.tcl build/sim/nodesets/spec/nodesets spice/pp_section1.spice spice/pp_section2.spice \
+	  build/netlist/pp_bias.spice \
 	  benches/lib/filter_nodesets.sp benches/lib/core_nodesets.sp
 
 unit: netlist
@@ -128,15 +131,17 @@ mc-long: netlist core
 	  --out build/mc_long > build/mc_long.txt 2>&1
 	tclsh scripts/mc_long.tcl build/mc_long/spec $(MC_SAMPLES) runs/mc_long.log
 
-# section 1's schematic view with the wiring of its drawing, which the decks include; make wiring
+# each section's schematic view with the wiring of its drawing, which the decks include; make wiring
 # rewrites the committed loads from the present extraction
-build/netlist/pp_section1_wired.spice: spice/pp_section1.spice spice/pp_section1_wiring.spice scripts/section1_wiring.tcl
+build/netlist/%_wired.spice: spice/%.spice spice/%_wiring.spice scripts/section_wiring.tcl
 	@mkdir -p build/netlist
-	tclsh scripts/section1_wiring.tcl insert spice/pp_section1_wiring.spice spice/pp_section1.spice $@
+	tclsh scripts/section_wiring.tcl insert $* spice/$*_wiring.spice spice/$*.spice $@
 
 wiring: core
-	tclsh scripts/section1_wiring.tcl loads build/extracted/pp_section1.spice spice/pp_section1.spice \
-	  spice/pp_section1_wiring.spice
+	for cell in $(SECTIONS); do \
+	  tclsh scripts/section_wiring.tcl loads $$cell build/extracted/$$cell.spice spice/$$cell.spice \
+	    spice/$${cell}_wiring.spice || exit 1; \
+	done
 
 # pp_section1 drawn by Magic from the cell netlists; the script exits non-zero on any error or on
 # Magic DRC errors, and the picture in doc/ is taken from the GDS it wrote
@@ -150,8 +155,8 @@ layout: $(NETLISTS)
 # the extraction stops here when the layout does not match the schematic; the probes of the im3
 # headroom measurement are taken from it
 core: layout
-	signoff extract $(CONFIG) pp_section1
-	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice
+	signoff extract $(CONFIG) $(DRAWN)
+	tclsh scripts/headroom_ctl.tcl build/bench build/extracted/pp_section1.spice build/extracted/pp_section2.spice
 
 # pp_filter_model: block benches and transistor trim search at every corner, one parameter file a
 # corner in build/model, the model's fc against the transistors (build/model/summary.md)

@@ -10,8 +10,8 @@ vtrim3 trim3 0 {vdd*floor(code/8)}
 xbias trim0 trim1 trim2 trim3 vbn vbp vcm vdd 0 pp_bias
 
 * half cell of pp_gm: pair device on its tail at the common mode
-xpair vdd vcm tail 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpair vdd vcm tail 0 sky130_fd_pr__nfet_01v8 L=2.5 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 mult=1 m=1
+xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * load device, drain to ground so that it stays saturated
 xload 0 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
@@ -19,8 +19,6 @@ xload 0 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.5
 .control
 let gm = vector(16)
 let it = vector(16)
-let static = vector(16)
-let leak = vector(16)
 let k = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
@@ -28,8 +26,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   op
   let it[k] = @m.xtail.msky130_fd_pr__nfet_01v8[id]
   let gm[k] = @m.xpair.msky130_fd_pr__nfet_01v8[gm]
-  let static[k] = abs(@m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmj.msky130_fd_pr__nfet_01v8[id])
-  let leak[k] = abs(@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmk.msky130_fd_pr__nfet_01v8[id])
   let itu = it[k]*1e6
   let gmu = gm[k]*1e6
   * margins less 70 mV of swing per side
@@ -57,10 +53,5 @@ let ratio = gm[15]/gm[0]
 echo "gm_step_max_pct = $&step"
 echo "gm_ratio = $&ratio"
 
-* start-up circuits once the bias is up: their own supply current, and leakage into the bias nets
-let staticmax = vecmax(static)*1e9
-let leakmax = vecmax(leak)*1e9
-echo "startup_static_na = $&staticmax"
-echo "startup_leak_na = $&leakmax"
 .endc
 .end

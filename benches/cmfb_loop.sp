@@ -1,7 +1,7 @@
 phonepolyphase cmfb_loop: CMFB loops of section 1 and section 2 by double injection in the filter
 .param trim_code=9 xcouple_off_level=0 inputs_short_level=0
 .include build/netlist/pp_section1_wired.spice
-.include spice/pp_section2.spice
+.include build/netlist/pp_section2_wired.spice
 .include spice/pp_filter.spice
 
 xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm

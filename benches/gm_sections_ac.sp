@@ -3,7 +3,7 @@ pp_section1 and pp_section2 together: positive- and negative-frequency AC respon
 .param it = 2.6u
 .param vocm = 1.2
 .include build/netlist/pp_section1_wired.spice
-.include spice/pp_section2.spice
+.include build/netlist/pp_section2_wired.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,6 +1,7 @@
 phonepolyphase section1: complex pole of node 1 alone, biased by pp_bias
 .param trim_code=9
 .include build/netlist/pp_section1_wired.spice
+.include build/netlist/pp_section2_wired.spice
 
 vsupply vdd 0 {vdd}
 vtrim0 trim0 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
@@ -22,9 +23,11 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 m=1
 xsec1 in_i_p in_i_n in_q_p in_q_n n1_i_p n1_i_n n1_q_p n1_q_n vcm vcm vcm vcm
 + trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off inputs_short cm_i cm_i cm_q cm_q vdd 0 pp_section1
 
-* node 1 loads of the filter: the coupling cells of section 2 and the top-level wiring
-xload_i n1_i_p n1_i_n vdd vdd trim0 trim1 trim2 trim3 vbn vbp vdd 0 pp_gm units=3
-xload_q n1_q_p n1_q_n vdd vdd trim0 trim1 trim2 trim3 vbn vbp vdd 0 pp_gm units=3
+* node 1 loads of the filter: section 2, whose outputs an ideal copy of vcm holds, and the top-level
+* wiring of pp_filter
+ehold2 hold2 0 vcm 0 1
+xsec2 n1_i_p n1_i_n n1_q_p n1_q_n hold2 hold2 hold2 hold2
++ trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off cm2_i cm2_i cm2_q cm2_q vdd 0 pp_section2
 cw_n1ip n1_i_p 0 30f
 cw_n1in n1_i_n 0 30f
 cw_n1qp n1_q_p 0 30f

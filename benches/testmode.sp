@@ -7,7 +7,7 @@ phonepolyphase testmode: pp_sequencer steps the filter through its tester modes
 .param tone_amplitude=20m hold_cycles=200
 .csparam hold_cycles={hold_cycles}
 .include build/netlist/pp_section1_wired.spice
-.include spice/pp_section2.spice
+.include build/netlist/pp_section2_wired.spice
 .include spice/pp_filter.spice
 
 xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm

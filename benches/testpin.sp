@@ -4,7 +4,7 @@ phonepolyphase testpin: passband gain with a tester on the test pins, sel 3 agai
 .param xcouple_off_level=0 inputs_short_level=0
 .param sel_level=0
 .include build/netlist/pp_section1_wired.spice
-.include spice/pp_section2.spice
+.include build/netlist/pp_section2_wired.spice
 .include spice/pp_filter.spice
 
 xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm

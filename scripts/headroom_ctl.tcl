@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/headroom_ctl.tcl OUTDIR EXTRACTED_SECTION1 ?SPICE_DIR?
+# usage: tclsh scripts/headroom_ctl.tcl OUTDIR EXTRACTED_SECTION1 EXTRACTED_SECTION2 ?SPICE_DIR?
 #
 # Writes headroom_save.ctl and headroom_measure.ctl for benches/im3.sp: the least Vds - Vdsat over
 # the run of the pair and tail devices of every pp_gm instance in the two sections (sat_margin_mv),
 # and of the PMOS loads and the CMFB correction sinks and their cascodes (load_margin_mv).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-lassign $argv outdir extracted spice_dir
-if {$outdir eq "" || $extracted eq ""} {
-    puts stderr "usage: tclsh scripts/headroom_ctl.tcl OUTDIR EXTRACTED_SECTION1 ?SPICE_DIR?"
+lassign $argv outdir extracted1 extracted2 spice_dir
+if {$outdir eq "" || $extracted1 eq "" || $extracted2 eq ""} {
+    puts stderr "usage: tclsh scripts/headroom_ctl.tcl OUTDIR EXTRACTED_SECTION1 EXTRACTED_SECTION2 ?SPICE_DIR?"
     exit 1
 }
 if {$spice_dir eq ""} { set spice_dir [file join $root spice] }
@@ -43,101 +43,91 @@ proc instances {path cell} {
 
 set kit_nfet msky130_fd_pr__nfet_01v8
 set kit_pfet msky130_fd_pr__pfet_01v8
-set section1 [file join $spice_dir pp_section1.spice]
-set section2 [file join $spice_dir pp_section2.spice]
 set pair_probes {}
 set load_probes {}
 
-# extracted devices of section 1: name, drain, gate and source
-set mos {nfet {} pfet {}}
-foreach line [read_joined $extracted] {
-    if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__(nfet|pfet)_01v8(\s|$)} $line \
-            -> name drain gate source type]} {
-        dict lappend mos [string tolower $type] [string tolower $name] [string tolower $drain] \
-            [string tolower $gate] [string tolower $source]
-    }
-}
-
-# Section 1 is simulated from its layout. The pair devices are found by the source nets of their
-# unit (x<instance>_sp, _sn) and the tail devices by the unit's tail net (x<instance>_tail) with the
-# gate on vbn, because the bit-0 trim switches touch the tail net too. Magic may write drain and
+# Both sections are simulated from their layouts. The pair devices are found by the source nets of
+# their unit (x<instance>_sp, _sn) and the tail devices by the unit's tail net (x<instance>_tail) with
+# the gate on vbn, because the bit-0 trim switches touch the tail net too. Magic may write drain and
 # source either way round.
-set gm1 [instances $section1 pp_gm]
-foreach {instance units nets} $gm1 {
-    set found 0
-    set unit_sources [list ${instance}_sp ${instance}_sn]
-    set unit_tail ${instance}_tail
-    foreach {name drain gate source} [dict get $mos nfet] {
-        set pair [expr {$drain in $unit_sources || $source in $unit_sources}]
-        set tail [expr {($drain eq $unit_tail || $source eq $unit_tail) && [string match *vbn $gate]}]
-        if {$pair || $tail} {
-            lappend pair_probes "@m.xdut.xcore.xsection1.$name.$kit_nfet"
-            incr found
+proc section_probes {section extracted schematic} {
+    global kit_nfet kit_pfet pair_probes load_probes
+    set prefix @m.xdut.xcore.x$section
+
+    # extracted devices: name, drain, gate and source
+    set mos {nfet {} pfet {}}
+    foreach line [read_joined $extracted] {
+        if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__(nfet|pfet)_01v8(\s|$)} $line \
+                -> name drain gate source type]} {
+            dict lappend mos [string tolower $type] [string tolower $name] [string tolower $drain] \
+                [string tolower $gate] [string tolower $source]
         }
     }
-    # two pair devices and two tail devices a unit
-    if {$found != 4 * $units} {
-        fail "$found pair and tail devices of $instance in $extracted, expected [expr {4 * $units}]"
-    }
-}
 
-# The loads of section 1 are the PMOS devices with the gate on vbp between vdd and an output net of a
-# pp_gm instance. Several instances share an output net, so they are counted by net.
-set load_count {}
-foreach {instance units nets} $gm1 {
-    foreach net [lrange $nets 2 3] { dict incr load_count $net $units }
-}
-set loads {}
-foreach {name drain gate source} [dict get $mos pfet] {
-    if {$gate ne "vbp"} { continue }
-    if {$source eq "vdd"} {
-        set net $drain
-    } elseif {$drain eq "vdd"} {
-        set net $source
-    } else {
-        continue
-    }
-    if {[dict exists $load_count $net]} {
-        lappend load_probes "@m.xdut.xcore.xsection1.$name.$kit_pfet"
-        dict incr loads $net
-    }
-}
-dict for {net count} $load_count {
-    set drawn [expr {[dict exists $loads $net] ? [dict get $loads $net] : 0}]
-    if {$drawn != $count} { fail "$drawn loads on $net in $extracted, expected $count" }
-}
-
-# The sinks of a pp_cmfb instance, and their cascodes, are the NMOS devices on its sink nets
-# (x<instance>_sink_p, _sink_n): one cascode and one sink a side and a unit.
-foreach {instance units nets} [instances $section1 pp_cmfb] {
-    set found 0
-    set sink_nets [list ${instance}_sink_p ${instance}_sink_n]
-    foreach {name drain gate source} [dict get $mos nfet] {
-        if {$drain in $sink_nets || $source in $sink_nets} {
-            lappend load_probes "@m.xdut.xcore.xsection1.$name.$kit_nfet"
-            incr found
+    set gm [instances $schematic pp_gm]
+    foreach {instance units nets} $gm {
+        set found 0
+        set unit_sources [list ${instance}_sp ${instance}_sn]
+        set unit_tail ${instance}_tail
+        foreach {name drain gate source} [dict get $mos nfet] {
+            set pair [expr {$drain in $unit_sources || $source in $unit_sources}]
+            set tail [expr {($drain eq $unit_tail || $source eq $unit_tail) && [string match *vbn $gate]}]
+            if {$pair || $tail} {
+                lappend pair_probes "$prefix.$name.$kit_nfet"
+                incr found
+            }
+        }
+        # two pair devices and two tail devices a unit
+        if {$found != 4 * $units} {
+            fail "$found pair and tail devices of $instance in $extracted, expected [expr {4 * $units}]"
         }
     }
-    if {$found != 4 * $units} {
-        fail "$found sink and cascode devices of $instance in $extracted, expected [expr {4 * $units}]"
+
+    # The loads are the PMOS devices with the gate on vbp between vdd and an output net of a pp_gm
+    # instance. Several instances share an output net, so they are counted by net.
+    set load_count {}
+    foreach {instance units nets} $gm {
+        foreach net [lrange $nets 2 3] { dict incr load_count $net $units }
+    }
+    set loads {}
+    foreach {name drain gate source} [dict get $mos pfet] {
+        if {$gate ne "vbp"} { continue }
+        if {$source eq "vdd"} {
+            set net $drain
+        } elseif {$drain eq "vdd"} {
+            set net $source
+        } else {
+            continue
+        }
+        if {[dict exists $load_count $net]} {
+            lappend load_probes "$prefix.$name.$kit_pfet"
+            dict incr loads $net
+        }
+    }
+    dict for {net count} $load_count {
+        set drawn [expr {[dict exists $loads $net] ? [dict get $loads $net] : 0}]
+        if {$drawn != $count} { fail "$drawn loads on $net in $extracted, expected $count" }
+    }
+
+    # The sinks of a pp_cmfb instance, and their cascodes, are the NMOS devices on its sink nets
+    # (x<instance>_sink_p, _sink_n): one cascode and one sink a side and a unit.
+    foreach {instance units nets} [instances $schematic pp_cmfb] {
+        set found 0
+        set sink_nets [list ${instance}_sink_p ${instance}_sink_n]
+        foreach {name drain gate source} [dict get $mos nfet] {
+            if {$drain in $sink_nets || $source in $sink_nets} {
+                lappend load_probes "$prefix.$name.$kit_nfet"
+                incr found
+            }
+        }
+        if {$found != 4 * $units} {
+            fail "$found sink and cascode devices of $instance in $extracted, expected [expr {4 * $units}]"
+        }
     }
 }
 
-# Section 2 is simulated from the schematic: pair (xm1, xm2), common tail (xm3) and loads (xm5, xm6)
-# of pp_gm, cascodes (xm14, xm15) and sinks (xm16, xm17) of pp_cmfb
-foreach {instance units nets} [instances $section2 pp_gm] {
-    foreach device {xm1 xm2 xm3} {
-        lappend pair_probes "@m.xdut.xcore.xsection2.$instance.$device.$kit_nfet"
-    }
-    foreach device {xm5 xm6} {
-        lappend load_probes "@m.xdut.xcore.xsection2.$instance.$device.$kit_pfet"
-    }
-}
-foreach {instance units nets} [instances $section2 pp_cmfb] {
-    foreach device {xm14 xm15 xm16 xm17} {
-        lappend load_probes "@m.xdut.xcore.xsection2.$instance.$device.$kit_nfet"
-    }
-}
+section_probes section1 $extracted1 [file join $spice_dir pp_section1.spice]
+section_probes section2 $extracted2 [file join $spice_dir pp_section2.spice]
 
 file mkdir $outdir
 set save [open [file join $outdir headroom_save.ctl] w]

@@ -113,8 +113,8 @@ proc mc::netlists {folder} {
     set handle [open $cells]
     set text [read $handle]
     close $handle
-    if {[string match "*pp_section1, extracted by Magic*" $text]} {
-        return "section 1 extracted, the other cells schematic"
-    }
-    return "schematic"
+    set cells [lsort -unique [lmap {line cell} [regexp -all -inline -line {^\* (\S+), extracted by Magic} $text] { set cell }]]
+    if {![llength $cells]} { return "schematic" }
+    if {[llength $cells] == 1} { return "[lindex $cells 0] extracted, the other cells schematic" }
+    return "[join [lrange $cells 0 end-1] {, }] and [lindex $cells end] extracted, the other cells schematic"
 }

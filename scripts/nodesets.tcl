@@ -59,16 +59,16 @@ proc nodesets::points_of {folder} {
     return [lmap path $paths { read_point $path }]
 }
 
-# net names of subcircuit pp_section1 in a SPICE view of it
-proc nodesets::section_nets {path} {
+# net names of a drawn cell in a SPICE view of it
+proc nodesets::section_nets {path {cell pp_section1}} {
     set text [string map [list "\n+" " "] [read_text $path]]
-    if {![regexp -nocase -line {^\.subckt\s+pp_section1\s+(.*)$} $text -> ports]} {
-        error "$path holds no subcircuit pp_section1"
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$path holds no subcircuit $cell"
     }
     set nets [string tolower $ports]
     set inside 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+pp_section1\s} $line]} { set inside 1; continue }
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set inside 1; continue }
         if {!$inside} { continue }
         if {[regexp -nocase {^\.ends} $line]} { break }
         set words [regexp -all -inline {\S+} $line]
@@ -135,18 +135,22 @@ proc nodesets::solve {rows values} {
     return [lmap line $matrix { lindex $line end }]
 }
 
-# node name to coefficients {a b c d e f g h}, for every node present in all points. Inside section 1 only
-# the nets that its schematic view names too are kept: ngspice ignores a nodeset on a missing node
-# with a plain value, but one whose value comes from a {} expression stops the run with a syntax
-# error, and the decks run section 1 extracted in sign-off and as its schematic in design runs.
-proc nodesets::fit {points {section_nets {}}} {
+# node name to coefficients {a b c d e f g h}, for every node present in all points. Inside a drawn
+# cell (drawn: instance under xdut.xcore to the nets of its schematic view) only the nets that the
+# schematic view names too are kept: ngspice ignores a nodeset on a missing node with a plain value,
+# but one whose value comes from a {} expression stops the run with a syntax error, and the decks
+# run the drawn cells extracted in sign-off and as their schematics in design runs.
+proc nodesets::fit {points {drawn {}}} {
     variable held
     set rows [lmap point $points { basis $point }]
     set names [dict keys [dict get [lindex $points 0] nodes]]
     set result [dict create]
     foreach name [lsort $names] {
         if {$name in $held || [regexp {\.x[0-9]+\.rb$} $name] || [string match xres_m_fix.* $name]} { continue }
-        if {[regexp {^xdut\.xcore\.xsection1\.(.+)$} $name -> net] && $net ni $section_nets} { continue }
+        if {[regexp {^xdut\.xcore\.([^.]+)\.(.+)$} $name -> instance net] && [dict exists $drawn $instance]
+                && $net ni [dict get $drawn $instance]} {
+            continue
+        }
         set values {}
         foreach point $points {
             if {![dict exists $point nodes $name]} { error "node $name is missing from a point" }
@@ -217,12 +221,14 @@ proc nodesets::write {path fit points {view filter}} {
 }
 
 proc nodesets::main {argv} {
-    if {[llength $argv] != 4} {
-        error "usage: tclsh scripts/nodesets.tcl RUN_FOLDER SECTION1_SCHEMATIC FILTER_OUTPUT CORE_OUTPUT"
+    if {[llength $argv] != 6} {
+        error "usage: tclsh scripts/nodesets.tcl RUN_FOLDER SECTION1 SECTION2 BIAS FILTER_OUTPUT CORE_OUTPUT"
     }
-    lassign $argv folder schematic output core_output
+    lassign $argv folder section1 section2 bias output core_output
     set points [points_of $folder]
-    set fit [fit $points [section_nets $schematic]]
+    set drawn [dict create xsection1 [section_nets $section1 pp_section1] \
+        xsection2 [section_nets $section2 pp_section2] xbias [section_nets $bias pp_bias]]
+    set fit [fit $points $drawn]
     set count [write $output $fit $points]
     write $core_output $fit $points core
     puts "nodesets: $count nodes from [llength $points] operating points into $output and $core_output"

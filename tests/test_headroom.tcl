@@ -7,9 +7,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases headroom]
 set out [file join $root build tests headroom]
 
-proc generate {extracted} {
+proc generate {extracted {extracted2 ""}} {
+    if {$extracted2 eq ""} { set extracted2 [file join $::cases extracted2.spice] }
     file delete -force $::out
-    set status [catch {exec tclsh [file join $::root scripts headroom_ctl.tcl] $::out $extracted $::cases 2>@1} output]
+    set status [catch {exec tclsh [file join $::root scripts headroom_ctl.tcl] $::out $extracted $extracted2 \
+        $::cases 2>@1} output]
     return [list $status $output]
 }
 
@@ -43,7 +45,7 @@ proc without {file pattern} {
     set folder [file join $::root build tests headroom_cases]
     file delete -force $folder
     file mkdir $folder
-    foreach name {extracted.spice pp_section1.spice pp_section2.spice} {
+    foreach name {extracted.spice extracted2.spice pp_section1.spice pp_section2.spice} {
         set handle [open [file join $::cases $name]]
         set text [read $handle]
         close $handle
@@ -60,11 +62,11 @@ proc without {file pattern} {
 proc generate_from {folder} {
     file delete -force $::out
     set status [catch {exec tclsh [file join $::root scripts headroom_ctl.tcl] $::out \
-        [file join $folder extracted.spice] $folder 2>@1} output]
+        [file join $folder extracted.spice] [file join $folder extracted2.spice] $folder 2>@1} output]
     return [list $status $output]
 }
 
-test headroom-1 {every pair and common tail device of section 1, either way round, no trim switch on the tail net, and the section 2 cells} -body {
+test headroom-1 {every pair and common tail device of both sections, either way round, no trim switch on the tail net} -body {
     lassign [generate [file join $cases extracted.spice]] status output
     set probes [measured sat_margin_mv]
     list $status [llength $probes] \
@@ -73,8 +75,9 @@ test headroom-1 {every pair and common tail device of section 1, either way roun
         [lsearch -exact $probes @m.xdut.xcore.xsection1.x12.msky130_fd_pr__nfet_01v8] \
         [lsearch -exact $probes @m.xdut.xcore.xsection1.x8.msky130_fd_pr__nfet_01v8] \
         [lsearch -exact $probes @m.xdut.xcore.xsection1.x15.msky130_fd_pr__nfet_01v8] \
-        [lsearch -exact $probes @m.xdut.xcore.xsection2.xgc.xm3.msky130_fd_pr__nfet_01v8]
-} -result {0 15 12 5 11 -1 -1 14}
+        [lsearch -exact $probes @m.xdut.xcore.xsection2.x3.msky130_fd_pr__nfet_01v8] \
+        [lsearch -exact $probes @m.xdut.xcore.xsection2.x4.msky130_fd_pr__nfet_01v8]
+} -result {0 16 12 5 11 -1 -1 15 -1}
 
 test headroom-2 {the measure takes the magnitude of Vds, so a swapped device is not read negative, and of a load's Vdsat} -body {
     generate [file join $cases extracted.spice]
@@ -85,7 +88,7 @@ test headroom-2 {the measure takes the magnitude of Vds, so a swapped device is 
         [string match {*sat_margin_mv = 1000 \* headroom_least*} $text] \
         [regexp -all {vecmin\(abs\(@m\.\S+\[vds\]\) - abs\(@m\.\S+\[vdsat\]\)\)} $text] \
         [string match {*load_margin_mv = 1000 \* headroom_least*} $text]
-} -result {15 1 20 1}
+} -result {16 1 20 1}
 
 test headroom-3 {a unit missing from the extraction fails} -body {
     set handle [open [file join $cases extracted.spice]]
@@ -105,7 +108,7 @@ test headroom-4 {a missing extraction fails} -body {
     list $status [string match "*cannot read*" $output]
 } -result {1 1}
 
-test headroom-5 {the loads on the output nets either way round and the sinks and cascodes of section 1, no bias copy, switch or diode, and the section 2 devices} -body {
+test headroom-5 {the loads on the output nets either way round and the sinks and cascodes of both sections, no bias copy, switch or diode} -body {
     lassign [generate [file join $cases extracted.spice]] status output
     set probes [measured load_margin_mv]
     set names {}
@@ -114,7 +117,7 @@ test headroom-5 {the loads on the output nets either way round and the sinks and
         lappend names $section.$name.$type
     }
     list $status [llength [saved]] $names
-} -result {0 35 {1.x13.p 1.x16.p 1.x17.p 1.x18.p 1.x19.p 1.x20.p 1.x24.n 1.x25.n 1.x26.n 1.x27.n 1.x28.n 1.x29.n 1.x30.n 1.x31.n 2.xgc.xm5.p 2.xgc.xm6.p 2.xcd.xm14.n 2.xcd.xm15.n 2.xcd.xm16.n 2.xcd.xm17.n}}
+} -result {0 36 {1.x13.p 1.x16.p 1.x17.p 1.x18.p 1.x19.p 1.x20.p 1.x24.n 1.x25.n 1.x26.n 1.x27.n 1.x28.n 1.x29.n 1.x30.n 1.x31.n 2.x5.p 2.x6.p 2.x7.n 2.x8.n 2.x9.n 2.x10.n}}
 
 test headroom-6 {a load missing from the extraction fails} -body {
     lassign [generate_from [without extracted.spice {X19 [^\n]*\n\+[^\n]*\n}]] status output
@@ -124,6 +127,11 @@ test headroom-6 {a load missing from the extraction fails} -body {
 test headroom-7 {a sink missing from the extraction fails} -body {
     lassign [generate_from [without extracted.spice {X30 [^\n]*\n}]] status output
     list $status [string match "*7 sink and cascode devices of xcm in *expected 8*" $output]
+} -result {1 1}
+
+test headroom-9 {a sink of section 2 missing from its extraction fails} -body {
+    lassign [generate_from [without extracted2.spice {X10 [^\n]*\n}]] status output
+    list $status [string match "*3 sink and cascode devices of xcd in *extracted2.spice, expected 4*" $output]
 } -result {1 1}
 
 test headroom-8 {a section 2 without its CMFB fails} -body {

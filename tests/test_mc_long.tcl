@@ -120,8 +120,13 @@ test log-3 {the log says what the runs simulated, from their cells} -body {
     write_file [file join $folder filter tt_sample_1 cells.spice] ".subckt pp_gm a b\n.ends\n"
     set schematic [mc::netlists $folder]
     write_file [file join $folder filter tt_sample_1 cells.spice] "* pp_section1, extracted by Magic\n.subckt pp_section1 a\n.ends\n"
-    list $before $schematic [mc::netlists $folder]
-} -result {{netlists not recorded} schematic {section 1 extracted, the other cells schematic}}
+    set one [mc::netlists $folder]
+    write_file [file join $folder filter tt_sample_1 cells.spice] [join {
+        "* pp_section2, extracted by Magic" ".subckt pp_section2 a" ".ends"
+        "* pp_bias, extracted by Magic" ".subckt pp_bias a" ".ends"
+        "* pp_section1, extracted by Magic" ".subckt pp_section1 a" ".ends"} \n]
+    list $before $schematic $one [mc::netlists $folder]
+} -result {{netlists not recorded} schematic {pp_section1 extracted, the other cells schematic} {pp_bias, pp_section1 and pp_section2 extracted, the other cells schematic}}
 
 foreach folder [glob -nocomplain -directory [::tcltest::temporaryDirectory] mc*] {
     file delete -force $folder

@@ -6,6 +6,9 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts nodesets.tcl]
 set section [file join $root tests cases nodesets pp_section1.spice]
+set section2 [file join $root tests cases nodesets pp_section2.spice]
+set bias [file join $root tests cases nodesets pp_bias.spice]
+set views [list $section $section2 $bias]
 source $script
 
 ::tcltest::configure -tmpdir [file join $root build tests_nodesets]
@@ -90,11 +93,19 @@ test section-2 {a file with no pp_section1 fails} -body {
     set message
 } -match glob -result {*holds no subcircuit pp_section1*}
 
-test section-3 {inside section 1 a net of the schematic view is kept and a net of the extraction alone is left out} -body {
+test section-3 {inside a drawn cell a net of the schematic view is kept and a net of the extraction alone is left out} -body {
     set folder [make_points [file join [temporaryDirectory] section] {{1.71 -40} {1.89 -40} {1.8 27} {1.71 85} {1.89 85}} \
-        {"xdut.xcore.xsection1.gin_i_p = 1.1" "xdut.xcore.xsection1.xgin_sp = 0.4" "xdut.xcore.xsection2.xgin_sp = 0.4"}]
-    lsort [dict keys [nodesets::fit [nodesets::points_of $folder] [nodesets::section_nets $section]]]
-} -result {out_test vbn_test xdut.xcore.xsection1.gin_i_p xdut.xcore.xsection2.xgin_sp}
+        {"xdut.xcore.xsection1.gin_i_p = 1.1" "xdut.xcore.xsection1.xgin_sp = 0.4" "xdut.xcore.xsection2.xgfwd_sp = 0.4"
+         "xdut.xcore.xsection2.out_i_p = 1.2" "xdut.xcore.xbias.ng = 0.7" "xdut.xcore.xbias.xm1_d = 0.7"
+         "xdut.xcore.xtestmux.sel_b = 0.2"}]
+    set drawn [dict create xsection1 [nodesets::section_nets $section] \
+        xsection2 [nodesets::section_nets $section2 pp_section2] xbias [nodesets::section_nets $bias pp_bias]]
+    lsort [dict keys [nodesets::fit [nodesets::points_of $folder] $drawn]]
+} -result {out_test vbn_test xdut.xcore.xbias.ng xdut.xcore.xsection1.gin_i_p xdut.xcore.xsection2.out_i_p xdut.xcore.xtestmux.sel_b}
+
+test section-4 {the nets of pp_bias are its ports and its devices' terminals} -body {
+    nodesets::section_nets $bias pp_bias
+} -result {ng vbn vbp vdd vss}
 
 test fit-3 {the trim code is read from the trim pins} -body {
     lmap point [nodesets::points_of [make_points [file join [temporaryDirectory] points]]] { dict get $point code }
@@ -109,7 +120,7 @@ test fit-4 {the test modes are read from their pins} -body {
 test write-1 {ngspice evaluates the written expressions to the known value at the run's temperature} -body {
     set folder [temporaryDirectory]
     set output [file join $folder nodesets.sp]
-    exec tclsh $script [make_points [file join $folder points]] $section $output [file join $folder core_nodesets.sp]
+    exec tclsh $script [make_points [file join $folder points]] {*}$views $output [file join $folder core_nodesets.sp]
     # .ic in place of .nodeset, so that a transient with uic shows the guesses at time 0
     write_file [file join $folder initial.sp] [string map {.nodeset .ic} [read_file $output]]
     write_file [file join $folder deck.sp] [join {
@@ -162,13 +173,13 @@ test write-2 {the written file names its generator on its first line} -body {
 test fail-1 {a folder with no operating points fails} -body {
     set empty [file join [temporaryDirectory] empty]
     file mkdir $empty
-    catch {exec tclsh $script $empty $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $empty {*}$views [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*no op_point*.txt under*}
 
 test fail-2 {a garbled line fails} -body {
     set folder [make_points [file join [temporaryDirectory] garbled] {{1.71 -40} {1.89 -40} {1.8 27} {1.71 85} {1.89 85}} {"out_test = 1.2.3"}]
-    catch {exec tclsh $script $folder $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $folder {*}$views [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*unreadable line*}
 
@@ -176,13 +187,13 @@ test fail-3 {a point with no temperature fails} -body {
     set folder [make_points [file join [temporaryDirectory] notemp]]
     set path [lindex [glob -directory $folder */op_point0.txt] 0]
     write_file $path [string map {temperature vanished} [read_file $path]]
-    catch {exec tclsh $script $folder $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $folder {*}$views [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*no temperature*}
 
 test fail-4 {points at one temperature do not fix the temperature terms, which fails} -body {
     set folder [make_points [file join [temporaryDirectory] onetemp] {{1.71 27} {1.89 27} {1.8 27}}]
-    catch {exec tclsh $script $folder $section [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
+    catch {exec tclsh $script $folder {*}$views [file join [temporaryDirectory] out.sp] [file join [temporaryDirectory] core.sp] 2>@1} message
     set message
 } -match glob -result {*do not fix term*}
 

@@ -1,7 +1,7 @@
 * pp_filter in its bench fixture. The including deck drives src_i_p, src_i_n, src_q_p and src_q_n
 * with sources referenced to the vcm pin.
 .include build/netlist/pp_section1_wired.spice
-.include spice/pp_section2.spice
+.include build/netlist/pp_section2_wired.spice
 .include spice/pp_filter.spice
 
 xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm

@@ -57,7 +57,7 @@ proc bench {} {
 
     # node capacitances at the chosen code
     set core [model::filter_core_body [model::read_text [file join $root spice pp_filter.spice]]]
-    set includes [model::resolve_includes ".include build/netlist/pp_section1_wired.spice\n.include spice/pp_section2.spice" $defined]
+    set includes [model::resolve_includes ".include build/netlist/pp_section1_wired.spice\n.include build/netlist/pp_section2_wired.spice" $defined]
     set nodes [spice $folder node_c [join [list "pp_filter node capacitance" $head $includes $core \
         ".include [file join $root benches model node_c.sp]" ".param trim_code=$code" ".end" ""] \n]]
     lassign [model::node_capacitance $nodes] c_node1 c_node2

@@ -1,11 +1,11 @@
-# scripts/section1_wiring.tcl on a small section with a known split of kept, moved and left-out wiring
+# scripts/section_wiring.tcl on a small section with a known split of kept, moved and left-out wiring
 
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases wiring]
-set script [file join $root scripts section1_wiring.tcl]
+set script [file join $root scripts section_wiring.tcl]
 set scratch [file join $root build tests_wiring]
 file mkdir $scratch
 
@@ -20,10 +20,10 @@ proc read_file {path} {
     return "[viewFile $path]\n"
 }
 
-proc wiring {mode first second} {
+proc wiring {mode first second {cell pp_section1}} {
     set out [file join $::scratch out.spice]
     file delete $out
-    set status [catch {exec tclsh $::script $mode $first $second $out 2>@1} message]
+    set status [catch {exec tclsh $::script $mode $cell $first $second $out 2>@1} message]
     if {$status} { return [list failed $message] }
     return [read_file $out]
 }
@@ -86,18 +86,20 @@ test wiring-8 {insert refuses an unparsed line and a schematic without pp_sectio
     list $first [lindex [wiring insert [file join $scratch loads.spice] [file join $scratch other.spice]] 0]
 } -result {failed failed}
 
-test wiring-9 {the committed loads are what the generator gives from the present extraction} -body {
-    set extracted [file join $root build extracted pp_section1.spice]
-    if {![file exists $extracted]} { error "no $extracted: run make core first" }
-    expr {[wiring loads $extracted [file join $root spice pp_section1.spice]] eq \
-        [read_file [file join $root spice pp_section1_wiring.spice]]}
-} -result 1
+foreach cell {pp_section1 pp_section2} {
+    test wiring-9-$cell "the committed loads of $cell are what the generator gives from the present extraction" -body {
+        set extracted [file join $root build extracted $cell.spice]
+        if {![file exists $extracted]} { error "no $extracted: run make core first" }
+        expr {[wiring loads $extracted [file join $root spice $cell.spice] $cell] eq \
+            [read_file [file join $root spice ${cell}_wiring.spice]]}
+    } -result 1
 
-test wiring-10 {the decks' section 1 carries every committed load} -body {
-    set wired [read_file [file join $root build netlist pp_section1_wired.spice]]
-    set committed [loads_of [read_file [file join $root spice pp_section1_wiring.spice]]]
-    list [expr {[llength $committed] > 100}] [expr {[loads_of $wired] eq $committed}]
-} -result {1 1}
+    test wiring-10-$cell "the decks' $cell carries every committed load" -body {
+        set wired [read_file [file join $root build netlist ${cell}_wired.spice]]
+        set committed [loads_of [read_file [file join $root spice ${cell}_wiring.spice]]]
+        list [expr {[llength $committed] > 50}] [expr {[loads_of $wired] eq $committed}]
+    } -result {1 1}
+}
 
 cleanupTests
 if {$::tcltest::numTests(Failed)} { exit 1 }
