@@ -19,7 +19,7 @@ endif
 
 SHELL := /bin/bash
 
-.PHONY: list-configs layout wiring all netlist sim sim-typ corners crossings noise-breakdown nodesets test unit signoff core model testmode mc-long clean
+.PHONY: list-configs layout layout-bias wiring all netlist sim sim-typ corners crossings noise-breakdown nodesets test unit signoff core model testmode mc-long clean
 
 all: netlist
 
@@ -146,6 +146,13 @@ layout: $(NETLISTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_section1.tcl < /dev/null
 	test -s build/layout/pp_section1.gds
 	klayout -zz -r layout/pp_section1_png.py
+
+# pp_bias drawn by its own Magic script, which exits non-zero on any error or on Magic DRC errors;
+# it writes build/layout/pp_bias.gds and leaves section 1's drawing alone
+layout-bias: build/netlist/pp_bias.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_bias.tcl < /dev/null
+	test -s build/layout/pp_bias.gds
+	klayout -zz -r layout/pp_bias_png.py
 
 # the extraction stops here when the layout does not match the schematic; the probes of the im3
 # headroom measurement are taken from it
