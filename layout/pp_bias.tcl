@@ -343,7 +343,7 @@ if {[catch {
     }
 
     # trim gates out to the right edge on metal3
-    set right_edge [expr {$column_x + 96.0}]
+    set right_edge [expr {$column_x + 97.0}]
     foreach entry $switch_nets index {0 1 2 3} {
         set y $ys($index)
         rect metal1 [expr {$xc + 10.16}] [expr {$y - 0.145}] [expr {$xc + 10.9}] [expr {$y + 0.145}]
@@ -390,29 +390,48 @@ if {[catch {
     # R and C rings joined
     m1v [expr {$rl + 0.5}] $rt $ccb
 
-    # --- small NMOS and PMOS devices in one band: start-up, kick, vcm replica and output copies
+    # --- one band of small devices: the MIM, then the vcm replica, start-up, kick and the NMOS
+    # output copies, then the PMOS kick, start-up and vbp copies at the right edge
     # The pads of every device are level at the top; strips run down to the straps under the band.
-    set band_edge [expr {$cct + 2.5 + 6.6 + 16.0}]
-    set band_straps [dict create nd 0 ng 1 vg 2 su 2 vcm 3 kj 3 vs 4 kg 4 vbp 5 vbn 6]
+    # Nets share a strap height where their spans do not meet.
+    set band_edge [expr {$cct + 2.5 + 5.8 + 8.0}]
+    set band_straps [dict create nd 0 kg 0 ng 1 vg 2 su 2 vcm 3 kj 3 vs 4 vbp 4 vbn 5]
     set straps {}
     dict for {net index} $band_straps {
-        dict set straps $net [expr {$band_edge - 16.0 - 0.9 - 0.8 * $index}]
+        dict set straps $net [expr {$band_edge - 8.0 - 0.9 - 0.8 * $index}]
     }
-    set rail_n [expr {$band_edge - 16.0 - 6.6}]
+    set rail_n [expr {$band_edge - 8.0 - 5.8}]
+
+    # MIM: bottom plate (vg) down to its strap, top plate (vcm) up over the band to the vcm trunk
+    set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
+    set mim_x [expr {$column_x + 0.3 + 5.93}]
+    set mim_y [expr {$band_edge - 3.3}]
+    place $capacitor $mim_x $mim_y
+    set vg_y [dict get $straps vg]
+    rect metal3 [expr {$mim_x - 1.0}] [expr {$vg_y - 0.3}] [expr {$mim_x + 1.0}] [expr {$mim_y - 5.1}]
+    via2 $mim_x $vg_y
+    # the top plate leaves upwards, clear of the bottom plate's metal4 strip on the right, and its
+    # via lands 1.34 um from the plate (capm.11)
+    set top_y [expr {$band_edge + 3.45}]
+    rect metal4 [expr {$mim_x - 1.0}] [expr {$mim_y + 3.0}] [expr {$mim_x + 1.0}] [expr {$top_y + 0.3}]
+    via3 $mim_x $top_y
+    via2 $mim_x $top_y
+    m2h $top_y $mim_x $trunk(vcm)
+
     set nmos_units {
         {M11 n 2 4 vss vs vg} {M11 n 2 4 vs vss vg} {M10 n 1 2 vs vcm vcm} {M10 n 1 2 vcm vs vcm}
         {MS2 n 2 0.5 vss su ng} {MS3 n 4 0.5 nd vss su} {MI2 n 0.42 0.5 vss kg kj} {MK n 1 1 vbp vss kg}
         {MJ n 0.5 1 kj vss vbn} {M6 n 4 1 vss vbn vbn} {M7 n 4.2 1 vss vbp vbn} {M7 n 4.2 1 vbp vss vbn}
         {M6 n 4 1 vbn vss vbn}
     }
-    set nx0 [expr {$column_x + 2.0}]
+    set nx0 [expr {$mim_x + 5.93 + 2.5}]
     set nmos [mos_row $nmos_units $nx0 $band_edge top $straps vss $rail_n]
     lassign [row_extent $nmos] nl nr
     set ring_n [list [expr {$nl - 1.2}] $rail_n [expr {$nr + 1.2}] [expr {$band_edge + 1.9}]]
     ring p {*}$ring_n
     set pmos_units {
         {MS1 p 0.42 4 su vdd ng} {MI1 p 0.42 0.5 kg vdd kj} {MQ p 8 4 vdd kj vbp}
-        {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp} {M5 p 16 8 vdd vbn nd} {M5 p 16 8 vbn vdd nd}
+        {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp}
     }
     set px0 [expr {$nr + 1.2 + 3.0 + 1.2}]
     set pmos [mos_row $pmos_units $px0 $band_edge top $straps vdd $rail_n]
@@ -420,34 +439,39 @@ if {[catch {
     set ring_p2 [list [expr {$pl - 1.2}] $rail_n [expr {$pr + 1.2}] [expr {$band_edge + 1.9}]]
     ring n {*}$ring_p2
     set band [concat $nmos $pmos]
+    set vbn_x [expr {$right_edge - 0.6}]
     dict for {net y} $straps {
         set from [expr {[info exists trunk($net)] ? $trunk($net) : ""}]
         if {$net in {vbn vbp}} { set from $right_edge }
         strap $y [strap_span $band $net] $from
     }
-    foreach net {vbn vbp} {
-        set y [dict get $straps $net]
-        port $net metal2 [expr {$right_edge - 1.0}] [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
-    }
+    port vbp metal2 [expr {$right_edge - 1.0}] [expr {[dict get $straps vbp] - 0.2}] $right_edge \
+        [expr {[dict get $straps vbp] + 0.2}]
     # the band's N ring on the core's ring
     m1v [expr {[lindex $ring_n 0] + 0.5}] $cct $rail_n
 
-    # --- PMOS mirror: M3 and M4 as ABBA, M9 (vcm source) on both sides, dummies at the ends
+    # --- PMOS mirror: M3 and M4 as ABBA, M9 (vcm source) on both sides, dummies at the ends, and the
+    # vbn source M5 at the right edge
     set mirror_units {
         {D p 16 8 vdd vdd vdd} {M9 p 16 8 vdd vcm nd} {M3 p 16 8 vdd nd nd} {M4 p 16 8 vdd ng nd}
         {M4 p 16 8 ng vdd nd} {M3 p 16 8 nd vdd nd} {M9 p 16 8 vcm vdd nd} {D p 16 8 vdd vdd vdd}
+        {M5 p 16 8 vdd vbn nd} {M5 p 16 8 vbn vdd nd}
     }
     set mirror_rail [expr {$band_edge + 1.9 + 2.5}]
-    set mirror_edge [expr {$mirror_rail + 3.5 + 16.0}]
+    set mirror_edge [expr {$mirror_rail + 4.3 + 16.0}]
     set mirror_straps [dict create nd [expr {$mirror_rail + 1.1}] ng [expr {$mirror_rail + 1.9}] \
-        vcm [expr {$mirror_rail + 2.7}]]
+        vcm [expr {$mirror_rail + 2.7}] vbn [expr {$mirror_rail + 3.5}]]
     set mirror [mos_row $mirror_units [expr {$column_x + 2.0}] $mirror_edge top $mirror_straps vdd $mirror_rail]
     lassign [row_extent $mirror] ml mr
     set ring_p1 [list [expr {$ml - 1.2}] $mirror_rail [expr {$mr + 1.2}] [expr {$mirror_edge + 1.9}]]
     ring n {*}$ring_p1
     dict for {net y} $mirror_straps {
-        strap $y [strap_span $mirror $net] $trunk($net)
+        set from [expr {$net eq "vbn" ? $vbn_x : $trunk($net)}]
+        strap $y [strap_span $mirror $net] $from
     }
+    # vbn leaves at the right edge, just outside the mirror's well, down to the band's vbn strap
+    jumper $vbn_x [dict get $straps vbn] [dict get $mirror_straps vbn]
+    port vbn metal3 [expr {$vbn_x - 0.3}] [dict get $straps vbn] [expr {$vbn_x + 0.3}] [dict get $mirror_straps vbn]
     # P1 and P2 rings and wells joined
     m1v [expr {[lindex $ring_p2 0] + 0.5}] [lindex $ring_p2 3] $mirror_rail
     rect nwell [expr {[lindex $ring_p2 0] - 0.6}] [lindex $ring_p2 3] [expr {[lindex $ring_p2 2] + 0.6}] $mirror_rail
@@ -503,29 +527,16 @@ if {[catch {
     # divider ring to the resistor row's ring
     m1h $rb $dr $rl
 
-    # vcm from the bottom of RA's first unit, vg up from the RA-RB junction to the MIM
+    # vcm from the bottom of RA's first unit, vg up from the RA-RB junction
     set first [lindex $columns(A) 0]
     set vcm_y [expr {$yd - 32.55 - 0.5}]
     m1v $dx($first) $vcm_y [expr {$yd - 31.0}]
     via1 $dx($first) $vcm_y
     m2h $vcm_y $dx($first) $trunk(vcm)
     set junction [lindex $columns(B) 0]
-    set mim_y [expr {$dt + 8.0}]
-    m2v $dx($junction) $track(A,top) [expr {$mim_y - 6.5}]
-
-    # --- MIM above the divider: bottom plate (vg) from below, top plate (vcm) to the vcm trunk
-    set mim_x [expr {$dx(18)}]
-    set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
-    place $capacitor $mim_x $mim_y
-    rect metal3 [expr {$mim_x - 1.0}] [expr {$mim_y - 6.5}] [expr {$mim_x + 1.0}] [expr {$mim_y - 5.1}]
-    via2 $mim_x [expr {$mim_y - 6.3}]
-    m2h [expr {$mim_y - 6.5}] $mim_x $trunk(vg)
-    # the top plate leaves upwards, clear of the bottom plate's metal4 strip on the right
-    set top_y [expr {$mim_y + 6.7}]
-    rect metal4 [expr {$mim_x - 1.0}] [expr {$mim_y + 3.0}] [expr {$mim_x + 1.0}] [expr {$top_y + 0.3}]
-    via3 $mim_x $top_y
-    via2 $mim_x $top_y
-    m2h $top_y $mim_x $trunk(vcm)
+    set vg_exit [expr {$dt + 1.0}]
+    m2v $dx($junction) $track(A,top) $vg_exit
+    m2h $vg_exit $dx($junction) $trunk(vg)
 
     # --- trunks
     set reach {}
@@ -533,7 +544,7 @@ if {[catch {
             nd [dict get $channel nd] nd [dict get $straps nd] nd [dict get $mirror_straps nd] \
             ng [dict get $channel ng] ng [dict get $straps ng] ng [dict get $mirror_straps ng] \
             vcm $vcm_y vcm $top_y vcm [dict get $straps vcm] vcm [dict get $mirror_straps vcm] \
-            vg [expr {$mim_y - 6.5}] vg [dict get $straps vg]] {
+            vg $vg_exit vg [dict get $straps vg]] {
         via2 $trunk($net) $y
         dict lappend reach $net $y
     }
