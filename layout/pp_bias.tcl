@@ -1,4 +1,4 @@
-# pp_bias layout, placed and strapped by hand for this circuit: magic -dnull -noconsole -rcfile ... layout/pp_bias.tcl
+# pp_bias layout with its placement and straps written out for this circuit (make layout-bias)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set workdir $root/build/layout/pp_bias
@@ -250,6 +250,7 @@ if {[catch {
     # and string b the right half in mirror image, so each part of the resistor (fixed 16 + 16,
     # trim segments of 8, 4, 2 and 1 a string) is symmetric about the centre, and the two strings
     # in parallel cancel a linear gradient to first order. Every chain runs along adjacent units.
+    # 0.48 um between bodies, the spacing that the kit generator uses inside its own arrays
     set pitch 1.17
     set resistor [device sky130_fd_pr__res_high_po_0p69 l 2.07 guard 0]
     set rx0 [expr {$column_x + 2.0}]
@@ -260,7 +261,7 @@ if {[catch {
     }
     set head_top [expr {$yr + 2.8}]
     set head_bottom [expr {$yr - 2.8}]
-    set a_side {F 16 T8 8 T4 4 T2 2 T1 1}
+    set a_side {fixed 16 trim8 8 trim4 4 trim2 2 trim1 1}
 
     # serpentine links: a chain starts on top of its first unit, so an even chain ends on top
     proc link {y k1 k2} {
@@ -482,6 +483,7 @@ if {[catch {
     # rightmost; RB starts there (vg) at its rightmost unit and ends on top of its leftmost (vss).
     set pattern BABABBABBABBABABBABBABABBABBABBABAB
     set divider [device sky130_fd_pr__res_high_po_0p35 l 61 guard 0]
+    # 0.48 um between bodies, as in the loop resistor
     set dpitch 0.83
     set dx0 3.0
     set yd [expr {$rb + 34.4}]

@@ -1098,3 +1098,76 @@ on the way.
   mismatch samples, and the crossings ss_hot_high and ss_cold_low) step at none. Fitting a process
   term would need the deck to know its process, which signoff does not give it; adding ff and ss
   points at -40 C to the fit is the next thing to try.
+
+## Bias drawn
+
+pp_bias is drawn by layout/pp_bias.tcl (`make layout-bias`), a Magic script that places every device
+of the schematic at a written-out position and writes its straps one by one. It writes
+build/layout/pp_bias.gds and doc/pp_bias_layout.png. The sizes are those of the schematic, which
+did not change. The cell measures 139.9 um by 80.3 um, 11,260 um2 by signoff's LVS area figure.
+
+| Row, bottom to top | Devices | Pattern |
+|---|---|---|
+| Loop resistor | 62 units of res_high_po_0p69 (L 2.07) in one line, a dummy at each end, the four trim switches stacked over the centre | string a left, string b right in mirror image |
+| Core | M1 (2) and M2 (8) of W 6, L 12 in two lines of seven, a dummy at each end of each line | D M2 M1 M2 M2 M2 D over D M2 M2 M2 M1 M2 D |
+| Small devices | the MIM, then M11, M10, MS2, MS3, MI2, MK, MJ and M6 M7 M7 M6 (NMOS), then MS1, MI1, MQ, M8 M8 (PMOS) | M6 and M7 as ABBA |
+| Mirror | D M9 M3 M4 M4 M3 M9 D, then M5 M5 at the right edge | M3 and M4 as ABBA |
+
+The vcm divider stands on its own left of these rows: RA (13) and RB (22) of res_high_po_0p35
+(L 61) in one line of 35, a dummy at each end, with RA at columns 1, 3, 6, 9, 12, 14, 17, 20, 22,
+25, 28, 31 and 33 (0 to 34), a pattern symmetric about column 17. A bank of metal3 trunks between
+the divider and the rows carries vcm, vg, ng, nd and rtop. Each row has one tap ring. Inside a
+row the pads of all gates are level on one side and the source and drain strips run to metal2
+straps on the other, and a gate reaches its strap through one metal3 jumper. vbn and vbp leave at
+the right edge next to M5 and M8, trim0 to trim3 leave on metal3 at the right edge of the resistor
+row, vdd is labelled on the mirror's ring, vss on the resistor row's ring and vcm on its trunk.
+
+Each trim segment and the fixed part of the loop resistor has half its units in string a on the
+left and the mirror image in string b on the right, so every part is centred on the same point and
+a linear gradient moves string a one way and string b the other. The strings are in parallel, so
+the trim ratio moves in second order only. Every chain runs along neighbouring units, so the
+resistor row needs no jumpers; only the node straps (rtop, s8, s4, s2, s1) reach the switches.
+The lower line of the core is offset by 1.6 um from the upper one, so M1 and M2 share a centroid
+0.8 um right of the middle column rather than on it.
+
+Centroids read back from the extraction (build/signoff/bias/cells/pp_bias/flat.ext of `signoff run
+build/scratch/bias.toml --only drc,lvs,pex` on the layout of commit 187b230, device reference
+points in um): M1 and M2 both at (92.330, 26.640), and the four dummies there too; M3, M4 and M9
+each at x = 82.420; the fixed part (32 units), the trim segments of 16, 8, 4 and 2 units and the
+two dummies of the loop resistor each at x = 82.510, y = 3.045; RA at x = 17.765, the centre of
+the 37 divider units. The checks of that run: Magic and KLayout DRC clean, LVS match, extraction
+762 fF of wiring in all.
+
+The trim bench on pp_bias alone at tt (`signoff sim build/scratch/bias.toml ... --corner tt`, no
+mismatch samples, layout of commit 187b230):
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Tail current at codes 0, 9, 15 (uA) | 0.3420, 0.5555, 0.9131 | 0.3417, 0.5554, 0.9144 |
+| Pair gm at codes 0, 9, 15 (uS) | 6.137, 8.904, 12.618 | 6.133, 8.902, 12.631 |
+| vcm at codes 0, 9, 15 (V) | 1.1068, 1.1935, 1.3091 | 1.1067, 1.1935, 1.3096 |
+| Largest gm step between codes (%) | 6.61 | 6.68 |
+| gm at code 15 over code 0 | 2.056 | 2.060 |
+| Start-up branch current (nA) | 654.5 | 656.5 |
+
+Over the 16 codes the extracted tail current stays within 0.15 % and the gm within 0.10 % of the
+schematic. The extracted run used a scratch copy of benches/bias_trim.sp, because the bench reads
+the start-up currents from MS1, MJ, MS3 and MK by their schematic names, which the extracted cell
+does not have (X140, X134, X138 and X18 there). No corner other than tt was run on the drawn cell.
+
+These failures were met on the way.
+
+- The kit's transistor generator centres its bounding box, so a device with a gate pad on one side
+  only sits off its origin (0.155 um for an nfet, 0.18 um for a pfet). Strips and pads placed from
+  the origin missed the device by that much, and Magic's DRC found metal1 slivers at every gate
+  stub. The script now reads the diffusion's box from each generated cell and places by it.
+- The turned trim switches have pads on both ends, and the unused ones were under the metal1
+  minimum area. They are widened.
+- The upper and lower lines of the core stood on the same columns, so a stub coming down from an
+  upper strip met one going up from a lower strip, and LVS found rtop and vss shorted. An offset of
+  0.8 um then put the lower right strip on the upper left strip of the next column (13.08 um pitch
+  against 12.29 um between a unit's strips) and shorted nd as well. The offset is 1.6 um.
+- The via from the MIM's top plate stood 0.7 um above the plate, and both DRCs refused it (capm.11
+  in Magic, capm.2b_a in KLayout). It stands 1.45 um above now.
+- A generator call that returned to the cell named by `cellname list self` once left Magic editing
+  a device cell, which ended in a circular-structure error. The script returns to pp_bias itself.
