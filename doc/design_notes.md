@@ -1133,7 +1133,7 @@ The lower line of the core is offset by 1.6 um from the upper one, so M1 and M2 
 Centroids read back from the extraction (build/signoff/bias/cells/pp_bias/flat.ext of `signoff run
 build/scratch/bias.toml --only drc,lvs,pex` on the layout of commit 187b230, device reference
 points in um): M1 and M2 both at (92.330, 26.640), and the four dummies there too; M3, M4 and M9
-each at x = 82.420; the fixed part (32 units), the trim segments of 16, 8, 4 and 2 units and the
+each at (82.420, 69.280); the fixed part (32 units), the trim segments of 16, 8, 4 and 2 units and the
 two dummies of the loop resistor each at x = 82.510, y = 3.045; RA at x = 17.765, the centre of
 the 37 divider units. The checks of that run: Magic and KLayout DRC clean, LVS match, extraction
 762 fF of wiring in all.
