@@ -144,11 +144,12 @@ proc mos {kind w l x y {pads top}} {
         half [expr {max($l / 2.0 - 0.02, 0.145)}] x $x]
 }
 
-# A row of transistors with their pads on one side and their source and drain strips brought
-# to the straps on the other. Each unit is {name kind w l left right gate}. Straps maps a net to
-# the height of its metal2 strap; the rail is the ring side that takes sources on it directly.
-# Units of one gate net in a row share a metal1 gate line, and the gate of a group reaches its
-# strap through a metal3 jumper at the first unit. Returns the x of each unit.
+# A row of transistors with their pads on one side, their diffusions level at edge on that side,
+# and their source and drain strips brought to the straps on the other. Each unit is {name kind
+# w l left right gate}. Straps maps a net to the height of its metal2 strap; the rail is the ring
+# side that takes sources on it directly. Units of one gate net in a row share a metal1 gate line,
+# and the gate of a group reaches its strap through a metal3 jumper at the first unit. Returns
+# name and terminals of each unit.
 proc mos_row {units x0 edge pads straps rail rail_y {gap 0.6} {jog 0.6}} {
     set side [expr {$pads eq "top" ? 1 : -1}]
     set x $x0
