@@ -40,18 +40,5 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let k = k + 1
 end
 
-let step = 0
-let j = 0
-while j < 15
-  let s = abs(gm[j+1]/gm[j] - 1)*100
-  if s > step
-    let step = s
-  end
-  let j = j + 1
-end
-let ratio = gm[15]/gm[0]
-echo "gm_step_max_pct = $&step"
-echo "gm_ratio = $&ratio"
-
 .endc
 .end

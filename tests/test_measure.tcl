@@ -745,7 +745,69 @@ test testpin-5 {a garbled output sample fails} -body {
     post_figures testpin.tcl $folder
 } -returnCodes error -match glob -result {*not a number*}
 
-foreach folder [glob -nocomplain -directory [file join $root build tests] run*] { file delete -force $folder }
+foreach folder [glob -nocomplain -directory [file join $root build tests] run* trim*] { file delete -force $folder }
+# trim curve of the bias: 16 codes of a known geometric curve, 5 % a code
+proc trim_log {values {extra ""}} {
+    set path [file join [::tcltest::temporaryDirectory] trim[clock microseconds].log]
+    set lines {"No. of Data Rows : 1"}
+    set code 0
+    foreach value $values {
+        lappend lines "it_ua_code$code = 0.5" "gm_us_code$code = $value"
+        incr code
+    }
+    write_file $path "[join $lines \n]\n$extra"
+    return $path
+}
+
+set geometric [lmap code [lsearch -all [lrepeat 16 x] x] { expr {6.0 * pow(1.05, $code)} }]
+
+test trim-1 {a curve of 5 % a code reads 5 % both ways and a ratio of 1.05 to the 15th} -body {
+    set steps [measure::trim_steps [measure::by_code [trim_log $geometric] gm_us]]
+    list [format %.4f [dict get $steps ratio]] [format %.4f [dict get $steps step_max_pct]] \
+        [format %.4f [dict get $steps step_min_pct]]
+} -result {2.0789 5.0000 5.0000}
+
+test trim-2 {a code that falls below the one before reads a negative smallest step, wherever it lies} -body {
+    set early [lreplace $geometric 2 2 [expr {[lindex $geometric 1] * 0.98}]]
+    set late [lreplace $geometric 14 14 [expr {[lindex $geometric 13] * 0.98}]]
+    lmap curve [list $early $late] {
+        format %.4f [dict get [measure::trim_steps [measure::by_code [trim_log $curve] gm_us]] step_min_pct]
+    }
+} -result {-2.0000 -2.0000}
+
+test trim-3 {a large step found at either end} -body {
+    set first [lreplace $geometric 0 0 [expr {[lindex $geometric 1] / 1.2}]]
+    set last [lreplace $geometric 15 15 [expr {[lindex $geometric 14] * 1.2}]]
+    lmap curve [list $first $last] {
+        format %.4f [dict get [measure::trim_steps [measure::by_code [trim_log $curve] gm_us]] step_max_pct]
+    }
+} -result {20.0000 20.0000}
+
+test trim-4 {codes printed out of order are put in order} -body {
+    set path [trim_log {}]
+    set lines {}
+    foreach code {3 0 15 1 2 4 5 6 7 8 9 10 11 12 13 14} { lappend lines "gm_us_code$code = [lindex $geometric $code]" }
+    write_file $path [join $lines \n]
+    format %.4f [dict get [measure::trim_steps [measure::by_code $path gm_us]] ratio]
+} -result 2.0789
+
+test trim-5 {a missing code, a code twice, a garbled value and a missing log fail} -body {
+    set missing [trim_log [lrange $geometric 0 14]]
+    set twice [trim_log $geometric "gm_us_code4 = 7.0\n"]
+    set garbled [trim_log [lreplace $geometric 7 7 nan]]
+    lmap path [list $missing $twice $garbled [file join [::tcltest::temporaryDirectory] none.log]] {
+        catch {measure::by_code $path gm_us}
+    }
+} -result {1 1 1 1}
+
+test trim-6 {the post script prints the three figures from a run folder} -body {
+    set folder [file join [::tcltest::temporaryDirectory] trimrun[clock microseconds]]
+    file mkdir $folder
+    file copy [trim_log $geometric] [file join $folder run.log]
+    set output [exec tclsh [file join $root benches post bias_trim.tcl] $folder]
+    regexp -all -inline -line {^\S+ = \S+$} $output
+} -result {{gm_ratio = 2.07893} {gm_step_max_pct = 5} {gm_step_min_pct = 5}}
+
 cleanupTests
 file delete -force [file join $root build tests]
 if {$::tcltest::numTests(Failed)} { exit 1 }

@@ -214,6 +214,42 @@ proc measure::leakage_db {own cross} {
     return [db [expr {double($cross) / $own}]]
 }
 
+# a figure printed once for each trim code as NAME_codeN = value, codes 0 to 15, from a run log
+proc measure::by_code {log name} {
+    if {![file exists $log]} { fail "missing run log $log" }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach {line code value} [regexp -all -inline -line "^${name}_code(\\d+) = (\\S+)\\s*\$" $text] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            fail "${name}_code$code is '$value', not a number"
+        }
+        if {[dict exists $values $code]} { fail "${name}_code$code is printed twice" }
+        dict set values $code $value
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $values $code]} { fail "no ${name}_code$code in $log" }
+    }
+    if {[dict size $values] != 16} { fail "$name has codes outside 0 to 15" }
+    return [lmap code [lsort -integer [dict keys $values]] { dict get $values $code }]
+}
+
+# a trim curve in code order: last over first, and the largest and smallest rise from one code to
+# the next in percent (negative where a code falls below the one before)
+proc measure::trim_steps {values} {
+    if {[llength $values] < 2} { fail "a trim curve needs two codes or more" }
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= 0} { fail "trim curve value '$value' is not positive" }
+    }
+    set steps {}
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend steps [expr {100.0 * ($high / $low - 1)}]
+    }
+    return [dict create ratio [expr {double([lindex $values end]) / [lindex $values 0]}] \
+        step_max_pct [::tcl::mathfunc::max {*}$steps] step_min_pct [::tcl::mathfunc::min {*}$steps]]
+}
+
 proc measure::highest {args} {
     if {![llength $args]} { fail "highest of nothing" }
     foreach value $args {
