@@ -42,24 +42,16 @@ xcmfb_i n1_i_p n1_i_n vcm vbn cm_i_out cm_i_in vdd vss pp_cmfb units=29
 xcmfb_q n1_q_p n1_q_n vcm vbn cm_q_out cm_q_in vdd vss pp_cmfb units=29
 
 * node capacitors, 11.9 um x 11.9 um MIM units of 0.290 pF
-* The floating part is two antiparallel halves of 6 units (3.48 pF), so each side carries half of
-* its bottom plate. The grounded part, 20 units a side with the bottom plate on vss, adds 2.90 pF
-* differential and sets the dominant pole of the CMFB loop. Section 2 has 9 + 9 and 11 a side. The
-* drawn CMFB amplifier and node straps of this section add about 0.5 pF of differential wiring a node
-* and load the loop's control and sink nodes, which took 15 to 20 degrees off its phase margin
-* (extracted). Floating units moved to the grounded part at the same differential capacitance
-* (6 + 6 + 20 / 2 against 9 + 9 + 11 / 2 less the wiring) lower the loop's unity-gain frequency and
-* keep fc at 2.00 MHz at code 9 and tt.
-* This view holds no wiring, because LVS compares it with the drawing. The decks include
-* build/netlist/pp_section1_wired.spice, which make netlist writes from this file and the loads of
-* spice/pp_section1_wiring.spice (make wiring, from the extraction).
-xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=6 m=6
-xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=6 m=6
-xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=20 m=20
-xcg_in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=20 m=20
-xcf_qa n1_q_p n1_q_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=6 m=6
-xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=6 m=6
-xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=20 m=20
-xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=20 m=20
+* The floating part is two antiparallel halves of 9 units (5.22 pF), so each side carries half of
+* its bottom plate. The grounded part, 11 units a side with the bottom plate on vss, adds 1.60 pF
+* differential and sets the dominant pole of the CMFB loop. Section 2 has the same split.
+xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcg_in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcf_qa n1_q_p n1_q_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
+xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
 
 .ends pp_section1

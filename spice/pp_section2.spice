@@ -43,12 +43,4 @@ xcf_qb out_q_n out_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
 xcg_qp out_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
 xcg_qn out_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
 
-* estimated wiring, until extraction replaces it
-* Each side gets 1.7 % of its MIM (half the floating part and its grounded part, 5.80 pF) as
-* bottom plate, 99 fF, plus 20 fF of routing.
-cw_out_i_p out_i_p vss 119f
-cw_out_i_n out_i_n vss 119f
-cw_out_q_p out_q_p vss 119f
-cw_out_q_n out_q_n vss 119f
-
 .ends pp_section2
