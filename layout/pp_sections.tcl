@@ -522,7 +522,7 @@ proc cmfb_entries {units} {
     }
     return [list $nmos $pmos]
 }
-set cmfb_bank {outp outn vcm vbn ctl_out vdd vss tail_a tail_b fold pbias deg_d casc deg_p deg_n}
+set cmfb_bank {outp outn vcm vbn tail_a tail_b deg_d deg_p deg_n vss ctl_out casc fold pbias vdd}
 
 # a shunt and a series pp_tgate of one line: shunt a = line, b = vcm, en = control, en_b = keep;
 # series a = from, b = line, en = keep, en_b = spare
@@ -656,7 +656,7 @@ proc draw_mim_array {name} {
 # The straps of rows, blocks and buses run left to a column of metal4 trunks, one a net, where each
 # meets its own trunk in a via3; the ports are labelled on the trunks.
 set row_pitch 67.5
-set row_base 81.0
+set row_base 80.5
 
 proc trunk_via {net x_from y} {
     global trunk_x trunk_span port_spot
@@ -798,7 +798,7 @@ proc channel_block {name chan node units pairs} {
     set transistors [lrange $cmfb_nmos 0 8]
     set resistors [lrange $cmfb_nmos 9 end]
     set nmos [concat $nmos_first [rename $transistors $names] $nmos_last [rename $resistors $names]]
-    set pmos [concat $pmos [rename $cmfb_pmos $names]]
+    set pmos [concat [rename $cmfb_pmos $names] $pmos]
     block_devices [concat $nmos $pmos]
     draw_block $name $bank $nmos $pmos
     return $bank
@@ -833,7 +833,7 @@ proc draw_section {cell} {
     # trunks, nearest first; an I net and its Q twin share one x, the I one above the array
     set full {vss vdd vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off}
     if {$cell eq "pp_section1"} { lappend full inputs_short }
-    set twins [list ${node}_CH_p ${node}_CH_n deg_p_CH deg_n_CH casc_CH cm_CH_in cm_CH_out]
+    set twins [list ${node}_CH_p ${node}_CH_n deg_p_CH deg_n_CH casc_CH cm_CH_in]
     if {$cell eq "pp_section1"} {
         lappend twins gin_CH_p gin_CH_n
     }
@@ -912,7 +912,7 @@ proc draw_section {cell} {
         set length [expr {max($length, $count * $unit_width)}]
     }
     set block_right [expr {max([dict get $block(${cell}_block_i) right], [dict get $block(${cell}_block_q) right])}]
-    set x_array [expr {max($length - [dict get $mim right], $block_right + 2.0 - [dict get $mim left])}]
+    set x_array [expr {max($length - [dict get $mim right], $block_right + 1.0 - [dict get $mim left])}]
     place ${cell}_mim_array $x_array 0
     set edge [dict get $mim edge]
     foreach {side buses} $mim_buses f {1 -1} {
