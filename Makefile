@@ -138,14 +138,18 @@ wiring: core
 	tclsh scripts/section1_wiring.tcl loads build/extracted/pp_section1.spice spice/pp_section1.spice \
 	  spice/pp_section1_wiring.spice
 
-# pp_section1 drawn by Magic from the cell netlists; the script exits non-zero on any error or on
-# Magic DRC errors, and the picture in doc/ is taken from the GDS it wrote
+# both sections drawn by Magic, one run each (a second GDS write in one run loses the resistors'
+# RPM layer); the script exits non-zero on any error or on Magic DRC errors, and the pictures in doc/
+# are taken from the GDS files
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(NETLISTS)
+SECTIONS := pp_section1 pp_section2
+layout:
 	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_section1.tcl < /dev/null
-	test -s build/layout/pp_section1.gds
-	klayout -zz -r layout/pp_section1_png.py
+	for cell in $(SECTIONS); do \
+	    SECTION=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_sections.tcl < /dev/null || exit 1; \
+	    test -s build/layout/$$cell.gds || exit 1; \
+	done
+	klayout -zz -r layout/pp_sections_png.py
 
 # the extraction stops here when the layout does not match the schematic; the probes of the im3
 # headroom measurement are taken from it

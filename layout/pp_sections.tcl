@@ -111,7 +111,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 set unit_width 20.0
 set unit_height 64.5
 set unit_straps {
-    vdd 63.15 vbp 62.04 vss1 53.1 node_upper 52.1 node_lower 51.1 vss2 50.1 degn 49.1 degp 48.1
+    vdd 63.15 vbp 62.04 node_upper 52.6 node_lower 50.6 degn 49.1 degp 48.1
     casc 47.1 ctl 46.1 inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
     trim0 19.0 trim1 18.0 trim2 17.0 trim3 16.0
     sink_p 59.0 sink_n 60.0 sp 56.0 sn 57.0 tail 36.65
@@ -703,7 +703,7 @@ proc draw_row {y_base flip order nodes groups channel} {
         rect viali $a $c $b $d
         rect metal1 [expr {$a - 0.06}] [expr {$c - 0.06}] [expr {$b + 0.06}] [expr {$d + 0.06}]
     }
-    foreach strap {vss1 vss2 vss3 vss4} { stack -1.09 [row_level $y_base $f $strap] }
+    foreach strap {vss3 vss4} { stack -1.09 [row_level $y_base $f $strap] }
 
     # units, then the input straps bridged inside each group and the damping inputs tied to the node
     set x 0.0
@@ -747,7 +747,7 @@ proc draw_row {y_base flip order nodes groups channel} {
     lassign $nodes p n
     set upper [expr {$order eq "pn" ? $p : $n}]
     set lower [expr {$order eq "pn" ? $n : $p}]
-    set map [list vdd vdd vbp vbp vss1 vss vss2 vss vss3 vss vss4 vss node_upper $upper \
+    set map [list vdd vdd vbp vbp vss3 vss vss4 vss node_upper $upper \
         node_lower $lower degn deg_n_$channel degp deg_p_$channel casc casc_$channel ctl cm_${channel}_in \
         vbn vbn trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3]
     dict for {strap net} $map {
