@@ -522,7 +522,7 @@ proc cmfb_entries {units} {
     }
     return [list $nmos $pmos]
 }
-set cmfb_bank {outp outn vcm vbn tail_a tail_b deg_d deg_p deg_n vss ctl_out casc fold pbias vdd}
+set cmfb_bank {vcm outp outn vbn tail_a tail_b deg_d deg_p deg_n vss ctl_out casc fold pbias vdd}
 
 # a shunt and a series pp_tgate of one line: shunt a = line, b = vcm, en = control, en_b = keep;
 # series a = from, b = line, en = keep, en_b = spare
@@ -830,10 +830,11 @@ proc draw_section {cell} {
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     }
 
-    # trunks, nearest first; an I net and its Q twin share one x, the I one above the array
+    # trunks, nearest first; an I net and its Q twin share one x, the I one above the array. The
+    # node trunks stand between the two deg trunks, so that p and n have like neighbours.
     set full {vss vdd vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off}
     if {$cell eq "pp_section1"} { lappend full inputs_short }
-    set twins [list ${node}_CH_p ${node}_CH_n deg_p_CH deg_n_CH casc_CH cm_CH_in]
+    set twins [list deg_p_CH ${node}_CH_p ${node}_CH_n deg_n_CH casc_CH cm_CH_in]
     if {$cell eq "pp_section1"} {
         lappend twins gin_CH_p gin_CH_n
     }
