@@ -1098,3 +1098,37 @@ on the way.
   mismatch samples, and the crossings ss_hot_high and ss_cold_low) step at none. Fitting a process
   term would need the deck to know its process, which signoff does not give it; adding ff and ss
   points at -40 C to the fit is the next thing to try.
+
+## Sections drawn from one script
+
+layout/pp_sections.tcl draws both sections from one gm unit cell, two CMFB and switch blocks and one MIM
+array (doc/layout.md). Failures met on the way, all found by Magic DRC or by
+`signoff run build/scratch/sections.toml --only drc,lvs,pex` (scratch configuration, extracted):
+
+- The kit's gate pads of L = 0.15 um switches abutted at their 0.44 um finger pitch are 0.11 um apart
+  (poly.2). The eight trim switches are drawn by hand in one diffusion at a 0.54 um gate pitch.
+- The first section rows gave each unit its own ladder and tail, and LVS counted 920 transistors against
+  146: the schematic's pp_gm with units=N shares its inner nets between its N units, and pp_cmfb shares
+  the sink sources between all 29 (or 23) sinks. The unit now carries straps for those nets, bridged
+  across the units of a group, and the Gx group, split over two rows, is joined from row to row.
+- Half the PMOS gates of the blocks floated. `$w / 2` is integer division in Tcl, so a 1 um wide
+  device sat 0.5 um off the position of its gate strap. All such expressions now divide by 2.0.
+- NMOS and PMOS lanes of a block share one bank of straps, and where a PMOS lane reached a strap above an
+  NMOS lane's strap at the same x, the two shorted (Magic met1.2). A PMOS device now moves right until its
+  lanes keep clear of every NMOS lane that comes down past them.
+- Section 2's resistors came out as res_generic_po (KLayout rpm.1a, 1136 errors) when both sections were
+  written from one Magic run: a generated device cell written to one GDS file loses its RPM layer in the
+  next. `make layout` runs the script once for each section.
+- MIM spacing: foreign metal3 must keep 1.34 um from a capm edge (capm.11) and 0.4 um from a plate
+  wider than 3 um (met3.3d). The array pitch grew from 19.8 um x 12.8 um to 20.1 um x 13.5 um.
+- Section 1 first came out at 156 250 um2. Putting the nets of the PMOS line at the foot of the bank and
+  the CMFB PMOS ahead of the switches shortened the block from 120 to 105 um, and section 1 is now
+  149 090 um2.
+- p and n differed by 3.2 to 3.8 %. The n node trunk had the deg_p trunk beside it over its whole length
+  and the block's n node strap had vcm beside it; with the node trunks between the two deg trunks and vcm
+  above the block's node straps, p and n are within 1.9 %. Dropping the vss shield straps beside the node
+  straps in the rows took about 50 fF off every node.
+
+Still open: node wiring is 589 to 655 fF a side against the 200 fF budget, and I and Q differ by 1.5 to
+1.6 % on the n nodes (1 % allowed). One MIM unit alone extracts 2.86 fF between its plates and 5.0 fF to the
+substrate, about 131 fF a side for 29 units before any wire. The remaining causes were not separated.

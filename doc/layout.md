@@ -1,140 +1,119 @@
-# Layout of pp_section1
+# Layout of pp_section1 and pp_section2
 
-Section 1 (node 1 of I and Q) is drawn by one Magic Tcl script, layout/pp_section1.tcl, which
-`make core` runs. The script reads the device sizes from the xschem netlists in build/netlist and the
-connections and capacitor counts from spice/pp_section1.spice, so a change of W, L, mult, a resistor
-length or a unit count in the cells or the section is drawn on the next `make core`. Every device comes
-from the kit's generators (magic::gencell). The script writes build/layout/pp_section1.gds, runs
-Magic's full DRC and exits non-zero on any error. `make core` then checks the GDS and renders
-doc/pp_section1.png with KLayout.
+Both sections are drawn by one Magic Tcl script, layout/pp_sections.tcl, which `make layout` runs once for
+each section (SECTION=pp_section1, then pp_section2). The device sizes are typed in the script and must
+match the xschem cells and spice/pp_section1.spice and spice/pp_section2.spice, which LVS checks. Every
+device comes from the kit's generators (magic::gencell), apart from the eight trim switches of a gm unit,
+which are drawn by hand in one diffusion. The script writes build/layout/CELL.gds, runs Magic's full DRC
+and exits non-zero on any error; `make layout` then renders doc/pp_section1.png and doc/pp_section2.png
+with KLayout.
 
 ![pp_section1](pp_section1.png)
 
-## Cells
+## Unit cell
 
-A cell is a line of devices. Every terminal goes down on its own metal1 lane to the bottom edge of the
-cell, and gates and resistor tops are carried over their device in metal2 to a lane on its right. Each
-transistor has its own tap ring, tied on its left side to vss or vdd. Copies of a device, and neighbours
-of equal size, gate and bulk that share a source or drain, are drawn as fingers of one device: the two
-loads of pp_gm are one two-finger PMOS with the vdd strip in the middle, and likewise its two tails,
-while the input pair stays two devices side by side. The CMFB sinks are 29-finger devices. A device
-list is read from the netlist, so a new device in a cell (such as the sink resistors of pp_cmfb) is
-drawn without a change to the script.
+One pp_gm unit and its CMFB sink unit (M14 to M17 of pp_cmfb) form a cell of 20.0 um x 64.5 um, drawn
+once and placed 58 times in section 1 and 46 times in section 2. The p half-ladder stands in three
+res_high_po_0p69 columns on the left (RF; R3 over R2; R1, R0a and R0b) and the n half-ladder mirrored on
+the right. Between them, from the top: the n-well tap, the two loads as one two-finger PMOS with the vdd
+strip in the middle, the sinks, the input pair, the common tail as one two-finger NMOS about the tail
+node, and the eight trim switches p4 ... p1, tail, n1 ... n4 in series in one diffusion with substrate
+taps beside it. Every net of the unit is a metal3 strap across the cell at a fixed height, reached from
+its device by a metal1 lane and a stacked via, so placing units side by side joins their straps.
 
-| Cell | Devices drawn | Size |
+| Strap | Height (um) | Note |
 |---|---|---|
-| pp_gm unit (units=1) | 14 | 64.4 um x 73.8 um |
-| pp_tgate | 4 | 14.8 um x 7.8 um |
-| pp_cmfb, units=29 | 19 | 224.6 um x 122.9 um |
+| vdd, vbp | 63.15, 62.04 | over the n-well tap and the load gates |
+| sink_p, sink_n | 59.0, 60.0 | CMFB sink sources, shared by every unit of a channel |
+| sp, sn | 56.0, 57.0 | pair sources |
+| node upper, node lower | 52.6, 50.6 | outp on the upper one in "pn" rows, outn in "np" rows |
+| degn, degp, casc, ctl | 49.1, 48.1, 47.1, 46.1 | CMFB sink gates and sources |
+| inp, inn, vbn | 44.05, 43.05, 42.1 | pair gates, tail gate |
+| vss | 39.0, 32.0 | tail sources, switch taps |
+| tail, n3, n2, n1, p1, p2, p3 | 36.65, 34 ... 28 | ladder nodes |
+| trim0 ... trim3 | 19.0 ... 16.0 | switch gates |
+| p4, n4 | 9.0, 8.0 | ladder nodes |
 
-The gm unit is one Magic cell placed 58 times. Its degeneration ladder is six straight
-res_high_po_0p69 resistors, the longest of which (67.68 um) sets the height of the unit. The 116.72 um
-resistor under the diode of pp_cmfb sets the height of that cell.
+The straps of a gm instance's own nets (inputs, sp, sn, tail and the ladder nodes) stop short of the
+cell's edges and are bridged across the units of one group only, because the schematic's pp_gm with
+units=N shares those nets between its N units.
 
-## Floorplan
+## Rows
 
-Row I stands above the capacitor array and row Q below it, drawn as the mirror image of row I about the
-horizontal axis, so every cell of one channel has its partner of the other channel at the same x. A
-gradient along the rows therefore falls equally on both channels. A row holds, from the left:
+Each channel has two rows, I above the capacitor array and Q below it as the mirror image about the
+horizontal axis. The Gx group stands at the left of both rows and its own nets are joined from row to row
+by metal4. A tap ring surrounds each row.
 
-| Zone | Content |
-|---|---|
-| cross-coupling switches | the four pp_tgate that feed the Gx cell of this row from the other node |
-| Gx | 17 units |
-| G damping, G back | 3 units each |
-| Gin | 6 units |
-| input switches | the four pp_tgate of the inputs |
-| CMFB | one pp_cmfb with 29 units of sinks |
+| Section | Upper row of a channel | Lower row |
+|---|---|---|
+| pp_section1 | Gx 9, damping 3, back 3 | Gx 8, Gin 6 |
+| pp_section2 | Gx 9, forward 3 | Gx 8, damping 3 |
 
-Under the cells of a row runs a bank of horizontal metal2 straps, one for each net. Every unit of a gm
-group connects to the same straps, including its inner nodes (sp, sn, ta to te), so the N units of a
-group are exactly the N-fold device of the schematic and LVS merges them. Straps of nets that belong to
-one zone only reuse the heights of other zones. The node nets come first, next to the cells, with the
-row's own channel ahead of the other one, so that their lanes are the shortest, and they keep 2 um from
-their neighbours. vdd and vss are 2 um wide. Metal3 trunks left of the rows join the nets that both rows use (supplies, biases, trim, vcm,
-the test controls and the four node nets).
+The upper row puts outp on the upper node strap and the lower row outn, so that p and n see the same
+neighbours. A damping group ties its input straps to the node straps of its row with metal4. The inputs of
+the other groups away from the left end reach the trunks on spare tracks at the foot of the row.
+
+## CMFB and switch block
+
+Each channel has one block: the CMFB amplifier of pp_cmfb (all of it but the sinks, which are in the
+units) and the channel's test switches (cross-coupling switches in both sections, input switches in
+section 1 too). NMOS stand in a line above a bank of metal3 straps and PMOS in a line below it, every
+source, drain and gate on its own lane. RD is eight stripes of 16.06 um in series and RP and RN two
+stripes each. The blocks sit left of the array, I above the centre line and Q mirrored below it.
+
+## Trunks and ports
+
+The straps of rows, blocks and the array's buses run left to a column of vertical metal4 trunks, one a net,
+and meet their own trunk in a via3. An I net and its Q twin share one x, the I one above the centre
+line. The node trunks stand between the two deg trunks. Ports are labelled on their trunk, or where their
+strap starts when they have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_out in section 2).
 
 ## Node capacitors
 
-Each node has two antiparallel floating halves of 6 units (A: top p, bottom n; B: top n, bottom p)
-and 20 grounded units a side (Gp, Gn), 11.9 um x 11.9 um cap_mim_m3_1 each. The units of 1I and 1Q
-stand in 20 columns of 4, ordered I Q I Q ... Q I Q I, so each channel is symmetric about the centre of
-the array. Inside a channel each unit has a partner at the point mirrored through the centre: A and B
-units pair with their own kind, the odd A and B unit of a 9-unit half form one mixed pair, and each
-grounded pair is one Gp and one Gn. Every group therefore has its centroid at the centre of the array,
-except Gp and Gn, whose centroids are mirror images and whose sum is centred. A ring of 52 dummies
-surrounds the array. Dummies have their plates shorted and tied to vss through a bottom-plate line,
-because a floating plate has no DC path and the operating point then failed over to ngspice's transient
-fallback in every bench. A count that does not
-fill the columns leaves dummy pairs inside the array.
+The array holds 9 x 9 units of 11.9 um x 11.9 um (0.290 pF) inside a ring of dummies, at 20.1 um by
+13.5 um. Every section has, per channel, floating halves A (top plate on p, bottom on n) and B (top n,
+bottom p) of 9 units and grounded units of 11 a side (bottom plate on vss). The centre unit and the ring
+are dummies with both plates on vss. The map, with capitals for I (A, B, P, N) and small letters for Q,
+and the top row first:
 
-Each column has its top-plate lines in the channel on its left and its bottom-plate lines in the
-channel on its right. The nearer line is reached directly (metal4 for the top plate, metal3 for the
-bottom plate), the others over it in metal5 or under it in metal2. The two top lines stand 2.4 um
-apart, and the vss line stands between the p and n bottom lines. The lines of the I columns leave the
-array upwards to row I and those of the Q columns downwards to row Q.
+    NnaApBbpP
+    BbbPPNnaA
+    PnnNaNpnN
+    BpaNABpnP
+    AabADAbaB
+    PnpBBPbpA
+    NppPbNnpP
+    AanNNPabB
+    PpbBnAanN
 
-Magic counts metal4 over metal3 inside a MIM as wiring, although capm lies between them at the top
-plate's potential. The top contact of each unit therefore covers a tenth of the plate only
-(generator parameter ccov = 10). Narrowing it from the full plate to a fifth had removed about 230 fF
-a side of this count (signoff extract, extracted).
-
-## Ports
-
-Every port is labelled in the top cell: the trunk nets on their metal3 trunk, the others (in_*, n2_*,
-cm_*) on metal2 at the left end of their strap.
+Each group is its pairs through the centre and one triplet whose offsets add up to zero, for example A
+at (0,1), (4,-1), (-4,0); B's triplet is its point image. Columns -4, -1, 1 and 4 hold I and columns -3,
+-2, 2 and 3 hold Q, so I and Q lines fill the same number of channels. Each unit reaches the metal4
+lines of the channel on its left with its top plate and of the channel on its right with its bottom
+plate. A channel holds the lines of its right-hand column's channel next to that column and swaps p and
+n from one channel to the next. I lines leave at the top and Q lines at the bottom onto metal3 buses
+(vss, p, n, vss). Foreign metal3 keeps 1.34 um from every capm edge.
 
 ## Results
 
-DRC, LVS and extraction are signoff's. `signoff run signoff/core.toml --only drc,lvs,spec` passed drc (Magic
-full rules and the KLayout deck) and lvs on the section as committed; the whole configuration, with pex
-and the layout fault (a grounded MIM pair strapped to one side of the node, caught by LVS), runs in CI.
-Antennas and density were not checked.
+From `signoff run build/scratch/sections.toml --only drc,lvs,pex` on the layout of the commit that
+adds this page (a scratch configuration of both sections, kit sky130, extracted). Magic's and KLayout's
+DRC and LVS are clean on both sections. Antennas and density were not checked.
 
-| Figure | Value | Source |
-|---|---|---|
-| Size | 2242.6 um x 441.6 um | make core |
-| Area (pp_section1.area_um2) | 990 300 um2 | signoff run --only drc,lvs,spec, layout |
-
-The section is large because every transistor has its own tap ring and the rows are long (29 units of
-64 um a row); the 67.7 um straight resistors of the ladder set the height of a unit. Shorter rows, with
-folded resistors and shared taps, would shrink the area and the strap capacitance together.
-
-Wiring capacitance of the node nets, summed from the Cw capacitors of build/extracted/pp_section1.spice
-(`signoff extract signoff/phonepolyphase.toml pp_section1`, extracted):
-
-| Node | Total | To vss | To the other node nets |
+| Figure | pp_section1 | pp_section2 | Budget |
 |---|---|---|---|
-| n1_i_p | 775 fF | 402 fF | 152 fF |
-| n1_i_n | 866 fF | 449 fF | 171 fF |
-| n1_q_p | 773 fF | 388 fF | 165 fF |
-| n1_q_n | 858 fF | 455 fF | 157 fF |
+| Size | 348.8 um x 427.2 um | 316.8 um x 427.2 um | |
+| Area (CELL.area_um2) | 149 090 um2 | 135 410 um2 | 150 000 um2 |
+| Node wiring, I p / n | 643.9 / 654.6 fF | 591.1 / 602.6 fF | 200 fF a side |
+| Node wiring, Q p / n | 642.2 / 644.9 fF | 589.3 / 592.9 fF | 200 fF a side |
+| p against n, I / Q | -1.63 / -0.42 % | -1.91 / -0.60 % | 2 % |
+| I against Q, p / n | 0.28 / 1.51 % | 0.30 / 1.64 % | 1 % |
+| MIM group centroids | all eight on the centre | all eight on the centre | 0.5 um |
 
-The rest of each total goes to the cells' own nets (supplies, biases, inputs). The schematic estimated
-104 fF a side to ground. The layout adds about 0.5 pF of differential capacitance to each node, where
-0.05 pF was estimated. Its CMFB amplifier also loads the loop's control node (cm_i_in, cm_i_out and the
-diode's degeneration node, about 105 fF together) and the sinks' drain and source nodes (100 to 145 fF
-each), which took the phase margin of the node-1 loop from 59.6 to 41.7 degrees at ss, 85 C, 1.71 V
-with high passives. Section 1 therefore has floating halves of 6 units and 20 grounded units a side
-(section 2 keeps 9 + 9 and 11), the same differential capacitance less the wiring and a larger common-mode
-capacitance, which lowers the loop's unity-gain frequency. The trim code at tt stays 9. The MIM array
-adds about 250 fF a side of the node wiring, and the 2.2 mm straps and the lanes of the rows give the
-rest. A strap of metal2 takes about 80 aF/um to the substrate, almost all of it at its edges, so only a
-shorter row lowers it.
-
-| Run | Pole of node 1 at code 9 (section1 bench) | Source |
-|---|---|---|
-| `signoff run signoff/core.toml --only drc,lvs,spec` at tt | 1.979 MHz | extracted section 1 |
-| the same at ss | 1.615 MHz (limit 1.53 to 2.69) | extracted section 1 |
-| the same at ff | 2.499 MHz | extracted section 1 |
-
-The limits of the section1 row are the code-9 poles that codes 0 to 15 can still bring to 2.00 MHz,
-from the filter's 16-code sweep at tt (fc at codes 0 and 15 is 0.743 and 1.304 of code 9, schematic,
-runs/corners.log). The row is judged with the schematic of pp_bias and pp_gm (the bias and the node-1
-load of section 2), which have no layout, so signoff cannot count it as met and it stands in
-signoff/pending; on them it is met at every corner.
-
-The whole filter at tt with the extracted section 1 (`signoff sim signoff/phonepolyphase.toml filter
---corner tt --samples 0`) chooses code 9 and reads fc 1.982 MHz, image rejection 35.90 dB, passband gain
--0.26 dB and 656 uA. The cmfb_loop bench reads 60.0, 60.5 and 61.9 degrees of phase margin at ss, tt and ff
-and 57.1 degrees at ss, 85 C, 1.71 V with high passives (node 1, extracted section 1).
+Node wiring is the sum of the Cw capacitors that touch the node in build/signoff/sections/netlists/CELL.spice.
+It misses its budget about threefold. Magic's extraction of one MIM unit alone gives 2.86 fF between the
+plates, 4.72 fF from the bottom plate and 0.30 fF from the top plate to the substrate, which makes about
+131 fF a side from the 29 units of each node before any wire. The rest comes from the 580 um of node straps
+in the rows, the lines and buses of the array, the trunks and the blocks. The centroids are read from
+the device positions in build/signoff/sections/cells/CELL/flat.ext: every group's mean position equals
+the mean of all 121 units (207.10 um, -5.95 um in section 1).
