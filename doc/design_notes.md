@@ -1129,6 +1129,10 @@ array (doc/layout.md). Failures met on the way, all found by Magic DRC or by
   above the block's node straps, p and n are within 1.9 %. Dropping the vss shield straps beside the node
   straps in the rows took about 50 fF off every node.
 
+- Running every node line of the array over the whole height of the units, so that all lines are
+  equally long, moved the I against Q difference from the n nodes to the p nodes (1.32 % on p, 0.68 % on
+  n in section 1) and added about 40 fF a node, so the lines again end at their last unit.
+
 Still open: node wiring is 589 to 655 fF a side against the 200 fF budget, and I and Q differ by 1.5 to
 1.6 % on the n nodes (1 % allowed). One MIM unit alone extracts 2.86 fF between its plates and 5.0 fF to the
 substrate, about 131 fF a side for 29 units before any wire. The remaining causes were not separated.

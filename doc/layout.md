@@ -117,3 +117,7 @@ plates, 4.72 fF from the bottom plate and 0.30 fF from the top plate to the subs
 in the rows, the lines and buses of the array, the trunks and the blocks. The centroids are read from
 the device positions in build/signoff/sections/cells/CELL/flat.ext: every group's mean position equals
 the mean of all 121 units (207.10 um, -5.95 um in section 1).
+
+One bench ran on the new section 1 at tt: `signoff sim signoff/core.toml section1 --corner tt` (extracted
+section 1, schematic pp_bias and pp_gm) puts the complex pole of node 1 at code 9 at 1.905 MHz, inside
+the row's 1.53 to 2.69 MHz. No other bench, corner or the filter was run on these layouts.
