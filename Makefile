@@ -143,21 +143,23 @@ wiring: core
 	    spice/$${cell}_wiring.spice || exit 1; \
 	done
 
-# both sections drawn by Magic, one run each (a second GDS write in one run loses the resistors'
-# RPM layer); the script exits non-zero on any error or on Magic DRC errors, and the pictures in doc/
-# are taken from the GDS files
+# both sections and the bias drawn by Magic, one run each (a second GDS write in one run loses the
+# resistors' RPM layer); the scripts exit non-zero on any error or on Magic DRC errors, and the
+# pictures in doc/ are taken from the GDS files
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SECTIONS := pp_section1 pp_section2
 layout:
 	rm -rf build/layout
 	for cell in $(SECTIONS); do \
 	    SECTION=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_sections.tcl < /dev/null || exit 1; \
 	    test -s build/layout/$$cell.gds || exit 1; \
 	done
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_bias.tcl < /dev/null
+	test -s build/layout/pp_bias.gds
 	klayout -zz -r layout/pp_sections_png.py
+	klayout -zz -r layout/pp_bias_png.py
 
 # pp_bias drawn by its own Magic script, which exits non-zero on any error or on Magic DRC errors;
-# it writes build/layout/pp_bias.gds and leaves section 1's drawing alone
+# it writes build/layout/pp_bias.gds and leaves the sections' drawings alone
 layout-bias: build/netlist/pp_bias.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pp_bias.tcl < /dev/null
 	test -s build/layout/pp_bias.gds
