@@ -250,12 +250,14 @@ dict for {net farad} $wiring {
 }
 puts [format "wiring_max_ff = %.2f" $most]
 
+# p against n in each channel, I against Q on each side; the worse of the two
 set pn 0.0
 foreach channel {i q} {
-    set p [dict get $wiring ${node}_${channel}_p]
-    set n [dict get $wiring ${node}_${channel}_n]
-    set pn [expr {max($pn, [percent_apart $p $n])}]
-    set channel_total($channel) [expr {$p + $n}]
+    set pn [expr {max($pn, [percent_apart [dict get $wiring ${node}_${channel}_p] [dict get $wiring ${node}_${channel}_n]])}]
+}
+set iq 0.0
+foreach side {p n} {
+    set iq [expr {max($iq, [percent_apart [dict get $wiring ${node}_i_$side] [dict get $wiring ${node}_q_$side]])}]
 }
 puts [format "wiring_pn_pct = %.3f" $pn]
-puts [format "wiring_iq_pct = %.3f" [percent_apart $channel_total(i) $channel_total(q)]]
+puts [format "wiring_iq_pct = %.3f" $iq]

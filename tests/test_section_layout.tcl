@@ -157,7 +157,7 @@ test wiring-known {each node adds every capacitor that touches it, coupling incl
         [dict get $known wiring_n1_q_p_ff] [dict get $known wiring_n1_q_n_ff] [dict get $known wiring_max_ff]
 } {100.00 102.00 101.00 103.00 103.00}
 
-test wiring-ratios-both-orders {p/n and I/Q apart whichever side is larger} {
+test wiring-ratios-both-orders {p/n in the worse channel and I/Q on the worse side, whichever is larger} {
     set folder [file join [::tcltest::temporaryDirectory] known]
     set text [read_file $netlist]
     set swapped [file join [::tcltest::temporaryDirectory] swapped.spice]
@@ -165,7 +165,7 @@ test wiring-ratios-both-orders {p/n and I/Q apart whichever side is larger} {
     set other [run_case $folder $swapped]
     list [dict get $known wiring_pn_pct] [dict get $known wiring_iq_pct] \
         [dict get $other wiring_pn_pct] [dict get $other wiring_iq_pct]
-} {1.980 0.985 1.980 0.985}
+} {1.980 0.995 1.980 0.995}
 
 test fails-missing-ext {no flat.ext} {
     set folder [case_files missing [ext_text $placed]]
