@@ -9,4 +9,4 @@ for cell in ("pp_section1", "pp_section2"):
     view.set_config("background-color", "#ffffff")
     extent = view.cellview(0).layout().top_cell().dbbox().enlarged(10, 10)
     view.zoom_box(extent)
-    view.save_image("doc/%s.png" % cell, 1600, int(1600 * extent.height() / extent.width()))
+    view.save_image("doc/%s.png" % cell, 800, int(800 * extent.height() / extent.width()))
