@@ -111,7 +111,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 set unit_width 20.0
 set unit_height 64.5
 set unit_straps {
-    vdd 63.15 vbp 62.04 node_upper 52.6 node_lower 50.6 degn 49.1 degp 48.1
+    vdd 63.15 vbp 62.04 node_upper 54.0 node_lower 51.0 degn 49.1 degp 48.1
     casc 47.1 ctl 46.1 inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
     trim0 19.0 trim1 18.0 trim2 17.0 trim3 16.0
     sink_p 59.0 sink_n 60.0 sp 56.0 sn 57.0 tail 36.65
@@ -199,7 +199,7 @@ proc draw_unit {name order} {
     foreach side {-1 1} {
         set s $side
         # node lanes: load drain down to the sink drain below it
-        vwire metal1 [expr {$s * 4.29}] 47.5 53.8 0.23
+        vwire metal1 [expr {$s * 4.29}] 47.5 54.2 0.23
         set y_node [expr {$s < 0 ? $y_outp : $y_outn}]
         stack [expr {$s * 4.29}] $y_node
 
@@ -301,6 +301,8 @@ proc draw_unit {name order} {
     dict for {net level} $unit_straps {
         if {$net in $::group_straps} {
             hwire metal3 $level [expr {0.4 - $half}] [expr {$half - 0.4}] 0.6
+        } elseif {[string match node_* $net]} {
+            hwire metal3 $level -$half $half 0.3
         } else {
             hwire metal3 $level -$half $half 0.6
         }
@@ -597,7 +599,7 @@ set channel_lines {
     6 {qp qn vss in ip}
 }
 
-set mim_buses {top {vss 1.5 ip 2.7 in 3.9 vss 5.1} bottom {vss 1.5 qp 2.7 qn 3.9 vss 5.1}}
+set mim_buses {top {ip 1.5 in 3.45 vss 5.4} bottom {qp 1.5 qn 3.45 vss 5.4}}
 
 proc draw_mim_array {name} {
     global mim_pitch_x mim_pitch_y mim_buses mim_unit channel_lines
@@ -922,7 +924,7 @@ proc draw_section {cell} {
         foreach {bus offset} $buses {
             set y [expr {$f * ($edge + $offset)}]
             set net [expr {$bus eq "vss" ? "vss" : "${node}_[string index $bus 0]_[string index $bus 1]"}]
-            hwire metal3 $y [dict get $trunk_x $net] [expr {$x_array + [dict get $mim right]}] 0.6
+            hwire metal3 $y [dict get $trunk_x $net] [expr {$x_array + [dict get $mim right]}] 0.3
             trunk_via $net [expr {$x_array + [dict get $mim left]}] $y
         }
     }
@@ -932,7 +934,7 @@ proc draw_section {cell} {
         set x [dict get $trunk_x $net]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        vwire metal4 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.4
+        vwire metal4 $x [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {[string match ${node}_* $net] ? 0.3 : 0.4}]
         if {$net in $ports} {
             label_port $net metal4 [expr {$x - 0.2}] [expr {$high - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
         }
