@@ -327,7 +327,7 @@ proc block_devices {entries} {
     }
 }
 
-proc draw_block {name bank nmos pmos} {
+proc draw_block {name bank nmos pmos pmos_x} {
     global strap_reach
     set strap_reach {}
     load $name
@@ -348,7 +348,6 @@ proc draw_block {name bank nmos pmos} {
     set first $x
     set last $x
     set transistor_top 0.0
-    set lanes [list [list 0.6 [dict get $level vss]]]
     set first_resistor 1
     foreach entry $nmos {
         lassign $entry model w l nf strips gate
@@ -370,7 +369,6 @@ proc draw_block {name bank nmos pmos} {
                     set y_head [expr {$yc - $reach}]
                     vwire metal1 $xr [expr {[dict get $level $net] - 0.2}] $y_head 0.26
                     stack $xr [dict get $level $net]
-                    lappend lanes [list $xr [dict get $level $net]]
                 }
                 set previous $xr
                 set top [expr {max($top, $yc + $reach + 1.1)}]
@@ -389,7 +387,6 @@ proc draw_block {name bank nmos pmos} {
             set net [lindex $strips $k]
             vwire metal1 $xs [expr {[dict get $level $net] - 0.2}] [expr {$base + 0.1}] 0.23
             stack $xs [dict get $level $net]
-            lappend lanes [list $xs [dict get $level $net]]
         }
         set y_pad [expr {$base + $w + 0.275}]
         set pad [expr {max($l / 2.0 - 0.02, 0.145)}]
@@ -402,7 +399,6 @@ proc draw_block {name bank nmos pmos} {
         via1 $lane $y_pad
         vwire metal1 $lane [expr {[dict get $level $gate] - 0.2}] $y_pad 0.29
         stack $lane [dict get $level $gate]
-        lappend lanes [list $lane [dict get $level $gate]]
         set top [expr {max($top, $y_pad + 0.5)}]
         set transistor_top [expr {max($transistor_top, $y_pad + 0.5)}]
         set last [expr {$lane + 0.2}]
@@ -411,49 +407,26 @@ proc draw_block {name bank nmos pmos} {
     set right [expr {max($right, $x)}]
 
     # substrate tap above the NMOS, to vss at the left end
-    if {$last > $first} {
-        set yt [expr {$transistor_top + 0.4}]
-        rect psubdiff $first $yt $last [expr {$yt + 0.42}]
-        rect psubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
-        rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-        vwire metal1 0.6 [expr {[dict get $level vss] - 0.2}] [expr {$yt + 0.355}] 0.26
-        rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-        stack 0.6 [dict get $level vss]
-        set top [expr {max($top, $yt + 0.8)}]
-    }
+    set yt [expr {$transistor_top + 0.4}]
+    rect psubdiff $first $yt $last [expr {$yt + 0.42}]
+    rect psubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
+    rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
+    vwire metal1 0.6 [expr {[dict get $level vss] - 0.2}] [expr {$yt + 0.355}] 0.26
+    rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+    stack 0.6 [dict get $level vss]
+    set top [expr {max($top, $yt + 0.8)}]
 
     # PMOS line under the bank, one n-well with its tap below
-    # A PMOS lane must keep clear of every NMOS lane that reaches down past the top of it, so a
-    # device moves right until its lanes do.
     set base [expr {$bank_bottom - 0.6}]
-    set x 1.2
-    set first $x
+    set first 1.2
     set low $base
-    foreach entry $pmos {
+    foreach entry $pmos x $pmos_x {
         lassign $entry model w l nf strips gate
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2 + 0.145}]
-        while 1 {
-            set ox [expr {$x + $half}]
-            set mine [list [list [expr {$ox + $half + 0.45}] [dict get $level $gate]]]
-            for {set k 0} {$k <= $nf} {incr k} {
-                lappend mine [list [expr {$ox + ($k - $nf / 2.0) * $pitch}] [dict get $level [lindex $strips $k]]]
-            }
-            set clear 1
-            foreach own $mine {
-                lassign $own xp yp
-                foreach other $lanes {
-                    lassign $other xn yn
-                    set dx [expr {abs($xp - $xn)}]
-                    if {($dx < 0.45 && $yp >= $yn - 0.45) || ($yp == $yn && $dx < 0.75)} { set clear 0; break }
-                }
-                if {!$clear} break
-            }
-            if {$clear} break
-            set x [expr {$x + 0.1}]
-        }
+        set ox [expr {$x + $half}]
         set oy [expr {$base - $w / 2.0 - 0.18}]
         place [device $model w $w l $l nf $nf guard 0 topc 0 botc 1] $ox $oy
         for {set k 0} {$k <= $nf} {incr k} {
@@ -476,21 +449,19 @@ proc draw_block {name bank nmos pmos} {
         set low [expr {min($low, $y_pad - 0.5)}]
         set x [expr {$lane + 0.65}]
     }
-    if {[llength $pmos] > 0} {
-        set last [expr {$x - 0.35}]
-        set yt [expr {$low - 0.8}]
-        rect nsubdiff $first $yt $last [expr {$yt + 0.42}]
-        rect nsubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
-        rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-        vwire metal1 -0.1 [expr {$yt + 0.065}] [expr {[dict get $level vdd] + 0.2}] 0.26
-        rect metal1 -0.23 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-        stack -0.1 [dict get $level vdd]
-        rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
-        set bottom [expr {$yt - 0.4}]
-        set right [expr {max($right, $x)}]
-    }
+    set last [expr {$x - 0.35}]
+    set yt [expr {$low - 0.8}]
+    rect nsubdiff $first $yt $last [expr {$yt + 0.42}]
+    rect nsubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
+    rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
+    vwire metal1 -0.1 [expr {$yt + 0.065}] [expr {[dict get $level vdd] + 0.2}] 0.26
+    rect metal1 -0.23 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+    stack -0.1 [dict get $level vdd]
+    rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
+    set bottom [expr {$yt - 0.4}]
+    set right [expr {max($right, $x)}]
 
     # the bank, from the left edge, where the section's trunks meet it
     dict for {net y} $level {
@@ -762,7 +733,7 @@ proc draw_row {y_base flip order nodes groups channel} {
 }
 
 # the switch and CMFB block of one channel, with the section's nets
-proc channel_block {name chan node units pairs} {
+proc channel_block {name chan node units pairs pmos_x} {
     global cmfb_bank switch_nmos switch_pmos switch_bank
     lassign [cmfb_entries $units] cmfb_nmos cmfb_pmos
     set names [list outp ${node}_${chan}_p outn ${node}_${chan}_n ctl_out cm_${chan}_out casc casc_$chan \
@@ -804,7 +775,7 @@ proc channel_block {name chan node units pairs} {
     set nmos [concat $nmos_first [rename $transistors $names] $nmos_last [rename $resistors $names]]
     set pmos [concat [rename $cmfb_pmos $names] $pmos]
     block_devices [concat $nmos $pmos]
-    draw_block $name $bank $nmos $pmos
+    draw_block $name $bank $nmos $pmos $pmos_x
     return $bank
 }
 
@@ -820,6 +791,9 @@ proc draw_section {cell} {
             {{8 gx_q_n gx_q_p} {6 gin_i_p gin_i_n}}
         }
         set pairs {{x p} {x n} {in p} {in n}}
+        # left edges of the PMOS line, each clear of the NMOS lanes above it
+        set pmos_x {14.5 29.94 49.65 72.32 74.5 77.03 79.66 81.49 83.32 85.15 86.98 88.81 90.64 92.47 94.3
+            96.13 97.96 99.79 101.62 103.45}
         set ports {in_i_p in_i_n in_q_p in_q_n n1_i_p n1_i_n n1_q_p n1_q_n n2_i_p n2_i_n n2_q_p n2_q_n
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off inputs_short cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     } else {
@@ -830,6 +804,8 @@ proc draw_section {cell} {
             {{8 gx_q_n gx_q_p} {3 out_i_n out_i_p}}
         }
         set pairs {{x p} {x n}}
+        # left edges of the PMOS line, each clear of the NMOS lanes above it
+        set pmos_x {14.5 29.94 49.65 56.32 58.5 60.73 63.36 65.19 67.02 68.85 70.68 72.51}
         set ports {n1_i_p n1_i_n n1_q_p n1_q_n out_i_p out_i_n out_q_p out_q_n
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     }
@@ -858,7 +834,7 @@ proc draw_section {cell} {
 
     # blocks of I above the centre line and of Q below it
     foreach chan {i q} {
-        set bank [channel_block ${cell}_block_$chan $chan $node $units [lmap pair $pairs { list {*}$pair }]]
+        set bank [channel_block ${cell}_block_$chan $chan $node $units $pairs $pmos_x]
         set ::bank_$chan $bank
     }
     load $cell
