@@ -61,12 +61,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
 # metal1 terminal up to a metal3 strap; strap_reach keeps the rightmost stack at each height
 set strap_reach {}
 proc stack {x y {flat 0}} {
@@ -121,11 +115,9 @@ set unit_straps {
 # nets inside one pp_gm instance, which all units of a group share
 set group_straps {inp inn sp sn tail p4 n4 p3 p2 p1 n1 n2 n3}
 
-# resistor of the 0.69 um kit width, by its centre; returns the centres of its two heads
+# resistor of the 0.69 um kit width, by its centre
 proc resistor {x yc l} {
     place [dict get $::unit_device r$l] $x $yc
-    set reach [expr {($l - 0.16) / 2 + 1.08}]
-    return [list [expr {$yc - $reach}] [expr {$yc + $reach}]]
 }
 
 # the eight trim switches in series, p4 ... p1 tail n1 ... n4, all gates contacted below
@@ -924,51 +916,42 @@ proc draw_section {cell} {
     }
 }
 
-# both sections
+# one section a run
 # Magic returns 0 after an error in its script, so every failure leaves through exit 1.
 if {[catch {
-    # One section a run (SECTION in the environment): a device cell that has been written to one
-    # GDS file loses its RPM layer in the next.
-    if {![info exists ::env(SECTION)] || $::env(SECTION) ni {pp_section1 pp_section2}} {
-        error "SECTION must be pp_section1 or pp_section2"
-    }
-    foreach cell [list $::env(SECTION)] {
-        unit_devices
-        set mim_unit [device cap_mim_m3_1 w 11.9 l 11.9 ccov 10 bconnect 0]
-        draw_unit ${cell}_unit_pn pn
-        draw_unit ${cell}_unit_np np
-        draw_mim_array ${cell}_mim_array
-        draw_section $cell
-        load $cell
-        select top cell
-        cif ostyle gdsii
-        gds write $outdir/$cell.gds
-        set size [box size]
-        puts [format "%s: %.1f um x %.1f um, GDS in build/layout/%s.gds" $cell \
-            [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}] $cell]
-    }
+    # SECTION comes from the environment: a device cell that has been written to one GDS file loses
+    # its RPM layer in the next.
+    set cell [expr {[info exists ::env(SECTION)] ? $::env(SECTION) : ""}]
+    if {$cell ni {pp_section1 pp_section2}} { error "SECTION must be pp_section1 or pp_section2" }
+    unit_devices
+    set mim_unit [device cap_mim_m3_1 w 11.9 l 11.9 ccov 10 bconnect 0]
+    draw_unit ${cell}_unit_pn pn
+    draw_unit ${cell}_unit_np np
+    draw_mim_array ${cell}_mim_array
+    draw_section $cell
+    load $cell
+    select top cell
+    cif ostyle gdsii
+    gds write $outdir/$cell.gds
+    set size [box size]
+    puts [format "%s: %.1f um x %.1f um, GDS in build/layout/%s.gds" $cell \
+        [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}] $cell]
 
-    # Magic DRC after both GDS files are written, because a DRC run before the write loses the
-    # resistors' RPM layer
+    # Magic DRC after the GDS write, because a DRC run before it loses the resistors' RPM layer
     drc on
     drc style drc(full)
-    set dirty {}
-    foreach cell [list $::env(SECTION)] {
-        load $cell
-        select top cell
-        drc check
-        drc catchup
-        set errors [drc list count total]
-        puts "$cell: $errors Magic DRC errors"
-        if {$errors != 0} {
-            foreach {why boxes} [drc listall why] {
-                set places [lmap box [lrange $boxes 0 2] { lmap v $box { expr {$v / 200.0} } }]
-                puts "  $why: [llength $boxes], first at $places"
-            }
-            lappend dirty $cell
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "$cell: $errors Magic DRC errors"
+    if {$errors != 0} {
+        foreach {why boxes} [drc listall why] {
+            set places [lmap box [lrange $boxes 0 2] { lmap v $box { expr {$v / 200.0} } }]
+            puts "  $why: [llength $boxes], first at $places"
         }
+        error "Magic DRC is not clean in $cell"
     }
-    if {$dirty ne ""} { error "Magic DRC is not clean in $dirty" }
 } message]} {
     puts stderr "pp_sections: $message"
     puts stderr $errorInfo
