@@ -547,7 +547,7 @@ proc mim_letter {column row} {
 # lines of each channel at 0.8 um, right to left
 # The orders were chosen from extractions of the array so that I and Q carry the same wiring. Each
 # metal3 stub crosses the lines between its plate and its own line, so one channel's order moves a
-# node by up to 10 fF.
+# node by up to 12 fF.
 set channel_lines {
     -4 {ip in vss qn qp}
     -3 {qp qn vss in ip}

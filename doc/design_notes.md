@@ -1209,3 +1209,60 @@ array (doc/layout.md). Failures met on the way, all found by Magic DRC or by
 Still open: node wiring is 589 to 655 fF a side against the 200 fF budget, and I and Q differ by 1.5 to
 1.6 % on the n nodes (1 % allowed). One MIM unit alone extracts 2.86 fF between its plates and 5.0 fF to the
 substrate, about 131 fF a side for 29 units before any wire. The remaining causes were not separated.
+
+## Sections drawn from one script, second pass
+
+We started from the drawing of ff3e5a2, whose extraction put I and Q 1.5 % (section 1) and 1.6 % (section
+2) apart on the n nodes. Compared capacitor by capacitor, n1_i_n and n1_q_n differed only inside the MIM
+array: 7.5 fF more p to n coupling on I and 2.1 fF more to vss. Rows, blocks and trunks are exact
+mirrors and added the same to both.
+
+Every attempt below was drawn by layout/pp_sections.tcl and extracted by Magic with the commands of
+signoff's own extraction (flattened GDS, `ext2spice cthresh 0`), which gave the figures of ff3e5a2 to
+0.1 fF. Figures are n1_i_p / n1_i_n / n1_q_p / n1_q_n of section 1 in fF, extracted.
+
+| Attempt | Node wiring (fF) | Kept |
+|---|---|---|
+| ff3e5a2 as it was | 643.9 / 654.6 / 642.2 / 644.9 | |
+| Line orders of the array channels typed (below) | 648.9 / 646.9 / 648.0 / 647.0 | yes |
+| Buses p, n, vss at 1.5, 3.3, 5.1 um from the array, inner vss bus dropped | 628.4 / 629.1 / 627.6 / 629.2 | |
+| Buses vss, p, n at 1.5, 3.3, 5.1 um | 632.7 / 628.5 / 631.7 / 628.7 | no |
+| Buses p, n, vss at 1.5, 3.45, 5.4 um | 627.4 / 627.3 / 626.5 / 627.4 | yes |
+| Node buses 0.4 um wide | 625.5 / 625.0 / 624.6 / 625.0 | yes |
+| Node straps of the rows at 54.0 and 51.0 um, away from degn | 623.2 / 622.0 / 622.3 / 622.0 | yes |
+| Node straps 0.4 um wide | 616.6 / 615.4 / 615.8 / 615.5 | |
+| Node straps 0.3 um wide | 613.5 / 612.2 / 612.6 / 612.3 | yes |
+| Node trunks and all array buses 0.3 um wide | 610.8 / 609.4 / 609.9 / 609.5 | yes |
+
+The I and Q mismatch came from the metal3 stubs of the array. A unit's stub crosses every line between
+its plate and its own line, and I and Q columns are not mirror images, so the crossings differ. One
+channel at a time, we swapped the I and Q pairs, or p and n, or both, and extracted the array alone
+(30 drawings). A single change moved a node by up to 12 fF. Three combinations predicted by adding the
+single moves came out within 1.7 fF between I and Q on the array, and the one with four channels
+changed was kept (-3, -2, 3 and 4). The channel orders are now a table in the script.
+
+Lines at a wider pitch were tried at 1.0, 1.1 and 1.2 um and with the top-plate via moved 0.7 um nearer
+the plate. None was DRC clean: the top-plate via3 must keep 1.34 um from its own capm (capm.11) and the
+leftmost line's via3 must keep 0.4 um from the bottom plate of the column on its left (met3.3d), which
+leaves 3.2 um for five lines. None of these was extracted.
+
+`signoff run signoff/section1.toml --only drc,lvs,pex,spec -j 3` and the same for section 2 on commit
+d46fd0f (extracted) give DRC, LVS and extraction clean, the pole rows passed at tt, ss and ff, and node
+wiring of 610.8 / 609.4 / 610.0 / 609.5 fF in section 1 and 562.3 / 561.7 / 561.5 / 561.8 fF in section 2.
+I against Q is 0.14 % and 0.15 %, p against n 0.23 % and 0.11 %, the centroids are exact and the areas
+are unchanged (149 090 and 135 410 um2). The node wiring row still fails. More figures are in
+doc/layout.md.
+
+Node wiring is still about three times its 200 fF budget. The array
+alone, extracted as its own cell, gives 307 to 310 fF a node, of which about 125 fF are the MIM units
+themselves (18 floating units at 2.86 fF between the plates, 11 grounded units at 2.86 fF and 9 bottom
+plates at 4.72 fF to the substrate) and the rest its lines at 0.8 um pitch, their stubs and the buses.
+The other 300 fF a node come from the rows (580 um of node strap a node over 29 units), the node trunks
+and the blocks, and were not split further. In the extraction of the final drawing (signoff run below)
+n1_i_p has 237 fF to vss, 208 fF to n1_i_n, 24 fF to vbp, 32 fF to the two CMFB deg nets, 14 fF to vdd
+and 13 fF to its sink source; 157 fF of the vss share and 144 fF of the p to n share are in the array.
+Getting under 200 fF would take fewer, larger MIM units and a line pitch that the 20.1 um array pitch
+has no room for.
+
+The PMOS line of each block is placed at typed positions now, the ones that the old loop arrived at, so
+the GDS of both sections was unchanged by that step (compared record by record, dates aside).

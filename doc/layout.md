@@ -19,14 +19,16 @@ the right. Between them, from the top: the n-well tap, the two loads as one two-
 strip in the middle, the sinks, the input pair, the common tail as one two-finger NMOS about the tail
 node, and the eight trim switches p4 ... p1, tail, n1 ... n4 in series in one diffusion with substrate
 taps beside it. Every net of the unit is a metal3 strap across the cell at a fixed height, reached from
-its device by a metal1 lane and a stacked via, so placing units side by side joins their straps.
+its device by a metal1 lane and a stacked via, so placing units side by side joins their straps. The
+straps are 0.6 um wide, apart from the node straps, which are kept at the 0.3 um minimum and 1.9 um or
+more from their neighbours to keep the node wiring down.
 
 | Strap | Height (um) | Note |
 |---|---|---|
 | vdd, vbp | 63.15, 62.04 | over the n-well tap and the load gates |
 | sink_p, sink_n | 59.0, 60.0 | CMFB sink sources, shared by every unit of a channel |
 | sp, sn | 56.0, 57.0 | pair sources |
-| node upper, node lower | 52.6, 50.6 | outp on the upper one in "pn" rows, outn in "np" rows |
+| node upper, node lower | 54.0, 51.0 | 0.3 um wide; outp on the upper one in "pn" rows, outn in "np" rows |
 | degn, degp, casc, ctl | 49.1, 48.1, 47.1, 46.1 | CMFB sink gates and sources |
 | inp, inn, vbn | 44.05, 43.05, 42.1 | pair gates, tail gate |
 | vss | 39.0, 32.0 | tail sources, switch taps |
@@ -59,14 +61,16 @@ Each channel has one block: the CMFB amplifier of pp_cmfb (all of it but the sin
 units) and the channel's test switches (cross-coupling switches in both sections, input switches in
 section 1 too). NMOS stand in a line above a bank of metal3 straps and PMOS in a line below it, every
 source, drain and gate on its own lane. RD is eight stripes of 16.06 um in series and RP and RN two
-stripes each. The blocks sit left of the array, I above the centre line and Q mirrored below it.
+stripes each. The blocks sit left of the array, I above the centre line and Q mirrored below it. The
+PMOS positions are typed in the script for each section, so that no PMOS lane meets an NMOS lane that
+comes down to a strap below it.
 
 ## Trunks and ports
 
 The straps of rows, blocks and the array's buses run left to a column of vertical metal4 trunks, one a net,
 and meet their own trunk in a via3. An I net and its Q twin share one x, the I one above the centre
-line. The node trunks stand between the two deg trunks. Ports are labelled on their trunk, or where their
-strap starts when they have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_out in section 2).
+line. The node trunks stand between the two deg trunks and are 0.3 um wide, the others 0.4 um. Ports
+are labelled on their trunk, or where their strap starts when they have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_out in section 2).
 
 ## Node capacitors
 
@@ -90,34 +94,43 @@ Each group is its pairs through the centre and one triplet whose offsets add up 
 at (0,1), (4,-1), (-4,0); B's triplet is its point image. Columns -4, -1, 1 and 4 hold I and columns -3,
 -2, 2 and 3 hold Q, so I and Q lines fill the same number of channels. Each unit reaches the metal4
 lines of the channel on its left with its top plate and of the channel on its right with its bottom
-plate. A channel holds the lines of its right-hand column's channel next to that column and swaps p and
-n from one channel to the next. I lines leave at the top and Q lines at the bottom onto metal3 buses
-(vss, p, n, vss). Foreign metal3 keeps 1.34 um from every capm edge.
+plate. A channel holds five lines at 0.8 um, p and n of I and of Q with vss between the pairs. Their
+order is a table in the script, chosen from extractions of the array so that I and Q nodes carry the same
+wiring: a unit's metal3 stub crosses every line between its plate and its own line, and one channel's
+order can move a node by 12 fF. I lines leave at the top and Q lines at the bottom onto 0.3 um metal3
+buses, p, n and vss at 1.5, 3.45 and 5.4 um from the array's edge. Foreign metal3 keeps 1.34 um from
+every capm edge, so the five lines have 3.2 um between the top-plate via of one column and the bottom
+plate of the next.
 
 ## Results
 
-From `signoff run build/scratch/sections.toml --only drc,lvs,pex` on the layout of the commit that
-adds this page (a scratch configuration of both sections, kit sky130, extracted). Magic's and KLayout's
+From `signoff run signoff/section1.toml --only drc,lvs,pex,spec -j 3` and the same for
+signoff/section2.toml, on the layout of commit d46fd0f (kit sky130, extracted, figures from the
+configurations' `layout` bench at tt and build/signoff/sectionN/spec/values.csv). Magic's and KLayout's
 DRC and LVS are clean on both sections. Antennas and density were not checked.
 
 | Figure | pp_section1 | pp_section2 | Budget |
 |---|---|---|---|
 | Size | 348.8 um x 427.2 um | 316.8 um x 427.2 um | |
 | Area (CELL.area_um2) | 149 090 um2 | 135 410 um2 | 150 000 um2 |
-| Node wiring, I p / n | 643.9 / 654.6 fF | 591.1 / 602.6 fF | 200 fF a side |
-| Node wiring, Q p / n | 642.2 / 644.9 fF | 589.3 / 592.9 fF | 200 fF a side |
-| p against n, I / Q | -1.63 / -0.42 % | -1.91 / -0.60 % | 2 % |
-| I against Q, p / n | 0.28 / 1.51 % | 0.30 / 1.64 % | 1 % |
+| Node wiring, I p / n | 610.8 / 609.4 fF | 562.3 / 561.7 fF | 200 fF a side |
+| Node wiring, Q p / n | 610.0 / 609.5 fF | 561.5 / 561.8 fF | 200 fF a side |
+| p against n, worse channel | 0.23 % | 0.11 % | 2 % |
+| I against Q, worse side | 0.14 % | 0.15 % | 1 % |
 | MIM group centroids | all eight on the centre | all eight on the centre | 0.5 um |
+| Complex pole at code 9, tt / ss / ff | 1.903 / 1.548 / 2.393 MHz | 1.912 / 1.555 / 2.406 MHz | 1.53 to 2.69 MHz |
 
-Node wiring is the sum of the Cw capacitors that touch the node in build/signoff/sections/netlists/CELL.spice.
-It misses its budget about threefold. Magic's extraction of one MIM unit alone gives 2.86 fF between the
-plates, 4.72 fF from the bottom plate and 0.30 fF from the top plate to the substrate, which makes about
-131 fF a side from the 29 units of each node before any wire. The rest comes from the 580 um of node straps
-in the rows, the lines and buses of the array, the trunks and the blocks. The centroids are read from
-the device positions in build/signoff/sections/cells/CELL/flat.ext: every group's mean position equals
-the mean of all 121 units (207.10 um, -5.95 um in section 1).
+Node wiring is the sum of every extracted capacitor that touches the node in
+build/signoff/sectionN/netlists/CELL.spice, coupling to other nets included. It misses its budget about
+threefold. The array alone, extracted as its own cell, gives 307 to 310 fF a node. About 125 fF of that
+are the 29 MIM units of a node: Magic's extraction of one unit gives 2.86 fF between the plates, 4.72 fF
+from the bottom plate and 0.30 fF from the top plate to the substrate. The rest of the array's share is its
+lines at 0.8 um pitch, their stubs and the buses. The other 300 fF come from the 580 um of node straps in
+the rows, the trunks and the blocks. In section 1, n1_i_p has 237 fF to vss, 208 fF to n1_i_n, 24 fF to
+vbp and 32 fF to the two CMFB deg nets. The centroids are read from the device positions in
+build/signoff/sectionN/cells/CELL/flat.ext: every group's mean position equals the mean of all 121 units.
 
-One bench ran on the new section 1 at tt: `signoff sim signoff/core.toml section1 --corner tt` (extracted
-section 1, schematic pp_bias and pp_gm) puts the complex pole of node 1 at code 9 at 1.905 MHz, inside
-the row's 1.53 to 2.69 MHz. No other bench, corner or the filter was run on these layouts.
+The pole rows are the configurations' node-pole bench (benches/section1.sp and benches/section2.sp) on the
+extracted section with the drawn bias at three corners. spice/pp_section1_wiring.spice and
+spice/pp_section2_wiring.spice were regenerated by `make core wiring` from the extraction of this
+layout. No other bench or the filter was run on these layouts.
