@@ -61,12 +61,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
 # metal1 terminal up to a metal3 strap; strap_reach keeps the rightmost stack at each height
 set strap_reach {}
 proc stack {x y {flat 0}} {
@@ -111,7 +105,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 set unit_width 20.0
 set unit_height 64.5
 set unit_straps {
-    vdd 63.15 vbp 62.04 node_upper 52.6 node_lower 50.6 degn 49.1 degp 48.1
+    vdd 63.15 vbp 62.04 node_upper 54.0 node_lower 51.0 degn 49.1 degp 48.1
     casc 47.1 ctl 46.1 inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
     trim0 19.0 trim1 18.0 trim2 17.0 trim3 16.0
     sink_p 59.0 sink_n 60.0 sp 56.0 sn 57.0 tail 36.65
@@ -121,11 +115,9 @@ set unit_straps {
 # nets inside one pp_gm instance, which all units of a group share
 set group_straps {inp inn sp sn tail p4 n4 p3 p2 p1 n1 n2 n3}
 
-# resistor of the 0.69 um kit width, by its centre; returns the centres of its two heads
+# resistor of the 0.69 um kit width, by its centre
 proc resistor {x yc l} {
     place [dict get $::unit_device r$l] $x $yc
-    set reach [expr {($l - 0.16) / 2 + 1.08}]
-    return [list [expr {$yc - $reach}] [expr {$yc + $reach}]]
 }
 
 # the eight trim switches in series, p4 ... p1 tail n1 ... n4, all gates contacted below
@@ -199,7 +191,7 @@ proc draw_unit {name order} {
     foreach side {-1 1} {
         set s $side
         # node lanes: load drain down to the sink drain below it
-        vwire metal1 [expr {$s * 4.29}] 47.5 53.8 0.23
+        vwire metal1 [expr {$s * 4.29}] 47.5 54.2 0.23
         set y_node [expr {$s < 0 ? $y_outp : $y_outn}]
         stack [expr {$s * 4.29}] $y_node
 
@@ -301,6 +293,8 @@ proc draw_unit {name order} {
     dict for {net level} $unit_straps {
         if {$net in $::group_straps} {
             hwire metal3 $level [expr {0.4 - $half}] [expr {$half - 0.4}] 0.6
+        } elseif {[string match node_* $net]} {
+            hwire metal3 $level -$half $half 0.3
         } else {
             hwire metal3 $level -$half $half 0.6
         }
@@ -325,7 +319,7 @@ proc block_devices {entries} {
     }
 }
 
-proc draw_block {name bank nmos pmos} {
+proc draw_block {name bank nmos pmos pmos_x} {
     global strap_reach
     set strap_reach {}
     load $name
@@ -346,7 +340,6 @@ proc draw_block {name bank nmos pmos} {
     set first $x
     set last $x
     set transistor_top 0.0
-    set lanes [list [list 0.6 [dict get $level vss]]]
     set first_resistor 1
     foreach entry $nmos {
         lassign $entry model w l nf strips gate
@@ -368,7 +361,6 @@ proc draw_block {name bank nmos pmos} {
                     set y_head [expr {$yc - $reach}]
                     vwire metal1 $xr [expr {[dict get $level $net] - 0.2}] $y_head 0.26
                     stack $xr [dict get $level $net]
-                    lappend lanes [list $xr [dict get $level $net]]
                 }
                 set previous $xr
                 set top [expr {max($top, $yc + $reach + 1.1)}]
@@ -387,7 +379,6 @@ proc draw_block {name bank nmos pmos} {
             set net [lindex $strips $k]
             vwire metal1 $xs [expr {[dict get $level $net] - 0.2}] [expr {$base + 0.1}] 0.23
             stack $xs [dict get $level $net]
-            lappend lanes [list $xs [dict get $level $net]]
         }
         set y_pad [expr {$base + $w + 0.275}]
         set pad [expr {max($l / 2.0 - 0.02, 0.145)}]
@@ -400,7 +391,6 @@ proc draw_block {name bank nmos pmos} {
         via1 $lane $y_pad
         vwire metal1 $lane [expr {[dict get $level $gate] - 0.2}] $y_pad 0.29
         stack $lane [dict get $level $gate]
-        lappend lanes [list $lane [dict get $level $gate]]
         set top [expr {max($top, $y_pad + 0.5)}]
         set transistor_top [expr {max($transistor_top, $y_pad + 0.5)}]
         set last [expr {$lane + 0.2}]
@@ -409,49 +399,26 @@ proc draw_block {name bank nmos pmos} {
     set right [expr {max($right, $x)}]
 
     # substrate tap above the NMOS, to vss at the left end
-    if {$last > $first} {
-        set yt [expr {$transistor_top + 0.4}]
-        rect psubdiff $first $yt $last [expr {$yt + 0.42}]
-        rect psubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
-        rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-        vwire metal1 0.6 [expr {[dict get $level vss] - 0.2}] [expr {$yt + 0.355}] 0.26
-        rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-        stack 0.6 [dict get $level vss]
-        set top [expr {max($top, $yt + 0.8)}]
-    }
+    set yt [expr {$transistor_top + 0.4}]
+    rect psubdiff $first $yt $last [expr {$yt + 0.42}]
+    rect psubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
+    rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
+    vwire metal1 0.6 [expr {[dict get $level vss] - 0.2}] [expr {$yt + 0.355}] 0.26
+    rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+    stack 0.6 [dict get $level vss]
+    set top [expr {max($top, $yt + 0.8)}]
 
     # PMOS line under the bank, one n-well with its tap below
-    # A PMOS lane must keep clear of every NMOS lane that reaches down past the top of it, so a
-    # device moves right until its lanes do.
     set base [expr {$bank_bottom - 0.6}]
-    set x 1.2
-    set first $x
+    set first 1.2
     set low $base
-    foreach entry $pmos {
+    foreach entry $pmos x $pmos_x {
         lassign $entry model w l nf strips gate
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2 + 0.145}]
-        while 1 {
-            set ox [expr {$x + $half}]
-            set mine [list [list [expr {$ox + $half + 0.45}] [dict get $level $gate]]]
-            for {set k 0} {$k <= $nf} {incr k} {
-                lappend mine [list [expr {$ox + ($k - $nf / 2.0) * $pitch}] [dict get $level [lindex $strips $k]]]
-            }
-            set clear 1
-            foreach own $mine {
-                lassign $own xp yp
-                foreach other $lanes {
-                    lassign $other xn yn
-                    set dx [expr {abs($xp - $xn)}]
-                    if {($dx < 0.45 && $yp >= $yn - 0.45) || ($yp == $yn && $dx < 0.75)} { set clear 0; break }
-                }
-                if {!$clear} break
-            }
-            if {$clear} break
-            set x [expr {$x + 0.1}]
-        }
+        set ox [expr {$x + $half}]
         set oy [expr {$base - $w / 2.0 - 0.18}]
         place [device $model w $w l $l nf $nf guard 0 topc 0 botc 1] $ox $oy
         for {set k 0} {$k <= $nf} {incr k} {
@@ -474,21 +441,19 @@ proc draw_block {name bank nmos pmos} {
         set low [expr {min($low, $y_pad - 0.5)}]
         set x [expr {$lane + 0.65}]
     }
-    if {[llength $pmos] > 0} {
-        set last [expr {$x - 0.35}]
-        set yt [expr {$low - 0.8}]
-        rect nsubdiff $first $yt $last [expr {$yt + 0.42}]
-        rect nsubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
-        rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-        rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-        vwire metal1 -0.1 [expr {$yt + 0.065}] [expr {[dict get $level vdd] + 0.2}] 0.26
-        rect metal1 -0.23 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-        stack -0.1 [dict get $level vdd]
-        rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
-        set bottom [expr {$yt - 0.4}]
-        set right [expr {max($right, $x)}]
-    }
+    set last [expr {$x - 0.35}]
+    set yt [expr {$low - 0.8}]
+    rect nsubdiff $first $yt $last [expr {$yt + 0.42}]
+    rect nsubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
+    rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+    rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
+    vwire metal1 -0.1 [expr {$yt + 0.065}] [expr {[dict get $level vdd] + 0.2}] 0.26
+    rect metal1 -0.23 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+    stack -0.1 [dict get $level vdd]
+    rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
+    set bottom [expr {$yt - 0.4}]
+    set right [expr {max($right, $x)}]
 
     # the bank, from the left edge, where the section's trunks meet it
     dict for {net y} $level {
@@ -562,9 +527,8 @@ set mim_pitch_y 13.5
 
 # Each unit reaches the vertical metal4 lines of the channel on its left with its top plate (metal4
 # over the plate, then metal3 under the other lines) and of the channel on its right with its bottom
-# plate (metal3). The line order of a channel puts the nets of its right-hand column next to it and
-# swaps p and n from one channel to the next. I lines leave the array at the top, Q lines at the
-# bottom, vss lines at both, onto metal3 buses.
+# plate (metal3). I lines leave the array at the top, Q lines at the bottom, vss lines at both, onto
+# metal3 buses.
 proc mim_net {letter plate} {
     if {$letter in {D R}} { return vss }
     set chan [expr {[string is upper $letter] ? "i" : "q"}]
@@ -580,25 +544,28 @@ proc mim_letter {column row} {
     return [string index [lindex $mim_map [expr {4 - $row}]] [expr {$column + 4}]]
 }
 
-proc column_kind {column} {
-    if {abs($column) == 5} { return R }
-    if {$column == 0} { return M }
-    return [expr {abs($column) in {1 4} ? "i" : "q"}]
+# lines of each channel at 0.8 um, right to left
+# The orders were chosen from extractions of the array so that I and Q carry the same wiring. Each
+# metal3 stub crosses the lines between its plate and its own line, so one channel's order moves a
+# node by up to 12 fF.
+set channel_lines {
+    -4 {ip in vss qn qp}
+    -3 {qp qn vss in ip}
+    -2 {qn qp vss ip in}
+    -1 {in ip vss qp qn}
+    0 {ip in vss qn qp}
+    1 {in ip vss qp qn}
+    2 {qp qn vss in ip}
+    3 {in ip vss qp qn}
+    4 {in ip vss qp qn}
+    5 {in ip vss qp qn}
+    6 {qp qn vss in ip}
 }
 
-proc channel_order {channel} {
-    set right [column_kind $channel]
-    set left [column_kind [expr {$channel - 1}]]
-    set first [expr {$right eq "q" || ($right ne "i" && $left eq "q") ? "q" : "i"}]
-    set second [expr {$first eq "i" ? "q" : "i"}]
-    if {$channel % 2} { set pn {n p} } else { set pn {p n} }
-    return [list $first[lindex $pn 0] $first[lindex $pn 1] vss $second[lindex $pn 1] $second[lindex $pn 0]]
-}
-
-set mim_buses {top {vss 1.5 ip 2.7 in 3.9 vss 5.1} bottom {vss 1.5 qp 2.7 qn 3.9 vss 5.1}}
+set mim_buses {top {ip 1.5 in 3.45 vss 5.4} bottom {qp 1.5 qn 3.45 vss 5.4}}
 
 proc draw_mim_array {name} {
-    global mim_pitch_x mim_pitch_y mim_buses mim_unit
+    global mim_pitch_x mim_pitch_y mim_buses mim_unit channel_lines
     load $name
     set edge [expr {5 * $mim_pitch_y + 6.15}]
     set spans {}
@@ -613,7 +580,7 @@ proc draw_mim_array {name} {
                 rect metal4 [expr {$xc - 0.2}] [expr {$yc - 0.3}] [expr {$xc + 6.5}] [expr {$yc + 0.3}]
             } else {
                 set net [mim_net $letter top]
-                set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $column] $net]}]
+                set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [dict get $channel_lines $column] $net]}]
                 set y [expr {$yc - 3.0}]
                 hwire metal4 $y [expr {$xc - 0.73}] [expr {$xc - 8.32}] 0.4
                 via3 [expr {$xc - 8.32}] $y
@@ -623,7 +590,7 @@ proc draw_mim_array {name} {
             }
             set net [mim_net $letter bottom]
             set next [expr {$column + 1}]
-            set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $next] $net]}]
+            set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [dict get $channel_lines $next] $net]}]
             set y [expr {$yc + 3.0}]
             hwire metal3 $y [expr {$xc + 6.5}] $x_line 0.4
             via3 $x_line $y
@@ -758,7 +725,7 @@ proc draw_row {y_base flip order nodes groups channel} {
 }
 
 # the switch and CMFB block of one channel, with the section's nets
-proc channel_block {name chan node units pairs} {
+proc channel_block {name chan node units pairs pmos_x} {
     global cmfb_bank switch_nmos switch_pmos switch_bank
     lassign [cmfb_entries $units] cmfb_nmos cmfb_pmos
     set names [list outp ${node}_${chan}_p outn ${node}_${chan}_n ctl_out cm_${chan}_out casc casc_$chan \
@@ -800,7 +767,7 @@ proc channel_block {name chan node units pairs} {
     set nmos [concat $nmos_first [rename $transistors $names] $nmos_last [rename $resistors $names]]
     set pmos [concat [rename $cmfb_pmos $names] $pmos]
     block_devices [concat $nmos $pmos]
-    draw_block $name $bank $nmos $pmos
+    draw_block $name $bank $nmos $pmos $pmos_x
     return $bank
 }
 
@@ -816,6 +783,9 @@ proc draw_section {cell} {
             {{8 gx_q_n gx_q_p} {6 gin_i_p gin_i_n}}
         }
         set pairs {{x p} {x n} {in p} {in n}}
+        # left edges of the PMOS line, each clear of the NMOS lanes above it
+        set pmos_x {14.5 29.94 49.65 72.32 74.5 77.03 79.66 81.49 83.32 85.15 86.98 88.81 90.64 92.47 94.3
+            96.13 97.96 99.79 101.62 103.45}
         set ports {in_i_p in_i_n in_q_p in_q_n n1_i_p n1_i_n n1_q_p n1_q_n n2_i_p n2_i_n n2_q_p n2_q_n
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off inputs_short cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     } else {
@@ -826,6 +796,8 @@ proc draw_section {cell} {
             {{8 gx_q_n gx_q_p} {3 out_i_n out_i_p}}
         }
         set pairs {{x p} {x n}}
+        # left edges of the PMOS line, each clear of the NMOS lanes above it
+        set pmos_x {14.5 29.94 49.65 56.32 58.5 60.73 63.36 65.19 67.02 68.85 70.68 72.51}
         set ports {n1_i_p n1_i_n n1_q_p n1_q_n out_i_p out_i_n out_q_p out_q_n
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     }
@@ -854,7 +826,7 @@ proc draw_section {cell} {
 
     # blocks of I above the centre line and of Q below it
     foreach chan {i q} {
-        set bank [channel_block ${cell}_block_$chan $chan $node $units [lmap pair $pairs { list {*}$pair }]]
+        set bank [channel_block ${cell}_block_$chan $chan $node $units $pairs $pmos_x]
         set ::bank_$chan $bank
     }
     load $cell
@@ -920,7 +892,7 @@ proc draw_section {cell} {
         foreach {bus offset} $buses {
             set y [expr {$f * ($edge + $offset)}]
             set net [expr {$bus eq "vss" ? "vss" : "${node}_[string index $bus 0]_[string index $bus 1]"}]
-            hwire metal3 $y [dict get $trunk_x $net] [expr {$x_array + [dict get $mim right]}] 0.6
+            hwire metal3 $y [dict get $trunk_x $net] [expr {$x_array + [dict get $mim right]}] 0.3
             trunk_via $net [expr {$x_array + [dict get $mim left]}] $y
         }
     }
@@ -930,7 +902,7 @@ proc draw_section {cell} {
         set x [dict get $trunk_x $net]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        vwire metal4 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.4
+        vwire metal4 $x [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {[string match ${node}_* $net] ? 0.3 : 0.4}]
         if {$net in $ports} {
             label_port $net metal4 [expr {$x - 0.2}] [expr {$high - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
         }
@@ -944,51 +916,42 @@ proc draw_section {cell} {
     }
 }
 
-# both sections
+# one section a run
 # Magic returns 0 after an error in its script, so every failure leaves through exit 1.
 if {[catch {
-    # One section a run (SECTION in the environment): a device cell that has been written to one
-    # GDS file loses its RPM layer in the next.
-    if {![info exists ::env(SECTION)] || $::env(SECTION) ni {pp_section1 pp_section2}} {
-        error "SECTION must be pp_section1 or pp_section2"
-    }
-    foreach cell [list $::env(SECTION)] {
-        unit_devices
-        set mim_unit [device cap_mim_m3_1 w 11.9 l 11.9 ccov 10 bconnect 0]
-        draw_unit ${cell}_unit_pn pn
-        draw_unit ${cell}_unit_np np
-        draw_mim_array ${cell}_mim_array
-        draw_section $cell
-        load $cell
-        select top cell
-        cif ostyle gdsii
-        gds write $outdir/$cell.gds
-        set size [box size]
-        puts [format "%s: %.1f um x %.1f um, GDS in build/layout/%s.gds" $cell \
-            [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}] $cell]
-    }
+    # SECTION comes from the environment: a device cell that has been written to one GDS file loses
+    # its RPM layer in the next.
+    set cell [expr {[info exists ::env(SECTION)] ? $::env(SECTION) : ""}]
+    if {$cell ni {pp_section1 pp_section2}} { error "SECTION must be pp_section1 or pp_section2" }
+    unit_devices
+    set mim_unit [device cap_mim_m3_1 w 11.9 l 11.9 ccov 10 bconnect 0]
+    draw_unit ${cell}_unit_pn pn
+    draw_unit ${cell}_unit_np np
+    draw_mim_array ${cell}_mim_array
+    draw_section $cell
+    load $cell
+    select top cell
+    cif ostyle gdsii
+    gds write $outdir/$cell.gds
+    set size [box size]
+    puts [format "%s: %.1f um x %.1f um, GDS in build/layout/%s.gds" $cell \
+        [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}] $cell]
 
-    # Magic DRC after both GDS files are written, because a DRC run before the write loses the
-    # resistors' RPM layer
+    # Magic DRC after the GDS write, because a DRC run before it loses the resistors' RPM layer
     drc on
     drc style drc(full)
-    set dirty {}
-    foreach cell [list $::env(SECTION)] {
-        load $cell
-        select top cell
-        drc check
-        drc catchup
-        set errors [drc list count total]
-        puts "$cell: $errors Magic DRC errors"
-        if {$errors != 0} {
-            foreach {why boxes} [drc listall why] {
-                set places [lmap box [lrange $boxes 0 2] { lmap v $box { expr {$v / 200.0} } }]
-                puts "  $why: [llength $boxes], first at $places"
-            }
-            lappend dirty $cell
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "$cell: $errors Magic DRC errors"
+    if {$errors != 0} {
+        foreach {why boxes} [drc listall why] {
+            set places [lmap box [lrange $boxes 0 2] { lmap v $box { expr {$v / 200.0} } }]
+            puts "  $why: [llength $boxes], first at $places"
         }
+        error "Magic DRC is not clean in $cell"
     }
-    if {$dirty ne ""} { error "Magic DRC is not clean in $dirty" }
 } message]} {
     puts stderr "pp_sections: $message"
     puts stderr $errorInfo
