@@ -25,7 +25,8 @@ proc read_file {path} {
 # the probe files generated from the test extraction in tests/cases/headroom, and the probes in order
 set generated [file join [::tcltest::temporaryDirectory] ctl]
 if {[catch {exec tclsh [file join $root scripts headroom_ctl.tcl] $generated \
-        [file join $root tests cases headroom extracted.spice] [file join $root tests cases headroom] 2>@1} message]} {
+        [file join $root tests cases headroom extracted.spice] [file join $root tests cases headroom extracted2.spice] \
+        [file join $root tests cases headroom] 2>@1} message]} {
     error "headroom_ctl failed: $message"
 }
 set probes [regexp -all -inline {@m\.\S+?\.msky130_fd_pr__[np]fet_01v8(?=\[vds\])} \
