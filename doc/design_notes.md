@@ -1266,3 +1266,32 @@ has no room for.
 
 The PMOS line of each block is placed at typed positions now, the ones that the old loop arrived at, so
 the GDS of both sections was unchanged by that step (compared record by record, dates aside).
+
+## The filter on the drawn core
+
+These failures came up when the filter was first run with all three blocks of the core extracted, on
+the sections of commit ff3e5a2 and the bias of 187b230.
+
+- The trim code at tt rose from 9 to 10 (`signoff sim signoff/phonepolyphase.toml filter --corner tt`,
+  extracted: fc 1.982 MHz, 709 uA), and the noise bench at ss, 85 C took code 15 with fc 1.995 MHz,
+  so the crossing ss_hot_high had no spare code left (its row wants 14 or less). Section 1 had gone
+  back to section 2's capacitor split (9 + 9 floating and 11 grounded, 23.5 units differential against
+  22), section 2 now carries its extracted wiring of about 590 fF a side against the 119 fF estimate,
+  and p and n of each node couple by about 230 fF. The MIM unit goes from 11.9 um to 11.6 um (0.276 pF
+  against 0.290 pF) in both sections. A trial of that size alone gave code 9 at tt (fc 1.978 MHz,
+  36.05 dB, 657.5 uA) and code 14 at ss_hot_high (extracted). The schematic view with the section-level
+  wiring is no guide here: it read code 9 and 2.040 MHz at 11.9 um and code 7 at 11.4 um, because the
+  wiring inside the cells is left out of it.
+- The CMFB loop lost its phase margin: 3.9 deg on node 1 and 27.2 deg on node 2 at tt (cmfb_loop,
+  extracted), against 51.4 and 64.7 deg for the schematic with the section-level wiring, and -2.4 and
+  16.8 deg at ss_hot_high with the 11.6 um units. The unit cell of the first section drawing held a CMFB
+  sink unit beside each gm unit, so the sink nets ran as straps along the rows and each carried 150 to
+  220 fF (sink_p 206, deg_p 192, cascode_bias 218 and the sinks' gate line cm_i_in 151 fF in section 1).
+  These nodes are inside the common-mode loop, and their poles came down near its crossover. The sinks
+  go back into the CMFB block as compact devices beside the amplifier.
+- ngspice stopped on ".nodeset syntax error" for v(xdut.xcore.xbias.a[0]): the nodesets had been fitted
+  with the bias as a schematic, and the extracted bias names its inner nets after Magic's nodes
+  (net_12_785_64_52), so the {}-valued nodesets of the old names pointed at missing nodes. The nodesets
+  of the inner nets of section 2 and the bias were dropped by hand for one run of `make nodesets`, which
+  now keeps inside every drawn block only the nets that its schematic view names too. That leaves 90
+  nodes against 261, because the bias and section 2 keep only their ports and section-level nets.
