@@ -67,13 +67,16 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
-# metal1 terminal up to a metal3 strap; strap_reach keeps the rightmost stack at each height
+# metal1 terminal up to a metal3 strap; strap_reach and strap_start keep the rightmost and the
+# leftmost stack at each height
 set strap_reach {}
+set strap_start {}
 proc stack {x y {flat 0}} {
-    global strap_reach
+    global strap_reach strap_start
     if {$flat} { via1h $x $y } else { via1 $x $y }
     via2 $x $y
     if {![dict exists $strap_reach $y] || [dict get $strap_reach $y] < $x} { dict set strap_reach $y $x }
+    if {![dict exists $strap_start $y] || [dict get $strap_start $y] > $x} { dict set strap_start $y $x }
 }
 
 # kit devices, each size generated once in a scratch cell before any cell is drawn
@@ -103,18 +106,17 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 
 # gm unit cell
-# One pp_gm unit with its CMFB sink unit, 20 um wide. The p half-ladder stands in three resistor
-# columns on the left, the n half-ladder mirrored on the right, and the transistors between them:
-# loads (nf 2, shared source) under the n-well tap, sinks, pair, tail (nf 2, shared drain) and the
-# eight trim switches in one diffusion. Every strap of a row is metal3 across the cell at a fixed
+# One pp_gm unit, 20 um wide. The p half-ladder stands in three resistor columns on the left, the n
+# half-ladder mirrored on the right, and the transistors between them: loads (nf 2, shared source)
+# under the n-well tap, pair, tail (nf 2, shared drain) and the eight trim switches in one diffusion. Every strap of a row is metal3 across the cell at a fixed
 # height; "order" pn puts outp on the upper node strap and np puts outn there.
 set unit_width 20.0
 set unit_height 64.5
 set unit_straps {
-    vdd 63.15 vbp 62.04 node_upper 52.6 node_lower 50.6 degn 49.1 degp 48.1
-    casc 47.1 ctl 46.1 inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
+    vdd 63.15 vbp 62.04 node_upper 52.6 node_lower 50.6
+    inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
     trim0 19.0 trim1 18.0 trim2 17.0 trim3 16.0
-    sink_p 59.0 sink_n 60.0 sp 56.0 sn 57.0 tail 36.65
+    sp 56.0 sn 57.0 tail 36.65
     p4 9.0 n4 8.0 p3 28.0 p2 29.0 p1 30.0 n1 31.0 n2 33.0 n3 34.0
 }
 
@@ -164,8 +166,6 @@ proc unit_devices {} {
     global unit_device
     set unit_device [dict create \
         load [device pfet_01v8 w 8 l 4 nf 2 guard 0 botc 0] \
-        cascode [device nfet_01v8 w 1 l 0.5 guard 0 topc 0 botc 1] \
-        sink [device nfet_01v8 w 0.42 l 0.5 guard 0 topc 0 botc 1] \
         pair [device nfet_01v8 w 1.25 l 2.5 guard 0 topc 0 botc 1] \
         tail [device nfet_01v8 w 4 l 1 nf 2 guard 0 botc 0]]
     foreach l {59.70 36.31 17.60 8.24} { dict set unit_device r$l [device res_high_po_0p69 l $l guard 0] }
@@ -198,22 +198,10 @@ proc draw_unit {name order} {
 
     foreach side {-1 1} {
         set s $side
-        # node lanes: load drain down to the sink drain below it
-        vwire metal1 [expr {$s * 4.29}] 47.5 53.8 0.23
+        # node lanes: load drain down to its node strap
         set y_node [expr {$s < 0 ? $y_outp : $y_outn}]
+        vwire metal1 [expr {$s * 4.29}] [expr {$y_node - 0.2}] 53.8 0.23
         stack [expr {$s * 4.29}] $y_node
-
-        # CMFB sink unit: cascode M14/M15 and the degenerated sink M16/M17, gates below
-        place [dict get $unit_device cascode] [expr {$s * 3.895}] 47.72
-        place [dict get $unit_device sink] [expr {$s * 2.2}] 46.43
-        stack [expr {$s * 3.895}] [dict get $y casc] 1
-        stack [expr {$s * 2.2}] [dict get $y ctl] 1
-        vwire metal1 [expr {$s * 3.5}] 48.2 49.1 0.23
-        vwire metal1 [expr {$s * 2.595}] 46.6 49.1 0.23
-        rect metal1 [expr {$s * 3.615}] 48.8 [expr {$s * 2.48}] 49.1
-        set deg [expr {$s < 0 ? "degp" : "degn"}]
-        vwire metal1 [expr {$s * 1.805}] 46.6 [expr {[dict get $y $deg] + 0.2}] 0.23
-        stack [expr {$s * 1.805}] [dict get $y $deg]
 
         # input pair M1 (left, drain outn) and M2 (right, drain outp), gates below
         place [dict get $unit_device pair] [expr {$s * 2.2}] 44.795
@@ -227,11 +215,6 @@ proc draw_unit {name order} {
         hwire metal2 63.9 [expr {$s * 2.9}] [expr {$s * 6.4}]
         via1 [expr {$s * 6.4}] 63.9
         via2 [expr {$s * 2.9}] [dict get $y [expr {$s < 0 ? "sp" : "sn"}]]
-
-        # sink source up to its strap over the loads
-        via1 [expr {$s * 3.5}] 48.95
-        vwire metal2 [expr {$s * 3.5}] 48.95 [dict get $y [expr {$s < 0 ? "sink_p" : "sink_n"}]]
-        via2 [expr {$s * 3.5}] [dict get $y [expr {$s < 0 ? "sink_p" : "sink_n"}]]
 
         # trim switch taps and the tail sources
         ptap [expr {$s * 2.68}] 20.2 [expr {$s * 3.1}] 36.2
@@ -313,21 +296,25 @@ proc draw_unit {name order} {
 # so that both ends of each are at the bank. Geometry of the kit's generator: fingers L + 0.29 apart,
 # diffusion nf * pitch / 2 + 0.145 either side, gate pad 0.16 to 0.39 um past the diffusion
 # (0.205 to 0.435 for the pfet).
-proc block_devices {entries} {
-    foreach entry $entries {
+proc block_devices {upper lower} {
+    foreach entry $upper {
         lassign $entry model w l nf
-        if {[string match *fet* $model]} {
-            set pads [expr {[string match nfet* $model] ? {botc 0} : {topc 0 botc 1}}]
-            device $model w $w l $l nf $nf guard 0 {*}$pads
-        } else {
+        if {$model eq "res"} {
             device res_high_po_0p69 l $l guard 0
+        } else {
+            device $model w $w l $l nf $nf guard 0 botc 0
         }
+    }
+    foreach entry $lower {
+        lassign $entry model w l nf
+        device $model w $w l $l nf $nf guard 0 topc 0 botc 1
     }
 }
 
 proc draw_block {name bank nmos pmos} {
-    global strap_reach
+    global strap_reach strap_start
     set strap_reach {}
+    set strap_start {}
     load $name
     set level {}
     set index 0
@@ -348,10 +335,12 @@ proc draw_block {name bank nmos pmos} {
     set transistor_top 0.0
     set lanes [list [list 0.6 [dict get $level vss]]]
     set first_resistor 1
+    set x_resistor 1e6
+    set device_top 0.0
     foreach entry $nmos {
         lassign $entry model w l nf strips gate
         if {$model eq "res"} {
-            if {$first_resistor} { set x [expr {$x + 0.6}]; set first_resistor 0 }
+            if {$first_resistor} { set x_resistor $x; set x [expr {$x + 0.6}]; set first_resistor 0 }
             set def [device res_high_po_0p69 l $l guard 0]
             set reach [expr {($l - 0.16) / 2 + 1.08}]
             set yc [expr {$base + $reach + 1.08}]
@@ -420,20 +409,24 @@ proc draw_block {name bank nmos pmos} {
         rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
         stack 0.6 [dict get $level vss]
         set top [expr {max($top, $yt + 0.8)}]
+        set device_top [expr {$yt + 0.8}]
     }
 
-    # PMOS line under the bank, one n-well with its tap below
-    # A PMOS lane must keep clear of every NMOS lane that reaches down past the top of it, so a
-    # device moves right until its lanes do.
+    # lower line under the bank: PMOS in one n-well with its tap below, or NMOS over a substrate tap
+    # A lower lane must keep clear of every upper lane that reaches down past the top of it, so a
+    # device moves right until its lanes do. An entry with an x of its own is placed there instead,
+    # under an upper device whose lanes it is drawn to miss.
     set base [expr {$bank_bottom - 0.6}]
     set x 1.2
     set first $x
     set low $base
+    set well [expr {[llength $pmos] > 0 && [string match pfet* [lindex $pmos 0 0]]}]
     foreach entry $pmos {
-        lassign $entry model w l nf strips gate
+        lassign $entry model w l nf strips gate ox
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2 + 0.145}]
-        while 1 {
+        set fixed [expr {$ox ne ""}]
+        while {!$fixed} {
             set ox [expr {$x + $half}]
             set mine [list [list [expr {$ox + $half + 0.45}] [dict get $level $gate]]]
             for {set k 0} {$k <= $nf} {incr k} {
@@ -452,7 +445,8 @@ proc draw_block {name bank nmos pmos} {
             if {$clear} break
             set x [expr {$x + 0.1}]
         }
-        set oy [expr {$base - $w / 2.0 - 0.18}]
+        set shift [expr {$well ? 0.18 : 0.155}]
+        set oy [expr {$base - $w / 2.0 - $shift}]
         place [device $model w $w l $l nf $nf guard 0 topc 0 botc 1] $ox $oy
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$ox + ($k - $nf / 2.0) * $pitch}]
@@ -460,7 +454,7 @@ proc draw_block {name bank nmos pmos} {
             vwire metal1 $xs [expr {$base - 0.1}] [expr {[dict get $level $net] + 0.2}] 0.23
             stack $xs [dict get $level $net]
         }
-        set y_pad [expr {$base - $w - 0.32}]
+        set y_pad [expr {$base - $w - ($well ? 0.32 : 0.275)}]
         set pad [expr {max($l / 2.0 - 0.02, 0.145)}]
         set g0 [expr {$ox - ($nf - 1) * $pitch / 2}]
         set g1 [expr {$ox + ($nf - 1) * $pitch / 2}]
@@ -477,30 +471,44 @@ proc draw_block {name bank nmos pmos} {
     if {[llength $pmos] > 0} {
         set last [expr {$x - 0.35}]
         set yt [expr {$low - 0.8}]
-        rect nsubdiff $first $yt $last [expr {$yt + 0.42}]
-        rect nsubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+        if {$well} {
+            lassign {nsubdiff nsubdiffcont vdd -0.1} diff cont supply x_tap
+        } else {
+            lassign {psubdiff psubdiffcont vss 0.6} diff cont supply x_tap
+        }
+        rect $diff $first $yt $last [expr {$yt + 0.42}]
+        rect $cont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
         rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
         rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
         rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-        vwire metal1 -0.1 [expr {$yt + 0.065}] [expr {[dict get $level vdd] + 0.2}] 0.26
-        rect metal1 -0.23 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-        stack -0.1 [dict get $level vdd]
-        rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
+        vwire metal1 $x_tap [expr {$yt + 0.065}] [expr {[dict get $level $supply] + 0.2}] 0.26
+        rect metal1 [expr {$x_tap - 0.13}] [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+        stack $x_tap [dict get $level $supply]
+        if {$well} {
+            rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
+        }
         set bottom [expr {$yt - 0.4}]
         set right [expr {max($right, $x)}]
     }
 
-    # the bank, from the left edge, where the section's trunks meet it
+    # the bank, from the left edge where the section's trunks and port labels meet it; a net that
+    # stays inside the section spans its own stacks only
     dict for {net y} $level {
-        if {[dict exists $strap_reach $y]} { hwire metal3 $y -0.4 [expr {[dict get $strap_reach $y] + 0.3}] 0.6 }
+        if {![dict exists $strap_reach $y]} continue
+        if {$net in $::reaching} {
+            set start -0.4
+        } else {
+            set start [expr {[dict get $strap_start $y] - 0.3}]
+        }
+        hwire metal3 $y $start [expr {[dict get $strap_reach $y] + 0.3}] 0.6
     }
-    set ::block($name) [dict create level $level top $top bottom $bottom right $right]
+    set ::block($name) [dict create level $level top $top bottom $bottom right $right \
+        device_top $device_top x_resistor $x_resistor]
 }
 
-# pp_cmfb amplifier at one node: the devices of xschem/pp_cmfb.sch but the sinks, which sit in the
-# gm units. RD (128.50 um) is eight stripes and RP, RN are two each, in series.
-proc cmfb_entries {units} {
-    set deg [expr {(222e3 / $units - 525.7) / 470.98 / 2}]
+# pp_cmfb amplifier at one node: the devices of xschem/pp_cmfb.sch but the sinks and their
+# resistors, which have a block of their own. RD (128.50 um) is eight stripes in series.
+proc cmfb_entries {} {
     set nmos [list \
         {nfet_01v8 4 1 2 {vdd tail_a vdd} outp} \
         {nfet_01v8 4 1 2 {fold tail_a fold} vcm} \
@@ -511,8 +519,6 @@ proc cmfb_entries {units} {
         {nfet_01v8 4 1 1 {pbias vss} vbn} \
         {nfet_01v8 0.42 0.5 4 {ctl_out deg_d ctl_out deg_d ctl_out} ctl_out} \
         {nfet_01v8 0.42 12 1 {casc vss} casc} \
-        [list res 0 [format %.3f $deg] 2 {deg_p vss}] \
-        [list res 0 [format %.3f $deg] 2 {deg_n vss}] \
         {res 0 16.0625 8 {deg_d vss}}]
     set pmos {
         {pfet_01v8 1 2 5 {pbias vdd pbias vdd pbias vdd} pbias}
@@ -522,7 +528,42 @@ proc cmfb_entries {units} {
     }
     return [list $nmos $pmos]
 }
-set cmfb_bank {vcm outp outn vbn tail_a tail_b deg_d deg_p deg_n vss ctl_out casc fold pbias vdd}
+set cmfb_bank {vcm outp outn vbn tail_a tail_b deg_d vss ctl_out casc fold pbias vdd}
+
+# CMFB sinks of one channel, the units copies of each as fingers: cascodes M14 and M15 over the bank,
+# each degenerated sink (M16, M17) right under its own cascode, p and n as halves in the order
+# p n n p, and RP, RN of two stripes each beside them. The lower devices take the x of the upper
+# ones, so that the sink_p and sink_n lanes of both lines coincide and the others miss.
+proc sink_block {name chan node units} {
+    set deg [expr {(222e3 / $units - 525.7) / 470.98 / 2}]
+    set big [expr {($units + 1) / 2}]
+    set small [expr {$units / 2}]
+    set upper {}
+    set lower {}
+    set x 1.2
+    foreach side {p n n p} nf [list $big $small $big $small] {
+        set out ${node}_${chan}_$side
+        set sink ${chan}_sink_$side
+        set source deg_${side}_$chan
+        set half [expr {$nf * 0.79 / 2 + 0.145}]
+        set ox [expr {$x + $half}]
+        set drains {}
+        set sources {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend drains [expr {$k % 2 ? $sink : $out}]
+            lappend sources [expr {$k % 2 ? $sink : $source}]
+        }
+        lappend upper [list nfet_01v8 1 0.5 $nf $drains casc_$chan]
+        lappend lower [list nfet_01v8 0.42 0.5 $nf $sources cm_${chan}_in $ox]
+        set x [expr {$ox + $half + 1.1}]
+    }
+    foreach side {p n} {
+        lappend upper [list res 0 [format %.3f $deg] 2 [list deg_${side}_$chan vss]]
+    }
+    block_devices $upper $lower
+    draw_block $name [list ${node}_${chan}_p ${node}_${chan}_n casc_$chan ${chan}_sink_p ${chan}_sink_n \
+        cm_${chan}_in deg_p_$chan deg_n_$chan vss] $upper $lower
+}
 
 # a shunt and a series pp_tgate of one line: shunt a = line, b = vcm, en = control, en_b = keep;
 # series a = from, b = line, en = keep, en_b = spare
@@ -541,7 +582,7 @@ set switch_pmos {
 set switch_bank {line vcm control keep from spare vdd vss}
 
 # node capacitor array
-# Nine by nine units of 11.9 um, 0.290 pF, in a ring of dummies; the centre is a dummy too. Capitals
+# Nine by nine units of 11.6 um, 0.276 pF, in a ring of dummies; the centre is a dummy too. Capitals
 # are I and small letters Q: a (top plate on p, bottom on n), b (top n, bottom p), p and n (top on p
 # or n, bottom on vss). Each letter is its pairs through the centre and one triplet whose offsets
 # add up to zero, and the triplets of a and b (and of p and n) are point images of each other.
@@ -610,7 +651,7 @@ proc draw_mim_array {name} {
             set letter [mim_letter $column $row]
             if {$letter in {D R}} {
                 # dummy: both plates on vss
-                rect metal4 [expr {$xc - 0.2}] [expr {$yc - 0.3}] [expr {$xc + 6.5}] [expr {$yc + 0.3}]
+                rect metal4 [expr {$xc - 0.2}] [expr {$yc - 0.3}] [expr {$xc + 6.35}] [expr {$yc + 0.3}]
             } else {
                 set net [mim_net $letter top]
                 set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $column] $net]}]
@@ -625,7 +666,7 @@ proc draw_mim_array {name} {
             set next [expr {$column + 1}]
             set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $next] $net]}]
             set y [expr {$yc + 3.0}]
-            hwire metal3 $y [expr {$xc + 6.5}] $x_line 0.4
+            hwire metal3 $y [expr {$xc + 6.35}] $x_line 0.4
             via3 $x_line $y
             dict lappend spans [list $x_line $net] $y
         }
@@ -748,8 +789,7 @@ proc draw_row {y_base flip order nodes groups channel} {
     set upper [expr {$order eq "pn" ? $p : $n}]
     set lower [expr {$order eq "pn" ? $n : $p}]
     set map [list vdd vdd vbp vbp vss3 vss vss4 vss node_upper $upper \
-        node_lower $lower degn deg_n_$channel degp deg_p_$channel casc casc_$channel ctl cm_${channel}_in \
-        vbn vbn trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3]
+        node_lower $lower vbn vbn trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3]
     dict for {strap net} $map {
         hwire metal3 [row_level $y_base $f $strap] -1.5 0 0.6
         trunk_via $net -1.5 [row_level $y_base $f $strap]
@@ -758,9 +798,9 @@ proc draw_row {y_base flip order nodes groups channel} {
 }
 
 # the switch and CMFB block of one channel, with the section's nets
-proc channel_block {name chan node units pairs} {
+proc channel_block {name chan node pairs} {
     global cmfb_bank switch_nmos switch_pmos switch_bank
-    lassign [cmfb_entries $units] cmfb_nmos cmfb_pmos
+    lassign [cmfb_entries] cmfb_nmos cmfb_pmos
     set names [list outp ${node}_${chan}_p outn ${node}_${chan}_n ctl_out cm_${chan}_out casc casc_$chan \
         deg_p deg_p_$chan deg_n deg_n_$chan tail_a ${chan}_tail_a tail_b ${chan}_tail_b fold ${chan}_fold \
         pbias ${chan}_pbias deg_d ${chan}_deg_d]
@@ -797,9 +837,9 @@ proc channel_block {name chan node units pairs} {
     }
     set transistors [lrange $cmfb_nmos 0 8]
     set resistors [lrange $cmfb_nmos 9 end]
-    set nmos [concat $nmos_first [rename $transistors $names] $nmos_last [rename $resistors $names]]
+    set nmos [concat [rename $transistors $names] $nmos_first $nmos_last [rename $resistors $names]]
     set pmos [concat [rename $cmfb_pmos $names] $pmos]
-    block_devices [concat $nmos $pmos]
+    block_devices $nmos $pmos
     draw_block $name $bank $nmos $pmos
     return $bank
 }
@@ -831,10 +871,10 @@ proc draw_section {cell} {
     }
 
     # trunks, nearest first; an I net and its Q twin share one x, the I one above the array. The
-    # node trunks stand between the two deg trunks, so that p and n have like neighbours.
+    # node trunks stand between the casc and cm_in trunks, so that p and n have like neighbours.
     set full {vss vdd vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off}
     if {$cell eq "pp_section1"} { lappend full inputs_short }
-    set twins [list deg_p_CH ${node}_CH_p ${node}_CH_n deg_n_CH casc_CH cm_CH_in]
+    set twins [list casc_CH ${node}_CH_p ${node}_CH_n cm_CH_in]
     if {$cell eq "pp_section1"} {
         lappend twins gin_CH_p gin_CH_n
     }
@@ -842,7 +882,7 @@ proc draw_section {cell} {
     set trunk_span {}
     set ::port_spot {}
     set x -2.5
-    foreach net [concat [lrange $twins 0 5] $full [lrange $twins 6 end]] {
+    foreach net [concat [lrange $twins 0 3] $full [lrange $twins 4 end]] {
         if {[string match *CH* $net]} {
             foreach chan {i q} { dict set trunk_x [string map [list CH $chan] $net] $x }
         } else {
@@ -851,19 +891,34 @@ proc draw_section {cell} {
         set x [expr {$x - 1.0}]
     }
     set left [expr {$x - 0.5}]
+    set ::reaching [concat [dict keys $trunk_x] $ports]
 
-    # blocks of I above the centre line and of Q below it
+    # blocks of I above the centre line and of Q below it: the CMFB and switch block from the
+    # centre line out, then the sink block turned over, its resistors beside the other block's
+    # transistors and left of RD, then the rows, which move out if the blocks need it
     foreach chan {i q} {
-        set bank [channel_block ${cell}_block_$chan $chan $node $units [lmap pair $pairs { list {*}$pair }]]
+        set bank [channel_block ${cell}_block_$chan $chan $node [lmap pair $pairs { list {*}$pair }]]
         set ::bank_$chan $bank
+        sink_block ${cell}_sink_$chan $chan $node $units
     }
     load $cell
+    set main $block(${cell}_block_i)
+    set sinks $block(${cell}_sink_i)
+    set y_main [expr {ceil((0.8 - [dict get $main bottom]) * 100) / 100.0}]
+    if {[dict get $sinks right] + 1.0 <= [dict get $main x_resistor]} {
+        set below [dict get $main device_top]
+    } else {
+        set below [dict get $main top]
+    }
+    set y_sink [expr {ceil(($y_main + $below + 1.0 + [dict get $sinks top]) * 100) / 100.0}]
+    set row_base [expr {max($row_base, ceil(($y_sink - [dict get $sinks bottom] + 1.8) * 10) / 10.0)}]
     foreach chan {i q} f {1 -1} {
-        set name ${cell}_block_$chan
-        set y0 [expr {$f * round((70.0 - [dict get $block($name) top]) * 100) / 100.0}]
-        place $name 0 $y0 [expr {$f < 0 ? "v" : ""}]
-        dict for {net level} [dict get $block($name) level] {
-            trunk_via $net -0.4 [expr {$y0 + $f * $level}]
+        foreach kind {block sink} y [list $y_main $y_sink] turn {1 -1} {
+            set name ${cell}_${kind}_$chan
+            place $name 0 [expr {$f * $y}] [expr {$f * $turn < 0 ? "v" : ""}]
+            dict for {net level} [dict get $block($name) level] {
+                trunk_via $net -0.4 [expr {$f * ($y + $turn * $level)}]
+            }
         }
     }
 
@@ -890,12 +945,11 @@ proc draw_section {cell} {
             incr index
         }
 
-        # the Gx group stands at the left of both rows: its own nets and the CMFB sink sources
-        # join from row to row
+        # the Gx group stands at the left of both rows and its own nets join from row to row
         lassign $bases upper lower
         set bases {}
         set xj 1.0
-        foreach strap [concat [lrange $::group_straps 2 end] sink_p sink_n] {
+        foreach strap [lrange $::group_straps 2 end] {
             set y1 [row_level $upper $f $strap]
             set y2 [row_level $lower $f $strap]
             via3 $xj $y1
@@ -954,7 +1008,7 @@ if {[catch {
     }
     foreach cell [list $::env(SECTION)] {
         unit_devices
-        set mim_unit [device cap_mim_m3_1 w 11.9 l 11.9 ccov 10 bconnect 0]
+        set mim_unit [device cap_mim_m3_1 w 11.6 l 11.6 ccov 10 bconnect 0]
         draw_unit ${cell}_unit_pn pn
         draw_unit ${cell}_unit_np np
         draw_mim_array ${cell}_mim_array

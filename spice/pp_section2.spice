@@ -28,19 +28,19 @@ xgx_q gx_i_p gx_i_n out_q_p out_q_n trim0 trim1 trim2 trim3 vbn vbp vdd vss pp_g
 xcmfb_i out_i_p out_i_n vcm vbn cm_i_out cm_i_in vdd vss pp_cmfb units=23
 xcmfb_q out_q_p out_q_n vcm vbn cm_q_out cm_q_in vdd vss pp_cmfb units=23
 
-* node capacitors, 11.9 um x 11.9 um MIM units of 0.290 pF
-* The floating part is two antiparallel halves of 9 units (5.22 pF), so each side carries half of
-* its bottom plate. The grounded part, 11 units a side with the bottom plate on vss, adds 1.60 pF
+* node capacitors, 11.6 um x 11.6 um MIM units of 0.276 pF
+* The floating part is two antiparallel halves of 9 units (4.97 pF), so each side carries half of
+* its bottom plate. The grounded part, 11 units a side with the bottom plate on vss, adds 1.52 pF
 * differential and sets the dominant pole of the CMFB loop, which the degenerated sinks need lower.
 * 9 + 9 + 11 / 2 units keep the differential capacitance of 10 + 10 + 7 / 2. The unit size puts fc at
 * 2.00 MHz at code 9 and tt with the cells' own capacitance (gm_sections_ac with bench bias, schematic).
-xcf_ia out_i_p out_i_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
-xcf_ib out_i_n out_i_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
-xcg_ip out_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
-xcg_in out_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
-xcf_qa out_q_p out_q_n sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
-xcf_qb out_q_n out_q_p sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=9 m=9
-xcg_qp out_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
-xcg_qn out_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.9 L=11.9 mult=11 m=11
+xcf_ia out_i_p out_i_n sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
+xcf_ib out_i_n out_i_p sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
+xcg_ip out_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
+xcg_in out_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
+xcf_qa out_q_p out_q_n sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
+xcf_qb out_q_n out_q_p sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
+xcg_qp out_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
+xcg_qn out_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
 
 .ends pp_section2
