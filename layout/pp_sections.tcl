@@ -812,6 +812,8 @@ proc channel_block {name chan node pairs} {
         }
     }
     set bank [lmap net $cmfb_bank { expr {[dict exists $names $net] ? [dict get $names $net] : $net} }]
+    set foot [lrange $bank [lsearch $bank cm_${chan}_out] end]
+    set bank [lrange $bank 0 [expr {[lsearch $bank cm_${chan}_out] - 1}]]
     set nmos_first {}
     set nmos_last {}
     set pmos {}
@@ -826,7 +828,7 @@ proc channel_block {name chan node pairs} {
         }
         foreach net $switch_bank {
             set net [expr {[dict exists $map $net] ? [dict get $map $net] : $net}]
-            if {$net ni $bank} { lappend bank $net }
+            if {$net ni $bank && $net ni $foot} { lappend bank $net }
         }
         if {$kind eq "x"} {
             lappend nmos_first {*}[rename $switch_nmos $map]
@@ -839,6 +841,7 @@ proc channel_block {name chan node pairs} {
     set resistors [lrange $cmfb_nmos 9 end]
     set nmos [concat [rename $transistors $names] $nmos_first $nmos_last [rename $resistors $names]]
     set pmos [concat [rename $cmfb_pmos $names] $pmos]
+    set bank [concat $bank $foot]
     block_devices $nmos $pmos
     draw_block $name $bank $nmos $pmos
     return $bank
