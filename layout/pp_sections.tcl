@@ -510,6 +510,7 @@ proc draw_block {name bank nmos pmos} {
 # resistors, which have a block of their own. RD (128.50 um) is eight stripes in series.
 proc cmfb_entries {} {
     set nmos [list \
+        {nfet_01v8 0.42 0.5 4 {ctl_out deg_d ctl_out deg_d ctl_out} ctl_out} \
         {nfet_01v8 4 1 2 {vdd tail_a vdd} outp} \
         {nfet_01v8 4 1 2 {fold tail_a fold} vcm} \
         {nfet_01v8 4 1 1 {tail_a vss} vbn} \
@@ -517,18 +518,17 @@ proc cmfb_entries {} {
         {nfet_01v8 4 1 2 {fold tail_b fold} vcm} \
         {nfet_01v8 4 1 2 {vdd tail_b vdd} outn} \
         {nfet_01v8 4 1 1 {pbias vss} vbn} \
-        {nfet_01v8 0.42 0.5 4 {ctl_out deg_d ctl_out deg_d ctl_out} ctl_out} \
         {nfet_01v8 0.42 12 1 {casc vss} casc} \
         {res 0 16.0625 8 {deg_d vss}}]
     set pmos {
+        {pfet_01v8 2 0.5 1 {ctl_out fold} vss}
         {pfet_01v8 1 2 5 {pbias vdd pbias vdd pbias vdd} pbias}
         {pfet_01v8 0.68 2 8 {fold vdd fold vdd fold vdd fold vdd fold} pbias}
         {pfet_01v8 1 2 2 {casc vdd casc} pbias}
-        {pfet_01v8 2 0.5 1 {ctl_out fold} vss}
     }
     return [list $nmos $pmos]
 }
-set cmfb_bank {vcm outp outn vbn tail_a tail_b deg_d vss ctl_out casc fold pbias vdd}
+set cmfb_bank {ctl_out deg_d vcm outp outn vbn tail_a tail_b vss casc fold pbias vdd}
 
 # CMFB sinks of one channel, the units copies of each as fingers: cascodes M14 and M15 over the bank,
 # each degenerated sink (M16, M17) right under its own cascode, p and n as halves in the order
@@ -812,8 +812,8 @@ proc channel_block {name chan node pairs} {
         }
     }
     set bank [lmap net $cmfb_bank { expr {[dict exists $names $net] ? [dict get $names $net] : $net} }]
-    set foot [lrange $bank [lsearch $bank cm_${chan}_out] end]
-    set bank [lrange $bank 0 [expr {[lsearch $bank cm_${chan}_out] - 1}]]
+    set foot [lrange $bank [lsearch $bank casc_$chan] end]
+    set bank [lrange $bank 0 [expr {[lsearch $bank casc_$chan] - 1}]]
     set nmos_first {}
     set nmos_last {}
     set pmos {}
