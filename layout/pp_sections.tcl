@@ -512,10 +512,10 @@ proc cmfb_entries {} {
     set nmos [list \
         {nfet_01v8 0.42 0.5 4 {ctl_out deg_d ctl_out deg_d ctl_out} ctl_out} \
         {nfet_01v8 4 1 2 {vdd tail_a vdd} outp} \
-        {nfet_01v8 4 1 2 {fold tail_a fold} vcm} \
+        {nfet_01v8 4 1 2 {tail_a fold tail_a} vcm} \
         {nfet_01v8 4 1 1 {tail_a vss} vbn} \
         {nfet_01v8 4 1 1 {tail_b vss} vbn} \
-        {nfet_01v8 4 1 2 {fold tail_b fold} vcm} \
+        {nfet_01v8 4 1 2 {tail_b fold tail_b} vcm} \
         {nfet_01v8 4 1 2 {vdd tail_b vdd} outn} \
         {nfet_01v8 4 1 1 {pbias vss} vbn} \
         {nfet_01v8 0.42 12 1 {casc vss} casc} \
@@ -523,7 +523,7 @@ proc cmfb_entries {} {
     set pmos {
         {pfet_01v8 2 0.5 1 {ctl_out fold} vss}
         {pfet_01v8 1 2 5 {pbias vdd pbias vdd pbias vdd} pbias}
-        {pfet_01v8 0.68 2 8 {fold vdd fold vdd fold vdd fold vdd fold} pbias}
+        {pfet_01v8 0.68 2 8 {vdd fold vdd fold vdd fold vdd fold vdd} pbias}
         {pfet_01v8 1 2 2 {casc vdd casc} pbias}
     }
     return [list $nmos $pmos]
