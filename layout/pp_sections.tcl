@@ -562,7 +562,7 @@ proc sink_block {name chan node units} {
     }
     block_devices $upper $lower
     draw_block $name [list ${node}_${chan}_p ${node}_${chan}_n casc_$chan ${chan}_sink_p ${chan}_sink_n \
-        cm_${chan}_in deg_p_$chan deg_n_$chan vss] $upper $lower
+        deg_p_$chan cm_${chan}_in deg_n_$chan vss] $upper $lower
 }
 
 # a shunt and a series pp_tgate of one line: shunt a = line, b = vcm, en = control, en_b = keep;
