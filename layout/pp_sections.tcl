@@ -561,7 +561,7 @@ proc sink_block {name chan node units} {
         lappend upper [list res 0 [format %.3f $deg] 2 [list deg_${side}_$chan vss]]
     }
     block_devices $upper $lower
-    draw_block $name [list ${node}_${chan}_p ${node}_${chan}_n casc_$chan ${chan}_sink_p ${chan}_sink_n \
+    draw_block $name [list ${node}_${chan}_n ${node}_${chan}_p casc_$chan ${chan}_sink_p ${chan}_sink_n \
         deg_p_$chan cm_${chan}_in deg_n_$chan vss] $upper $lower
 }
 
@@ -874,18 +874,16 @@ proc draw_section {cell} {
     }
 
     # trunks, nearest first; an I net and its Q twin share one x, the I one above the array. The
-    # node trunks stand between the casc and cm_in trunks, so that p and n have like neighbours.
-    set full {vss vdd vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off}
-    if {$cell eq "pp_section1"} { lappend full inputs_short }
-    set twins [list casc_CH ${node}_CH_p ${node}_CH_n cm_CH_in]
-    if {$cell eq "pp_section1"} {
-        lappend twins gin_CH_p gin_CH_n
-    }
+    # node trunks stand between the vss and vdd trunks, which run past both their ends, so that p and
+    # n have like neighbours over their whole length.
+    set order [list vss ${node}_CH_p ${node}_CH_n vdd casc_CH cm_CH_in \
+        vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off]
+    if {$cell eq "pp_section1"} { lappend order inputs_short gin_CH_p gin_CH_n }
     set trunk_x {}
     set trunk_span {}
     set ::port_spot {}
     set x -2.5
-    foreach net [concat [lrange $twins 0 3] $full [lrange $twins 4 end]] {
+    foreach net $order {
         if {[string match *CH* $net]} {
             foreach chan {i q} { dict set trunk_x [string map [list CH $chan] $net] $x }
         } else {
