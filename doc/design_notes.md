@@ -1209,3 +1209,52 @@ array (doc/layout.md). Failures met on the way, all found by Magic DRC or by
 Still open: node wiring is 589 to 655 fF a side against the 200 fF budget, and I and Q differ by 1.5 to
 1.6 % on the n nodes (1 % allowed). One MIM unit alone extracts 2.86 fF between its plates and 5.0 fF to the
 substrate, about 131 fF a side for 29 units before any wire. The remaining causes were not separated.
+
+## CMFB sinks in the CMFB block
+
+With the CMFB sinks (M14 to M17 of pp_cmfb) inside the gm unit cell, their inner nets ran as straps along
+whole rows: sink_p, sink_n, deg_p, deg_n, cascode_bias and the sinks' gate line cm_*_in each carried 150 to
+220 fF in section 1, and the CMFB loop kept 3.9 deg of phase margin on node 1 and 27.2 deg on node 2 at
+tt with the extracted sections. The sinks now stand as fingers in a sink block of their own beside the
+CMFB amplifier of each channel, with RP and RN (doc/layout.md), and the unit cell has lost its six sink
+straps. The steps, each with `signoff sim signoff/phonepolyphase.toml cmfb_loop --corner tt` on the
+extracted sections, phase margin of node 1 / node 2:
+
+| Step | Commit | Node 1 | Node 2 |
+|---|---|---|---|
+| Sinks in the unit cell | a24a427 | 3.9 deg | 27.2 deg |
+| Sink block, MIM unit 11.6 um | 9870eb8 | 24.0 deg | 46.0 deg |
+| CMFB NMOS first in the line, inner straps over their own lanes only | (not committed alone) | 26.3 deg | 47.3 deg |
+| CMFB PMOS nets at the foot of the bank | 5f4ea62 | 30.4 deg | 49.4 deg |
+| M11 and M10 at the left end, ctl_out at the top of the bank | a66d4dd | 32.7 deg | (not read) |
+| fold on the inner strips of M4, M6, M9 | 3881715 | 35.5 deg | 52.6 deg |
+| Sinks' gate strap between the deg straps | 446d61a | 36.8 deg | 53.5 deg |
+| Node trunks between vss and vdd, outn first in the sink bank | 818d2e1 | 36.8 deg | 53.5 deg |
+
+To find what the remaining wiring costs, we copied the tt run folder to build/scratch (not committed),
+removed the Cw capacitors of one group of nets from its netlist and ran the deck again in plain ngspice.
+On the sink block alone (commit 9870eb8, node 1 at 24.0 deg) removing every capacitor of the CMFB's inner
+nets and cm_i_in gave 48.7 deg, fold alone 35.1 deg, cm_i_out 30.5 deg, the tails, pbias and deg_d 30.0
+deg, sink_p and sink_n 28.9 deg, and the gm cells' inner nets 31.3 deg. On commit 5f4ea62 (30.4 deg)
+removing the capacitors of cm_i_in and cm_i_out gave 46.7 deg, those to vss alone 37.2 deg, those to the
+CMFB's inner nets alone 37.5 deg. The loop is most sensitive to the gate line between M11 and the sinks,
+about one degree for every 3 fF, and then to fold. The later steps shortened both.
+
+- The sink block first sat between the CMFB block and the rows, which moved the rows out and made
+  section 1 345.4 um x 439.2 um (151 700 um2). Turned over, its tall RP and RN reach down beside the CMFB
+  block's transistors, left of RD, and the rows stay at 80.5 um from the centre line.
+- The bank straps of the blocks narrowed to 0.3 um gave 40 Magic met3.2 errors in section 1: two via2
+  pads on one strap 0.8 um apart were no longer joined by the strap. The straps stay 0.6 um wide.
+- With the deg trunks gone, the node trunks stood between the cascode_bias trunk and the short cm_*_in
+  trunk, and the n trunk had the long vss trunk 2 um away: p against n in section 2 went from 1.91 % to
+  2.46 % (`signoff run signoff/section2.toml --only drc,lvs,pex,spec`, commit 446d61a). In the sink
+  block outn also lay between outp and the cascode_bias strap. The node trunks now stand between the vss
+  and vdd trunks, and outn comes first in the sink block's bank, which puts p and n within 1 %.
+
+Still open: on commit 818d2e1 node 1 keeps 36.8 deg at tt, 27.4 deg at ss, 44.0 deg at ff
+(`signoff sim signoff/phonepolyphase.toml cmfb_loop`) and 32.9 deg at ss_hot_high (`signoff sim
+signoff/crossings.toml cmfb_loop`), against 45 deg; node 2 keeps 53.5, 46.9, 58.7 and 48.0 deg. Section
+1's CMFB block carries the four input switches as well, so its bank is 29 straps deep against 20 in
+section 2, and the CMFB's lanes cross all of it. A CMFB block without the switches, and a layout of the gm unit whose inner nets
+(sp, sn, tail and the ladder taps, 130 to 320 fF in the Gx group of section 1) are shorter, are the next
+steps. The unit cell stayed 64.5 um tall, because RF is one stripe of 59.70 um.

@@ -12,22 +12,21 @@ with KLayout.
 
 ## Unit cell
 
-One pp_gm unit and its CMFB sink unit (M14 to M17 of pp_cmfb) form a cell of 20.0 um x 64.5 um, drawn
-once and placed 58 times in section 1 and 46 times in section 2. The p half-ladder stands in three
-res_high_po_0p69 columns on the left (RF; R3 over R2; R1, R0a and R0b) and the n half-ladder mirrored on
-the right. Between them, from the top: the n-well tap, the two loads as one two-finger PMOS with the vdd
-strip in the middle, the sinks, the input pair, the common tail as one two-finger NMOS about the tail
-node, and the eight trim switches p4 ... p1, tail, n1 ... n4 in series in one diffusion with substrate
-taps beside it. Every net of the unit is a metal3 strap across the cell at a fixed height, reached from
+One pp_gm unit is a cell of 20.0 um x 64.5 um, drawn once and placed 58 times in section 1 and 46
+times in section 2. The p half-ladder stands in three res_high_po_0p69 columns on the left (RF; R3 over
+R2; R1, R0a and R0b) and the n half-ladder mirrored on the right. Between them, from the top: the n-well
+tap, the two loads as one two-finger PMOS with the vdd strip in the middle, the input pair, the common
+tail as one two-finger NMOS about the tail node, and the eight trim switches p4 ... p1, tail, n1 ... n4 in
+series in one diffusion with substrate taps beside it. The cell height is set by RF, one stripe of
+59.70 um, so it did not shrink when the CMFB sinks left the cell; a shorter cell needs the ladder
+stripes repacked over the three columns. Every net of the unit is a metal3 strap across the cell at a fixed height, reached from
 its device by a metal1 lane and a stacked via, so placing units side by side joins their straps.
 
 | Strap | Height (um) | Note |
 |---|---|---|
 | vdd, vbp | 63.15, 62.04 | over the n-well tap and the load gates |
-| sink_p, sink_n | 59.0, 60.0 | CMFB sink sources, shared by every unit of a channel |
 | sp, sn | 56.0, 57.0 | pair sources |
 | node upper, node lower | 52.6, 50.6 | outp on the upper one in "pn" rows, outn in "np" rows |
-| degn, degp, casc, ctl | 49.1, 48.1, 47.1, 46.1 | CMFB sink gates and sources |
 | inp, inn, vbn | 44.05, 43.05, 42.1 | pair gates, tail gate |
 | vss | 39.0, 32.0 | tail sources, switch taps |
 | tail, n3, n2, n1, p1, p2, p3 | 36.65, 34 ... 28 | ladder nodes |
@@ -53,24 +52,41 @@ The upper row puts outp on the upper node strap and the lower row outn, so that 
 neighbours. A damping group ties its input straps to the node straps of its row with metal4. The inputs of
 the other groups away from the left end reach the trunks on spare tracks at the foot of the row.
 
-## CMFB and switch block
+## CMFB, switch and sink blocks
 
-Each channel has one block: the CMFB amplifier of pp_cmfb (all of it but the sinks, which are in the
-units) and the channel's test switches (cross-coupling switches in both sections, input switches in
-section 1 too). NMOS stand in a line above a bank of metal3 straps and PMOS in a line below it, every
-source, drain and gate on its own lane. RD is eight stripes of 16.06 um in series and RP and RN two
-stripes each. The blocks sit left of the array, I above the centre line and Q mirrored below it.
+Each channel has two blocks left of the array, I above the centre line and Q mirrored below it. Both
+have NMOS in a line above a bank of metal3 straps and a second line below it, every source, drain and gate
+on its own lane. A strap of a net that has a trunk or a port label starts at the block's left edge; the
+strap of a net that stays inside the block spans its own lanes only.
+
+The CMFB and switch block, next to the centre line, holds the CMFB amplifier of pp_cmfb (all of it but
+M14 to M17, RP and RN) and the channel's test switches (cross-coupling switches in both sections, input
+switches in section 1 too), with PMOS in the lower line. The CMFB devices come first in both lines, M11
+and M10 at the left end, and the bank starts with ctl_out and deg_d, so the control line (cm_*_out) is a
+few micrometres long. The nets of the CMFB PMOS (cascode_bias, fold, pbias, vdd) are at the foot of the
+bank under the switch nets. fold is on the inner strips of M4, M6 and M9. RD is eight stripes of
+16.06 um in series at the right end of the NMOS line.
+
+The sink block, turned over above it, holds the CMFB sinks of the channel as fingers: the cascodes M14
+and M15 in the line next to the CMFB block and the degenerated sinks M16 and M17 in the other line, each
+sink under its own cascode at the same x, so that their sink_p and sink_n lanes coincide. p and n are
+split into halves in the order p n n p (15 and 14 fingers in section 1, 12 and 11 in section 2). RP and
+RN, two stripes each in series, stand beside the cascodes, where they reach down beside the CMFB
+block's transistors and left of RD. The bank holds outn, outp, cascode_bias, sink_p, sink_n, deg_p,
+the sinks' gate line cm_*_in, deg_n and vss; outn comes first because outp has the longer strap (its
+halves are at both ends), and the gate line sits between the two deg straps. Only the node nets, cascode_bias and cm_*_in leave the block.
 
 ## Trunks and ports
 
 The straps of rows, blocks and the array's buses run left to a column of vertical metal4 trunks, one a net,
 and meet their own trunk in a via3. An I net and its Q twin share one x, the I one above the centre
-line. The node trunks stand between the two deg trunks. Ports are labelled on their trunk, or where their
+line. The node trunks stand nearest, between the vss and vdd trunks, which run past both of their ends.
+Ports are labelled on their trunk, or where their
 strap starts when they have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_out in section 2).
 
 ## Node capacitors
 
-The array holds 9 x 9 units of 11.9 um x 11.9 um (0.290 pF) inside a ring of dummies, at 20.1 um by
+The array holds 9 x 9 units of 11.6 um x 11.6 um (0.276 pF) inside a ring of dummies, at 20.1 um by
 13.5 um. Every section has, per channel, floating halves A (top plate on p, bottom on n) and B (top n,
 bottom p) of 9 units and grounded units of 11 a side (bottom plate on vss). The centre unit and the ring
 are dummies with both plates on vss. The map, with capitals for I (A, B, P, N) and small letters for Q,
@@ -96,28 +112,42 @@ n from one channel to the next. I lines leave at the top and Q lines at the bott
 
 ## Results
 
-From `signoff run build/scratch/sections.toml --only drc,lvs,pex` on the layout of the commit that
-adds this page (a scratch configuration of both sections, kit sky130, extracted). Magic's and KLayout's
-DRC and LVS are clean on both sections. Antennas and density were not checked.
+From `signoff run signoff/section1.toml --only drc,lvs,pex,spec` and the same for section2.toml on
+commit 818d2e1 (extracted, kit sky130). Magic's and KLayout's DRC and LVS are clean on both sections,
+and LVS matches 312 devices in section 1 and 230 in section 2. The wiring and centroid figures are those
+of the layout bench (build/signoff/sectionN/spec/layout/tt/command.log). Antennas and density were not
+checked.
 
 | Figure | pp_section1 | pp_section2 | Budget |
 |---|---|---|---|
-| Size | 348.8 um x 427.2 um | 316.8 um x 427.2 um | |
-| Area (CELL.area_um2) | 149 090 um2 | 135 410 um2 | 150 000 um2 |
-| Node wiring, I p / n | 643.9 / 654.6 fF | 591.1 / 602.6 fF | 200 fF a side |
-| Node wiring, Q p / n | 642.2 / 644.9 fF | 589.3 / 592.9 fF | 200 fF a side |
-| p against n, I / Q | -1.63 / -0.42 % | -1.91 / -0.60 % | 2 % |
-| I against Q, p / n | 0.28 / 1.51 % | 0.30 / 1.64 % | 1 % |
+| Size | 342.1 um x 427.2 um | 309.8 um x 427.2 um | |
+| Area (CELL.area_um2) | 146 222 um2 | 132 441 um2 | 150 000 um2 |
+| Node wiring, I p / n | 615.3 / 616.8 fF | 568.8 / 574.3 fF | 200 fF a side |
+| Node wiring, Q p / n | 612.7 / 606.6 fF | 566.2 / 564.1 fF | 200 fF a side |
+| p against n, I / Q | 0.25 / 1.01 % | 0.96 / 0.38 % | 2 % |
+| I against Q, p / n | 0.42 / 1.67 % | 0.45 / 1.80 % | 1 % |
 | MIM group centroids | all eight on the centre | all eight on the centre | 0.5 um |
+| Pole at code 9, least / greatest of tt, ss, ff | 1.619 / 2.500 MHz | 1.626 / 2.514 MHz | 1.53 to 2.69 MHz |
 
-Node wiring is the sum of the Cw capacitors that touch the node in build/signoff/sections/netlists/CELL.spice.
-It misses its budget about threefold. Magic's extraction of one MIM unit alone gives 2.86 fF between the
-plates, 4.72 fF from the bottom plate and 0.30 fF from the top plate to the substrate, which makes about
-131 fF a side from the 29 units of each node before any wire. The rest comes from the 580 um of node straps
-in the rows, the lines and buses of the array, the trunks and the blocks. The centroids are read from
-the device positions in build/signoff/sections/cells/CELL/flat.ext: every group's mean position equals
-the mean of all 121 units (207.10 um, -5.95 um in section 1).
+Node wiring is the sum of the Cw capacitors that touch the node in the extracted netlist, and it
+misses its budget about threefold. Magic's extraction of one 11.9 um MIM unit alone gave 2.86 fF between
+the plates, 4.72 fF from the bottom plate and 0.30 fF from the top plate to the substrate, about 131 fF
+a side from the 29 units of each node before any wire. The rest comes from the node straps in the rows,
+the lines and buses of the array, the trunks and the blocks. I and Q differ by more than 1 % on the n
+side. The centroids are read from the device positions in the extraction's flat.ext: every group's mean
+position equals the mean of all 121 units.
 
-One bench ran on the new section 1 at tt: `signoff sim signoff/core.toml section1 --corner tt` (extracted
-section 1, schematic pp_bias and pp_gm) puts the complex pole of node 1 at code 9 at 1.905 MHz, inside
-the row's 1.53 to 2.69 MHz. No other bench, corner or the filter was run on these layouts.
+The same commit with the extracted sections and bias (`signoff sim signoff/phonepolyphase.toml
+cmfb_loop --corner tt`, then ss and ff, and `signoff sim signoff/crossings.toml cmfb_loop --corner
+ss_hot_high`) gives the CMFB loops below. Node 1 misses the 45 deg of phase margin at every corner run
+(doc/design_notes.md, "CMFB sinks in the CMFB block").
+
+| Corner | Trim code | Loop gain, node 1 / 2 | Phase margin, node 1 / 2 |
+|---|---|---|---|
+| tt | 9 | 39.78 / 39.11 dB | 36.8 / 53.5 deg |
+| ss | 13 | 39.62 / 39.01 dB | 27.4 / 46.9 deg |
+| ff | 4 | 38.99 / 38.43 dB | 44.0 / 58.7 deg |
+| ss_hot_high | 14 | 31.64 / 31.44 dB | 32.9 / 48.0 deg |
+
+`signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` on the same commit trims to
+code 9, with fc at 1.983 MHz, 36.06 dB of image rejection and -0.15 dB of passband gain.
