@@ -108,8 +108,9 @@ proc label_port {name layer x1 y1 x2 y2} {
 # gm unit cell
 # One pp_gm unit, 20 um wide. The p half-ladder stands in three resistor columns on the left, the n
 # half-ladder mirrored on the right, and the transistors between them: loads (nf 2, shared source)
-# under the n-well tap, pair, tail (nf 2, shared drain) and the eight trim switches in one diffusion. Every strap of a row is metal3 across the cell at a fixed
-# height; "order" pn puts outp on the upper node strap and np puts outn there.
+# under the n-well tap, pair, tail (nf 2, shared drain) and the eight trim switches in one diffusion.
+# Every strap of a row is metal3 across the cell at a fixed height; "order" pn puts outp on the upper
+# node strap and np puts outn there. RF, one stripe of 59.70 um, sets the height.
 set unit_width 20.0
 set unit_height 64.5
 set unit_straps {
