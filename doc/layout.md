@@ -74,15 +74,16 @@ split into halves in the order p n n p (15 and 14 fingers in section 1, 12 and 1
 RN, two stripes each in series, stand beside the cascodes, where they reach down beside the CMFB
 block's transistors and left of RD. The bank holds outn, outp, cascode_bias, sink_p, sink_n, deg_p,
 the sinks' gate line cm_*_in, deg_n and vss; outn comes first because outp has the longer strap (its
-halves are at both ends), and the gate line sits between the two deg straps. Only the node nets, cascode_bias and cm_*_in leave the block.
+halves are at both ends), and the gate line sits between the two deg straps. Only the node nets,
+cascode_bias and cm_*_in leave the block.
 
 ## Trunks and ports
 
 The straps of rows, blocks and the array's buses run left to a column of vertical metal4 trunks, one a net,
 and meet their own trunk in a via3. An I net and its Q twin share one x, the I one above the centre
-line. The node trunks stand nearest, between the vss and vdd trunks, which run past both of their ends.
-Ports are labelled on their trunk, or where their
-strap starts when they have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_out in section 2).
+line. The node trunks stand second and third from the blocks, between the vss and vdd trunks, which
+run past both of their ends. Ports are labelled on their trunk, or where their strap starts when they
+have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_out in section 2).
 
 ## Node capacitors
 
