@@ -61,13 +61,22 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# metal1 terminal up to a metal3 strap; strap_reach keeps the rightmost stack at each height
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# metal1 terminal up to a metal3 strap; strap_reach and strap_start keep the rightmost and the
+# leftmost stack at each height
 set strap_reach {}
+set strap_start {}
 proc stack {x y {flat 0}} {
-    global strap_reach
+    global strap_reach strap_start
     if {$flat} { via1h $x $y } else { via1 $x $y }
     via2 $x $y
     if {![dict exists $strap_reach $y] || [dict get $strap_reach $y] < $x} { dict set strap_reach $y $x }
+    if {![dict exists $strap_start $y] || [dict get $strap_start $y] > $x} { dict set strap_start $y $x }
 }
 
 # kit devices, each size generated once in a scratch cell before any cell is drawn
@@ -97,27 +106,29 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 
 # gm unit cell
-# One pp_gm unit with its CMFB sink unit, 20 um wide. The p half-ladder stands in three resistor
-# columns on the left, the n half-ladder mirrored on the right, and the transistors between them:
-# loads (nf 2, shared source) under the n-well tap, sinks, pair, tail (nf 2, shared drain) and the
-# eight trim switches in one diffusion. Every strap of a row is metal3 across the cell at a fixed
-# height; "order" pn puts outp on the upper node strap and np puts outn there.
+# One pp_gm unit, 20 um wide. The p half-ladder stands in three resistor columns on the left, the n
+# half-ladder mirrored on the right, and the transistors between them: loads (nf 2, shared source)
+# under the n-well tap, pair, tail (nf 2, shared drain) and the eight trim switches in one diffusion.
+# Every strap of a row is metal3 across the cell at a fixed height; "order" pn puts outp on the upper
+# node strap and np puts outn there. RF, one stripe of 59.70 um, sets the height.
 set unit_width 20.0
 set unit_height 64.5
 set unit_straps {
-    vdd 63.15 vbp 62.04 node_upper 54.0 node_lower 51.0 degn 49.1 degp 48.1
-    casc 47.1 ctl 46.1 inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
+    vdd 63.15 vbp 62.04 node_upper 52.6 node_lower 50.6
+    inp 44.05 inn 43.05 vbn 42.1 vss4 39.0 vss3 32.0
     trim0 19.0 trim1 18.0 trim2 17.0 trim3 16.0
-    sink_p 59.0 sink_n 60.0 sp 56.0 sn 57.0 tail 36.65
+    sp 56.0 sn 57.0 tail 36.65
     p4 9.0 n4 8.0 p3 28.0 p2 29.0 p1 30.0 n1 31.0 n2 33.0 n3 34.0
 }
 
 # nets inside one pp_gm instance, which all units of a group share
 set group_straps {inp inn sp sn tail p4 n4 p3 p2 p1 n1 n2 n3}
 
-# resistor of the 0.69 um kit width, by its centre
+# resistor of the 0.69 um kit width, by its centre; returns the centres of its two heads
 proc resistor {x yc l} {
     place [dict get $::unit_device r$l] $x $yc
+    set reach [expr {($l - 0.16) / 2 + 1.08}]
+    return [list [expr {$yc - $reach}] [expr {$yc + $reach}]]
 }
 
 # the eight trim switches in series, p4 ... p1 tail n1 ... n4, all gates contacted below
@@ -156,8 +167,6 @@ proc unit_devices {} {
     global unit_device
     set unit_device [dict create \
         load [device pfet_01v8 w 8 l 4 nf 2 guard 0 botc 0] \
-        cascode [device nfet_01v8 w 1 l 0.5 guard 0 topc 0 botc 1] \
-        sink [device nfet_01v8 w 0.42 l 0.5 guard 0 topc 0 botc 1] \
         pair [device nfet_01v8 w 1.25 l 2.5 guard 0 topc 0 botc 1] \
         tail [device nfet_01v8 w 4 l 1 nf 2 guard 0 botc 0]]
     foreach l {59.70 36.31 17.60 8.24} { dict set unit_device r$l [device res_high_po_0p69 l $l guard 0] }
@@ -190,22 +199,10 @@ proc draw_unit {name order} {
 
     foreach side {-1 1} {
         set s $side
-        # node lanes: load drain down to the sink drain below it
-        vwire metal1 [expr {$s * 4.29}] 47.5 54.2 0.23
+        # node lanes: load drain down to its node strap
         set y_node [expr {$s < 0 ? $y_outp : $y_outn}]
+        vwire metal1 [expr {$s * 4.29}] [expr {$y_node - 0.2}] 53.8 0.23
         stack [expr {$s * 4.29}] $y_node
-
-        # CMFB sink unit: cascode M14/M15 and the degenerated sink M16/M17, gates below
-        place [dict get $unit_device cascode] [expr {$s * 3.895}] 47.72
-        place [dict get $unit_device sink] [expr {$s * 2.2}] 46.43
-        stack [expr {$s * 3.895}] [dict get $y casc] 1
-        stack [expr {$s * 2.2}] [dict get $y ctl] 1
-        vwire metal1 [expr {$s * 3.5}] 48.2 49.1 0.23
-        vwire metal1 [expr {$s * 2.595}] 46.6 49.1 0.23
-        rect metal1 [expr {$s * 3.615}] 48.8 [expr {$s * 2.48}] 49.1
-        set deg [expr {$s < 0 ? "degp" : "degn"}]
-        vwire metal1 [expr {$s * 1.805}] 46.6 [expr {[dict get $y $deg] + 0.2}] 0.23
-        stack [expr {$s * 1.805}] [dict get $y $deg]
 
         # input pair M1 (left, drain outn) and M2 (right, drain outp), gates below
         place [dict get $unit_device pair] [expr {$s * 2.2}] 44.795
@@ -219,11 +216,6 @@ proc draw_unit {name order} {
         hwire metal2 63.9 [expr {$s * 2.9}] [expr {$s * 6.4}]
         via1 [expr {$s * 6.4}] 63.9
         via2 [expr {$s * 2.9}] [dict get $y [expr {$s < 0 ? "sp" : "sn"}]]
-
-        # sink source up to its strap over the loads
-        via1 [expr {$s * 3.5}] 48.95
-        vwire metal2 [expr {$s * 3.5}] 48.95 [dict get $y [expr {$s < 0 ? "sink_p" : "sink_n"}]]
-        via2 [expr {$s * 3.5}] [dict get $y [expr {$s < 0 ? "sink_p" : "sink_n"}]]
 
         # trim switch taps and the tail sources
         ptap [expr {$s * 2.68}] 20.2 [expr {$s * 3.1}] 36.2
@@ -293,8 +285,6 @@ proc draw_unit {name order} {
     dict for {net level} $unit_straps {
         if {$net in $::group_straps} {
             hwire metal3 $level [expr {0.4 - $half}] [expr {$half - 0.4}] 0.6
-        } elseif {[string match node_* $net]} {
-            hwire metal3 $level -$half $half 0.3
         } else {
             hwire metal3 $level -$half $half 0.6
         }
@@ -307,21 +297,25 @@ proc draw_unit {name order} {
 # so that both ends of each are at the bank. Geometry of the kit's generator: fingers L + 0.29 apart,
 # diffusion nf * pitch / 2 + 0.145 either side, gate pad 0.16 to 0.39 um past the diffusion
 # (0.205 to 0.435 for the pfet).
-proc block_devices {entries} {
-    foreach entry $entries {
+proc block_devices {upper lower} {
+    foreach entry $upper {
         lassign $entry model w l nf
-        if {[string match *fet* $model]} {
-            set pads [expr {[string match nfet* $model] ? {botc 0} : {topc 0 botc 1}}]
-            device $model w $w l $l nf $nf guard 0 {*}$pads
-        } else {
+        if {$model eq "res"} {
             device res_high_po_0p69 l $l guard 0
+        } else {
+            device $model w $w l $l nf $nf guard 0 botc 0
         }
+    }
+    foreach entry $lower {
+        lassign $entry model w l nf
+        device $model w $w l $l nf $nf guard 0 topc 0 botc 1
     }
 }
 
-proc draw_block {name bank nmos pmos pmos_x} {
-    global strap_reach
+proc draw_block {name bank nmos pmos} {
+    global strap_reach strap_start
     set strap_reach {}
+    set strap_start {}
     load $name
     set level {}
     set index 0
@@ -340,11 +334,14 @@ proc draw_block {name bank nmos pmos pmos_x} {
     set first $x
     set last $x
     set transistor_top 0.0
+    set lanes [list [list 0.6 [dict get $level vss]]]
     set first_resistor 1
+    set x_resistor 1e6
+    set device_top 0.0
     foreach entry $nmos {
         lassign $entry model w l nf strips gate
         if {$model eq "res"} {
-            if {$first_resistor} { set x [expr {$x + 0.6}]; set first_resistor 0 }
+            if {$first_resistor} { set x_resistor $x; set x [expr {$x + 0.6}]; set first_resistor 0 }
             set def [device res_high_po_0p69 l $l guard 0]
             set reach [expr {($l - 0.16) / 2 + 1.08}]
             set yc [expr {$base + $reach + 1.08}]
@@ -361,6 +358,7 @@ proc draw_block {name bank nmos pmos pmos_x} {
                     set y_head [expr {$yc - $reach}]
                     vwire metal1 $xr [expr {[dict get $level $net] - 0.2}] $y_head 0.26
                     stack $xr [dict get $level $net]
+                    lappend lanes [list $xr [dict get $level $net]]
                 }
                 set previous $xr
                 set top [expr {max($top, $yc + $reach + 1.1)}]
@@ -379,6 +377,7 @@ proc draw_block {name bank nmos pmos pmos_x} {
             set net [lindex $strips $k]
             vwire metal1 $xs [expr {[dict get $level $net] - 0.2}] [expr {$base + 0.1}] 0.23
             stack $xs [dict get $level $net]
+            lappend lanes [list $xs [dict get $level $net]]
         }
         set y_pad [expr {$base + $w + 0.275}]
         set pad [expr {max($l / 2.0 - 0.02, 0.145)}]
@@ -391,6 +390,7 @@ proc draw_block {name bank nmos pmos pmos_x} {
         via1 $lane $y_pad
         vwire metal1 $lane [expr {[dict get $level $gate] - 0.2}] $y_pad 0.29
         stack $lane [dict get $level $gate]
+        lappend lanes [list $lane [dict get $level $gate]]
         set top [expr {max($top, $y_pad + 0.5)}]
         set transistor_top [expr {max($transistor_top, $y_pad + 0.5)}]
         set last [expr {$lane + 0.2}]
@@ -399,27 +399,55 @@ proc draw_block {name bank nmos pmos pmos_x} {
     set right [expr {max($right, $x)}]
 
     # substrate tap above the NMOS, to vss at the left end
-    set yt [expr {$transistor_top + 0.4}]
-    rect psubdiff $first $yt $last [expr {$yt + 0.42}]
-    rect psubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-    rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
-    rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-    rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-    vwire metal1 0.6 [expr {[dict get $level vss] - 0.2}] [expr {$yt + 0.355}] 0.26
-    rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-    stack 0.6 [dict get $level vss]
-    set top [expr {max($top, $yt + 0.8)}]
+    if {$last > $first} {
+        set yt [expr {$transistor_top + 0.4}]
+        rect psubdiff $first $yt $last [expr {$yt + 0.42}]
+        rect psubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+        rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
+        rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+        rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
+        vwire metal1 0.6 [expr {[dict get $level vss] - 0.2}] [expr {$yt + 0.355}] 0.26
+        rect metal1 0.47 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+        stack 0.6 [dict get $level vss]
+        set top [expr {max($top, $yt + 0.8)}]
+        set device_top [expr {$yt + 0.8}]
+    }
 
-    # PMOS line under the bank, one n-well with its tap below
+    # lower line under the bank: PMOS in one n-well with its tap below, or NMOS over a substrate tap
+    # A lower lane must keep clear of every upper lane that reaches down past the top of it, so a
+    # device moves right until its lanes do. An entry with an x of its own is placed there instead,
+    # under an upper device whose lanes it is drawn to miss.
     set base [expr {$bank_bottom - 0.6}]
-    set first 1.2
+    set x 1.2
+    set first $x
     set low $base
-    foreach entry $pmos x $pmos_x {
-        lassign $entry model w l nf strips gate
+    set well [expr {[llength $pmos] > 0 && [string match pfet* [lindex $pmos 0 0]]}]
+    foreach entry $pmos {
+        lassign $entry model w l nf strips gate ox
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2 + 0.145}]
-        set ox [expr {$x + $half}]
-        set oy [expr {$base - $w / 2.0 - 0.18}]
+        set fixed [expr {$ox ne ""}]
+        while {!$fixed} {
+            set ox [expr {$x + $half}]
+            set mine [list [list [expr {$ox + $half + 0.45}] [dict get $level $gate]]]
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend mine [list [expr {$ox + ($k - $nf / 2.0) * $pitch}] [dict get $level [lindex $strips $k]]]
+            }
+            set clear 1
+            foreach own $mine {
+                lassign $own xp yp
+                foreach other $lanes {
+                    lassign $other xn yn
+                    set dx [expr {abs($xp - $xn)}]
+                    if {($dx < 0.45 && $yp >= $yn - 0.45) || ($yp == $yn && $dx < 0.75)} { set clear 0; break }
+                }
+                if {!$clear} break
+            }
+            if {$clear} break
+            set x [expr {$x + 0.1}]
+        }
+        set shift [expr {$well ? 0.18 : 0.155}]
+        set oy [expr {$base - $w / 2.0 - $shift}]
         place [device $model w $w l $l nf $nf guard 0 topc 0 botc 1] $ox $oy
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$ox + ($k - $nf / 2.0) * $pitch}]
@@ -427,7 +455,7 @@ proc draw_block {name bank nmos pmos pmos_x} {
             vwire metal1 $xs [expr {$base - 0.1}] [expr {[dict get $level $net] + 0.2}] 0.23
             stack $xs [dict get $level $net]
         }
-        set y_pad [expr {$base - $w - 0.32}]
+        set y_pad [expr {$base - $w - ($well ? 0.32 : 0.275)}]
         set pad [expr {max($l / 2.0 - 0.02, 0.145)}]
         set g0 [expr {$ox - ($nf - 1) * $pitch / 2}]
         set g1 [expr {$ox + ($nf - 1) * $pitch / 2}]
@@ -441,53 +469,102 @@ proc draw_block {name bank nmos pmos pmos_x} {
         set low [expr {min($low, $y_pad - 0.5)}]
         set x [expr {$lane + 0.65}]
     }
-    set last [expr {$x - 0.35}]
-    set yt [expr {$low - 0.8}]
-    rect nsubdiff $first $yt $last [expr {$yt + 0.42}]
-    rect nsubdiffcont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-    rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
-    rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
-    rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
-    vwire metal1 -0.1 [expr {$yt + 0.065}] [expr {[dict get $level vdd] + 0.2}] 0.26
-    rect metal1 -0.23 [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
-    stack -0.1 [dict get $level vdd]
-    rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
-    set bottom [expr {$yt - 0.4}]
-    set right [expr {max($right, $x)}]
-
-    # the bank, from the left edge, where the section's trunks meet it
-    dict for {net y} $level {
-        if {[dict exists $strap_reach $y]} { hwire metal3 $y -0.4 [expr {[dict get $strap_reach $y] + 0.3}] 0.6 }
+    if {[llength $pmos] > 0} {
+        set last [expr {$x - 0.35}]
+        set yt [expr {$low - 0.8}]
+        if {$well} {
+            lassign {nsubdiff nsubdiffcont vdd -0.1} diff cont supply x_tap
+        } else {
+            lassign {psubdiff psubdiffcont vss 0.6} diff cont supply x_tap
+        }
+        rect $diff $first $yt $last [expr {$yt + 0.42}]
+        rect $cont [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+        rect locali [expr {$first + 0.07}] [expr {$yt + 0.125}] [expr {$last - 0.07}] [expr {$yt + 0.295}]
+        rect viali [expr {$first + 0.15}] [expr {$yt + 0.125}] [expr {$last - 0.15}] [expr {$yt + 0.295}]
+        rect metal1 [expr {$first + 0.09}] [expr {$yt + 0.065}] [expr {$last - 0.09}] [expr {$yt + 0.355}]
+        vwire metal1 $x_tap [expr {$yt + 0.065}] [expr {[dict get $level $supply] + 0.2}] 0.26
+        rect metal1 [expr {$x_tap - 0.13}] [expr {$yt + 0.065}] [expr {$first + 0.1}] [expr {$yt + 0.355}]
+        stack $x_tap [dict get $level $supply]
+        if {$well} {
+            rect nwell [expr {$first - 0.5}] [expr {$yt - 0.3}] [expr {$last + 0.3}] [expr {$base + 0.5}]
+        }
+        set bottom [expr {$yt - 0.4}]
+        set right [expr {max($right, $x)}]
     }
-    set ::block($name) [dict create level $level top $top bottom $bottom right $right]
+
+    # the bank, from the left edge where the section's trunks and port labels meet it; a net that
+    # stays inside the section spans its own stacks only
+    dict for {net y} $level {
+        if {![dict exists $strap_reach $y]} continue
+        if {$net in $::reaching} {
+            set start -0.4
+        } else {
+            set start [expr {[dict get $strap_start $y] - 0.3}]
+        }
+        hwire metal3 $y $start [expr {[dict get $strap_reach $y] + 0.3}] 0.6
+    }
+    set ::block($name) [dict create level $level top $top bottom $bottom right $right \
+        device_top $device_top x_resistor $x_resistor]
 }
 
-# pp_cmfb amplifier at one node: the devices of xschem/pp_cmfb.sch but the sinks, which sit in the
-# gm units. RD (128.50 um) is eight stripes and RP, RN are two each, in series.
-proc cmfb_entries {units} {
-    set deg [expr {(222e3 / $units - 525.7) / 470.98 / 2}]
+# pp_cmfb amplifier at one node: the devices of xschem/pp_cmfb.sch but the sinks and their
+# resistors, which have a block of their own. RD (128.50 um) is eight stripes in series.
+proc cmfb_entries {} {
     set nmos [list \
+        {nfet_01v8 0.42 0.5 4 {ctl_out deg_d ctl_out deg_d ctl_out} ctl_out} \
         {nfet_01v8 4 1 2 {vdd tail_a vdd} outp} \
-        {nfet_01v8 4 1 2 {fold tail_a fold} vcm} \
+        {nfet_01v8 4 1 2 {tail_a fold tail_a} vcm} \
         {nfet_01v8 4 1 1 {tail_a vss} vbn} \
         {nfet_01v8 4 1 1 {tail_b vss} vbn} \
-        {nfet_01v8 4 1 2 {fold tail_b fold} vcm} \
+        {nfet_01v8 4 1 2 {tail_b fold tail_b} vcm} \
         {nfet_01v8 4 1 2 {vdd tail_b vdd} outn} \
         {nfet_01v8 4 1 1 {pbias vss} vbn} \
-        {nfet_01v8 0.42 0.5 4 {ctl_out deg_d ctl_out deg_d ctl_out} ctl_out} \
         {nfet_01v8 0.42 12 1 {casc vss} casc} \
-        [list res 0 [format %.3f $deg] 2 {deg_p vss}] \
-        [list res 0 [format %.3f $deg] 2 {deg_n vss}] \
         {res 0 16.0625 8 {deg_d vss}}]
     set pmos {
-        {pfet_01v8 1 2 5 {pbias vdd pbias vdd pbias vdd} pbias}
-        {pfet_01v8 0.68 2 8 {fold vdd fold vdd fold vdd fold vdd fold} pbias}
-        {pfet_01v8 1 2 2 {casc vdd casc} pbias}
         {pfet_01v8 2 0.5 1 {ctl_out fold} vss}
+        {pfet_01v8 1 2 5 {pbias vdd pbias vdd pbias vdd} pbias}
+        {pfet_01v8 0.68 2 8 {vdd fold vdd fold vdd fold vdd fold vdd} pbias}
+        {pfet_01v8 1 2 2 {casc vdd casc} pbias}
     }
     return [list $nmos $pmos]
 }
-set cmfb_bank {vcm outp outn vbn tail_a tail_b deg_d deg_p deg_n vss ctl_out casc fold pbias vdd}
+set cmfb_bank {ctl_out deg_d vcm outp outn vbn tail_a tail_b vss casc fold pbias vdd}
+
+# CMFB sinks of one channel, the units copies of each as fingers: cascodes M14 and M15 over the bank,
+# each degenerated sink (M16, M17) right under its own cascode, p and n as halves in the order
+# p n n p, and RP, RN of two stripes each beside them. The lower devices take the x of the upper
+# ones, so that the sink_p and sink_n lanes of both lines coincide and the others miss.
+proc sink_block {name chan node units} {
+    set deg [expr {(222e3 / $units - 525.7) / 470.98 / 2}]
+    set big [expr {($units + 1) / 2}]
+    set small [expr {$units / 2}]
+    set upper {}
+    set lower {}
+    set x 1.2
+    foreach side {p n n p} nf [list $big $small $big $small] {
+        set out ${node}_${chan}_$side
+        set sink ${chan}_sink_$side
+        set source deg_${side}_$chan
+        set half [expr {$nf * 0.79 / 2 + 0.145}]
+        set ox [expr {$x + $half}]
+        set drains {}
+        set sources {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend drains [expr {$k % 2 ? $sink : $out}]
+            lappend sources [expr {$k % 2 ? $sink : $source}]
+        }
+        lappend upper [list nfet_01v8 1 0.5 $nf $drains casc_$chan]
+        lappend lower [list nfet_01v8 0.42 0.5 $nf $sources cm_${chan}_in $ox]
+        set x [expr {$ox + $half + 1.1}]
+    }
+    foreach side {p n} {
+        lappend upper [list res 0 [format %.3f $deg] 2 [list deg_${side}_$chan vss]]
+    }
+    block_devices $upper $lower
+    draw_block $name [list ${node}_${chan}_n ${node}_${chan}_p casc_$chan ${chan}_sink_p ${chan}_sink_n \
+        deg_p_$chan cm_${chan}_in deg_n_$chan vss] $upper $lower
+}
 
 # a shunt and a series pp_tgate of one line: shunt a = line, b = vcm, en = control, en_b = keep;
 # series a = from, b = line, en = keep, en_b = spare
@@ -506,7 +583,7 @@ set switch_pmos {
 set switch_bank {line vcm control keep from spare vdd vss}
 
 # node capacitor array
-# Nine by nine units of 11.9 um, 0.290 pF, in a ring of dummies; the centre is a dummy too. Capitals
+# Nine by nine units of 11.6 um, 0.276 pF, in a ring of dummies; the centre is a dummy too. Capitals
 # are I and small letters Q: a (top plate on p, bottom on n), b (top n, bottom p), p and n (top on p
 # or n, bottom on vss). Each letter is its pairs through the centre and one triplet whose offsets
 # add up to zero, and the triplets of a and b (and of p and n) are point images of each other.
@@ -527,8 +604,9 @@ set mim_pitch_y 13.5
 
 # Each unit reaches the vertical metal4 lines of the channel on its left with its top plate (metal4
 # over the plate, then metal3 under the other lines) and of the channel on its right with its bottom
-# plate (metal3). I lines leave the array at the top, Q lines at the bottom, vss lines at both, onto
-# metal3 buses.
+# plate (metal3). The line order of a channel puts the nets of its right-hand column next to it and
+# swaps p and n from one channel to the next. I lines leave the array at the top, Q lines at the
+# bottom, vss lines at both, onto metal3 buses.
 proc mim_net {letter plate} {
     if {$letter in {D R}} { return vss }
     set chan [expr {[string is upper $letter] ? "i" : "q"}]
@@ -544,28 +622,25 @@ proc mim_letter {column row} {
     return [string index [lindex $mim_map [expr {4 - $row}]] [expr {$column + 4}]]
 }
 
-# lines of each channel at 0.8 um, right to left
-# The orders were chosen from extractions of the array so that I and Q carry the same wiring. Each
-# metal3 stub crosses the lines between its plate and its own line, so one channel's order moves a
-# node by up to 12 fF.
-set channel_lines {
-    -4 {ip in vss qn qp}
-    -3 {qp qn vss in ip}
-    -2 {qn qp vss ip in}
-    -1 {in ip vss qp qn}
-    0 {ip in vss qn qp}
-    1 {in ip vss qp qn}
-    2 {qp qn vss in ip}
-    3 {in ip vss qp qn}
-    4 {in ip vss qp qn}
-    5 {in ip vss qp qn}
-    6 {qp qn vss in ip}
+proc column_kind {column} {
+    if {abs($column) == 5} { return R }
+    if {$column == 0} { return M }
+    return [expr {abs($column) in {1 4} ? "i" : "q"}]
 }
 
-set mim_buses {top {ip 1.5 in 3.45 vss 5.4} bottom {qp 1.5 qn 3.45 vss 5.4}}
+proc channel_order {channel} {
+    set right [column_kind $channel]
+    set left [column_kind [expr {$channel - 1}]]
+    set first [expr {$right eq "q" || ($right ne "i" && $left eq "q") ? "q" : "i"}]
+    set second [expr {$first eq "i" ? "q" : "i"}]
+    if {$channel % 2} { set pn {n p} } else { set pn {p n} }
+    return [list $first[lindex $pn 0] $first[lindex $pn 1] vss $second[lindex $pn 1] $second[lindex $pn 0]]
+}
+
+set mim_buses {top {vss 1.5 ip 2.7 in 3.9 vss 5.1} bottom {vss 1.5 qp 2.7 qn 3.9 vss 5.1}}
 
 proc draw_mim_array {name} {
-    global mim_pitch_x mim_pitch_y mim_buses mim_unit channel_lines
+    global mim_pitch_x mim_pitch_y mim_buses mim_unit
     load $name
     set edge [expr {5 * $mim_pitch_y + 6.15}]
     set spans {}
@@ -577,10 +652,10 @@ proc draw_mim_array {name} {
             set letter [mim_letter $column $row]
             if {$letter in {D R}} {
                 # dummy: both plates on vss
-                rect metal4 [expr {$xc - 0.2}] [expr {$yc - 0.3}] [expr {$xc + 6.5}] [expr {$yc + 0.3}]
+                rect metal4 [expr {$xc - 0.2}] [expr {$yc - 0.3}] [expr {$xc + 6.35}] [expr {$yc + 0.3}]
             } else {
                 set net [mim_net $letter top]
-                set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [dict get $channel_lines $column] $net]}]
+                set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $column] $net]}]
                 set y [expr {$yc - 3.0}]
                 hwire metal4 $y [expr {$xc - 0.73}] [expr {$xc - 8.32}] 0.4
                 via3 [expr {$xc - 8.32}] $y
@@ -590,9 +665,9 @@ proc draw_mim_array {name} {
             }
             set net [mim_net $letter bottom]
             set next [expr {$column + 1}]
-            set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [dict get $channel_lines $next] $net]}]
+            set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $next] $net]}]
             set y [expr {$yc + 3.0}]
-            hwire metal3 $y [expr {$xc + 6.5}] $x_line 0.4
+            hwire metal3 $y [expr {$xc + 6.35}] $x_line 0.4
             via3 $x_line $y
             dict lappend spans [list $x_line $net] $y
         }
@@ -715,8 +790,7 @@ proc draw_row {y_base flip order nodes groups channel} {
     set upper [expr {$order eq "pn" ? $p : $n}]
     set lower [expr {$order eq "pn" ? $n : $p}]
     set map [list vdd vdd vbp vbp vss3 vss vss4 vss node_upper $upper \
-        node_lower $lower degn deg_n_$channel degp deg_p_$channel casc casc_$channel ctl cm_${channel}_in \
-        vbn vbn trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3]
+        node_lower $lower vbn vbn trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3]
     dict for {strap net} $map {
         hwire metal3 [row_level $y_base $f $strap] -1.5 0 0.6
         trunk_via $net -1.5 [row_level $y_base $f $strap]
@@ -725,9 +799,9 @@ proc draw_row {y_base flip order nodes groups channel} {
 }
 
 # the switch and CMFB block of one channel, with the section's nets
-proc channel_block {name chan node units pairs pmos_x} {
+proc channel_block {name chan node pairs} {
     global cmfb_bank switch_nmos switch_pmos switch_bank
-    lassign [cmfb_entries $units] cmfb_nmos cmfb_pmos
+    lassign [cmfb_entries] cmfb_nmos cmfb_pmos
     set names [list outp ${node}_${chan}_p outn ${node}_${chan}_n ctl_out cm_${chan}_out casc casc_$chan \
         deg_p deg_p_$chan deg_n deg_n_$chan tail_a ${chan}_tail_a tail_b ${chan}_tail_b fold ${chan}_fold \
         pbias ${chan}_pbias deg_d ${chan}_deg_d]
@@ -739,6 +813,8 @@ proc channel_block {name chan node units pairs pmos_x} {
         }
     }
     set bank [lmap net $cmfb_bank { expr {[dict exists $names $net] ? [dict get $names $net] : $net} }]
+    set foot [lrange $bank [lsearch $bank casc_$chan] end]
+    set bank [lrange $bank 0 [expr {[lsearch $bank casc_$chan] - 1}]]
     set nmos_first {}
     set nmos_last {}
     set pmos {}
@@ -753,7 +829,7 @@ proc channel_block {name chan node units pairs pmos_x} {
         }
         foreach net $switch_bank {
             set net [expr {[dict exists $map $net] ? [dict get $map $net] : $net}]
-            if {$net ni $bank} { lappend bank $net }
+            if {$net ni $bank && $net ni $foot} { lappend bank $net }
         }
         if {$kind eq "x"} {
             lappend nmos_first {*}[rename $switch_nmos $map]
@@ -764,10 +840,11 @@ proc channel_block {name chan node units pairs pmos_x} {
     }
     set transistors [lrange $cmfb_nmos 0 8]
     set resistors [lrange $cmfb_nmos 9 end]
-    set nmos [concat $nmos_first [rename $transistors $names] $nmos_last [rename $resistors $names]]
+    set nmos [concat [rename $transistors $names] $nmos_first $nmos_last [rename $resistors $names]]
     set pmos [concat [rename $cmfb_pmos $names] $pmos]
-    block_devices [concat $nmos $pmos]
-    draw_block $name $bank $nmos $pmos $pmos_x
+    set bank [concat $bank $foot]
+    block_devices $nmos $pmos
+    draw_block $name $bank $nmos $pmos
     return $bank
 }
 
@@ -783,9 +860,6 @@ proc draw_section {cell} {
             {{8 gx_q_n gx_q_p} {6 gin_i_p gin_i_n}}
         }
         set pairs {{x p} {x n} {in p} {in n}}
-        # left edges of the PMOS line, each clear of the NMOS lanes above it
-        set pmos_x {14.5 29.94 49.65 72.32 74.5 77.03 79.66 81.49 83.32 85.15 86.98 88.81 90.64 92.47 94.3
-            96.13 97.96 99.79 101.62 103.45}
         set ports {in_i_p in_i_n in_q_p in_q_n n1_i_p n1_i_n n1_q_p n1_q_n n2_i_p n2_i_n n2_q_p n2_q_n
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off inputs_short cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     } else {
@@ -796,25 +870,21 @@ proc draw_section {cell} {
             {{8 gx_q_n gx_q_p} {3 out_i_n out_i_p}}
         }
         set pairs {{x p} {x n}}
-        # left edges of the PMOS line, each clear of the NMOS lanes above it
-        set pmos_x {14.5 29.94 49.65 56.32 58.5 60.73 63.36 65.19 67.02 68.85 70.68 72.51}
         set ports {n1_i_p n1_i_n n1_q_p n1_q_n out_i_p out_i_n out_q_p out_q_n
             trim0 trim1 trim2 trim3 vbn vbp vcm xcouple_off cm_i_out cm_i_in cm_q_out cm_q_in vdd vss}
     }
 
     # trunks, nearest first; an I net and its Q twin share one x, the I one above the array. The
-    # node trunks stand between the two deg trunks, so that p and n have like neighbours.
-    set full {vss vdd vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off}
-    if {$cell eq "pp_section1"} { lappend full inputs_short }
-    set twins [list deg_p_CH ${node}_CH_p ${node}_CH_n deg_n_CH casc_CH cm_CH_in]
-    if {$cell eq "pp_section1"} {
-        lappend twins gin_CH_p gin_CH_n
-    }
+    # node trunks stand between the vss and vdd trunks, which run past both their ends, so that p and
+    # n have like neighbours over their whole length.
+    set order [list vss ${node}_CH_p ${node}_CH_n vdd casc_CH cm_CH_in \
+        vbp vbn trim0 trim1 trim2 trim3 gx_i_p gx_i_n gx_q_p gx_q_n vcm xcouple_off]
+    if {$cell eq "pp_section1"} { lappend order inputs_short gin_CH_p gin_CH_n }
     set trunk_x {}
     set trunk_span {}
     set ::port_spot {}
     set x -2.5
-    foreach net [concat [lrange $twins 0 5] $full [lrange $twins 6 end]] {
+    foreach net $order {
         if {[string match *CH* $net]} {
             foreach chan {i q} { dict set trunk_x [string map [list CH $chan] $net] $x }
         } else {
@@ -823,19 +893,34 @@ proc draw_section {cell} {
         set x [expr {$x - 1.0}]
     }
     set left [expr {$x - 0.5}]
+    set ::reaching [concat [dict keys $trunk_x] $ports]
 
-    # blocks of I above the centre line and of Q below it
+    # blocks of I above the centre line and of Q below it: the CMFB and switch block from the
+    # centre line out, then the sink block turned over, its resistors beside the other block's
+    # transistors and left of RD, then the rows, which move out if the blocks need it
     foreach chan {i q} {
-        set bank [channel_block ${cell}_block_$chan $chan $node $units $pairs $pmos_x]
+        set bank [channel_block ${cell}_block_$chan $chan $node [lmap pair $pairs { list {*}$pair }]]
         set ::bank_$chan $bank
+        sink_block ${cell}_sink_$chan $chan $node $units
     }
     load $cell
+    set main $block(${cell}_block_i)
+    set sinks $block(${cell}_sink_i)
+    set y_main [expr {ceil((0.8 - [dict get $main bottom]) * 100) / 100.0}]
+    if {[dict get $sinks right] + 1.0 <= [dict get $main x_resistor]} {
+        set below [dict get $main device_top]
+    } else {
+        set below [dict get $main top]
+    }
+    set y_sink [expr {ceil(($y_main + $below + 1.0 + [dict get $sinks top]) * 100) / 100.0}]
+    set row_base [expr {max($row_base, ceil(($y_sink - [dict get $sinks bottom] + 1.8) * 10) / 10.0)}]
     foreach chan {i q} f {1 -1} {
-        set name ${cell}_block_$chan
-        set y0 [expr {$f * round((70.0 - [dict get $block($name) top]) * 100) / 100.0}]
-        place $name 0 $y0 [expr {$f < 0 ? "v" : ""}]
-        dict for {net level} [dict get $block($name) level] {
-            trunk_via $net -0.4 [expr {$y0 + $f * $level}]
+        foreach kind {block sink} y [list $y_main $y_sink] turn {1 -1} {
+            set name ${cell}_${kind}_$chan
+            place $name 0 [expr {$f * $y}] [expr {$f * $turn < 0 ? "v" : ""}]
+            dict for {net level} [dict get $block($name) level] {
+                trunk_via $net -0.4 [expr {$f * ($y + $turn * $level)}]
+            }
         }
     }
 
@@ -862,12 +947,11 @@ proc draw_section {cell} {
             incr index
         }
 
-        # the Gx group stands at the left of both rows: its own nets and the CMFB sink sources
-        # join from row to row
+        # the Gx group stands at the left of both rows and its own nets join from row to row
         lassign $bases upper lower
         set bases {}
         set xj 1.0
-        foreach strap [concat [lrange $::group_straps 2 end] sink_p sink_n] {
+        foreach strap [lrange $::group_straps 2 end] {
             set y1 [row_level $upper $f $strap]
             set y2 [row_level $lower $f $strap]
             via3 $xj $y1
@@ -892,7 +976,7 @@ proc draw_section {cell} {
         foreach {bus offset} $buses {
             set y [expr {$f * ($edge + $offset)}]
             set net [expr {$bus eq "vss" ? "vss" : "${node}_[string index $bus 0]_[string index $bus 1]"}]
-            hwire metal3 $y [dict get $trunk_x $net] [expr {$x_array + [dict get $mim right]}] 0.3
+            hwire metal3 $y [dict get $trunk_x $net] [expr {$x_array + [dict get $mim right]}] 0.6
             trunk_via $net [expr {$x_array + [dict get $mim left]}] $y
         }
     }
@@ -902,7 +986,7 @@ proc draw_section {cell} {
         set x [dict get $trunk_x $net]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        vwire metal4 $x [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {[string match ${node}_* $net] ? 0.3 : 0.4}]
+        vwire metal4 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.4
         if {$net in $ports} {
             label_port $net metal4 [expr {$x - 0.2}] [expr {$high - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
         }
@@ -916,42 +1000,51 @@ proc draw_section {cell} {
     }
 }
 
-# one section a run
+# both sections
 # Magic returns 0 after an error in its script, so every failure leaves through exit 1.
 if {[catch {
-    # SECTION comes from the environment: a device cell that has been written to one GDS file loses
-    # its RPM layer in the next.
-    set cell [expr {[info exists ::env(SECTION)] ? $::env(SECTION) : ""}]
-    if {$cell ni {pp_section1 pp_section2}} { error "SECTION must be pp_section1 or pp_section2" }
-    unit_devices
-    set mim_unit [device cap_mim_m3_1 w 11.9 l 11.9 ccov 10 bconnect 0]
-    draw_unit ${cell}_unit_pn pn
-    draw_unit ${cell}_unit_np np
-    draw_mim_array ${cell}_mim_array
-    draw_section $cell
-    load $cell
-    select top cell
-    cif ostyle gdsii
-    gds write $outdir/$cell.gds
-    set size [box size]
-    puts [format "%s: %.1f um x %.1f um, GDS in build/layout/%s.gds" $cell \
-        [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}] $cell]
+    # One section a run (SECTION in the environment): a device cell that has been written to one
+    # GDS file loses its RPM layer in the next.
+    if {![info exists ::env(SECTION)] || $::env(SECTION) ni {pp_section1 pp_section2}} {
+        error "SECTION must be pp_section1 or pp_section2"
+    }
+    foreach cell [list $::env(SECTION)] {
+        unit_devices
+        set mim_unit [device cap_mim_m3_1 w 11.6 l 11.6 ccov 10 bconnect 0]
+        draw_unit ${cell}_unit_pn pn
+        draw_unit ${cell}_unit_np np
+        draw_mim_array ${cell}_mim_array
+        draw_section $cell
+        load $cell
+        select top cell
+        cif ostyle gdsii
+        gds write $outdir/$cell.gds
+        set size [box size]
+        puts [format "%s: %.1f um x %.1f um, GDS in build/layout/%s.gds" $cell \
+            [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}] $cell]
+    }
 
-    # Magic DRC after the GDS write, because a DRC run before it loses the resistors' RPM layer
+    # Magic DRC after both GDS files are written, because a DRC run before the write loses the
+    # resistors' RPM layer
     drc on
     drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "$cell: $errors Magic DRC errors"
-    if {$errors != 0} {
-        foreach {why boxes} [drc listall why] {
-            set places [lmap box [lrange $boxes 0 2] { lmap v $box { expr {$v / 200.0} } }]
-            puts "  $why: [llength $boxes], first at $places"
+    set dirty {}
+    foreach cell [list $::env(SECTION)] {
+        load $cell
+        select top cell
+        drc check
+        drc catchup
+        set errors [drc list count total]
+        puts "$cell: $errors Magic DRC errors"
+        if {$errors != 0} {
+            foreach {why boxes} [drc listall why] {
+                set places [lmap box [lrange $boxes 0 2] { lmap v $box { expr {$v / 200.0} } }]
+                puts "  $why: [llength $boxes], first at $places"
+            }
+            lappend dirty $cell
         }
-        error "Magic DRC is not clean in $cell"
     }
+    if {$dirty ne ""} { error "Magic DRC is not clean in $dirty" }
 } message]} {
     puts stderr "pp_sections: $message"
     puts stderr $errorInfo
