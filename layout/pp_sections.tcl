@@ -603,9 +603,8 @@ set mim_pitch_y 13.5
 
 # Each unit reaches the vertical metal4 lines of the channel on its left with its top plate (metal4
 # over the plate, then metal3 under the other lines) and of the channel on its right with its bottom
-# plate (metal3). The line order of a channel puts the nets of its right-hand column next to it and
-# swaps p and n from one channel to the next. I lines leave the array at the top, Q lines at the
-# bottom, vss lines at both, onto metal3 buses.
+# plate (metal3). I lines leave the array at the top, Q lines at the bottom, vss lines at both, onto
+# metal3 buses.
 proc mim_net {letter plate} {
     if {$letter in {D R}} { return vss }
     set chan [expr {[string is upper $letter] ? "i" : "q"}]
@@ -621,25 +620,28 @@ proc mim_letter {column row} {
     return [string index [lindex $mim_map [expr {4 - $row}]] [expr {$column + 4}]]
 }
 
-proc column_kind {column} {
-    if {abs($column) == 5} { return R }
-    if {$column == 0} { return M }
-    return [expr {abs($column) in {1 4} ? "i" : "q"}]
-}
-
-proc channel_order {channel} {
-    set right [column_kind $channel]
-    set left [column_kind [expr {$channel - 1}]]
-    set first [expr {$right eq "q" || ($right ne "i" && $left eq "q") ? "q" : "i"}]
-    set second [expr {$first eq "i" ? "q" : "i"}]
-    if {$channel % 2} { set pn {n p} } else { set pn {p n} }
-    return [list $first[lindex $pn 0] $first[lindex $pn 1] vss $second[lindex $pn 1] $second[lindex $pn 0]]
+# lines of each channel at 0.8 um, right to left
+# The orders were chosen from extractions of the array so that I and Q carry the same wiring. Each
+# metal3 stub crosses the lines between its plate and its own line, so one channel's order moves a
+# node by up to 10 fF.
+set channel_lines {
+    -4 {ip in vss qn qp}
+    -3 {qp qn vss in ip}
+    -2 {qn qp vss ip in}
+    -1 {in ip vss qp qn}
+    0 {ip in vss qn qp}
+    1 {in ip vss qp qn}
+    2 {qp qn vss in ip}
+    3 {in ip vss qp qn}
+    4 {in ip vss qp qn}
+    5 {in ip vss qp qn}
+    6 {qp qn vss in ip}
 }
 
 set mim_buses {top {vss 1.5 ip 2.7 in 3.9 vss 5.1} bottom {vss 1.5 qp 2.7 qn 3.9 vss 5.1}}
 
 proc draw_mim_array {name} {
-    global mim_pitch_x mim_pitch_y mim_buses mim_unit
+    global mim_pitch_x mim_pitch_y mim_buses mim_unit channel_lines
     load $name
     set edge [expr {5 * $mim_pitch_y + 6.15}]
     set spans {}
@@ -654,7 +656,7 @@ proc draw_mim_array {name} {
                 rect metal4 [expr {$xc - 0.2}] [expr {$yc - 0.3}] [expr {$xc + 6.35}] [expr {$yc + 0.3}]
             } else {
                 set net [mim_net $letter top]
-                set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $column] $net]}]
+                set x_line [expr {$column * $mim_pitch_x - 9.3 - 0.8 * [lsearch [dict get $channel_lines $column] $net]}]
                 set y [expr {$yc - 3.0}]
                 hwire metal4 $y [expr {$xc - 0.73}] [expr {$xc - 8.32}] 0.4
                 via3 [expr {$xc - 8.32}] $y
@@ -664,7 +666,7 @@ proc draw_mim_array {name} {
             }
             set net [mim_net $letter bottom]
             set next [expr {$column + 1}]
-            set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [channel_order $next] $net]}]
+            set x_line [expr {$next * $mim_pitch_x - 9.3 - 0.8 * [lsearch [dict get $channel_lines $next] $net]}]
             set y [expr {$yc + 3.0}]
             hwire metal3 $y [expr {$xc + 6.35}] $x_line 0.4
             via3 $x_line $y
