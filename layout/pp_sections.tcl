@@ -598,6 +598,23 @@ set mim_map {
     "AanNNPabB"
     "PpbBnAanN"
 }
+
+# Section 1 has nine by eleven units: floating halves of 8 and grounded units of 15 a side, because
+# its CMFB loop has 29 sink units against 23 and needs the larger grounded share for phase margin.
+# The centre and six more units in point-symmetric pairs on the middle column are dummies.
+set mim_map_section1 {
+    "PpaADBbnN"
+    "BbnNpPpaA"
+    "NnpPDNnpP"
+    "PnbBPAanN"
+    "NpnNDPpnN"
+    "BbaADAabB"
+    "PnpPDNnpP"
+    "NpaANBbpP"
+    "PpnNDPpnN"
+    "AapPnNnbB"
+    "NnbBDAapP"
+}
 set mim_pitch_x 20.1
 set mim_pitch_y 13.5
 
@@ -616,8 +633,9 @@ proc mim_net {letter plate} {
 
 proc mim_letter {column row} {
     global mim_map
-    if {abs($column) == 5 || abs($row) == 5} { return R }
-    return [string index [lindex $mim_map [expr {4 - $row}]] [expr {$column + 4}]]
+    set half [expr {[llength $mim_map] / 2}]
+    if {abs($column) == 5 || abs($row) == $half + 1} { return R }
+    return [string index [lindex $mim_map [expr {$half - $row}]] [expr {$column + 4}]]
 }
 
 # lines of each channel at 0.8 um, right to left
@@ -638,15 +656,31 @@ set channel_lines {
     6 {qp qn vss in ip}
 }
 
+# section 1's lines, typed alike for its own array
+set channel_lines_section1 {
+    -4 {ip in vss qn qp}
+    -3 {in ip vss qp qn}
+    -2 {qp qn vss ip in}
+    -1 {ip in vss qp qn}
+    0 {ip in vss qn qp}
+    1 {ip in vss qp qn}
+    2 {in ip vss qp qn}
+    3 {in ip vss qn qp}
+    4 {in ip vss qn qp}
+    5 {in ip vss qp qn}
+    6 {qp qn vss in ip}
+}
+
 set mim_buses {top {vss 1.5 ip 2.7 in 3.9 vss 5.1} bottom {vss 1.5 qp 2.7 qn 3.9 vss 5.1}}
 
 proc draw_mim_array {name} {
     global mim_pitch_x mim_pitch_y mim_buses mim_unit channel_lines
     load $name
-    set edge [expr {5 * $mim_pitch_y + 6.15}]
+    set ring [expr {[llength $::mim_map] / 2 + 1}]
+    set edge [expr {$ring * $mim_pitch_y + 6.15}]
     set spans {}
     for {set column -5} {$column <= 5} {incr column} {
-        for {set row -5} {$row <= 5} {incr row} {
+        for {set row -$ring} {$row <= $ring} {incr row} {
             set xc [expr {$column * $mim_pitch_x}]
             set yc [expr {$row * $mim_pitch_y}]
             place $mim_unit $xc $yc
@@ -925,6 +959,11 @@ proc draw_section {cell} {
         }
     }
 
+    # rows clear of the array's buses
+    # The foot of a row holds no metal3 or metal4 below its lowest strap, so section 1's taller array
+    # runs its buses and its outer dummy units under that foot to keep the section's height.
+    set row_base [expr {max($row_base, [dict get $mim edge] - 1.3)}]
+
     # rows: I above, Q mirrored below; pn and np in alternate rows
     set bases {}
     foreach chan {i q} f {1 -1} other {q i} {
@@ -1014,6 +1053,10 @@ if {[catch {
         set mim_unit [device cap_mim_m3_1 w 11.6 l 11.6 ccov 10 bconnect 0]
         draw_unit ${cell}_unit_pn pn
         draw_unit ${cell}_unit_np np
+        if {$cell eq "pp_section1"} {
+            set mim_map $mim_map_section1
+            set channel_lines $channel_lines_section1
+        }
         draw_mim_array ${cell}_mim_array
         draw_section $cell
         load $cell

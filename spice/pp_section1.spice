@@ -42,16 +42,18 @@ xcmfb_i n1_i_p n1_i_n vcm vbn cm_i_out cm_i_in vdd vss pp_cmfb units=29
 xcmfb_q n1_q_p n1_q_n vcm vbn cm_q_out cm_q_in vdd vss pp_cmfb units=29
 
 * node capacitors, 11.6 um x 11.6 um MIM units of 0.276 pF
-* The floating part is two antiparallel halves of 9 units (4.97 pF), so each side carries half of
-* its bottom plate. The grounded part, 11 units a side with the bottom plate on vss, adds 1.52 pF
-* differential and sets the dominant pole of the CMFB loop. Section 2 has the same split.
-xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
-xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
-xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
-xcg_in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
-xcf_qa n1_q_p n1_q_n sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
-xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=9 m=9
-xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
-xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=11 m=11
+* The floating part is two antiparallel halves of 8 units (4.42 pF), so each side carries half of
+* its bottom plate. The grounded part, 15 units a side with the bottom plate on vss, adds 2.07 pF
+* differential and sets the dominant pole of the CMFB loop. Section 2 keeps 9 + 9 and 11, but here
+* the CMFB loop drives 29 sink units against 23, so a larger grounded share is needed to keep its
+* phase margin at the same differential capacitance.
+xcf_ia n1_i_p n1_i_n sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=8 m=8
+xcf_ib n1_i_n n1_i_p sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=8 m=8
+xcg_ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=15 m=15
+xcg_in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=15 m=15
+xcf_qa n1_q_p n1_q_n sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=8 m=8
+xcf_qb n1_q_n n1_q_p sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=8 m=8
+xcg_qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=15 m=15
+xcg_qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 mult=15 m=15
 
 .ends pp_section1
