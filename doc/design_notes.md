@@ -1209,3 +1209,34 @@ array (doc/layout.md). Failures met on the way, all found by Magic DRC or by
 Still open: node wiring is 589 to 655 fF a side against the 200 fF budget, and I and Q differ by 1.5 to
 1.6 % on the n nodes (1 % allowed). One MIM unit alone extracts 2.86 fF between its plates and 5.0 fF to the
 substrate, about 131 fF a side for 29 units before any wire. The remaining causes were not separated.
+
+## Section 1 capacitor split for the CMFB loop
+
+Section 1's CMFB amplifier drives 29 sink units against 23 in section 2, so with the same grounded
+capacitance its loop crossed over about 1.26 times higher. The cmfb_loop bench on the extracted sections
+gave node 1 36.8 deg of phase margin at tt, 27.4 at ss and 32.9 at ss_hot_high against the 45 deg row. Section 1 now splits its node
+capacitance 8 + 8 floating and 15 grounded a side, the same 23.5 units differential, in its own array of
+9 x 11 active units. Section 2 keeps 9 + 9 and 11. Failures met on the way, found by Magic DRC and by
+`signoff run signoff/section1.toml --only drc,lvs,pex,spec -j 3` (extracted):
+
+- Two more array rows at the same pitch pushed the rows out and made section 1 342.1 um x 454.2 um,
+  155 400 um2 against the 150 000 um2 budget. A pitch of 19.8 um x 12.5 um would have fitted, but broke
+  capm.11 (foreign metal3 1.34 um from a capm edge) between units above each other and met3.2 and met4.2
+  between the lines. The foot of a row carries no metal3 or metal4 below its p4 and n4 straps, so the rows
+  now stand 1.3 um below the array's outer edge, with the buses and the outer dummy row under that foot.
+  Section 1 is 342.1 um x 437.9 um, 149 882 um2, which leaves 118 um2.
+- With section 2's line orders the new map gave p 3.9 % above n and I 2.7 % above Q. In every channel the
+  line next to the vss line picks up about 6 fF more than its neighbour, and swapping the two lines of a
+  well-used channel moves about 12 fF from one net to the other. Section 1 got its own table, retyped one
+  channel at a time from extractions, and is at 1.02 % (p against n) and 0.37 % (I against Q).
+- Mirroring the Q letters about the horizontal axis, so that Q lines leaving at the bottom would copy the I
+  lines leaving at the top, made I against Q worse (4.0 %), so the Q letters repeat the I pattern one
+  column inward instead.
+
+With the new split the cmfb_loop bench (schematic netlists with the extracted wiring loads, commit
+920952d) gives node 1 50.5 deg at ss and 50.0 deg at ss_hot_high, node 2 46.1 and 47.8 deg, with the trim
+at code 13 and 14. The filter at tt trims to code 9. Node 1 at ss rose from 27.4 deg, and node 2, which
+kept its split, moved by less than 1 deg.
+
+Still open: node wiring is 650.6 to 657.3 fF a side against the 200 fF budget, as in section 2, and
+section 1 has 118 um2 of area left.

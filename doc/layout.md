@@ -70,9 +70,9 @@ strap starts when they have none (in_*, n2_*, cm_*_out in section 1; n1_*, cm_*_
 
 ## Node capacitors
 
-The array holds 9 x 9 units of 11.9 um x 11.9 um (0.290 pF) inside a ring of dummies, at 20.1 um by
-13.5 um. Every section has, per channel, floating halves A (top plate on p, bottom on n) and B (top n,
-bottom p) of 9 units and grounded units of 11 a side (bottom plate on vss). The centre unit and the ring
+Section 2's array holds 9 x 9 units of 11.6 um x 11.6 um (0.276 pF) inside a ring of dummies, at 20.1 um
+by 13.5 um. Section 1's array, described below, has two more rows at the same pitch. Section 2 has, per
+channel, floating halves A (top plate on p, bottom on n) and B (top n, bottom p) of 9 units and grounded units of 11 a side (bottom plate on vss). The centre unit and the ring
 are dummies with both plates on vss. The map, with capitals for I (A, B, P, N) and small letters for Q,
 and the top row first:
 
@@ -90,11 +90,69 @@ Each group is its pairs through the centre and one triplet whose offsets add up 
 at (0,1), (4,-1), (-4,0); B's triplet is its point image. Columns -4, -1, 1 and 4 hold I and columns -3,
 -2, 2 and 3 hold Q, so I and Q lines fill the same number of channels. Each unit reaches the metal4
 lines of the channel on its left with its top plate and of the channel on its right with its bottom
-plate. A channel holds the lines of its right-hand column's channel next to that column and swaps p and
-n from one channel to the next. I lines leave at the top and Q lines at the bottom onto metal3 buses
+plate. The order of the lines in each channel is typed in a table, chosen from extractions so that p
+and n, and I and Q, carry the same wiring. I lines leave at the top and Q lines at the bottom onto metal3 buses
 (vss, p, n, vss). Foreign metal3 keeps 1.34 um from every capm edge.
 
+### Section 1's array
+
+Section 1 splits its node capacitance differently (spice/pp_section1.spice): floating halves A and B of 8
+units and grounded units of 15 a side, the same differential capacitance of 23.5 units. Its CMFB
+amplifier drives 29 sink units against 23 in section 2, so its loop needs the larger grounded share to
+keep its phase margin. The array is 9 columns x 11 rows of active units, 92 used and 7 dummies (the centre
+and (0,1), (0,3), (0,5) with their point images), again in a ring of dummies:
+
+    PpaADBbnN
+    BbnNpPpaA
+    NnpPDNnpP
+    PnbBPAanN
+    NpnNDPpnN
+    BbaADAabB
+    PnpPDNnpP
+    NpaANBbpP
+    PpnNDPpnN
+    AapPnNnbB
+    NnbBDAapP
+
+A and B are four pairs through the centre each. P and N are six pairs and one triplet each, P at (0,2),
+(4,-1), (-4,-1) and N at its point image. N is P mirrored about the horizontal axis and B is A mirrored,
+apart from the pairs on the centre row. The Q letters repeat the I pattern one column inward (column 4 to
+3, column 1 to 2), with the Q triplets at (0,4), (3,-2), (-3,-2) for p and its point image for n. The
+columns hold I and Q as in section 2. Section 1 has its own table of line orders, because the line next
+to a channel's vss line picks up about 6 fF more than its neighbour and section 2's orders left p 3.9 %
+above n.
+
+The array is 27 um taller than section 2's. The foot of a row holds no metal3 or metal4 below its lowest
+strap (p4 and n4, about 7.7 um up), so the rows stand 1.3 um below the array's outer edge and the buses and
+the outer dummy row run under that foot. Section 1 grows from 427.2 um to 437.9 um in height.
+
 ## Results
+
+Section 1 with its 9 x 11 array, from `signoff run signoff/section1.toml --only drc,lvs,pex,spec -j 3`
+on commit 920952d (kit sky130, extracted): DRC and LVS are clean on both sections, and the figures are
+
+| Figure | pp_section1 | Limit |
+|---|---|---|
+| Size | 342.1 um x 437.9 um | |
+| Area (bounding box) | 149 882 um2 | 150 000 um2 |
+| Node wiring, I p / n | 656.0 / 653.1 fF | 200 fF a side |
+| Node wiring, Q p / n | 657.3 / 650.6 fF | 200 fF a side |
+| p against n, worse channel | 1.02 % | 2 % |
+| I against Q, worse side | 0.37 % | 1 % |
+| MIM group centroids | all eight on the centre (0.0000 um) | 0.5 um |
+| Pole of node 1 at code 9 | 1.614 MHz at ss, 1.614 to 2.491 MHz over tt, ss, ff | 1.53 to 2.69 MHz |
+
+The node wiring row still fails. Three benches ran on the same commit, with the wiring loads of both
+drawn sections (make core wiring) in the schematic netlists:
+
+| Run | Corner | Figures |
+|---|---|---|
+| `signoff sim signoff/phonepolyphase.toml cmfb_loop --corner ss` | ss | phase margin 50.5 deg (node 1), 46.1 deg (node 2), loop gain 39.6 / 39.0 dB, code 13 |
+| `signoff sim signoff/crossings.toml cmfb_loop --corner ss_hot_high` | ss_hot_high | phase margin 50.0 / 47.8 deg, loop gain 31.6 / 31.4 dB, code 14 |
+| `signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` | tt | code 9, fc 1.980 MHz, image rejection 36.1 dB, gain -0.15 dB, 657 uA |
+
+No other corner or bench was run on this drawing. The table below is an earlier scratch run of both sections, from
+before section 1 had its own array. Both sections have changed since, and it was not rerun.
 
 From `signoff run build/scratch/sections.toml --only drc,lvs,pex` on the layout of the commit that
 adds this page (a scratch configuration of both sections, kit sky130, extracted). Magic's and KLayout's
