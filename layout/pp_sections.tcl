@@ -656,7 +656,7 @@ set channel_lines {
     6 {qp qn vss in ip}
 }
 
-# section 1's lines, typed alike for its own array
+# section 1's line orders, chosen the same way from extractions of its own array
 set channel_lines_section1 {
     -4 {ip in vss qn qp}
     -3 {in ip vss qp qn}
