@@ -1368,10 +1368,27 @@ capacitance 8 + 8 floating and 15 grounded a side, the same 23.5 units different
   lines leaving at the top, made I against Q worse (4.0 %), so the Q letters repeat the I pattern one
   column inward instead.
 
-With the new split the cmfb_loop bench (schematic netlists with the extracted wiring loads, commit
-920952d) gives node 1 50.5 deg at ss and 50.0 deg at ss_hot_high, node 2 46.1 and 47.8 deg, with the trim
+With the new split the cmfb_loop bench (the three blocks of the core extracted, commit 920952d) gives node 1 50.5 deg at ss and 50.0 deg at ss_hot_high, node 2 46.1 and 47.8 deg, with the trim
 at code 13 and 14. The filter at tt trims to code 9. Node 1 at ss rose from 27.4 deg, and node 2, which
 kept its split, moved by less than 1 deg.
 
 Still open: node wiring is 650.6 to 657.3 fF a side against the 200 fF budget, as in section 2, and
 section 1 has 118 um2 of area left.
+
+## Which layout changes were kept
+
+The section drawing went through three lines of work at once, and not all of them were carried into the
+final script. The second pass's typed line orders of the array were kept, for section 2 as they were and
+for section 1 in a table of its own. Its narrower buses and node straps, its typed PMOS positions in the
+blocks and its single-section run were drawn on the unit cell that still held the CMFB sinks, and were not
+carried over when the sinks moved into their own block; the blocks place their PMOS line by the loop that
+moves a device right until its lanes clear the NMOS lanes. A further attempt moved section 1's input
+switches out of its CMFB block into a switch block of their own (extracted, on commit bd4f0b7): the CMFB
+bank of section 1 went from 29 to 20 straps, the control line lost 1.3 fF and fold 2.0 fF, section 1 came
+to 141 483 um2, and node 1 gained about 1 deg (28.3 deg at ss, 37.6 at tt, 33.9 at ss_hot_high, 42.3 at ff
+with the trim at code 3 where it had been 4). It was not merged, because section 1's capacitor split did
+more for the loop and the two changes touched the same placement code.
+
+The bias bench benches/bias_trim.sp no longer reads the start-up currents by the schematic's device
+names, so it runs on the extracted bias as it is; its gm steps are taken by benches/post/bias_trim.tcl.
+
