@@ -11,7 +11,8 @@ by hand and with small decks of its own on the kit's devices, and did not run th
 
 Rows R4.1 to R4.5, R4.11 and R4.12 are the circuit and bench faults of the second review, which read
 the built project at commit f5b1697. R4.6 to R4.10 and R4.13 concern the drawing of the core and the
-long mismatch record, and stay open until the core is redrawn. Rows R5.1 to R5.6 come from the review
+long mismatch record; the core is now drawn, and R4.6 (node wiring) and R4.8 (script length) stay
+partly open. Rows R5.1 to R5.6 come from the review
 of the common tail in pp_gm, held before it was built by a reviewer who read only the specification
 and the changed plan. It worked the cases on one gm unit in decks of its own (schematic, ideal bias,
 vcm and CMFB), with I_t taken from a fit to two of the plan's readings, and did not run the filter.
@@ -256,32 +257,52 @@ decks, and a fresh clone run as a new user would).
      - Section 1 covers 990,300 um2 against about 40,000 um2 of devices and MIM plates, and its 2.2 mm
        straps add about 0.5 pF a node.
      - major
-     - Open: a compact section of at most 150,000 um2 and 200 fF of node wiring a side, drawn with the
-       next redraw of the core. The common-tail unit is 87.0 um wide, so the present section is 2888 um
-       long.
-     - lvs area figure and pex wiring figure of core.toml, once redrawn.
+     - Both sections are drawn by layout/pp_sections.tcl: one gm unit cell of 20.0 um x 64.5 um in two
+       rows a channel, compact CMFB, sink and switch blocks, and the MIM array beside them. Section 1 is
+       149,882 um2 and section 2 132,441 um2 (lvs area figures, signoff run of section1.toml and
+       section2.toml at commit 9afd578). Node wiring is still unmet, 650.6 to 657.3 fF a side in section
+       1 and 564.7 to 573.6 fF in section 2 against 200, and stands in signoff/pending with its recorded
+       drawings: about 310 fF a node is the MIM array (125 fF of it the units' own parasitics, the rest
+       lines at 0.8 um pitch, which capm.11 and met3.3d leave no room to widen) and about 300 fF the rows,
+       trunks and blocks.
+     - Rows ``section1_area`` and ``section2_area`` (met), ``section1_node_wiring`` and
+       ``section2_node_wiring`` (unmet, pending), all read from the extraction.
    * - R4.7
      - The grounded MIM groups are paired gp with gn through the centre, so their centroids sit off the
        array centre, and the planted fault mim_grounded_pair is the correct pairing.
      - major
-     - Open: each group paired with itself, a centroid row read from the extraction, and a real layout
-       slip as the fault. The fault stands as a listed miss in signoff/pending.
-     - centroid row of the section's configuration; LVS.
+     - Every group is its own pairs through the array centre and, where its count is odd, one triplet
+       whose offsets add up to zero (section 1: 8 + 8 floating and 15 grounded a side in 9 x 11 units;
+       section 2: 9 + 9 and 11 in 9 x 9). scripts/section_layout.tcl reads each unit's position from
+       signoff's flat.ext and gives the labelled nets their names back through the labels of the two GDS
+       files; all eight centroids of both sections sit 0.0000 um from the centre (commit 9afd578). The
+       fault mim_grounded_pair is gone. mim_map_swap swaps two letters of section 1's typed map (LVS
+       matches, Ign and Qgn move 1.34 um) and mim_half_not_antiparallel straps the B halves like A.
+     - Rows ``section1_mim_centroid`` and ``section2_mim_centroid`` (at most 0.5 um); faults
+       mim_map_swap (caught by the centroid row) and mim_half_not_antiparallel (caught by LVS) in
+       section1.toml; tests centroid-known-1 to fails-no-capacitors of the reader.
    * - R4.8
      - layout/pp_section1.tcl is a generator (parser, track allocator, slot assigner), not a script
        for this core.
      - major
-     - Open: a short script that places the unit, the CMFB and the array explicitly.
-     - read at review, once redrawn.
+     - Partly. layout/pp_sections.tcl places the unit cell, the blocks and the array explicitly, with the
+       MIM maps and the array's line orders typed; it has no netlist parser, router or slot assigner.
+       It is 1098 lines, not short, and the blocks still place their PMOS line by a loop that moves a
+       device right until its lanes clear the NMOS lanes. pp_bias is drawn by layout/pp_bias.tcl (583
+       lines) with its rows typed as device lists.
+     - read at review.
    * - R4.9
      - Every column and strap bank puts p first, so n carries 11 to 12 % more wiring.
      - minor
-     - Open: line order mirrored in alternate columns and banks, with the redraw.
-     - p and n within 2 %, I and Q within 1 % (pex).
+     - p and n alternate their order from row to row, the node trunks stand between the vss and vdd
+       trunks, and the array's line orders are typed per channel from extractions. p against n is 1.02 %
+       and 1.26 %, I against Q (side by side) 0.37 % and 0.49 % in sections 1 and 2 (commit 9afd578).
+     - Rows ``section1_wiring_pn``, ``section2_wiring_pn`` (at most 2 %), ``section1_wiring_iq``,
+       ``section2_wiring_iq`` (at most 1 %); tests wiring-known and wiring-ratios-both-orders.
    * - R4.10
      - doc/layout.md describes an older array.
      - minor
-     - Open: written from the run of the redrawn script.
+     - doc/layout.md is written from the present scripts and the signoff runs of commit 9afd578.
      - read at review.
    * - R4.11
      - No test ran the IM3 bench's own stimulus, so a tone amplitude of 35 mV read -49.4 dBc against
@@ -304,8 +325,8 @@ decks, and a fresh clone run as a new user would).
    * - R4.13
      - runs/mc_long.log predates section 1's drawing and the ladder of 16 units.
      - minor
-     - Open: rerun on the final cells with the drawn blocks extracted. It has not been rerun on the
-       common-tail cell either.
+     - `make mc-long` rerun at commit 9afd578 with pp_section1, pp_section2 and pp_bias extracted, 100
+       samples at tt and at ss; its first line names the extracted blocks and every failed run is listed.
      - runs/mc_long.log.
    * - R5.1
      - CMFB loop gain of the common-tail cell at ss, 85 C, 1.71 V, high passives with section 1

@@ -143,68 +143,43 @@ The array is 27 um taller than section 2's. The foot of a row holds no metal3 or
 strap (p4 and n4, about 7.7 um up), so the rows stand 1.3 um below the array's outer edge and the buses and
 the outer dummy row run under that foot. Section 1 grows from 427.2 um to 437.9 um in height.
 
+## Bias
+
+pp_bias is drawn by its own script, layout/pp_bias.tcl, in four rows with one tap ring each: the loop
+resistor's 62 units of res_high_po_0p69 in one line with the fixed part and every trim segment split
+into two mirror-image strings, the core pair M1 and M2 in two lines of seven with dummies, a band of the
+small devices (vcm replica, start-up, kick and the output copies), and the PMOS mirror M3, M4 and M9 as
+ABBA with dummies. The vcm divider stands left of the rows. The cell is 139.9 um x 80.3 um, 11 260 um2.
+doc/design_notes.md ("Bias drawn") lists the patterns and the centroids read back from its extraction.
+
+![pp_bias](pp_bias_layout.png)
+
 ## Results
 
-Section 1 with its 9 x 11 array, from `signoff run signoff/section1.toml --only drc,lvs,pex,spec -j 3`
-on commit 920952d (kit sky130, extracted): DRC and LVS are clean on both sections, and the figures are
+From `signoff run signoff/section1.toml` and `signoff run signoff/section2.toml` on commit 9afd578 (kit
+sky130, extracted). Magic's and KLayout's DRC and netgen LVS are clean on both sections and the bias;
+antennas and density were not checked. Node wiring is the sum of every extracted capacitor that touches
+the node net, coupling to other nets included, and the centroids come from the device positions of
+signoff's flat.ext (scripts/section_layout.tcl).
 
-| Figure | pp_section1 | Limit |
-|---|---|---|
-| Size | 342.1 um x 437.9 um | |
-| Area (bounding box) | 149 882 um2 | 150 000 um2 |
-| Node wiring, I p / n | 656.0 / 653.1 fF | 200 fF a side |
-| Node wiring, Q p / n | 657.3 / 650.6 fF | 200 fF a side |
-| p against n, worse channel | 1.02 % | 2 % |
-| I against Q, worse side | 0.37 % | 1 % |
-| MIM group centroids | all eight on the centre (0.0000 um) | 0.5 um |
-| Pole of node 1 at code 9 | 1.614 MHz at ss, 1.614 to 2.491 MHz over tt, ss, ff | 1.53 to 2.69 MHz |
-
-The node wiring row still fails. Three benches ran on the same commit, with the wiring loads of both
-drawn sections (make core wiring) in the schematic netlists:
-
-| Run | Corner | Figures |
-|---|---|---|
-| `signoff sim signoff/phonepolyphase.toml cmfb_loop --corner ss` | ss | phase margin 50.5 deg (node 1), 46.1 deg (node 2), loop gain 39.6 / 39.0 dB, code 13 |
-| `signoff sim signoff/crossings.toml cmfb_loop --corner ss_hot_high` | ss_hot_high | phase margin 50.0 / 47.8 deg, loop gain 31.6 / 31.4 dB, code 14 |
-| `signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` | tt | code 9, fc 1.980 MHz, image rejection 36.1 dB, gain -0.15 dB, 657 uA |
-
-No other corner or bench was run on this drawing. The table below is an earlier scratch run of both sections, from
-before section 1 had its own array. Both sections have changed since, and it was not rerun.
-
-From `signoff run build/scratch/sections.toml --only drc,lvs,pex` on the layout of the commit that
-adds this page (a scratch configuration of both sections, kit sky130, extracted). Magic's and KLayout's
-DRC and LVS are clean on both sections. Antennas and density were not checked.
-
-| Figure | pp_section1 | pp_section2 | Budget |
+| Figure | pp_section1 | pp_section2 | Limit |
 |---|---|---|---|
-| Size | 342.1 um x 427.2 um | 309.8 um x 427.2 um | |
-| Area (CELL.area_um2) | 146 222 um2 | 132 441 um2 | 150 000 um2 |
-| Node wiring, I p / n | 615.3 / 616.8 fF | 568.8 / 574.3 fF | 200 fF a side |
-| Node wiring, Q p / n | 612.7 / 606.6 fF | 566.2 / 564.1 fF | 200 fF a side |
-| p against n, I / Q | 0.25 / 1.01 % | 0.96 / 0.38 % | 2 % |
-| I against Q, p / n | 0.42 / 1.67 % | 0.45 / 1.80 % | 1 % |
-| MIM group centroids | all eight on the centre | all eight on the centre | 0.5 um |
-| Pole at code 9, least / greatest of tt, ss, ff | 1.619 / 2.500 MHz | 1.626 / 2.514 MHz | 1.53 to 2.69 MHz |
+| Size | 342.1 um x 437.9 um | 309.8 um x 427.2 um | |
+| Area (lvs figure CELL.area_um2) | 149 882 um2 | 132 441 um2 | 150 000 um2 |
+| Node wiring, I p / n | 656.0 / 653.1 fF | 573.6 / 567.5 fF | 200 fF a side (unmet) |
+| Node wiring, Q p / n | 657.3 / 650.6 fF | 571.9 / 564.7 fF | 200 fF a side (unmet) |
+| p against n, worse channel | 1.02 % | 1.26 % | 2 % |
+| I against Q, worse side | 0.37 % | 0.49 % | 1 % |
+| Centroid of each of the eight MIM groups | 0.0000 um from the centre | 0.0000 um from the centre | 0.5 um |
+| Pole at code 9, tt / ss / ff (section1 and section2 benches) | 1.982 / 1.614 / 2.491 MHz | 1.999 / 1.626 / 2.514 MHz | 1.53 to 2.69 MHz |
 
-Node wiring is the sum of the Cw capacitors that touch the node in the extracted netlist, and it
-misses its budget about threefold. Magic's extraction of one 11.9 um MIM unit alone gave 2.86 fF between
-the plates, 4.72 fF from the bottom plate and 0.30 fF from the top plate to the substrate, about 131 fF
-a side from the 29 units of each node before any wire. The rest comes from the node straps in the rows,
-the lines and buses of the array, the trunks and the blocks. I and Q differ by more than 1 % on the n
-side. The centroids are read from the device positions in the extraction's flat.ext: every group's mean
-position equals the mean of all 121 units.
+The node wiring misses its budget about threefold. The array alone extracts about 310 fF a node: about
+125 fF are the MIM units themselves (Magic gives each unit 2.86 fF between its plates and 4.7 fF from
+its bottom plate to the substrate), and the rest are five lines at 0.8 um pitch in the 3.2 um that
+capm.11 and met3.3d leave between two columns, their stubs and the buses. The rows, the trunks and the
+blocks add about 300 fF. The row stands in signoff/pending with the drawings that were tried
+(doc/design_notes.md).
 
-The same commit with the extracted sections and bias (`signoff sim signoff/phonepolyphase.toml
-cmfb_loop --corner tt`, then ss and ff, and `signoff sim signoff/crossings.toml cmfb_loop --corner
-ss_hot_high`) gives the CMFB loops below. Node 1 misses the 45 deg of phase margin at every corner run
-(doc/design_notes.md, "CMFB sinks in the CMFB block").
-
-| Corner | Trim code | Loop gain, node 1 / 2 | Phase margin, node 1 / 2 |
-|---|---|---|---|
-| tt | 9 | 39.78 / 39.11 dB | 36.8 / 53.5 deg |
-| ss | 13 | 39.62 / 39.01 dB | 27.4 / 46.9 deg |
-| ff | 4 | 38.99 / 38.43 dB | 44.0 / 58.7 deg |
-| ss_hot_high | 14 | 31.64 / 31.44 dB | 32.9 / 48.0 deg |
-
-`signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` on the same commit trims to
-code 9, with fc at 1.983 MHz, 36.06 dB of image rejection and -0.15 dB of passband gain.
+Section 1's planted faults were caught in the same run: with two letters of its map swapped LVS still
+matches and the centroid row reads 1.34 um for Ign and Qgn, and with the B halves strapped like A
+LVS refuses the drawing.
