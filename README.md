@@ -46,32 +46,37 @@ inputs on vcm when `inputs_short` is 1.
 
 ## Layout
 
-Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, test switches and node capacitors) is
-drawn by one Magic Tcl script, layout/pp_section1.tcl, from the device sizes of the xschem netlists
-(`make core`). The gm units stand in an I row and a Q row, mirror images about the capacitor array,
-which interleaves the MIM units of 1I and 1Q in common centroid inside a ring of dummies. Every row
-that holds section 1 simulates its extracted netlist; section 2, the bias and the test mux are
-simulated from their schematics with estimated wire loads. A schematic run of section 1 (the noise
-breakdown, and the design runs of breakdown/schematic.toml) takes the section's wiring from its
-drawing: `make wiring` sums the extracted wiring capacitors into spice/pp_section1_wiring.spice, a
-generated file that make netlist places inside pp_section1 in build/netlist/pp_section1_wired.spice,
-the copy that the decks include. Capacitors inside the cells (ladder taps, the CMFB amplifier's own
-nodes) are left out. The table compares the two views on the same cells: the schematic view in runs
-of `signoff sim breakdown/schematic.toml` at commit 4ea09f1, the extracted one in the CI run of
-commit 4ea09f1 (core.toml for the pole, crossings.toml at ss_hot_high for the CMFB loop, which is the
-same ss, 85 C, 1.71 V with high passives).
+The three blocks of the core are drawn by Magic Tcl scripts that place every device and strap for this
+circuit (`make layout`). layout/pp_sections.tcl draws pp_section1 and pp_section2, one run each: one gm
+unit cell of 20.0 um x 64.5 um stands in two rows a channel, I above the MIM array and Q below it as its
+mirror image, and each channel has a CMFB block, a sink block with the CMFB's 29 (or 23) sink units as
+fingers, and its test switches beside the array. Each section's node capacitors are one array of 11.6 um
+MIM units in a ring of dummies, where every group (floating halves A and B, grounded p and n, of I and of
+Q) has its centroid on the array centre. layout/pp_bias.tcl draws pp_bias with its core pair, its PMOS
+mirror and every segment of its trim resistor in common centroid with dummies. DRC (Magic and KLayout),
+netgen LVS and Magic's capacitance extraction are signoff's, and every transistor row of the filter
+simulates all three extracted blocks; the switches' pp_tgate, the test mux and the top level pp_filter
+are simulated from their schematics. doc/layout.md has the floorplans and the extracted figures.
 
-| Figure | Schematic with wiring | Extracted |
-|---|---|---|
-| Pole of node 1, tt, code 9 (section1) | 1.974 MHz, 0.682 MHz wide | 1.974 MHz, 0.723 MHz wide |
-| Input-referred noise, ss, 85 C, code 14 (noise) | 169.26 uVrms | 171.49 uVrms |
-| CMFB loop gain of nodes 1 and 2, ss, 85 C, code 14 (cmfb_loop) | 31.70 dB, 31.40 dB | 31.72 dB, 31.40 dB |
-| CMFB phase margin of node 1, ss, 85 C (cmfb_loop) | 62.2 deg | 50.8 deg |
+| Block | Size | Area | Configuration and its own row |
+|---|---|---|---|
+| pp_section1 | 342.1 um x 437.9 um | 149 882 um2 | signoff/section1.toml: pole of node 1, MIM centroids, node wiring |
+| pp_section2 | 309.8 um x 427.2 um | 132 441 um2 | signoff/section2.toml: pole of node 2, MIM centroids, node wiring |
+| pp_bias | 139.9 um x 80.3 um | 11 260 um2 | signoff/bias.toml: every trim code raises gm |
 
-The phase margin is the one figure that the schematic reads high, by 11.5 degrees, because the CMFB
-amplifier's inner nodes carry wiring that a view at the section's level cannot reach. Without the
-wiring the schematic's pole read 2.199 MHz against 2.013 MHz extracted (split-tail cells). doc/layout.md has the floorplan
-and the extracted figures.
+The areas are signoff's lvs figures at commit 9afd578. The node wiring of both sections, 565 to 657 fF
+a side against a 200 fF budget, is unmet and stands in signoff/pending; p and n are within 1.3 % and I
+and Q within 0.5 %. Section 1 splits its node capacitance 8 + 8 floating and 15 grounded units a side, and
+section 2 9 + 9 and 11, both 23.5 units differential: section 1's CMFB loop drives 29 sink units against
+23 and needs the larger grounded share for its phase margin.
+
+A schematic run of the sections (the noise breakdown, and the design runs of breakdown/schematic.toml)
+takes each section's wiring from its drawing: `make wiring` sums the extracted wiring capacitors into
+spice/pp_section1_wiring.spice and spice/pp_section2_wiring.spice, generated files that make netlist
+places inside each section in build/netlist/*_wired.spice, the copies that the decks include.
+Capacitors inside the cells (ladder taps, the CMFB amplifier's own nodes) are left out, so that view
+reads the CMFB loop's phase margin high (51.4 against 36.8 deg on node 1 at tt on an earlier drawing,
+doc/design_notes.md).
 
 ![pp_section1](doc/pp_section1.png)
 
@@ -137,7 +142,7 @@ nothing is signed off.
 ## Use
 
 Set up and run the filter at the typical corner (the netlists are made from the xschem cells, and
-section 1 is drawn and then extracted by signoff):
+both sections and the bias are drawn and then extracted by signoff):
 
     make sim-typ
 
@@ -161,22 +166,26 @@ to a cell or to the layout. Test everything, as CI does:
     make test
 
 `make test` runs the project's own tests (known-answer tests of every measurement, and the make
-targets' checks) and then `signoff run` on every configuration in signoff/: phonepolyphase.toml (the
-whole filter at the corners with section 1 extracted, the model against the transistors, and the
-sequencer's bench, reset test and flow), core.toml (section 1 drawn: DRC, LVS, extraction and its own
-bench) and crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with high passives, and IM3, the load
-headroom and the spare trim codes at the cold and hot crossings). signoff runs as many simulations at
+targets' checks) and then `signoff run` on every configuration in signoff/: bias.toml (pp_bias drawn:
+DRC, LVS, extraction and its trim curve alone), crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with
+high passives, and IM3, the load headroom and the spare trim codes at the cold and hot crossings),
+phonepolyphase.toml (the whole filter at the corners with the three blocks of the core extracted, the
+model against the transistors, and the sequencer's bench, reset test and flow), section1.toml and
+section2.toml (each section drawn: DRC, LVS and extraction of the core, the section's pole with its
+drawn neighbours, and its MIM centroids and node wiring read from the extraction; section1.toml also
+plants two layout faults). signoff runs as many simulations at
 once as there are cores, but no more than one for each 2.5 GB of memory, because a run with all three
 blocks of the core extracted is estimated at 2.2 GB; `make test JOBS=4` sets the count. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make core` | draws pp_section1 with Magic (layout/pp_section1.tcl), checks Magic DRC, renders doc/pp_section1.png and extracts the section |
+| `make layout` | draws both sections (layout/pp_sections.tcl) and the bias (layout/pp_bias.tcl) with Magic, checks Magic DRC and renders doc/pp_section1.png, doc/pp_section2.png and doc/pp_bias_layout.png |
+| `make core` | `make layout`, then signoff's extraction of the three blocks, which stops on an LVS mismatch |
 | `make sim BENCH=noise CORNER=ss` | one bench at one corner |
 | `make corners` | every bench at every corner, kept in runs/corners.log |
 | `make crossings` | every bench at the crossings of the ranges, kept in runs/crossings.log |
 | `make noise-breakdown CORNER=ss TEMP=85` | the output noise power by device group and by section (schematic, section 1 with its drawn wiring) |
-| `make wiring` | draws and extracts section 1 and rewrites spice/pp_section1_wiring.spice from the extraction; commit the file with the layout change |
+| `make wiring` | draws and extracts the core and rewrites spice/pp_section1_wiring.spice and spice/pp_section2_wiring.spice from the extraction; commit both with the layout change |
 | `make nodesets` | operating points of the filter at 25 settings of supply, temperature, code and mode, fitted into benches/lib/filter_nodesets.sp and core_nodesets.sp; commit both with the cell or layout change |
 | `make mc-long MC_SAMPLES=100 MC_CORES=3` | filter and offset over 100 mismatch samples at tt and ss, kept in runs/mc_long.log |
 | `make model` | block benches at tt, ss and ff (unit gm and output conductance at every code, node capacitance, unit offset and cubic term), one parameter file a corner in build/model, and the model's centre frequency against the transistors (doc/model.md) |
@@ -199,10 +208,10 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off: `signoff run` on each configuration in signoff/ simulates every row at its corners and mismatch samples, and for the drawn section runs DRC, LVS and extraction. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending |
+| signoff | the project's sign-off: `signoff run` on each configuration in signoff/ simulates every row at its corners and mismatch samples, and for the drawn blocks runs DRC, LVS and extraction. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending |
 | ngspice 45 | every simulation, one thread a run |
 | xschem | the leaf cells and their netlists |
-| Magic | drawing section 1 with the kit's device generators, DRC and extraction |
+| Magic | drawing both sections and the bias with the kit's device generators, DRC and extraction |
 | netgen | LVS, through signoff |
 | KLayout | the kit's DRC deck, through signoff, and the picture of the layout |
 | SKY130 (sky130A under PDK_ROOT) | nfet_01v8, pfet_01v8, res_high_po (0p35 and 0p69) and cap_mim_m3_1 |

@@ -194,14 +194,22 @@ normal gain instead of -74 dB. Each of these runs is refused.
 
 ## Layout
 
-![pp_section1](pp_section1.png)
+The core is drawn in three blocks, each DRC clean in Magic's full rules and the kit's KLayout deck and
+matched by netgen LVS. The figures are signoff's, from the runs of signoff/section1.toml,
+signoff/section2.toml and signoff/bias.toml at commit 9afd578 (extracted).
 
-Section 1 (node 1 of I and Q with its cells, CMFB amplifiers, switches and capacitors) is drawn on the
-common-tail cell and measures 2888.4 um x 466.7 um (1 348 097 um2, the lvs area figure of the CI run
-of signoff/core.toml at commit 4ea09f1). It passes Magic's full DRC, the kit's KLayout deck and netgen LVS. The gm unit
-is 87.0 um wide, against 64.4 um with split tails, so the rows are longer than before. Section 2, the
-bias and the test mux are not drawn yet. doc/layout.md describes the floorplan of the split-tail
-drawing, whose arrangement the present one keeps.
+| Block | Size | Area | MIM groups' centroids | Node wiring a side |
+|---|---|---|---|---|
+| pp_section1 | 342.1 um x 437.9 um | 149 882 um2 | all eight on the array centre | 651 to 657 fF |
+| pp_section2 | 309.8 um x 427.2 um | 132 441 um2 | all eight on the array centre | 565 to 574 fF |
+| pp_bias | 139.9 um x 80.3 um | 11 260 um2 | | |
+
+The node wiring misses the plan's 200 fF a side (doc/layout.md). The switches, the test mux and the top
+level are not drawn.
+
+![pp_section1](pp_section1.png) ![pp_section2](pp_section2.png)
+
+![pp_bias](pp_bias_layout.png)
 
 ## Limitations
 
