@@ -135,11 +135,12 @@ proc nodesets::solve {rows values} {
     return [lmap line $matrix { lindex $line end }]
 }
 
-# node name to coefficients {a b c d e f g h}, for every node present in all points. Inside a drawn
-# cell (drawn: instance under xdut.xcore to the nets of its schematic view) only the nets that the
-# schematic view names too are kept: ngspice ignores a nodeset on a missing node with a plain value,
-# but one whose value comes from a {} expression stops the run with a syntax error, and the decks
-# run the drawn cells extracted in sign-off and as their schematics in design runs.
+# node name to coefficients {a b c d e f g h}, for every node present in all points. The decks run the
+# drawn cells extracted in sign-off and as their schematics in design runs, so a nodeset may name a node
+# that the run lacks. ngspice warns and goes on for most such names, but a missing name with brackets
+# (a bus bit such as a[0]) stops the run with ".nodeset syntax error". Inside a drawn cell (drawn:
+# instance under xdut.xcore to the nets of its schematic view) a bracketed net is therefore kept only
+# where the schematic view names it too.
 proc nodesets::fit {points {drawn {}}} {
     variable held
     set rows [lmap point $points { basis $point }]
@@ -148,7 +149,7 @@ proc nodesets::fit {points {drawn {}}} {
     foreach name [lsort $names] {
         if {$name in $held || [regexp {\.x[0-9]+\.rb$} $name] || [string match xres_m_fix.* $name]} { continue }
         if {[regexp {^xdut\.xcore\.([^.]+)\.(.+)$} $name -> instance net] && [dict exists $drawn $instance]
-                && $net ni [dict get $drawn $instance]} {
+                && [regexp {[][]} $net] && $net ni [dict get $drawn $instance]} {
             continue
         }
         set values {}

@@ -93,15 +93,15 @@ test section-2 {a file with no pp_section1 fails} -body {
     set message
 } -match glob -result {*holds no subcircuit pp_section1*}
 
-test section-3 {inside a drawn cell a net of the schematic view is kept and a net of the extraction alone is left out} -body {
+test section-3 {inside a drawn cell a bracketed net of the extraction alone is left out, and every other net is kept} -body {
     set folder [make_points [file join [temporaryDirectory] section] {{1.71 -40} {1.89 -40} {1.8 27} {1.71 85} {1.89 85}} \
         {"xdut.xcore.xsection1.gin_i_p = 1.1" "xdut.xcore.xsection1.xgin_sp = 0.4" "xdut.xcore.xsection2.xgfwd_sp = 0.4"
-         "xdut.xcore.xsection2.out_i_p = 1.2" "xdut.xcore.xbias.ng = 0.7" "xdut.xcore.xbias.xm1_d = 0.7"
-         "xdut.xcore.xtestmux.sel_b = 0.2"}]
+         "xdut.xcore.xsection2.out_i_p = 1.2" "xdut.xcore.xbias.ng = 0.7" "xdut.xcore.xbias.net_12_785 = 0.7"
+         "xdut.xcore.xbias.a[3] = 0.7" "xdut.xcore.xtestmux.sel_b = 0.2"}]
     set drawn [dict create xsection1 [nodesets::section_nets $section] \
         xsection2 [nodesets::section_nets $section2 pp_section2] xbias [nodesets::section_nets $bias pp_bias]]
     lsort [dict keys [nodesets::fit [nodesets::points_of $folder] $drawn]]
-} -result {out_test vbn_test xdut.xcore.xbias.ng xdut.xcore.xsection1.gin_i_p xdut.xcore.xsection2.out_i_p xdut.xcore.xtestmux.sel_b}
+} -result {out_test vbn_test xdut.xcore.xbias.net_12_785 xdut.xcore.xbias.ng xdut.xcore.xsection1.gin_i_p xdut.xcore.xsection1.xgin_sp xdut.xcore.xsection2.out_i_p xdut.xcore.xsection2.xgfwd_sp xdut.xcore.xtestmux.sel_b}
 
 test section-4 {the nets of pp_bias are its ports and its devices' terminals} -body {
     nodesets::section_nets $bias pp_bias
