@@ -1392,3 +1392,22 @@ more for the loop and the two changes touched the same placement code.
 The bias bench benches/bias_trim.sp no longer reads the start-up currents by the schematic's device
 names, so it runs on the extracted bias as it is; its gm steps are taken by benches/post/bias_trim.tcl.
 
+
+## A mismatch sample at the bottom of the CMFB range
+
+`make mc-long` on commit 9afd578 (100 samples at tt and ss, the three blocks extracted) found one filter
+run far off: ss sample 7 stepped gmin at its first operating point and trimmed to code 15 with fc
+1.655 MHz, image rejection 16.4 dB and passband gain +5.9 dB (runs/mc_long.log). Its operating point has
+all four CMFB control lines at 0.22 V, where the sinks are off, against 0.67 to 0.82 V in the other
+samples. The nodesets of that commit left out the inner nets of section 2 and the bias; refitted with
+them (b02242e), the same sample (`signoff sim signoff/phonepolyphase.toml filter --corner ss --samples 8`,
+extracted) trims to code 14 with fc 2.085 MHz, 36.46 dB and +1.32 dB, but still steps gmin and still
+has the four lines at 0.22 to 0.23 V, with node 1 at 1.117 V and node 2 at 1.187 V of common mode
+against vcm at 1.258 V. The other seven samples sit at code 13, -0.01 to +0.34 dB, with no stepping.
+
+The sinks can only take current away, from the loads' 7 % excess over the tails. A node whose common
+mode sits below vcm with the sinks off has loads that supply less than its pairs draw, so in this sample
+the mismatch of the bias copies that set the load and tail currents (M6, M7 and M8 in pp_bias, each a
+few devices) seems to eat the whole excess at ss, -40 C. No row judges it (the passband gain row is
+taken without mismatch, and the image rejection held), but the CMFB's control range against mismatch is
+open: a larger excess, or copies of more units, would widen it, and neither was tried.
