@@ -1405,6 +1405,11 @@ extracted) trims to code 14 with fc 2.085 MHz, 36.46 dB and +1.32 dB, but still 
 has the four lines at 0.22 to 0.23 V, with node 1 at 1.117 V and node 2 at 1.187 V of common mode
 against vcm at 1.258 V. The other seven samples sit at code 13, -0.01 to +0.34 dB, with no stepping.
 
+The same record has ss sample 96 at 25.8 dB (code 13, +2.75 dB), reached by plain Newton, with the
+control line of node 1I alone at 0.23 V and the other three at 0.59 to 0.70 V, and offset's ss sample 7
+finds no code within 5 % of 2 MHz. Image rejection at ss thus holds in 98 of 100 samples, against 100 of
+100 on the cells before the core was drawn.
+
 The sinks can only take current away, from the loads' 7 % excess over the tails. A node whose common
 mode sits below vcm with the sinks off has loads that supply less than its pairs draw, so in this sample
 the mismatch of the bias copies that set the load and tail currents (M6, M7 and M8 in pp_bias, each a
