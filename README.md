@@ -82,61 +82,63 @@ doc/design_notes.md).
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit 4ea09f1 with an empty HOME
-(`.ci/run`, 26.5 minutes on 8 cores). The run of fee344d before it, with nodesets also on the
-extracted inner nets of section 1, read the same figures to the printed digits. Section 1 is simulated from its extraction (Magic, capacitance
-only), and section 2, the bias, the switches and the test mux from their xschem netlists with
-estimated wire loads. signoff prints "met on the schematic" for these rows because those cells have
-no layout yet. The run passed every row below but the noise row, which is unmet and out of reach, and
-the three planted faults of signoff/phonepolyphase.toml each failed its row, as they must.
-"crossings" is signoff/crossings.toml in the same CI run, and "testmode" `make testmode`
-(runs/testmode.log, on the cells of 4ea09f1, run after it).
+The figures below come from the whole CI run on a clean clone of commit b02242e with an empty HOME
+(`.ci/run`, RUNTIME on 8 cores). pp_section1, pp_section2 and pp_bias are simulated from their
+extractions (Magic, capacitance only); the switches, the test mux and the top level from their xschem
+netlists. signoff prints "met on the schematic" for these rows because pp_testmux has no layout. The
+run passed every row below but the noise row, which is unmet and out of reach, and the node wiring of
+both sections, which is unmet; the planted faults each failed their rows, as they must. "crossings" is
+signoff/crossings.toml in the same CI run.
 
 | Row | Limit | Worst | Where | Typical (tt) | Run | View |
 |---|---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | | | 35.86 dB (code 9) | CI 4ea09f1 | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 33.91 dB | ss, sample 2 | | CI 4ea09f1 | extracted |
-| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0042 dB | ss | 35.859 against 35.856 dB | CI 4ea09f1 | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.42 dB, +0.09 dB | ff (lowest), ss (highest) | -0.26 dB | CI 4ea09f1 | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.975 MHz | ff (code 3) | 1.990 MHz (code 9) | CI 4ea09f1 | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 6.44 mV | ff, sample 10 | | CI 4ea09f1 | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 171.49 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI 4ea09f1 | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.95 dBc | ss | | CI 4ea09f1 | extracted |
-| Headroom of pairs and tails | at least 0 mV | 131.5 mV | ss, 85 C | | CI 4ea09f1 | extracted |
-| Headroom of the loads and CMFB sinks | at least 0 mV | 95.8 mV | ss, 85 C | | CI 4ea09f1 | extracted |
-| Supply current | at most 750 uA | 657.3 uA | tt | 657.3 uA | CI 4ea09f1 | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.114 dB | tt, sample 9 | | CI 4ea09f1 | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.50 dB | ff | | CI 4ea09f1 | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 50.76 deg | ss | | CI 4ea09f1 | extracted |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 3.95 us | ss, 1 us ramp | | CI 4ea09f1 | schematic |
-| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000008 dB | ff | | CI 4ea09f1 | extracted |
-| Model centre frequency against the transistors | within 3 % | 0.57 % | ss | | CI 4ea09f1 | model against extracted |
-| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 4ea09f1 (model, tt) | model and RTL |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 4ea09f1 (flow) | routed |
-| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 4ea09f1 (flow) | routed |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -33.72 dBc (code 2) | that crossing | | crossings | extracted |
+| Image rejection, no mismatch | at least 28 dB | | | 36.13 dB (code 9) | CI b02242e | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.39 dB | ss | | CI b02242e | extracted |
+| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0046 dB | ss | | CI b02242e | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | -0.15 dB | CI b02242e | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.033 MHz | ff (code 4) | 1.980 MHz (code 9) | CI b02242e | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 4.61 mV | ff | | CI b02242e | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 170.29 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI b02242e | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.69 dBc | ss | -42.58 dBc | CI b02242e | extracted |
+| Headroom of pairs and tails | at least 0 mV | 129.6 mV | ss, 85 C | | CI b02242e | extracted |
+| Headroom of the loads and CMFB sinks | at least 0 mV | 93.0 mV | ss, 85 C | | CI b02242e | extracted |
+| Supply current | at most 750 uA | 657.5 uA | tt | 657.5 uA | CI b02242e | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.072 dB | tt | | CI b02242e | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.43 dB | ff | 39.11 dB | CI b02242e | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 46.08 deg (node 2) | ss | 53.07 deg | CI b02242e | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 4.37 us | | | CI b02242e | extracted |
+| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000006 dB | ff | | CI b02242e | extracted |
+| Model centre frequency against the transistors | within 3 % | 0.72 % | ss | | CI b02242e | model against extracted |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI b02242e (model, tt) | model and RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI b02242e (flow) | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | CI b02242e (flow) | routed |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -33.28 dBc (code 2) | that crossing | | crossings | extracted |
 | Spare trim code at the cold and hot crossings | codes 1 to 14 | 2 and 14 | ss cold low, ss hot high | | crossings | extracted |
-| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.40 dB, 50.77 deg | that crossing | | crossings | extracted |
-| Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | 95.8 mV | ss hot high | | crossings | extracted |
-| Test mode: passband gain, I/Q match, offset (no mismatch) | -4 to 1 dB, 0.3 dB, 15 mV | -0.26 dB, 0.005 dB, 0.00001 mV | tt, code 9 | | testmode | extracted |
+| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.44 dB, 47.77 deg (node 2) | that crossing | | crossings | extracted |
+| Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | 93.0 mV | ss hot high | | crossings | extracted |
+| Pole of node 1 alone at code 9, drawn neighbours | 1.53 to 2.69 MHz | 1.614 MHz | ss | 1.982 MHz | section1.toml, 9afd578 | extracted |
+| Pole of node 2 alone at code 9, drawn neighbours | 1.53 to 2.69 MHz | 1.626 MHz | ss | 1.999 MHz | section2.toml, 9afd578 | extracted |
+| MIM group centroids, both sections | at most 0.5 um | 0.0000 um | | | section1.toml, section2.toml | extracted |
+| Node wiring a side | at most 200 fF | 657.3 fF, 573.6 fF (unmet) | sections 1, 2 | | section1.toml, section2.toml | extracted |
+| Node wiring, p against n and I against Q | 2 %, 1 % | 1.26 %, 0.49 % | section 2 | | section1.toml, section2.toml | extracted |
+| Bias trim curve, smallest rise of gm from code to code | at least 1 % | 2.55 % | ff | | bias.toml | extracted |
 
 The noise row is unmet after four recorded attempts (doc/noise/attempt1.md to attempt4.md), and
 meeting it would take about 1.31 times the cells' current, near 840 uA at tt against 750 uA, so it is
-printed as out of reach with its best figure. The crossing rows keep at least 1.4 dB of margin since
-the fixed part of the degeneration ladder went to 13 longer units and the CMFB amplifier's gain rose
-1.1 times (doc/design_notes.md, Crossing margins). The section-1 row of core.toml (pole 1.61 to 2.47
-MHz) is judged with the bias and section 2's coupling cells as schematics and stays in pending until
-they are drawn. The planted layout fault that LVS no longer sees at an even count of grounded pairs is
-a listed miss. In the CI run every one of the 865 operating points of signoff/phonepolyphase.toml and
-the 19 of crossings.toml converged by plain Newton from the nodesets, with no gmin or source stepping
-and no transient fallback (scripts/op_count.tcl on the run logs). The section-1 bench of core.toml,
-which has no nodesets, still reached its 6 operating points by gmin stepping. `make mc-long`
-(runs/mc_long.log) was run on the cells before section 1 was drawn and has not been rerun. `make
-corners` (runs/corners.log) and `make crossings` (runs/crossings.log) were rerun on the cells of
-4ea09f1 after the CI run. There the nodesets, which are fitted at typical process, leave some points
-outside the rows of CI to gmin and source stepping: the 16-code sweep at ff, -40 C, 1.89 V above code
-8, and a few points of the im3, cmfb_loop and filter benches at the cold crossings ff_cold and
-tt_cold. None fell back on a transient (doc/design_notes.md, "CI on the AC and nodeset benches"). Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and
+printed as out of reach with its best figure. The node wiring of the drawn sections is about three
+times its budget: the MIM array alone holds about 310 fF a node and the rows, trunks and blocks about
+300 fF (doc/layout.md). The CMFB loop of node 1 needed section 1's larger grounded capacitance (8 + 8
+floating and 15 grounded units a side) to keep its phase margin once the sections were drawn
+(doc/design_notes.md, "The filter on the drawn core" and after).
+
+`make mc-long` (runs/mc_long.log, 100 samples at tt and ss, the three blocks extracted, commit 9afd578)
+holds image rejection in every tt sample but in 98 of 100 at ss: in ss samples 7 and 96 CMFB control
+lines sit at the bottom of their range, where the sinks are off and the node's common mode falls below
+vcm, and offset's ss sample 7 finds no trim code. The loads' 7 % excess over the tails is not enough
+against the mismatch of the bias copies there; this is open (doc/design_notes.md, "A mismatch sample at
+the bottom of the CMFB range"). The record ran on the nodesets of 9afd578, which lacked the inner nets
+of section 2 and the bias; with the refitted nodesets of b02242e ss sample 7 still sits there but trims to
+36.46 dB. Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and
 nothing is signed off.
 
 ## Use
@@ -225,57 +227,26 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 
 ## Run time
 
-The whole CI run of commit 4ea09f1 (`.ci/run` on 8 cores from a fresh clone with an empty HOME,
-section 1 extracted) took 26.5 minutes, against 77.9 minutes for commit 25e8734. Two changes brought it
-down. The filter bench takes image rejection and gain from AC in place of two 8 us tone transients at a
-2 ns step, and every operating point starts from nodesets and converges by plain Newton, where each
-used to step gmin and some the sources. The times of single runs below are those inside that CI run,
-with up to eight runs at once, from each run folder's first file to its log's last line.
+The whole CI run of commit b02242e (`.ci/run` on 8 cores from a fresh clone with an empty HOME, all three
+blocks of the core extracted) took RUNTIME. For its first 36 minutes `make mc-long` ran beside it with
+six simulations at once, so its time is longer than CI alone would take; the run of 4ea09f1, with section
+1 alone drawn and nothing beside it, took 26.5 minutes. The parts below come from the CI log.
 
 | Part of the CI run | Time |
 |---|---|
-| venv, netlists, drawing and extraction of section 1 | 2.4 min |
-| the project's tests (321) | 0.9 min |
-| `signoff run signoff/core.toml` (DRC, LVS, extraction, the section-1 bench, two layout faults) | 4.0 min |
-| `signoff run signoff/crossings.toml` (6 rows at two crossings) | 2.7 min |
-| `signoff run signoff/phonepolyphase.toml`: its rows, then three planted faults | 16.9 min (12.9 and 4.0) |
+PARTS
 
-| Bench in signoff/phonepolyphase.toml | Runs | Mean run | Longest run |
-|---|---|---|---|
-| filter (4 AC runs of the trim search, 2 AC runs at 2 MHz, 2 us transient) | 51 | 21 s | 25 s |
-| offset (4 AC runs, two 5 us transients at 10 ns) | 48 | 32 s | 37 s |
-| lowpass | 16 | 26 s | 30 s |
-| filter_tone (two 8 us tone transients at 5 ns beside the AC pair) | 3 | 78 s | 81 s |
-| im3 (16 us two-tone transient at 5 ns) | 5 | 96 s | 101 s |
-| testpin | 3 | 164 s | 178 s |
-| cmfb_loop | 3 | 34 s | 36 s |
-| noise (.noise, sparse solver) | 1 | 28 s | 28 s |
-| bias_startup (pp_bias alone) | 6 | 10 s | 19 s |
-| model (block benches, trim search, model run) | 3 | 49 s | 53 s |
-| sequencer (cocotb bench, reset test) | 1 | 232 s | |
-| sequencer_flow (OpenROAD) | 1 | 99 s | |
+A run with the three blocks of the core extracted holds about 1.7 GB at its peak (the resident size of
+the testpin runs in that CI run), against 1.2 GB with section 1 alone. `make test` runs no more
+simulations at once than the cores, nor more than one for each 2.5 GB of memory: eight on this machine,
+about 14 GB at most.
 
 Other runs:
 
 | Run | Time |
 |---|---|
-| `make sim-typ` from a fresh clone with an empty HOME (commit 4ea09f1): netlists and drawing 0.2 min, extraction 1.5 min, then the filter bench (1.1 min) beside filter_tone (1.9 min, its tone transients), each with the 16-code sweep | 3.6 min (9.0 min before) |
-| one filter run at tt alone on one core (`signoff sim ... filter --corner tt --samples 0`, commit ad98b6f) | 79 s of ngspice (240 s with the tone transients) |
-| `make nodesets` (25 operating points with -j 3, after `make core`) | 4.0 min |
-| `make corners` (8 benches at tt, ss and ff, -j 3 each, beside other runs) | 25 min |
-| `make crossings` (5 benches at 5 crossings, -j 3 each; the filter sweep at ff_cold alone 24 min) | 39 min |
-| `make datasheet` (-j 2, with `make core`) | 5 min |
-| `make mc-long` with 4 cores (400 runs), on the split-tail cells and a shared machine | about 37 min |
-| the sequencer bench (cocotb, mostly the hold of 65535) and reset test | 3.6 min on one core |
-| `make flow` | 1.6 to 1.8 min on 2 cores |
-| `make testmode` (cells of 4ea09f1, two other simulations beside it) | 15.7 min of ngspice, its operating point by plain Newton |
-| `make testmode-faults` (three runs) | about 30 min |
-
-A run with section 1 extracted holds about 1.2 GB at its peak (the largest resident size of any
-ngspice process in the CI run, sampled every 5 s), and 24 MB of it is the device models. Memory grows
-with the device count, so a run with the three blocks of the core extracted is estimated at 2.2 GB.
-`make test` therefore runs no more simulations at once than the cores, nor more than one for each
-2.5 GB of memory: eight on this machine, which would hold about 18 GB with three extracted blocks
-against its 23 GB. The sweeps with mismatch (the filter, offset and lowpass benches, 115 of the 140
-runs) take most of the CI time. Drawing section 2 and the bias will add their extraction to every
-run, and the aim of 30 minutes leaves about 3.5 minutes for that.
+| `make layout` (both sections and the bias, with Magic DRC and the pictures) | 11 s |
+| `signoff extract` of the three blocks | 13 s (88 to 108 s for the strip-drawn section 1 before) |
+| `make nodesets` (25 operating points with -j 3, after `make core`) | 2.3 min |
+| `make mc-long MC_CORES=6` (400 runs, the three blocks extracted, beside other runs and the CI run) | 75 min |
+| `make corners`, `make crossings`, `make datasheet`, `make testmode` | not rerun on the drawn core; the times of 4ea09f1 were 25, 39, 5 and 15.7 min |

@@ -71,56 +71,59 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 
 ## Electrical characteristics
 
-The transistor figures come from the whole CI run on a clean clone of commit 4ea09f1. Section 1 is
-simulated from its extracted layout (Magic, capacitance only) and section 2, the bias, the switches and
-the test mux from their schematics with estimated wire loads. Image rejection and gain come from AC runs
-at 2 MHz at the chosen code; the bench filter_tone checks them against the 20 mV tones at tt, ss and ff.
-The test-mode rows come from `make testmode` on the same cells, run after the CI run.
+The transistor figures come from the whole CI run on a clean clone of commit b02242e. Both sections and
+the bias are simulated from their extracted layouts (Magic, capacitance only), and the switches, the
+test mux and the top level from their schematics. Image rejection and gain come from AC runs at 2 MHz at
+the chosen code; the bench filter_tone checks them against the 20 mV tones at tt, ss and ff. The
+test-mode rows come from `make testmode` on the cells of 4ea09f1, with section 1's earlier drawing, and
+were not rerun on the drawn core.
 
 | Row | Limit | Typical | Worst | Where (worst) | View |
 |---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | 35.86 dB | | tt | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 33.91 dB | ss, sample 2 | extracted |
-| Image rejection, tones against AC, no mismatch | at most 0.1 dB apart | 0.003 dB | 0.004 dB | ss | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.26 dB | -0.42 dB, +0.09 dB | ff (lowest), ss (highest) | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.990 MHz (code 9) | 1.975 MHz | ff, code 3 | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 6.44 mV | ff, sample 10 | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 171.49 uVrms, unmet | ss, 85 C, code 14 | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | | -35.95 dBc | ss | extracted |
-| Headroom of pairs and tails | at least 0 mV | | 131.5 mV | ss, 85 C | extracted |
-| Headroom of the loads and CMFB sinks | at least 0 mV | | 95.8 mV | ss, 85 C | extracted |
-| Supply current | at most 750 uA | 657.3 uA | 657.3 uA | tt | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.114 dB | tt, sample 9 | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | | 38.50 dB | ff | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | | 50.76 deg | ss | extracted |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | | 3.95 us | ss, 1 us ramp | schematic |
-| Passband gain shift, test pins at sel 3 with 100 pF | at most 0.1 dB | | 0.000008 dB | ff | extracted |
-| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.40 dB | that crossing, code 14 | extracted |
-| CMFB phase margin at the same crossing | at least 45 deg | | 50.77 deg | that crossing | extracted |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -33.72 dBc | that crossing, code 2 | extracted |
-| Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | | 95.8 mV | ss, 85 C, high passives | extracted |
-| Model centre frequency against the transistors | within 3 % | | 0.57 % | ss | model against extracted |
+| Image rejection, no mismatch | at least 28 dB | 36.13 dB | | tt | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 34.39 dB | ss | extracted |
+| Image rejection, tones against AC, no mismatch | at most 0.1 dB apart | 0.003 dB | 0.005 dB | ss | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.15 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | extracted |
+| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.980 MHz (code 9) | 2.033 MHz | ff, code 4 | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 4.61 mV | ff | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 170.29 uVrms, unmet | ss, 85 C, code 14 | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -42.58 dBc | -35.69 dBc | ss | extracted |
+| Headroom of pairs and tails | at least 0 mV | | 129.6 mV | ss, 85 C | extracted |
+| Headroom of the loads and CMFB sinks | at least 0 mV | | 93.0 mV | ss, 85 C | extracted |
+| Supply current | at most 750 uA | 657.5 uA | 657.5 uA | tt | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.072 dB | tt | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 39.11 dB | 38.43 dB | ff | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 53.07 deg | 46.08 deg | ss, node 2 | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | | 4.37 us | | extracted |
+| Passband gain shift, test pins at sel 3 with 100 pF | at most 0.1 dB | | 0.000006 dB | ff | extracted |
+| CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.44 dB | that crossing, code 14 | extracted |
+| CMFB phase margin at the same crossing | at least 45 deg | | 47.77 deg | that crossing, node 2 | extracted |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -33.28 dBc | that crossing, code 2 | extracted |
+| Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | | 93.0 mV | ss, 85 C, high passives | extracted |
+| Model centre frequency against the transistors | within 3 % | | 0.72 % | ss | model against extracted |
 | Sequencer bench failures | 0 | 0 | 0 | sequencer bench around the model | model |
 | Unknown sequencer outputs after reset | 0 | 0 | 0 | reset test, Icarus | RTL |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.337 ns | slow | routed |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.105 ns | fast | routed |
 | Routing and DRC violations of the sequencer | 0 | 0 | 0 | flow | routed |
-| Test mode, passband gain in the normal strobe | -4 to 1 dB | -0.26 dB | | tt, code 9 (make testmode) | extracted |
-| Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | 0.005 dB | | tt, code 9 (make testmode) | extracted |
-| Test mode, offset in the shorted-input strobe, no mismatch | at most 15 mV | 0.00001 mV | | tt, code 9 (make testmode) | extracted |
+| Test mode, passband gain in the normal strobe | -4 to 1 dB | -0.26 dB | | tt, code 9 (make testmode, 4ea09f1) | extracted section 1 |
+| Test mode, I/Q gain match in the cross-coupling-off strobe | at most 0.3 dB | 0.005 dB | | tt, code 9 (make testmode, 4ea09f1) | extracted section 1 |
+| Test mode, offset in the shorted-input strobe, no mismatch | at most 15 mV | 0.00001 mV | | tt, code 9 (make testmode, 4ea09f1) | extracted section 1 |
 
-The longer mismatch run (`make mc-long`, runs/mc_long.log, 100 samples at tt and at ss, schematic
-with estimated wire loads, run before section 1 was drawn) gives a supply current of 654.8 uA mean and
-9.8 uA sigma at tt, image rejection of 34.8 dB at worst at tt and 34.4 dB at ss, and an offset of
-5.2 mV at worst.
+The longer mismatch run (`make mc-long`, runs/mc_long.log, 100 samples at tt and at ss, the three
+blocks extracted, commit 9afd578) gives a supply current of 658.6 uA mean and 23.7 uA sigma at tt and
+an offset of 6.0 mV at worst. Image rejection holds in every sample at tt (34.3 dB at worst) but in 98
+of 100 at ss: in two samples CMFB control lines sit at the bottom of their range (16.4 and 25.8 dB), and
+one offset run finds no trim code there. This is open (doc/design_notes.md).
 
 ## Curves
 
 Every curve is made by `make datasheet` (scripts/datasheet.tcl), which runs the benches of
 benches/datasheet/datasheet.toml at tt and the noise breakdown at ss, 85 C into build/datasheet, or
 reads a recorded run. The title of each plot names its run and view. The plots below were made on the
-cells of commit 4ea09f1, after its CI run, except the image-rejection plot, whose long mismatch run
-predates the drawing of section 1.
+cells of commit 4ea09f1, with section 1's earlier drawing extracted and section 2 and the bias as
+schematics, and were not remade on the drawn core; the image-rejection plot reads a long mismatch run
+older still. The tables above hold the figures of the drawn core.
 
 ![Response](pp_response.png)
 
