@@ -83,7 +83,7 @@ doc/design_notes.md).
 ## Results
 
 The figures below come from the whole CI run on a clean clone of commit b02242e with an empty HOME
-(`.ci/run`, RUNTIME on 8 cores). pp_section1, pp_section2 and pp_bias are simulated from their
+(`.ci/run`, 48.8 minutes on 8 cores, with `make mc-long` beside it for its first 36 minutes). pp_section1, pp_section2 and pp_bias are simulated from their
 extractions (Magic, capacitance only); the switches, the test mux and the top level from their xschem
 netlists. signoff prints "met on the schematic" for these rows because pp_testmux has no layout. The
 run passed every row below but the noise row, which is unmet and out of reach, and the node wiring of
@@ -228,13 +228,21 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 ## Run time
 
 The whole CI run of commit b02242e (`.ci/run` on 8 cores from a fresh clone with an empty HOME, all three
-blocks of the core extracted) took RUNTIME. For its first 36 minutes `make mc-long` ran beside it with
+blocks of the core extracted) took 48.8 minutes, exit 0. For its first 36 minutes `make mc-long` ran beside it with
 six simulations at once, so its time is longer than CI alone would take; the run of 4ea09f1, with section
 1 alone drawn and nothing beside it, took 26.5 minutes. The parts below come from the CI log.
 
 | Part of the CI run | Time |
 |---|---|
-PARTS
+| venv, netlists, drawing and extraction of the core, the project's tests (345) | 2.1 min |
+| `signoff run signoff/bias.toml` (DRC, LVS, extraction, the trim curve) | 0.1 min |
+| `signoff run signoff/crossings.toml` (6 rows at two crossings) | 3.4 min |
+| `signoff run signoff/phonepolyphase.toml`: its rows, then three planted faults | 39.6 min (35.3 and 4.4) |
+| `signoff run signoff/section1.toml` (DRC, LVS and extraction of the core, the section bench, the layout bench, two layout faults) | 2.2 min |
+| `signoff run signoff/section2.toml` | 1.3 min |
+
+The aim of 30 minutes was not shown: the run shared the machine with six mc-long simulations for most of
+its rows, and it was not repeated alone.
 
 A run with the three blocks of the core extracted holds about 1.7 GB at its peak (the resident size of
 the testpin runs in that CI run), against 1.2 GB with section 1 alone. `make test` runs no more
