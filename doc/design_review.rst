@@ -327,6 +327,8 @@ decks, and a fresh clone run as a new user would).
      - minor
      - `make mc-long` rerun at commit 9afd578 with pp_section1, pp_section2 and pp_bias extracted, 100
        samples at tt and at ss; its first line names the extracted blocks and every failed run is listed.
+       Two ss samples fall below 28 dB (16.4 and 25.8 dB) with CMFB control lines at the bottom of their
+       range, and one offset run at ss finds no trim code; this is open (doc/design_notes.md).
      - runs/mc_long.log.
    * - R5.1
      - CMFB loop gain of the common-tail cell at ss, 85 C, 1.71 V, high passives with section 1
