@@ -7,14 +7,7 @@ cd $workdir
 file delete {*}[glob -nocomplain *.mag *.ext]
 snap internal
 drc off
-
-proc um {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source $root/layout/drawing.tcl
 
 # wires and vias
 # Straps are 0.4 um of metal2 on a 0.8 um pitch, jumpers and trunks 0.6 um of metal3 on 1.2 um.
@@ -26,18 +19,6 @@ proc via1 {x y {along v}} {
     }
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc m1v {x y1 y2} { rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
@@ -113,15 +94,6 @@ proc device {model args} {
     load pp_bias
     dict set generated $key $def
     return $def
-}
-
-proc place {def x y {orient ""}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    if {$orient eq ""} {
-        getcell $def child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $def child 0 0 parent [um $x] [um $y] $orient
-    }
 }
 
 # A single-finger transistor of the kit generator without its guard ring has its source and
