@@ -287,8 +287,9 @@ decks, and a fresh clone run as a new user would).
      - major
      - Partly. layout/pp_sections.tcl places the unit cell, the blocks and the array explicitly, with the
        MIM maps and the array's line orders typed; it has no netlist parser, router or slot assigner.
-       It is 1098 lines, not short, and the blocks still place their PMOS line by a loop that moves a
-       device right until its lanes clear the NMOS lanes. pp_bias is drawn by layout/pp_bias.tcl (583
+       It is 1064 lines, not short, beside the drawing procedures that it shares with the bias script
+       (layout/drawing.tcl), and the blocks still place their PMOS line by a loop that moves a device
+       right until its lanes clear the NMOS lanes. pp_bias is drawn by layout/pp_bias.tcl (555
        lines) with its rows typed as device lists.
      - read at review.
    * - R4.9
