@@ -317,7 +317,8 @@ if {[catch {
     }
 
     # trim gates out to the right edge on metal3
-    set right_edge [expr {$column_x + 97.0}]
+    # the ports stand just right of the vbp copies, the widest part of the band
+    set right_edge [expr {$column_x + 124.0}]
     foreach entry $switch_nets index {0 1 2 3} {
         set y $ys($index)
         rect metal1 [expr {$xc + 10.16}] [expr {$y - 0.145}] [expr {$xc + 10.9}] [expr {$y + 0.145}]
@@ -396,7 +397,8 @@ if {[catch {
         {M11 n 2 4 vss vs vg} {M11 n 2 4 vs vss vg} {M10 n 1 2 vs vcm vcm} {M10 n 1 2 vcm vs vcm}
         {MS2 n 2 0.5 vss su ng} {MS3 n 4 0.5 nd vss su} {MI2 n 0.42 0.5 vss kg kj} {MK n 1 1 vbp vss kg}
         {MJ n 0.5 1 kj vss vbn} {M6 n 4 1 vss vbn vbn} {M7 n 4.2 1 vss vbp vbn} {M7 n 4.2 1 vbp vss vbn}
-        {M6 n 4 1 vbn vss vbn}
+        {M7 n 4.2 1 vss vbp vbn} {M7 n 4.2 1 vbp vss vbn} {M7 n 4.2 1 vss vbp vbn} {M7 n 4.2 1 vbp vss vbn}
+        {M7 n 4.2 1 vss vbp vbn} {M7 n 4.2 1 vbp vss vbn} {M6 n 4 1 vbn vss vbn}
     }
     set nx0 [expr {$mim_x + 5.93 + 2.5}]
     set nmos [mos_row $nmos_units $nx0 $band_edge top $straps vss $rail_n]
@@ -405,7 +407,8 @@ if {[catch {
     ring p {*}$ring_n
     set pmos_units {
         {MS1 p 0.42 4 su vdd ng} {MI1 p 0.42 0.5 kg vdd kj} {MQ p 8 4 vdd kj vbp}
-        {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp}
+        {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp} {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp}
+        {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp} {M8 p 8 4 vdd vbp vbp} {M8 p 8 4 vbp vdd vbp}
     }
     set px0 [expr {$nr + 1.2 + 3.0 + 1.2}]
     set pmos [mos_row $pmos_units $px0 $band_edge top $straps vdd $rail_n]

@@ -10,7 +10,7 @@ array set parameter {
     rl 2.07  rw 0.69
     sw 20
     suw 0.42  sul 4  dtw 2  dtl 0.5  injw 4  injl 0.5
-    nn 2  np 2  sinkw 4.20
+    nn 2  np 8  sinkw 4.20
     kick 1  mjw 0.5  mjl 1  mkw 1  mkl 1
     nc 2  ncp 2  ra 13  rb 22  dl 61  dw 0.35  cw 10
 }
@@ -147,7 +147,7 @@ fet nfet_01v8 M6 1300 180 $tail_w $tail_l $nn vbn vbn vss vss "tail device copie
 
 # vbp
 note 1700 -100 "vbp" 0.3
-fet nfet_01v8 M7 1800 180 $sinkw $tail_l $np vbp vbn vss vss "W $sinkw against $tail_w, so the loads carry 1.07 I_t with their drains at vcm"
+fet nfet_01v8 M7 1800 180 $sinkw $tail_l $np vbp vbn vss vss "W $sinkw against $tail_w, so the loads carry 1.07 I_t with their drains at vcm; $np units keep their mismatch well inside that excess at ss, -40 C"
 fet pfet_01v8 M8 1800 20 8 4 $np vbp vbp vdd vdd "load device copies for about 40 pF of load gates, slewed by the kick below"
 
 if {$kick} {
@@ -156,7 +156,7 @@ if {$kick} {
     fet nfet_01v8 MJ 1800 1020 $mjw $mjl 1 kj vbn vss vss "small sink, so kj goes high well before vbp settles"
     fet pfet_01v8 MI1 2300 900 0.42 0.5 1 kg kj vdd vdd "inverter"
     fet nfet_01v8 MI2 2300 1020 0.42 0.5 1 kg kj vss vss "inverter"
-    fet nfet_01v8 MK 2300 1140 $mkw $mkl 1 vbp kg vss vss "pulls vbp down at power-up, then off; L $mkl keeps its undershoot small for the 2 I_t copies"
+    fet nfet_01v8 MK 2300 1140 $mkw $mkl 1 vbp kg vss vss "pulls vbp down at power-up, then off; L $mkl keeps its undershoot small for the $np I_t copies"
 }
 
 # vcm

@@ -356,7 +356,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M7
 L=1
 W=4.20
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -370,12 +370,12 @@ C {lab_pin.sym} 1820 150 0 1 {name=l83 lab=vbp}
 C {lab_pin.sym} 1820 210 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1780 180 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1820 180 0 1 {name=l86 lab=vss}
-T {W 4.20 against 4, so the loads carry 1.07 I_t with their drains at vcm} 1860 160 0 0 0.2 0.2 {}
+T {W 4.20 against 4, so the loads carry 1.07 I_t with their drains at vcm; 8 units keep their mismatch well inside that excess at ss, -40 C} 1860 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 20 0 0 {name=M8
 L=4
 W=8
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -485,7 +485,7 @@ C {lab_pin.sym} 2320 1110 0 1 {name=l107 lab=vbp}
 C {lab_pin.sym} 2320 1170 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 2280 1140 0 0 {name=l109 lab=kg}
 C {lab_pin.sym} 2320 1140 0 1 {name=l110 lab=vss}
-T {pulls vbp down at power-up, then off; L 1 keeps its undershoot small for the 2 I_t copies} 2360 1120 0 0 0.2 0.2 {}
+T {pulls vbp down at power-up, then off; L 1 keeps its undershoot small for the 8 I_t copies} 2360 1120 0 0 0.2 0.2 {}
 T {vcm} 2200 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 20 0 0 {name=M9
 L=8
