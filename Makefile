@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/phonepolyphase.toml
 CELLS := pp_gm pp_cmfb pp_bias pp_tgate pp_testmux
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/corners.toml)
-BENCHES := filter filter_tone offset noise im3 lowpass cmfb_loop bias_startup
+BENCHES := filter filter_tone offset noise im3 lowpass cmfb_loop bias_startup powerup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 space := $(subst ,, )
 comma := ,

@@ -694,6 +694,112 @@ test tone-bench-4 {a missing AC table fails the tone bench too} -body {
     post_figures filter_tone.tcl $folder
 } -returnCodes error -match glob -result {*missing table*ac_plus.txt*}
 
+# the power-up bench on the ideal filter: the case with edits to its core and to the run's control
+proc power_up {{core_edits {}} {run_edits {}}} {
+    set core [edit_text [read_case complex_ideal_core.sp] $core_edits]
+    set handle [open [file join $::root benches lib power_up_run.ctl]]
+    set run [edit_text [read $handle] $run_edits]
+    close $handle
+    lassign [spice complex_ideal_power_up.sp [list ".include tests/cases/complex_ideal_core.sp" $core \
+        ".include benches/lib/power_up_run.ctl" $run]] code output folder
+    write_file [file join $folder run.log] $output
+    return [list $code $folder]
+}
+
+# a sine of peak-to-peak volts at 1 MHz added to an output, which the 2 MHz tone windows reject
+proc idle_swing {node volts} {
+    return [list "v = v($node) +" "v = v($node) + [expr {$volts / 2.0}] * sin(6.283185307e6 * time) +"]
+}
+
+test power-up-1 {ideal filter powered up: no swing, and the tones read the hand figure} -body {
+    lassign [power_up] code folder
+    set result [post_figures powerup.tcl $folder]
+    list $code [figure $result swing_mv] [expr {abs([figure $result irr_db] - $ideal_irr_db) < 0.1}] \
+        [expr {abs([figure $result gain_db] - $ideal_gain_db) < 0.01}]
+} -result {0 0 1 1}
+
+test power-up-2 {a swing on either output reads its peak-to-peak value, the worse of I and Q} -body {
+    lmap edits [list [concat [idle_swing n2i 6e-3] [idle_swing n2q 2e-3]] \
+            [concat [idle_swing n2i 2e-3] [idle_swing n2q 4e-3]]] {
+        lassign [power_up $edits] code folder
+        set result [post_figures powerup.tcl $folder]
+        list $code [format %.2f [figure $result swing_mv]] [expr {abs([figure $result irr_db] - $ideal_irr_db) < 0.1}]
+    }
+} -result {{0 6.00 1} {0 4.00 1}}
+
+test power-up-3 {the +f and -f windows exchanged read the image as the signal} -body {
+    lassign [power_up {} {"plus_from_s = $&plus_from" "minus_from_s = $&plus_from"
+        "plus_to_s = $&tone_flip" "minus_to_s = $&tone_flip"
+        "minus_from_s = $&minus_from" "plus_from_s = $&minus_from"
+        "minus_to_s = $&tone_end" "plus_to_s = $&tone_end"}] code folder
+    post_figures powerup.tcl $folder
+} -returnCodes error -match glob -result {*windows of the run overlap or are out of order*}
+
+test power-up-4 {a missing window, a missing table and a garbled table fail} -body {
+    lassign [power_up {} {{echo "minus_to_s = $&tone_end"} ""}] code folder
+    set missing [catch {post_figures powerup.tcl $folder} message]
+    lassign [power_up] code folder
+    file delete [file join $folder power_up.txt]
+    set table [catch {post_figures powerup.tcl $folder}]
+    lassign [power_up] code folder
+    set path [file join $folder power_up.txt]
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    lset lines 9 "[lindex [lindex $lines 9] 0] 1e-3x [lrange [lindex $lines 9] 2 end]"
+    write_file $path [join $lines \n]
+    set garbled [catch {post_figures powerup.tcl $folder} garbled_message]
+    list $missing [string match {*no minus_to_s*} $message] $table $garbled [string match {*not a number*} $garbled_message]
+} -result {1 1 1 1 1}
+
+# a power-up table of a cosine on out_i and out_q: idle swing, then +f and -f windows of 2 us
+proc power_up_table {swing_i swing_q plus minus} {
+    set rows {}
+    for {set k 0} {$k <= 2400} {incr k} {
+        set t [expr {$k * 5e-9}]
+        set cosine [expr {cos(2 * acos(-1) * 2e6 * $t)}]
+        if {$t <= 4e-6} {
+            lassign [list [expr {$swing_i / 2 * $cosine}] [expr {$swing_q / 2 * $cosine}] 0.0] i q input
+        } elseif {$t <= 8e-6} {
+            lassign [list [expr {[lindex $plus 0] * $cosine}] [expr {[lindex $plus 1] * $cosine}] [expr {0.02 * $cosine}]] i q input
+        } else {
+            lassign [list [expr {[lindex $minus 0] * $cosine}] [expr {[lindex $minus 1] * $cosine}] [expr {0.02 * $cosine}]] i q input
+        }
+        lappend rows [format " %.9e %.9e %.9e %.9e" $t $i $q $input]
+    }
+    set path [file join [scratch] power_up.txt]
+    write_file $path " time out_i out_q in_i\n[join $rows \n]\n"
+    return [measure::read_table $path]
+}
+
+set power_up_windows {swing_from 0 swing_to 4e-6 plus_from 6e-6 plus_to 8e-6 minus_from 10e-6 minus_to 12e-6}
+
+test power-up-5 {swing and image rejection from a known table, Q worse and I worse} -body {
+    lmap case {{0.3 0.1 {0.02 0.02} {0.0002 0.0004}} {0.1 0.5 {0.01 0.02} {0.0002 0.0001}}} {
+        lassign $case swing_i swing_q plus minus
+        set figures [measure::power_up_figures [power_up_table $swing_i $swing_q $plus $minus] $power_up_windows 2e6]
+        list [format %.4f [dict get $figures swing]] [format %.3f [dict get $figures irr_db]] \
+            [format %.3f [dict get $figures gain_db]]
+    }
+} -result {{0.3000 33.979 0.000} {0.5000 33.979 -6.021}}
+
+test power-up-6 {windows that overlap, a window past the run and a missing window fail} -body {
+    set table [power_up_table 0.1 0.1 {0.02 0.02} {0.0002 0.0002}]
+    list [catch {measure::power_up_figures $table [dict replace $power_up_windows plus_from 3e-6] 2e6}] \
+        [catch {measure::power_up_figures $table [dict replace $power_up_windows minus_from 13e-6 minus_to 14e-6] 2e6}] \
+        [catch {measure::power_up_figures $table [dict remove $power_up_windows swing_to] 2e6}]
+} -result {1 1 1}
+
+test logged-1 {a figure printed once is read, and one printed twice, garbled or missing fails} -body {
+    set folder [scratch]
+    write_file [file join $folder once.log] "x_s = 1e-3\nother = 2\n"
+    write_file [file join $folder twice.log] "x_s = 1e-3\nx_s = 2e-3\n"
+    write_file [file join $folder garbled.log] "x_s = 1e-3x\n"
+    write_file [file join $folder none.log] "other = 2\n"
+    list [measure::logged [file join $folder once.log] x_s] \
+        {*}[lmap name {twice garbled none missing} { catch {measure::logged [file join $folder $name.log] x_s} }]
+} -result {1e-3 1 1 1 1}
+
 # tone tables of benches/testpin.sp: input 20 mV at 2 MHz, output at the given gain and phase
 proc testpin_table {folder name gain phase_deg} {
     lassign [cosine_samples 0.02 30 2e6 4] time input

@@ -214,6 +214,22 @@ proc measure::leakage_db {own cross} {
     return [db [expr {double($cross) / $own}]]
 }
 
+# a figure printed once in a run log as NAME = value
+proc measure::logged {log name} {
+    if {![file exists $log]} { fail "missing run log $log" }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line "^${name} = (\\S+)\\s*\$" $text]
+    if {![llength $found]} { fail "no $name in $log" }
+    if {[llength $found] > 2} { fail "$name is printed more than once in $log" }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        fail "$name is '$value', not a number"
+    }
+    return $value
+}
+
 # a figure printed once for each trim code as NAME_codeN = value, codes 0 to 15, from a run log
 proc measure::by_code {log name} {
     if {![file exists $log]} { fail "missing run log $log" }
@@ -323,3 +339,44 @@ proc measure::nearest_index {time t first last} {
     }
     return $best
 }
+
+# highest less lowest value from t_start to t_end
+proc measure::peak_to_peak {time values t_start t_end} {
+    if {[llength $time] != [llength $values]} { fail "peak_to_peak needs two equal lists" }
+    lassign [span_indices $time $t_start $t_end] first last
+    set slice [lrange $values $first $last]
+    return [expr {[highest {*}$slice] - [lowest {*}$slice]}]
+}
+
+# amplitude of the tone over the whole periods that fit from t_start to t_end
+proc measure::window_amplitude {time values t_start t_end frequency} {
+    if {[llength $time] != [llength $values]} { fail "window_amplitude needs two equal lists" }
+    lassign [whole_periods $time $t_start $t_end $frequency] first end
+    return [amplitude [lrange $time $first $end] [lrange $values $first $end] $frequency]
+}
+
+# The filter after power-up, from one transient table (time, out_i, out_q, in_i): the idle swing of
+# the outputs, the worse of I and Q in volts, and image rejection and gain from the +f and -f windows.
+# windows holds swing_from, swing_to, plus_from, plus_to, minus_from and minus_to in seconds.
+proc measure::power_up_figures {table windows frequency} {
+    foreach key {swing_from swing_to plus_from plus_to minus_from minus_to} {
+        if {![dict exists $windows $key]} { fail "no $key in the schedule of the run" }
+        set $key [dict get $windows $key]
+    }
+    if {!($swing_to <= $plus_from && $plus_to <= $minus_from)} {
+        fail "the windows of the run overlap or are out of order"
+    }
+    set time [column $table time]
+    set swing 0.0
+    foreach channel {out_i out_q} {
+        set swing [expr {max($swing, [peak_to_peak $time [column $table $channel] $swing_from $swing_to])}]
+    }
+    foreach run {plus minus} {
+        foreach channel {out_i out_q in_i} {
+            set amplitude($run,$channel) [window_amplitude $time [column $table $channel] \
+                [set ${run}_from] [set ${run}_to] $frequency]
+        }
+    }
+    return [dict merge [dict create swing $swing] [run_figures amplitude]]
+}
+
