@@ -1393,26 +1393,92 @@ The bias bench benches/bias_trim.sp no longer reads the start-up currents by the
 names, so it runs on the extracted bias as it is; its gm steps are taken by benches/post/bias_trim.tcl.
 
 
-## A mismatch sample at the bottom of the CMFB range
+## Power-up at the bottom of the CMFB range
 
-`make mc-long` on commit 9afd578 (100 samples at tt and ss, the three blocks extracted) found one filter
-run far off: ss sample 7 stepped gmin at its first operating point and trimmed to code 15 with fc
-1.655 MHz, image rejection 16.4 dB and passband gain +5.9 dB (runs/mc_long.log). Its operating point has
-all four CMFB control lines at 0.22 V, where the sinks are off, against 0.67 to 0.82 V in the other
-samples. The nodesets of that commit left out the inner nets of section 2 and the bias; refitted with
-them (b02242e), the same sample (`signoff sim signoff/phonepolyphase.toml filter --corner ss --samples 8`,
-extracted) trims to code 14 with fc 2.085 MHz, 36.46 dB and +1.32 dB, but still steps gmin and still
-has the four lines at 0.22 to 0.23 V, with node 1 at 1.117 V and node 2 at 1.187 V of common mode
-against vcm at 1.258 V. The other seven samples sit at code 13, -0.01 to +0.34 dB, with no stepping.
+`make mc-long` on commit 9afd578 (100 samples at tt and ss, the three blocks extracted) found ss sample 7
+at 16.4 dB of image rejection and ss sample 96 at 25.8 dB, with CMFB control lines at 0.22 to 0.23 V,
+where the sinks are off, against 0.67 to 0.82 V in the other samples. The image-rejection row of CI
+held, because its AC runs start from nodesets fitted on the nominal part: ss sample 7 read 36.46 dB there
+with all four lines still at the bottom.
 
-The same record has ss sample 96 at 25.8 dB (code 13, +2.75 dB), reached by plain Newton, with the
-control line of node 1I alone at 0.23 V and the other three at 0.59 to 0.70 V, and offset's ss sample 7
-finds no code within 5 % of 2 MHz. Image rejection at ss thus holds in 98 of 100 samples, against 100 of
-100 on the cells before the core was drawn.
+### The fault
 
-The sinks can only take current away, from the loads' 7 % excess over the tails. A node whose common
-mode sits below vcm with the sinks off has loads that supply less than its pairs draw, so in this sample
-the mismatch of the bias copies that set the load and tail currents (M6, M7 and M8 in pp_bias, each a
-few devices) seems to eat the whole excess at ss, -40 C. No row judges it (the passband gain row is
-taken without mismatch, and the image rejection held), but the CMFB's control range against mismatch is
-open: a larger excess, or copies of more units, would widen it, and neither was tried.
+The power-up bench (benches/powerup.sp) ramps the supply and the logic levels from zero over 1 us with no
+input, reads the differential swing of out_i and out_q over 90 to 100 us, and then runs 20 mV tones at +2
+and -2 MHz. At ss, 38 samples (`signoff sim signoff/phonepolyphase.toml powerup --corner ss`,
+extracted), samples 7 (code 14) and 38 (code 13) oscillate near 2.08 MHz at 601.6 and 625.2 mV peak
+to peak, with image rejection of 0.13 and -0.53 dB. The other 36 read under 0.00001 mV. That run was
+made just before the schedule moved into benches/lib/power_up_run.ctl with a reset of its own; samples
+1 to 8 on commit b896ee5 read sample 7 the same, 601.625 mV.
+
+A scratch copy of the deck (build/scratch, not kept) saved the nodes of sample 7 through the first
+40 us. After the ramp the filter settles, and then the common mode of node 2I drifts down over 4 to
+10 us with no signal on it, to about 300 mV below vcm, and node 1Q does the same. The cells of section 2
+fed by those nodes (xgdamp_i, xgfwd_q and xgx_q) then sit with their tails at 59 to 67 mV, in triode,
+so that node 2I loses its damping, and an oscillation grows from 13 us and is full by 22 us. The CMFB
+control lines of 2I and 1Q are at the bottom. An operating point of the same part without nodesets
+lands in the same state, with vbp 18 mV above that of sample 1, which weakens every load: at two nodes
+the loads carry less than the tails draw.
+
+Note that a sample number names a draw of the deck that makes it. An op-only deck of the filter at
+code 14 that included the nodesets and ran its op without a reset read sample 7 with every line at 0.70
+to 0.71 V. The same deck with `alterparam` and `reset` before its op, and a deck without the nodesets,
+read all four at 0.22 to 0.23 V, as the filter bench and the power-up bench do.
+
+### Cause
+
+The CMFB sinks can only take current away, from the loads' excess over the tails. A scratch deck (not
+kept) of pp_bias as a schematic and one 23-unit pp_gm whose outputs were held at vcm by sources printed
+the excess of the loads' current over the pairs' in percent, over 100 samples a corner:
+
+| pp_bias | Corner | Mean | Sigma | Lowest |
+|---|---|---|---|---|
+| M7 and M8 of 2 units | ss | 6.5 % | 3.2 % | -0.9 % |
+| same | tt | 8.8 % | 2.5 % | 2.9 % |
+| same | ff | 10.3 % | 2.0 % | 5.6 % |
+| same | ss, 85 C | 8.8 % | 2.3 % | 3.4 % |
+| M8 at W 32, L 16 | ss | 11.7 % | 3.1 % | 4.5 % |
+| M7 and M8 of 8 units | ss | 6.5 % | 1.7 % | 2.6 % |
+| same | tt | 8.8 % | 1.3 % | 5.7 % |
+| same | ff | 10.4 % | 1.1 % | 7.9 % |
+| same | ss, 85 C | 8.8 % | 1.2 % | 6.0 % |
+| M7 and M8 of 16 units | ss | 6.5 % | 1.3 % | 3.5 % |
+
+The excess is least at ss, -40 C, and its spread comes from the bias copies that are one for the whole
+filter: M7, two units of the tail device at vbn that set the current of vbp, and M8, its PMOS diode.
+M6 does not count, because the tails and M7 both follow vbn. M8 with 16 times its area leaves the sigma
+at 3.1 %, so M7 gives almost all of it. From the three rows at ss, the 23 units of a node's own loads
+and tails leave about 0.6 %.
+
+### Fix
+
+M7 and M8 now have 8 units each, so M7 has four times the area, for four times the current of the vbp
+branch. Sixteen units would take the sigma only from 1.7 % to 1.3 % for another 8 I_t. The nominal
+operating point is unchanged, because vbp keeps its current density. A larger excess was not taken:
+the sinks' share of the node current sets the CMFB loop's crossover, and node 2 kept 46.1 deg of phase
+margin at ss against the 45 deg row. A correction that can source as well as sink would change the
+CMFB's architecture. The layout adds six units of each to the band of small devices of pp_bias
+(layout/pp_bias.tcl), which grows from 139.9 um to 166.9 um wide, 13 431 um2.
+
+Runs on commit 7cee64c, the three blocks extracted, each one bench at one corner:
+
+| Run | Figure | Before | After |
+|---|---|---|---|
+| `signoff sim signoff/phonepolyphase.toml powerup --corner ss` (38 samples) | swing_mv, worst | 625.2 | 0.000023 |
+| same | irr_db, worst | -0.53 | 34.11 |
+| `signoff sim signoff/phonepolyphase.toml filter --corner tt --samples 0` | idd_ua | 657.5 | 674.6 |
+| `signoff sim signoff/phonepolyphase.toml cmfb_loop --corner ss` | phase margin of node 2, deg | 46.08 | 46.18 |
+| `signoff sim signoff/phonepolyphase.toml bias_startup` | startup_us, worst | 4.37 | 2.39 (ss, 1 us ramp) |
+| `signoff sim signoff/phonepolyphase.toml noise` | noise_uvrms at ss, 85 C | 170.29 | 170.29 |
+
+The before figures of the filter, CMFB, start-up and noise rows are those of the CI run of b02242e.
+In the power-up run after the fix every sample trims to code 13, and samples 7 and 38 read 35.47 and
+36.26 dB. Start-up is faster because vbp is pulled down by four times the current. The noise row is
+unchanged to the last digit, because the noise of M7 and M8 reaches every load of a node alike, as
+common mode.
+
+The power-up bench takes 3 to 4.5 minutes a sample at ss, most of it the 112 us transient. Its
+internal step is held to 20 ns: the image rejection of the tones reads 36.177 dB at tt against 36.127 dB
+with a 5 ns ceiling, 36.137 dB with 10 ns and 36.342 dB with 40 ns (plain ngspice replays of one tt run
+of commit b896ee5, 511, 287, 176 and 103 s with four at once). A tolerance on the truncation error
+(`trtol` 1 or 3 with a 50 or 100 ns ceiling) read 36.45 to 37.10 dB and was not taken.
