@@ -38,11 +38,11 @@ inputs on vcm when `inputs_short` is 1.
 | in_i_p, in_i_n, in_q_p, in_q_n | input | from the mixers, common mode at vcm |
 | out_i_p, out_i_n, out_q_p, out_q_n | output | node 2, for a next stage of about 0.2 pF a pin |
 | vcm | output | common-mode reference for the mixers, high impedance, decoupled on chip |
-| trim[3:0] | input | centre-frequency trim, static; code 15 is the highest frequency |
+| trim[3:0] | input | centre-frequency trim, static; code 15 is the highest frequency. The code is chosen at the part's own supply and temperature, as in the results below; a code chosen at 27 C and then held leaves the 1.90 to 2.10 MHz window at ss, -40 C |
 | xcouple_off | input | 1: cross-coupling off, two real lowpass channels |
 | inputs_short | input | 1: the inputs leave the pins and go to vcm |
 | atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 copies of vcm and vbn |
-| atest_p, atest_n | output | analog test pins, for DC and slow measurements |
+| atest_p, atest_n | output | analog test pins, for DC and slow measurements. With atest_sel at 1 or 2 a tester's load on the pins loads node 2 and changes the passband, so the pins serve DC readings such as the shorted-input offset, and the test modes' tones are read at out_i and out_q |
 
 ## Layout
 
@@ -96,7 +96,7 @@ signoff/crossings.toml in the same CI run.
 | Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.39 dB | ss | | CI b02242e | extracted |
 | Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0046 dB | ss | | CI b02242e | extracted |
 | Passband gain at +2 MHz | -4 to 1 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | -0.15 dB | CI b02242e | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 2.033 MHz | ff (code 4) | 1.980 MHz (code 9) | CI b02242e | extracted |
+| Centre frequency at the code chosen at the corner's own supply and temperature (a code chosen at 27 C and then held leaves the window at ss, -40 C) | 1.90 to 2.10 MHz | 2.033 MHz | ff (code 4) | 1.980 MHz (code 9) | CI b02242e | extracted |
 | Offset, shorted inputs, 16 samples a corner | at most 15 mV | 4.61 mV | ff | | CI b02242e | extracted |
 | Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 170.29 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI b02242e | extracted |
 | IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.69 dBc | ss | -42.58 dBc | CI b02242e | extracted |

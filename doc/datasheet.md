@@ -39,11 +39,11 @@ xcouple_off is 1.
 | in_i_p, in_i_n, in_q_p, in_q_n | input | differential I and Q from the mixers, common mode at vcm |
 | out_i_p, out_i_n, out_q_p, out_q_n | output | node 2 of I and Q, for a next stage of about 0.2 pF a pin |
 | vcm | output | common-mode reference for the mixers, high impedance, 2 pF on chip |
-| trim[3:0] | input | centre-frequency trim, static, code 15 the highest frequency |
+| trim[3:0] | input | centre-frequency trim, static, code 15 the highest frequency. The code is chosen at the part's own supply and temperature, as in the characteristics below; a code chosen at 27 C and then held leaves the 1.90 to 2.10 MHz window at ss, -40 C |
 | xcouple_off | input | 1: cross-coupling off, two real lowpass channels |
 | inputs_short | input | 1: the Gin inputs leave the pins and go to vcm |
 | atest_sel[1:0] | input | 0 open, 1 outputs I, 2 outputs Q, 3 copies of vcm and vbn |
-| atest_p, atest_n | output | analog test pins for DC and slow measurements |
+| atest_p, atest_n | output | analog test pins for DC and slow measurements. With atest_sel at 1 or 2 a tester's load on the pins loads node 2 and changes the passband, so the pins serve DC readings such as the shorted-input offset, and the test modes' tones are read at out_i and out_q |
 
 pp_sequencer drives xcouple_off and inputs_short on chip.
 
@@ -84,7 +84,7 @@ were not rerun on the drawn core.
 | Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 34.39 dB | ss | extracted |
 | Image rejection, tones against AC, no mismatch | at most 0.1 dB apart | 0.003 dB | 0.005 dB | ss | extracted |
 | Passband gain at +2 MHz | -4 to 1 dB | -0.15 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | extracted |
-| Centre frequency at the chosen code | 1.90 to 2.10 MHz | 1.980 MHz (code 9) | 2.033 MHz | ff, code 4 | extracted |
+| Centre frequency at the code chosen at the corner's own supply and temperature (a code chosen at 27 C and then held leaves the window at ss, -40 C) | 1.90 to 2.10 MHz | 1.980 MHz (code 9) | 2.033 MHz | ff, code 4 | extracted |
 | Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 4.61 mV | ff | extracted |
 | Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 170.29 uVrms, unmet | ss, 85 C, code 14 | extracted |
 | IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -42.58 dBc | -35.69 dBc | ss | extracted |
@@ -170,8 +170,11 @@ that of one of the 220 tails on vbn.
 
 ## Test modes
 
-A tester drives clk, rst_n, start and hold_cycles and reads the outputs while strobe is high. After a
-rising edge of start the sequencer holds normal mode, then cross-coupling off, then inputs shorted.
+A tester drives clk, rst_n, start and hold_cycles and reads out_i and out_q while strobe is high. With
+atest_sel at 1 or 2 a tester's load on the test pins loads node 2 and changes the passband, so the test
+pins serve DC readings such as the shorted-input offset, and the test modes' tones are read at out_i and
+out_q. After a rising edge of start the sequencer holds normal mode, then cross-coupling off, then
+inputs shorted.
 Each mode lasts 2 x hold_cycles cycles: the filter settles for the first hold_cycles and strobe is high
 for the second. The mode changes on the clock edge that ends the strobe, so a measurement should leave
 out the last cycle of each window.
