@@ -379,4 +379,3 @@ proc measure::power_up_figures {table windows frequency} {
     }
     return [dict merge [dict create swing $swing] [run_figures amplitude]]
 }
-

@@ -159,6 +159,14 @@ and `make crossings` set for the trim curve. Every other run, and every mismatch
 code by successive approximation on trim[3:0] as a tuning loop on chip would: four AC runs, or five when
 every trial lies above 2 MHz.
 
+An AC run at an operating point that nodesets reach cannot show a part that settles elsewhere, or
+oscillates, once it is powered up. The bench powerup therefore takes its code by the same search and
+then runs one transient from zero: the supply and the logic levels ramp up over 1 us with no input, the
+differential swing of out_i and out_q is read over 90 to 100 us, and 20 mV tones at +2 MHz and then at
+-2 MHz follow, each read over its last 2 us of 6. Its rows hold the swing to 3 mV and the image
+rejection to 28 dB over 38 mismatch samples at ss, where the loads' excess over the tails, the range
+of every CMFB loop, is least (`make sim BENCH=powerup CORNER=ss`).
+
 Every whole-filter bench starts ngspice's Newton iteration from nodesets of every node, written by
 `make nodesets` as fits on vdd, temperature, trim code and test mode (benches/lib/filter_nodesets.sp,
 and core_nodesets.sp for the CMFB loop benches). The transient fallback of ngspice's operating point is
@@ -171,8 +179,9 @@ to a cell or to the layout. Test everything, as CI does:
 targets' checks) and then `signoff run` on every configuration in signoff/: bias.toml (pp_bias drawn:
 DRC, LVS, extraction and its trim curve alone), crossings.toml (the CMFB loop at ss, 85 C, 1.71 V with
 high passives, and IM3, the load headroom and the spare trim codes at the cold and hot crossings),
-phonepolyphase.toml (the whole filter at the corners with the three blocks of the core extracted, the
-model against the transistors, and the sequencer's bench, reset test and flow), section1.toml and
+phonepolyphase.toml (the whole filter at the corners with the three blocks of the core extracted, its
+power-up at ss, the model against the transistors, and the sequencer's bench, reset test and flow),
+section1.toml and
 section2.toml (each section drawn: DRC, LVS and extraction of the core, the section's pole with its
 drawn neighbours, and its MIM centroids and node wiring read from the extraction; section1.toml also
 plants two layout faults). signoff runs as many simulations at

@@ -148,8 +148,10 @@ the outer dummy row run under that foot. Section 1 grows from 427.2 um to 437.9 
 pp_bias is drawn by its own script, layout/pp_bias.tcl, in four rows with one tap ring each: the loop
 resistor's 62 units of res_high_po_0p69 in one line with the fixed part and every trim segment split
 into two mirror-image strings, the core pair M1 and M2 in two lines of seven with dummies, a band of the
-small devices (vcm replica, start-up, kick and the output copies), and the PMOS mirror M3, M4 and M9 as
-ABBA with dummies. The vcm divider stands left of the rows. The cell is 139.9 um x 80.3 um, 11 260 um2.
+small devices (vcm replica, start-up, kick and the output copies, with the eight units each of the
+vbp copies M7 and M8 at its right end), and the PMOS mirror M3, M4 and M9 as ABBA with dummies. The
+vcm divider stands left of the rows. The cell is 166.9 um x 80.3 um, 13 431 um2 (signoff's lvs figure
+of `signoff run signoff/bias.toml` on commit 3cb15d6).
 doc/design_notes.md ("Bias drawn") lists the patterns and the centroids read back from its extraction.
 
 ![pp_bias](pp_bias_layout.png)
