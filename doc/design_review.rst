@@ -326,11 +326,10 @@ decks, and a fresh clone run as a new user would).
    * - R4.13
      - runs/mc_long.log predates section 1's drawing and the ladder of 16 units.
      - minor
-     - `make mc-long` rerun at commit 9afd578 with pp_section1, pp_section2 and pp_bias extracted, 100
-       samples at tt and at ss; its first line names the extracted blocks and every failed run is listed.
-       Two ss samples fall below 28 dB (16.4 and 25.8 dB) with CMFB control lines at the bottom of their
-       range, and one offset run at ss finds no trim code; this is open (doc/design_notes.md).
-     - runs/mc_long.log.
+     - `make mc-long` rerun with the three blocks extracted; its first line names them and every failed
+       run is listed. Two ss samples at the bottom of the CMFB range (16.4, 25.8 dB) led to eight-unit
+       vbp copies in pp_bias; all 200 samples now hold.
+     - runs/mc_long.log (commit 3b87d13); rows ``power_up_swing`` and ``power_up_image_rejection``.
    * - R5.1
      - CMFB loop gain of the common-tail cell at ss, 85 C, 1.71 V, high passives with section 1
        extracted: 27.63 dB against 30 at code 15. The L 1 tail unit carries 0.94 of its diode current,

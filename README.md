@@ -131,15 +131,14 @@ times its budget: the MIM array alone holds about 310 fF a node and the rows, tr
 floating and 15 grounded units a side) to keep its phase margin once the sections were drawn
 (doc/design_notes.md, "The filter on the drawn core" and after).
 
-`make mc-long` (runs/mc_long.log, 100 samples at tt and ss, the three blocks extracted, commit 9afd578)
-holds image rejection in every tt sample but in 98 of 100 at ss: in ss samples 7 and 96 CMFB control
-lines sit at the bottom of their range, where the sinks are off and the node's common mode falls below
-vcm, and offset's ss sample 7 finds no trim code. The loads' 7 % excess over the tails is not enough
-against the mismatch of the bias copies there; this is open (doc/design_notes.md, "A mismatch sample at
-the bottom of the CMFB range"). The record ran on the nodesets of 9afd578, which lacked the inner nets
-of section 2 and the bias; with the refitted nodesets of b02242e ss sample 7 still sits there but trims to
-36.46 dB. Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and
-nothing is signed off.
+`make mc-long` (runs/mc_long.log, 100 samples at tt and ss, the three blocks extracted, commit 3b87d13)
+holds image rejection in every sample, 33.39 dB at worst at tt and 32.90 dB at ss, and every offset
+run finds its code, 6.74 mV at worst. The bias copies M7 and M8 of vbp have eight units each, so that
+their mismatch stays inside the loads' excess over the tails, which is all the range that the CMFB
+sinks have (doc/design_notes.md, "Power-up at the bottom of the CMFB range").
+
+Each configuration ends SIGNOFF OPEN or PASS when every failure is on the pending list, and nothing is
+signed off.
 
 ## Use
 

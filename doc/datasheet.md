@@ -111,10 +111,9 @@ were not rerun on the drawn core.
 | Test mode, offset in the shorted-input strobe, no mismatch | at most 15 mV | 0.00001 mV | | tt, code 9 (make testmode, 4ea09f1) | extracted section 1 |
 
 The longer mismatch run (`make mc-long`, runs/mc_long.log, 100 samples at tt and at ss, the three
-blocks extracted, commit 9afd578) gives a supply current of 658.6 uA mean and 23.7 uA sigma at tt and
-an offset of 6.0 mV at worst. Image rejection holds in every sample at tt (34.3 dB at worst) but in 98
-of 100 at ss: in two samples CMFB control lines sit at the bottom of their range (16.4 and 25.8 dB), and
-one offset run finds no trim code there. This is open (doc/design_notes.md).
+blocks extracted, commit 3b87d13) gives a supply current of 673.6 uA mean and 18.1 uA sigma at tt and
+an offset of 6.74 mV at worst. Image rejection holds in every sample, 33.39 dB at worst at tt and
+32.90 dB at ss.
 
 ## Curves
 
@@ -140,8 +139,9 @@ The largest step between neighbouring codes is 6.28 % at tt, 6.36 % at ss and 6.
 
 ![Image rejection](pp_image_rejection.png)
 
-Image rejection over the 100 mismatch samples a corner of runs/mc_long.log (schematic, before section
-1 was drawn), as mean with 3 sigma bars and the worst sample. The log keeps only these statistics.
+Image rejection over the 100 mismatch samples a corner of an earlier runs/mc_long.log (schematic, before
+section 1 was drawn), as mean with 3 sigma bars and the worst sample. The log keeps only these
+statistics. The plot was not remade from the present record.
 
 ![Noise](pp_noise.png)
 ![Noise breakdown](pp_noise_breakdown.png)
