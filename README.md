@@ -62,9 +62,9 @@ are simulated from their schematics. doc/layout.md has the floorplans and the ex
 |---|---|---|---|
 | pp_section1 | 342.1 um x 437.9 um | 149 882 um2 | signoff/section1.toml: pole of node 1, MIM centroids, node wiring |
 | pp_section2 | 309.8 um x 427.2 um | 132 441 um2 | signoff/section2.toml: pole of node 2, MIM centroids, node wiring |
-| pp_bias | 139.9 um x 80.3 um | 11 260 um2 | signoff/bias.toml: every trim code raises gm |
+| pp_bias | 166.9 um x 80.3 um | 13 431 um2 | signoff/bias.toml: every trim code raises gm |
 
-The areas are signoff's lvs figures at commit 9afd578. The node wiring of both sections, 565 to 657 fF
+The areas are signoff's lvs figures in the CI run of commit 7715a1a. The node wiring of both sections, 565 to 657 fF
 a side against a 200 fF budget, is unmet and stands in signoff/pending; p and n are within 1.3 % and I
 and Q within 0.5 %. Section 1 splits its node capacitance 8 + 8 floating and 15 grounded units a side, and
 section 2 9 + 9 and 11, both 23.5 units differential: section 1's CMFB loop drives 29 sink units against
@@ -82,42 +82,45 @@ doc/design_notes.md).
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit b02242e with an empty HOME
-(`.ci/run`, 48.8 minutes on 8 cores, with `make mc-long` beside it for its first 36 minutes). pp_section1, pp_section2 and pp_bias are simulated from their
+The figures below come from the whole CI run on a clean clone of commit 7715a1a with an empty HOME
+(`.ci/run`, 44.4 minutes on 8 cores, exit 0). pp_section1, pp_section2 and pp_bias are simulated from their
 extractions (Magic, capacitance only); the switches, the test mux and the top level from their xschem
 netlists. signoff prints "met on the schematic" for these rows because pp_testmux has no layout. The
 run passed every row below but the noise row, which is unmet and out of reach, and the node wiring of
-both sections, which is unmet; the planted faults each failed their rows, as they must. "crossings" is
-signoff/crossings.toml in the same CI run.
+both sections, which is unmet; the planted faults each failed their rows, as they must. "crossings",
+"section1.toml", "section2.toml" and "bias.toml" are those configurations in the same CI run. No
+operating point of the run fell back to a transient one or stepped gmin or the sources.
 
 | Row | Limit | Worst | Where | Typical (tt) | Run | View |
 |---|---|---|---|---|---|---|
-| Image rejection, no mismatch | at least 28 dB | | | 36.13 dB (code 9) | CI b02242e | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.39 dB | ss | | CI b02242e | extracted |
-| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0046 dB | ss | | CI b02242e | extracted |
-| Passband gain at +2 MHz | -4 to 1 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | -0.15 dB | CI b02242e | extracted |
-| Centre frequency at the code chosen at the corner's own supply and temperature (a code chosen at 27 C and then held leaves the window at ss, -40 C) | 1.90 to 2.10 MHz | 2.033 MHz | ff (code 4) | 1.980 MHz (code 9) | CI b02242e | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 4.61 mV | ff | | CI b02242e | extracted |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 170.29 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI b02242e | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.69 dBc | ss | -42.58 dBc | CI b02242e | extracted |
-| Headroom of pairs and tails | at least 0 mV | 129.6 mV | ss, 85 C | | CI b02242e | extracted |
-| Headroom of the loads and CMFB sinks | at least 0 mV | 93.0 mV | ss, 85 C | | CI b02242e | extracted |
-| Supply current | at most 750 uA | 657.5 uA | tt | 657.5 uA | CI b02242e | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.072 dB | tt | | CI b02242e | extracted |
-| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.43 dB | ff | 39.11 dB | CI b02242e | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 46.08 deg (node 2) | ss | 53.07 deg | CI b02242e | extracted |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 4.37 us | | | CI b02242e | extracted |
-| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000006 dB | ff | | CI b02242e | extracted |
-| Model centre frequency against the transistors | within 3 % | 0.72 % | ss | | CI b02242e | model against extracted |
-| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI b02242e (model, tt) | model and RTL |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI b02242e (flow) | routed |
-| Routing and DRC violations of the sequencer | 0 | 0 | | | CI b02242e (flow) | routed |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -33.28 dBc (code 2) | that crossing | | crossings | extracted |
+| Image rejection, no mismatch | at least 28 dB | | | 36.13 dB (code 9) | CI 7715a1a | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | 34.06 dB | ss | | CI 7715a1a | extracted |
+| Image rejection by 20 mV tones against AC, no mismatch | at most 0.1 dB apart | 0.0046 dB | ss | | CI 7715a1a | extracted |
+| Output swing over the last 10 us of 100 us after a 1 us supply ramp from zero, no input, 38 samples | at most 3 mV | 0.000023 mV | ss | | CI 7715a1a | extracted |
+| Image rejection of 20 mV tones after that power-up, 38 samples | at least 28 dB | 34.11 dB | ss | | CI 7715a1a | extracted |
+| Passband gain at +2 MHz | -4 to 1 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | -0.15 dB | CI 7715a1a | extracted |
+| Centre frequency at the code chosen at the corner's own supply and temperature (a code chosen at 27 C and then held leaves the window at ss, -40 C) | 1.90 to 2.10 MHz | 2.033 MHz | ff (code 4) | 1.980 MHz (code 9) | CI 7715a1a | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | 7.64 mV | ff | | CI 7715a1a | extracted |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | 170.29 uVrms (unmet, out of reach) | ss, 85 C (code 14) | | CI 7715a1a | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38, missed) | -35.68 dBc | ss | -42.56 dBc | CI 7715a1a | extracted |
+| Headroom of pairs and tails | at least 0 mV | 129.5 mV | ss, 85 C | | CI 7715a1a | extracted |
+| Headroom of the loads and CMFB sinks | at least 0 mV | 93.0 mV | ss, 85 C | | CI 7715a1a | extracted |
+| Supply current | at most 750 uA | 674.6 uA | tt | 674.6 uA | CI 7715a1a | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | 0.114 dB | tt | | CI 7715a1a | extracted |
+| CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 38.43 dB | ff | 39.11 dB | CI 7715a1a | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 46.18 deg (node 2) | ss | 53.20 deg | CI 7715a1a | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | 2.39 us | ss, 1 us ramp | | CI 7715a1a | extracted |
+| Passband gain shift with the test pins at sel 3 and 100 pF | at most 0.1 dB | 0.000006 dB | ff | | CI 7715a1a | extracted |
+| Model centre frequency against the transistors | within 3 % | 0.72 % | ss | | CI 7715a1a | model against extracted |
+| Sequencer bench failures, reset test unknown outputs | 0 and 0 | 0 and 0 | | | CI 7715a1a (model, tt) | model and RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 8.337 ns setup (slow), 0.105 ns hold (fast) | | | CI 7715a1a (flow) | routed |
+| Routing and DRC violations of the sequencer | 0 | 0 | | | CI 7715a1a (flow) | routed |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | -33.27 dBc (code 2) | that crossing | | crossings | extracted |
 | Spare trim code at the cold and hot crossings | codes 1 to 14 | 2 and 14 | ss cold low, ss hot high | | crossings | extracted |
-| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.44 dB, 47.77 deg (node 2) | that crossing | | crossings | extracted |
+| CMFB loop gain and phase margin at ss, 85 C, high passives | 30 dB, 45 deg | 31.44 dB, 47.86 deg (node 2) | that crossing | | crossings | extracted |
 | Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | 93.0 mV | ss hot high | | crossings | extracted |
-| Pole of node 1 alone at code 9, drawn neighbours | 1.53 to 2.69 MHz | 1.614 MHz | ss | 1.982 MHz | section1.toml, 9afd578 | extracted |
-| Pole of node 2 alone at code 9, drawn neighbours | 1.53 to 2.69 MHz | 1.626 MHz | ss | 1.999 MHz | section2.toml, 9afd578 | extracted |
+| Pole of node 1 alone at code 9, drawn neighbours | 1.53 to 2.69 MHz | 1.614 MHz | ss | 1.982 MHz | section1.toml | extracted |
+| Pole of node 2 alone at code 9, drawn neighbours | 1.53 to 2.69 MHz | 1.626 MHz | ss | 1.999 MHz | section2.toml | extracted |
 | MIM group centroids, both sections | at most 0.5 um | 0.0000 um | | | section1.toml, section2.toml | extracted |
 | Node wiring a side | at most 200 fF | 657.3 fF, 573.6 fF (unmet) | sections 1, 2 | | section1.toml, section2.toml | extracted |
 | Node wiring, p against n and I against Q | 2 %, 1 % | 1.26 %, 0.49 % | section 2 | | section1.toml, section2.toml | extracted |
@@ -164,7 +167,8 @@ then runs one transient from zero: the supply and the logic levels ramp up over 
 differential swing of out_i and out_q is read over 90 to 100 us, and 20 mV tones at +2 MHz and then at
 -2 MHz follow, each read over its last 2 us of 6. Its rows hold the swing to 3 mV and the image
 rejection to 28 dB over 38 mismatch samples at ss, where the loads' excess over the tails, the range
-of every CMFB loop, is least (`make sim BENCH=powerup CORNER=ss`).
+of every CMFB loop, is least (`make sim BENCH=powerup CORNER=ss`, the 38 samples in about 17 minutes on
+8 cores).
 
 Every whole-filter bench starts ngspice's Newton iteration from nodesets of every node, written by
 `make nodesets` as fits on vdd, temperature, trim code and test mode (benches/lib/filter_nodesets.sp,
@@ -235,25 +239,25 @@ on ground, without which a cell of `units` parallel ladders simulates as one.
 
 ## Run time
 
-The whole CI run of commit b02242e (`.ci/run` on 8 cores from a fresh clone with an empty HOME, all three
-blocks of the core extracted) took 48.8 minutes, exit 0. For its first 36 minutes `make mc-long` ran beside it with
-six simulations at once, so its time is longer than CI alone would take; the run of 4ea09f1, with section
-1 alone drawn and nothing beside it, took 26.5 minutes. The parts below come from the CI log.
+The whole CI run of commit 7715a1a (`.ci/run` on 8 cores from a fresh clone with an empty HOME, all three
+blocks of the core extracted, nothing else on the machine) took 44.4 minutes, exit 0. The parts below
+come from the times of its logs.
 
 | Part of the CI run | Time |
 |---|---|
-| venv, netlists, drawing and extraction of the core, the project's tests (345) | 2.1 min |
-| `signoff run signoff/bias.toml` (DRC, LVS, extraction, the trim curve) | 0.1 min |
-| `signoff run signoff/crossings.toml` (6 rows at two crossings) | 3.4 min |
-| `signoff run signoff/phonepolyphase.toml`: its rows, then three planted faults | 39.6 min (35.3 and 4.4) |
-| `signoff run signoff/section1.toml` (DRC, LVS and extraction of the core, the section bench, the layout bench, two layout faults) | 2.2 min |
+| venv, netlists, drawing and extraction of the core, the project's tests (352) | 1.6 min |
+| `signoff run signoff/bias.toml` (DRC, LVS, extraction, the trim curve) | 0.2 min |
+| `signoff run signoff/crossings.toml` (6 rows at two crossings) | 2.9 min |
+| `signoff run signoff/phonepolyphase.toml`: its rows, then three planted faults | 36.6 min (33.3 and 3.3) |
+| `signoff run signoff/section1.toml` (DRC, LVS and extraction of the core, the section bench, the layout bench, two layout faults) | 1.8 min |
 | `signoff run signoff/section2.toml` | 1.3 min |
 
-The aim of 30 minutes was not shown: the run shared the machine with six mc-long simulations for most of
-its rows, and it was not repeated alone.
+The aim of 30 minutes is missed. The 38 power-up runs at ss take 173 s each on average, 109 of the
+about 270 minutes of simulation in the run, and the offset and filter benches' 99 mismatch runs
+another 83 minutes.
 
 A run with the three blocks of the core extracted holds about 1.7 GB at its peak (the resident size of
-the testpin runs in that CI run), against 1.2 GB with section 1 alone. `make test` runs no more
+the testpin runs in the CI run of b02242e), against 1.2 GB with section 1 alone. `make test` runs no more
 simulations at once than the cores, nor more than one for each 2.5 GB of memory: eight on this machine,
 about 14 GB at most.
 
@@ -263,6 +267,6 @@ Other runs:
 |---|---|
 | `make layout` (both sections and the bias, with Magic DRC and the pictures) | 11 s |
 | `signoff extract` of the three blocks | 13 s (88 to 108 s for the strip-drawn section 1 before) |
-| `make nodesets` (25 operating points with -j 3, after `make core`) | 2.3 min |
-| `make mc-long MC_CORES=6` (400 runs, the three blocks extracted, beside other runs and the CI run) | 75 min |
+| `make nodesets` (25 operating points with -j 3, after `make core`) | 1.8 min |
+| `make mc-long MC_CORES=6` (400 runs, the three blocks extracted, commit 3b87d13) | 56.6 min |
 | `make corners`, `make crossings`, `make datasheet`, `make testmode` | not rerun on the drawn core; the times of 4ea09f1 were 25, 39, 5 and 15.7 min |

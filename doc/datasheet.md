@@ -71,7 +71,7 @@ pp_sequencer drives xcouple_off and inputs_short on chip.
 
 ## Electrical characteristics
 
-The transistor figures come from the whole CI run on a clean clone of commit b02242e. Both sections and
+The transistor figures come from the whole CI run on a clean clone of commit 7715a1a. Both sections and
 the bias are simulated from their extracted layouts (Magic, capacitance only), and the switches, the
 test mux and the top level from their schematics. Image rejection and gain come from AC runs at 2 MHz at
 the chosen code; the bench filter_tone checks them against the 20 mV tones at tt, ss and ff. The
@@ -81,24 +81,26 @@ were not rerun on the drawn core.
 | Row | Limit | Typical | Worst | Where (worst) | View |
 |---|---|---|---|---|---|
 | Image rejection, no mismatch | at least 28 dB | 36.13 dB | | tt | extracted |
-| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 34.39 dB | ss | extracted |
+| Image rejection, 16 mismatch samples a corner | at least 28 dB (stretch 33) | | 34.06 dB | ss | extracted |
 | Image rejection, tones against AC, no mismatch | at most 0.1 dB apart | 0.003 dB | 0.005 dB | ss | extracted |
+| Output swing over the last 10 us of 100 us after a 1 us supply ramp from zero, no input, 38 samples | at most 3 mV | | 0.000023 mV | ss | extracted |
+| Image rejection of 20 mV tones after that power-up, 38 samples | at least 28 dB | | 34.11 dB | ss | extracted |
 | Passband gain at +2 MHz | -4 to 1 dB | -0.15 dB | -0.32 dB, +0.20 dB | ff (lowest), ss (highest) | extracted |
 | Centre frequency at the code chosen at the corner's own supply and temperature (a code chosen at 27 C and then held leaves the window at ss, -40 C) | 1.90 to 2.10 MHz | 1.980 MHz (code 9) | 2.033 MHz | ff, code 4 | extracted |
-| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 4.61 mV | ff | extracted |
+| Offset, shorted inputs, 16 samples a corner | at most 15 mV | | 7.64 mV | ff | extracted |
 | Input-referred noise, 1.5 to 2.5 MHz | at most 150 uVrms | | 170.29 uVrms, unmet | ss, 85 C, code 14 | extracted |
-| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -42.58 dBc | -35.69 dBc | ss | extracted |
-| Headroom of pairs and tails | at least 0 mV | | 129.6 mV | ss, 85 C | extracted |
+| IM3, 2 x 70 mV at +1.9 and +2.1 MHz | at most -32 dBc (stretch -38) | -42.56 dBc | -35.68 dBc | ss | extracted |
+| Headroom of pairs and tails | at least 0 mV | | 129.5 mV | ss, 85 C | extracted |
 | Headroom of the loads and CMFB sinks | at least 0 mV | | 93.0 mV | ss, 85 C | extracted |
-| Supply current | at most 750 uA | 657.5 uA | 657.5 uA | tt | extracted |
-| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.072 dB | tt | extracted |
+| Supply current | at most 750 uA | 674.6 uA | 674.6 uA | tt | extracted |
+| I/Q gain match, cross-coupling off, 16 samples | at most 0.3 dB | | 0.114 dB | tt | extracted |
 | CMFB loop gain, lower of sections 1 and 2 | at least 30 dB | 39.11 dB | 38.43 dB | ff | extracted |
-| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 53.07 deg | 46.08 deg | ss, node 2 | extracted |
-| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | | 4.37 us | | extracted |
+| CMFB phase margin, lower of sections 1 and 2 | at least 45 deg | 53.20 deg | 46.18 deg | ss, node 2 | extracted |
+| Bias start-up at codes 0 and 15, 1 us and 100 us ramps | at most 5 us | | 2.39 us | ss, 1 us ramp | extracted |
 | Passband gain shift, test pins at sel 3 with 100 pF | at most 0.1 dB | | 0.000006 dB | ff | extracted |
 | CMFB loop gain at ss, 85 C, 1.71 V, high passives | at least 30 dB | | 31.44 dB | that crossing, code 14 | extracted |
-| CMFB phase margin at the same crossing | at least 45 deg | | 47.77 deg | that crossing, node 2 | extracted |
-| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -33.28 dBc | that crossing, code 2 | extracted |
+| CMFB phase margin at the same crossing | at least 45 deg | | 47.86 deg | that crossing, node 2 | extracted |
+| IM3 at ss, -40 C, 1.71 V, low passives | at most -32 dBc | | -33.27 dBc | that crossing, code 2 | extracted |
 | Headroom of the loads and CMFB sinks at both ends of the trim range | at least 0 mV | | 93.0 mV | ss, 85 C, high passives | extracted |
 | Model centre frequency against the transistors | within 3 % | | 0.72 % | ss | model against extracted |
 | Sequencer bench failures | 0 | 0 | 0 | sequencer bench around the model | model |
@@ -149,7 +151,7 @@ statistics. The plot was not remade from the present record.
 Input-referred noise density at ss, 85 C on the schematic (section 1 with its drawn wiring), as
 sqrt(2) times the output noise of I over the passband gain. That is the noise which, put on I and Q
 independently, gives the same output noise. The breakdown splits the output noise power of I by device group.
-In that run the input-referred total is 169.26 uVrms (171.49 with section 1 extracted in the CI run),
+In that run the input-referred total is 169.26 uVrms (171.49 with section 1 extracted in the CI run of that commit),
 and section 1 gives 40 % of the output noise power and section 2 60 %. The loads give 45 %, the pairs
 31 %, the degeneration 12 % and the CMFB sinks 7 %, and the common tails nothing.
 
@@ -202,13 +204,13 @@ normal gain instead of -74 dB. Each of these runs is refused.
 
 The core is drawn in three blocks, each DRC clean in Magic's full rules and the kit's KLayout deck and
 matched by netgen LVS. The figures are signoff's, from the runs of signoff/section1.toml,
-signoff/section2.toml and signoff/bias.toml at commit 9afd578 (extracted).
+signoff/section2.toml and signoff/bias.toml in the CI run of commit 7715a1a (extracted).
 
 | Block | Size | Area | MIM groups' centroids | Node wiring a side |
 |---|---|---|---|---|
 | pp_section1 | 342.1 um x 437.9 um | 149 882 um2 | all eight on the array centre | 651 to 657 fF |
 | pp_section2 | 309.8 um x 427.2 um | 132 441 um2 | all eight on the array centre | 565 to 574 fF |
-| pp_bias | 139.9 um x 80.3 um | 11 260 um2 | | |
+| pp_bias | 166.9 um x 80.3 um | 13 431 um2 | | |
 
 The node wiring misses the plan's 200 fF a side (doc/layout.md). The switches, the test mux and the top
 level are not drawn.
@@ -219,7 +221,7 @@ level are not drawn.
 
 ## Limitations
 
-- The noise row is unmet: 171.49 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
+- The noise row is unmet: 170.29 uVrms at ss, 85 C against 150 uVrms. Meeting it by larger C and G
   would need about 1.31 times the cells' current, near 840 uA at tt, beyond the supply limit.
 - The test pins settle slowly into a tester's 100 pF. Their settling time was not simulated, so a
   tester must wait for the pins before it reads them.
