@@ -727,7 +727,7 @@ test power-up-2 {a swing on either output reads its peak-to-peak value, the wors
     }
 } -result {{0 6.00 1} {0 4.00 1}}
 
-test power-up-3 {the +f and -f windows exchanged read the image as the signal} -body {
+test power-up-3 {the +f and -f windows exchanged are refused as out of order} -body {
     lassign [power_up {} {"plus_from_s = $&plus_from" "minus_from_s = $&plus_from"
         "plus_to_s = $&tone_flip" "minus_to_s = $&tone_flip"
         "minus_from_s = $&minus_from" "plus_from_s = $&minus_from"
